@@ -1,0 +1,17 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "ixtrak/cellgen/layout.hpp"
+#include "ixtrak/cellgen/table.hpp"
+
+namespace ixtrak::cellgen {
+
+// li1 pin rectangles: centred on a track crossing, an odd number of tracks, three or more for an input
+std::vector<std::string> pin_problems(const Table& table, const CellView& view);
+
+// drawn psdm against every licon on poly (licon.9), which Magic checks only against the implant it infers
+std::vector<std::string> implant_problems(const Table& table, const CellView& view);
+
+}  // namespace ixtrak::cellgen

@@ -1,0 +1,36 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "ixtrak/cellgen/cdl.hpp"
+#include "ixtrak/cellgen/table.hpp"
+#include "ixtrak/geom/shapes.hpp"
+
+namespace ixtrak::cellgen {
+
+struct Pin {
+    std::string name;
+    std::string direction;
+    std::string use;
+    std::string lef_layer;
+    std::vector<geom::Rect> rects;
+};
+
+struct Assignment {
+    std::string output;
+    std::string expression;
+};
+
+struct CellView {
+    geom::Cell layout;
+    Coord width;
+    std::string lef_class;
+    std::vector<Pin> pins;
+    std::vector<geom::Rect> li_obstructions;
+    std::vector<Assignment> logic;
+};
+
+CellView draw_cell(const Table& table, const Subckt& schematic, const std::string& kind);
+
+}  // namespace ixtrak::cellgen

@@ -1,0 +1,242 @@
+#include "ixtrak/cellgen/table.hpp"
+
+#include <cmath>
+#include <cstdlib>
+
+#include <toml++/toml.hpp>
+
+#include "ixtrak/geom/error.hpp"
+
+namespace ixtrak::cellgen {
+
+namespace {
+
+using geom::Error;
+
+class Reader {
+public:
+    Reader(std::string path, const toml::table& root) : path_(std::move(path)), root_(root) {}
+
+    const toml::table& table(const std::string& name) const
+    {
+        const auto* node = root_.get(name);
+        if (!node || !node->is_table())
+            throw Error::in_file(path_, "table [" + name + "] is missing");
+        return *node->as_table();
+    }
+
+    const toml::node& node(const toml::table& table, const std::string& section, const std::string& key) const
+    {
+        const auto* node = table.get(key);
+        if (!node)
+            throw Error::at_line(path_, table.source().begin.line, "key " + section + "." + key + " is missing");
+        return *node;
+    }
+
+    std::string text(const toml::table& table, const std::string& section, const std::string& key) const
+    {
+        const auto& value = node(table, section, key);
+        if (!value.is_string())
+            throw Error::at_line(path_, value.source().begin.line, section + "." + key + " must be a string");
+        return value.as_string()->get();
+    }
+
+    Coord length(const toml::table& table, const std::string& section, const std::string& key) const
+    {
+        const auto& value = node(table, section, key);
+        if (!value.is_floating_point() && !value.is_integer())
+            throw Error::at_line(path_, value.source().begin.line, section + "." + key + " must be a number in um");
+        const double um = value.value<double>().value();
+        const Coord nm = geom::snap_um(um);
+        if (std::fabs(um * 1000.0 - static_cast<double>(nm)) > 1e-6)
+            throw Error::at_line(path_, value.source().begin.line, section + "." + key + " is off the 0.005 um grid");
+        return nm;
+    }
+
+    std::pair<int, int> tracks(const toml::table& table, const std::string& section, const std::string& key) const
+    {
+        const auto& value = node(table, section, key);
+        const auto* array = value.as_array();
+        if (!array || array->size() != 2 || !(*array)[0].is_integer() || !(*array)[1].is_integer())
+            throw Error::at_line(path_, value.source().begin.line, section + "." + key + " must be [low, high] tracks");
+        const int low = static_cast<int>((*array)[0].value<int64_t>().value());
+        const int high = static_cast<int>((*array)[1].value<int64_t>().value());
+        if (low > high || (high - low) % 2 != 0)
+            throw Error::at_line(path_, value.source().begin.line,
+                                 section + "." + key + " must span an odd number of tracks");
+        return {low, high};
+    }
+
+    const std::string& path() const { return path_; }
+
+private:
+    std::string path_;
+    const toml::table& root_;
+};
+
+std::string expand(const std::string& path, std::size_t line, const std::string& text)
+{
+    std::string result;
+    for (std::size_t i = 0; i < text.size();) {
+        if (text[i] != '$') {
+            result += text[i++];
+            continue;
+        }
+        std::size_t end = i + 1;
+        while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_'))
+            ++end;
+        const std::string name = text.substr(i + 1, end - i - 1);
+        const char* value = std::getenv(name.c_str());
+        if (name.empty() || !value || !*value)
+            throw Error::at_line(path, line, "environment variable " + name + " is not set");
+        result += value;
+        i = end;
+    }
+    return result;
+}
+
+}  // namespace
+
+const std::string& Table::layer(const std::string& role) const
+{
+    const auto found = layers.find(role);
+    if (found == layers.end())
+        throw Error::in_file(path, "layer role " + role + " is missing from [layers]");
+    return found->second;
+}
+
+const CellEntry& Table::cell(const std::string& name) const
+{
+    for (const auto& entry : cells)
+        if (entry.name == name)
+            return entry;
+    throw Error::in_file(path, "cell " + name + " is not listed");
+}
+
+std::string Table::schematic_path(const std::string& cell) const
+{
+    std::string relative = schematic;
+    const auto mark = relative.find("{cell}");
+    if (mark != std::string::npos)
+        relative.replace(mark, 6, cell);
+    const auto slash = path.rfind('/');
+    return slash == std::string::npos ? relative : path.substr(0, slash + 1) + relative;
+}
+
+Table read_table(const std::string& path)
+{
+    toml::table root;
+    try {
+        root = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        const auto line = error.source().begin.line;
+        if (line == 0)
+            throw Error::in_file(path, std::string(error.description()));
+        throw Error::at_line(path, line, std::string(error.description()));
+    }
+    const Reader reader(path, root);
+
+    Table table;
+    table.path = path;
+
+    // library
+    const auto& library = reader.table("library");
+    table.library = reader.text(library, "library", "name");
+    table.site = reader.text(library, "library", "site");
+    table.schematic = reader.text(library, "library", "schematic");
+    table.layer_properties = expand(path, reader.node(library, "library", "layer_properties").source().begin.line,
+                                    reader.text(library, "library", "layer_properties"));
+    table.power = reader.text(library, "library", "power");
+    table.ground = reader.text(library, "library", "ground");
+    table.nwell_body = reader.text(library, "library", "nwell_body");
+    table.pwell_body = reader.text(library, "library", "pwell_body");
+
+    // template
+    const auto& shape = reader.table("template");
+    auto& t = table.shape;
+    const auto length = [&](const char* key) { return reader.length(shape, "template", key); };
+    t.site_width = length("site_width");
+    t.height = length("height");
+    t.track_offset = length("track_offset");
+    t.track_pitch = length("track_pitch");
+    t.column_offset = length("column_offset");
+    t.rail_half_width = length("rail_half_width");
+    t.well_edge = length("well_edge");
+    t.well_overhang = length("well_overhang");
+    t.implant_overhang = length("implant_overhang");
+    t.ndiff_bottom = length("ndiff_bottom");
+    t.ndiff_top = length("ndiff_top");
+    t.pdiff_bottom = length("pdiff_bottom");
+    t.pdiff_top = length("pdiff_top");
+    t.poly_margin = length("poly_margin");
+    t.poly_contact_bottom = length("poly_contact_bottom");
+    t.poly_contact_top = length("poly_contact_top");
+    t.npc_bottom = length("npc_bottom");
+    t.npc_top = length("npc_top");
+    t.end_shift = length("end_shift");
+    std::tie(t.input_track_low, t.input_track_high) = reader.tracks(shape, "template", "input_tracks");
+    std::tie(t.output_track_low, t.output_track_high) = reader.tracks(shape, "template", "output_tracks");
+    if (t.height % t.track_pitch != 0 || t.track_offset * 2 != t.track_pitch)
+        throw Error::at_line(path, shape.source().begin.line,
+                             "the height must be whole track pitches with tracks at half a pitch");
+
+    // rules
+    const auto& rules = reader.table("rules");
+    auto& r = table.rules;
+    const auto rule = [&](const char* key) { return reader.length(rules, "rules", key); };
+    r.gate_length = rule("gate_length");
+    r.licon_size = rule("licon_size");
+    r.licon_space = rule("licon_space");
+    r.diff_licon_enclosure = rule("diff_licon_enclosure");
+    r.diff_licon_enclosure_end = rule("diff_licon_enclosure_end");
+    r.poly_licon_enclosure = rule("poly_licon_enclosure");
+    r.poly_licon_enclosure_end = rule("poly_licon_enclosure_end");
+    r.npc_licon_enclosure = rule("npc_licon_enclosure");
+    r.poly_licon_psdm_space = rule("poly_licon_psdm_space");
+    r.li_licon_enclosure_end = rule("li_licon_enclosure_end");
+    r.li_space = rule("li_space");
+    r.li_edge_margin = rule("li_edge_margin");
+    r.mcon_size = rule("mcon_size");
+    r.tap_licon_enclosure_end = rule("tap_licon_enclosure_end");
+    r.implant_tap_enclosure = rule("implant_tap_enclosure");
+    r.tap_length = rule("tap_length");
+
+    // layers
+    const auto& layers = reader.table("layers");
+    for (const auto& [key, value] : layers) {
+        if (!value.is_string())
+            throw Error::at_line(path, value.source().begin.line, "layers." + std::string(key.str()) + " must be a string");
+        table.layers[std::string(key.str())] = value.as_string()->get();
+        table.layer_lines[std::string(key.str())] = value.source().begin.line;
+    }
+
+    // cells
+    const auto* cells = root.get_as<toml::array>("cell");
+    if (!cells || cells->empty())
+        throw Error::in_file(path, "no [[cell]] is listed");
+    for (const auto& node : *cells) {
+        const auto* entry = node.as_table();
+        if (!entry)
+            throw Error::at_line(path, node.source().begin.line, "[[cell]] must be a table");
+        const std::string name = reader.text(*entry, "cell", "name");
+        const std::string kind = reader.text(*entry, "cell", "kind");
+        if (kind != "logic" && kind != "tap" && kind != "fill")
+            throw Error::at_line(path, entry->get("kind")->source().begin.line,
+                                 "cell kind " + kind + " is not logic, tap or fill");
+        for (const auto& other : table.cells)
+            if (other.name == name)
+                throw Error::at_line(path, entry->source().begin.line, "cell " + name + " is listed twice");
+        table.cells.push_back({name, kind, entry->source().begin.line});
+    }
+    return table;
+}
+
+void check_layers(const Table& table, const geom::LayerMap& map)
+{
+    for (const auto& [role, name] : table.layers)
+        if (!map.contains(name))
+            throw Error::at_line(table.path, table.layer_lines.at(role),
+                                 "layer '" + name + "' is not in " + map.source());
+}
+
+}  // namespace ixtrak::cellgen

@@ -1,0 +1,170 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include "ixtrak/cellgen/cdl.hpp"
+#include "ixtrak/cellgen/checks.hpp"
+#include "ixtrak/cellgen/layout.hpp"
+#include "ixtrak/cellgen/table.hpp"
+#include "ixtrak/geom/error.hpp"
+#include "ixtrak/geom/layer_map.hpp"
+
+namespace {
+
+using namespace ixtrak::cellgen;
+using ixtrak::geom::Error;
+using ixtrak::geom::Rect;
+
+const std::string root = IXTRAK_SOURCE_DIR;
+const std::string table_path = root + "/cells/ixtrak_15t.toml";
+
+CellView draw(const Table& table, const std::string& name)
+{
+    return draw_cell(table, read_cdl(table.schematic_path(name)), table.cell(name).kind);
+}
+
+Pin& pin_named(CellView& view, const std::string& name)
+{
+    for (auto& pin : view.pins)
+        if (pin.name == name)
+            return pin;
+    throw std::runtime_error("no pin " + name);
+}
+
+TEST(Layout, EveryCellKeepsTheTemplate)
+{
+    const auto table = read_table(table_path);
+    for (const auto& entry : table.cells) {
+        const auto view = draw(table, entry.name);
+        EXPECT_TRUE(pin_problems(table, view).empty()) << entry.name << ": " << pin_problems(table, view).front();
+        EXPECT_TRUE(implant_problems(table, view).empty()) << entry.name;
+    }
+}
+
+TEST(Layout, InverterPinsAndSize)
+{
+    const auto table = read_table(table_path);
+    auto view = draw(table, "ixtrak_15t__inv_4");
+    EXPECT_EQ(view.width, 1440);
+    const auto& input = pin_named(view, "A").rects.at(0);
+    EXPECT_EQ(input.x0, 155);
+    EXPECT_EQ(input.y0, 1950);
+    EXPECT_EQ(input.y1, 2860);
+    EXPECT_EQ(view.pins.front().name, "A");
+    EXPECT_EQ(view.pins.back().name, "Y");
+}
+
+TEST(PinCheck, JustOffTheVerticalTrack)
+{
+    const auto table = read_table(table_path);
+    auto view = draw(table, "ixtrak_15t__inv_4");
+    auto& rect = pin_named(view, "A").rects.at(0);
+    rect = Rect::make(rect.x0 + 5, rect.y0, rect.x1 + 5, rect.y1);
+    EXPECT_EQ(pin_problems(table, view).size(), 1u);
+}
+
+TEST(PinCheck, JustOffTheHorizontalTrack)
+{
+    const auto table = read_table(table_path);
+    auto view = draw(table, "ixtrak_15t__inv_4");
+    auto& rect = pin_named(view, "Y").rects.at(0);
+    rect = Rect::make(rect.x0, rect.y0 - 5, rect.x1, rect.y1 - 5);
+    EXPECT_EQ(pin_problems(table, view).size(), 1u);
+}
+
+TEST(PinCheck, EvenTrackCountAndShortInput)
+{
+    const auto table = read_table(table_path);
+    auto view = draw(table, "ixtrak_15t__inv_4");
+    auto& output = pin_named(view, "Y").rects.at(0);
+    output = Rect::make(output.x0, output.y0, output.x1, output.y1 - 370);
+    ASSERT_EQ(pin_problems(table, view).size(), 1u);
+    EXPECT_NE(pin_problems(table, view).front().find("even"), std::string::npos);
+
+    output = Rect::make(output.x0, output.y0, output.x1, output.y1 + 370);
+    auto& input = pin_named(view, "A").rects.at(0);
+    input = Rect::make(input.x0, input.y0, input.x1, input.y0 + 170);
+    ASSERT_EQ(pin_problems(table, view).size(), 1u);
+    EXPECT_NE(pin_problems(table, view).front().find("fewer than three"), std::string::npos);
+}
+
+TEST(PinCheck, HalfPitchInY)
+{
+    const auto table = read_table(table_path);
+    auto view = draw(table, "ixtrak_15t__inv_4");
+    auto& input = pin_named(view, "A").rects.at(0);
+    input = Rect::make(input.x0, input.y0 + 185, input.x1, input.y1 + 185);
+    EXPECT_EQ(pin_problems(table, view).size(), 1u);
+}
+
+TEST(ImplantCheck, PolyContactJustInsideAndOutsideTheSpacing)
+{
+    const auto table = read_table(table_path);
+    auto view = draw(table, "ixtrak_15t__inv_4");
+    const auto& psdm = table.layer("psdm");
+    const Coord contact_top = table.shape.poly_contact_top;
+
+    ixtrak::geom::Cell near(view.layout.name());
+    for (const auto& layer : view.layout.layers())
+        for (const auto& rect : view.layout.rects(layer))
+            near.add(layer, layer == psdm && rect.y0 == table.shape.well_edge
+                                ? Rect::make(rect.x0, contact_top + 105, rect.x1, rect.y1)
+                                : rect);
+    view.layout = near;
+    EXPECT_FALSE(implant_problems(table, view).empty());
+
+    ixtrak::geom::Cell far(view.layout.name());
+    for (const auto& layer : view.layout.layers())
+        for (const auto& rect : view.layout.rects(layer))
+            far.add(layer, layer == psdm && rect.y0 == contact_top + 105
+                               ? Rect::make(rect.x0, contact_top + 110, rect.x1, rect.y1)
+                               : rect);
+    view.layout = far;
+    EXPECT_TRUE(implant_problems(table, view).empty());
+}
+
+TEST(Table, UnknownLayerNamesTheTableLine)
+{
+    std::ifstream in(table_path);
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string body = text.str();
+    const std::string from = "met1_label = \"met1.label\"";
+    const auto at = body.find(from);
+    ASSERT_NE(at, std::string::npos);
+    const auto line = std::count(body.begin(), body.begin() + static_cast<long>(at), '\n') + 1;
+    body.replace(at, from.size(), "met1_label = \"met9.label\"");
+
+    const auto folder = std::filesystem::temp_directory_path() / "ixtrak_table_test";
+    std::filesystem::create_directories(folder);
+    const auto path = (folder / "bad_layer.toml").string();
+    std::ofstream(path) << body;
+
+    const auto table = read_table(path);
+    const auto map = ixtrak::geom::LayerMap::load(table.layer_properties);
+    try {
+        check_layers(table, map);
+        FAIL() << "unknown layer accepted";
+    } catch (const Error& error) {
+        const std::string message = error.what();
+        EXPECT_EQ(message.rfind(path + ":" + std::to_string(line) + ": layer 'met9.label'", 0), 0u) << message;
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(Table, MissingKeyFails)
+{
+    const auto folder = std::filesystem::temp_directory_path() / "ixtrak_table_missing";
+    std::filesystem::create_directories(folder);
+    const auto path = (folder / "short.toml").string();
+    std::ofstream(path) << "[library]\nname = \"x\"\n";
+    EXPECT_THROW(read_table(path), Error);
+    std::filesystem::remove_all(folder);
+}
+
+}  // namespace

@@ -1,0 +1,4 @@
+* ixtrak_15t__fill_1: filler
+.SUBCKT ixtrak_15t__fill_1 VGND VNB VPB VPWR
+*.PININFO VGND:I VNB:I VPB:I VPWR:I
+.ENDS

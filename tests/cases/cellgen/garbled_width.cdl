@@ -1,0 +1,5 @@
+* garbled width
+.SUBCKT garbled A Y VGND VNB
+
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=2.6x L=0.15
+.ENDS

@@ -1,0 +1,4 @@
+* off grid
+.SUBCKT offgrid A Y VGND VNB
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=2.6013 L=0.15
+.ENDS
