@@ -37,6 +37,8 @@ std::vector<std::string> pin_problems(const Table& table, const CellView& view)
     for (const auto& pin : view.pins) {
         if (pin.lef_layer != "li1")
             continue;
+        if (pin.rects.empty())
+            problems.push_back(view.layout.name() + " " + pin.name + ": no rectangle");
         for (const auto& rect : pin.rects) {
             const std::string name = where(view.layout.name(), pin.name, rect);
             const Coord centre_x = (rect.x0 + rect.x1) / 2;
@@ -77,6 +79,8 @@ std::vector<std::string> implant_problems(const Table& table, const CellView& vi
     for (const auto& licon : licons) {
         if (std::none_of(polys.begin(), polys.end(), [&](const Rect& poly) { return overlaps(poly, licon); }))
             continue;
+        if (implants.empty())
+            problems.push_back(where(layout.name(), "poly contact", licon) + ": no psdm is drawn to check against");
         for (const auto& implant : implants) {
             const double gap = distance(licon, implant);
             if (gap < static_cast<double>(table.rules.poly_licon_psdm_space))

@@ -128,6 +128,43 @@ TEST(ImplantCheck, PolyContactJustInsideAndOutsideTheSpacing)
     EXPECT_TRUE(implant_problems(table, view).empty());
 }
 
+TEST(ImplantCheck, MissingPsdmFails)
+{
+    const auto table = read_table(table_path);
+    auto view = draw(table, "ixtrak_15t__inv_4");
+    ixtrak::geom::Cell stripped(view.layout.name());
+    for (const auto& layer : view.layout.layers())
+        if (layer != table.layer("psdm"))
+            for (const auto& rect : view.layout.rects(layer))
+                stripped.add(layer, rect);
+    view.layout = stripped;
+    EXPECT_EQ(implant_problems(table, view).size(), 1u);
+}
+
+TEST(PinCheck, PinWithoutRectangleFails)
+{
+    const auto table = read_table(table_path);
+    auto view = draw(table, "ixtrak_15t__inv_4");
+    pin_named(view, "Y").rects.clear();
+    EXPECT_EQ(pin_problems(table, view).size(), 1u);
+}
+
+TEST(Table, GarbledLineNamesTheLine)
+{
+    const auto folder = std::filesystem::temp_directory_path() / "ixtrak_table_garbled";
+    std::filesystem::create_directories(folder);
+    const auto path = (folder / "garbled.toml").string();
+    std::ofstream(path) << "[library]\nname = \"x\"\nsite = = 3\n";
+    try {
+        read_table(path);
+        FAIL() << "garbled table accepted";
+    } catch (const Error& error) {
+        const std::string message = error.what();
+        EXPECT_EQ(message.rfind(path + ":3: ", 0), 0u) << message;
+    }
+    std::filesystem::remove_all(folder);
+}
+
 TEST(Table, UnknownLayerNamesTheTableLine)
 {
     std::ifstream in(table_path);

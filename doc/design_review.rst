@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second review of the plan and the specification, and T1 from the first sign-off run of the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 25 25
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - high
+     - The n diffusion started 0.135 above the bottom edge and poly.8 adds 0.13 of endcap, so two rows sharing a rail put gate ends 0.01 apart against poly.2 (0.21).
+     - n diffusion from y = 0.235, p diffusion to y = 5.315, poly 0.105 inside the top and bottom edges.
+     - signoff abutment, rows sharing rails, on inv_4, tap_1 and fill_1; routed drc once the proof block exists.
+   * - R2
+     - high
+     - A poly contact must keep 0.19 from n diffusion (licon.14) and 0.235 from p diffusion (Magic's licon.9 with psdm.5a). A middle band of 0.55 put the contact 0.19 from the p diffusion.
+     - A middle band of at least 0.595. S1 moved the contact further down within it.
+     - signoff drc (Magic) on inv_4.
+   * - R3
+     - high
+     - Nwell stopped at the side edges, so a cell at a row end had 0.135 of nwell around its p diffusion against diff/tap.8 (0.18), and tap_1's n tap broke diff/tap.10.
+     - Nwell reaches 0.19 past both side edges and the top edge.
+     - signoff drc with each cell between taps, and signoff abutment; routed drc at the row ends once the proof block exists.
+   * - R4
+     - high
+     - CI planned at 30 minutes on 8 cores adds up to 70 to 105 minutes on 2 cores, against the 60-minute limit.
+     - Plan on 2 cores, print nproc and step times, narrow fault builds, load models once per cell and corner.
+     - .ci/run prints nproc and the time of each step; a run under taskset -c 0,1 is given with each landing.
+   * - R5
+     - high
+     - Datasheets made from the report of ``signoff run`` cannot equal the committed copies, because that report comes later and is emptied at each run.
+     - Datasheets use only what ``make`` produces.
+     - Not built yet (roadmap:views:datasheets). signoff rebuilt on doc/datasheets/ once they exist.
+   * - R6
+     - medium
+     - The pin-access count is not a check of ``signoff``, so ``fails = "pin_access"`` is refused, and a fault without a build changes nothing in build/.
+     - Each fault has its own build; pin_off_track is an entry with a command and says.
+     - Not built yet (the roadmap:faults rows). signoff faults once the entries exist.
+   * - R7
+     - medium
+     - A pin moved 0.185 in y still covers two tracks, so a count of two distinct tracks passes it.
+     - The planted fault moves pins 0.24 in x. The y case becomes a listed miss of the count's tests.
+     - The generator's pin check, cellgen test PinCheck.HalfPitchInY, and the check that cellgen runs on every cell before it writes. The count's own case is not written yet (roadmap:pin_access:count).
+   * - R8
+     - medium
+     - The KLayout deck has no poly.4 to poly.7, gives m1.4 no number and names 0.005 as m1.4a, so a lookup by name failed or took 0.005 by prefix.
+     - One named source per rule, matched exactly, with m1.4 and m1.5 through a written alias to Magic's met1.4 and met1.5.
+     - Not built yet. The rule values stand in the library table until the geometry core reads them from the kit (roadmap:geom:rule_set).
+   * - R9
+     - medium
+     - An odd finger count puts a drain at the end of a diffusion 0.115 from the side edge, against difftap.3 with a neighbour.
+     - Every stage has an even finger count and stages never share a contact column.
+     - cellgen refuses any other finger count; signoff drc and abutment on inv_4.
+   * - R10
+     - low
+     - ``tapcell -distance 14`` places taps 28 um apart, staggered by 14 um between rows, not 14 um apart.
+     - Text corrected; LU.2 and LU.3 still hold with about 1 um of margin.
+     - Not built yet. signoff routed drc (Magic latch-up rules) on the proof block.
+   * - S1
+     - high
+     - The plan's poly contact at y = 2.365 to 2.535 lies 0.055 from the drawn psdm at 2.59, where licon.9 needs 0.11. Magic infers the implant from the diffusion and the KLayout deck has no licon.9, so the violation passes. A trial inv_4 with the plan's contact passed ``signoff run --only drc`` while a KLayout separation check of poly licon against drawn psdm found the 0.055 gap.
+     - Poly contacts at y = 2.31 to 2.48, npc from 2.21 to 2.58, n diffusion band to 2.12.
+     - cellgen's implant check on every cell before it writes, with cellgen test ImplantCheck.PolyContactJustInsideAndOutsideTheSpacing (0.105 fails, 0.11 passes).
+   * - S2
+     - medium
+     - The planned pin-access count identifies access points by master pin and point, so the N and FS instances of a cell pool their points. A pin reachable on one track in each orientation shows two and passes.
+     - Count each orientation separately and judge the worst one.
+     - Not built yet. The rule stands in doc/library.rst and on roadmap:pin_access:count.
+   * - S3
+     - medium
+     - In inv_16 one poly contact at the input column feeds eight fingers. About 36 fF of gate through 152 ohm of contact and about 70 ohm per finger of strip adds roughly 12 ps on average, which a capacitance-only extraction leaves out of both Liberty and its re-simulation. Worked by hand only, not simulated.
+     - Stages above two fingers get gate contacts along the middle band and drain buses joined past the last finger; one delay is checked with wiring resistance.
+     - Not built yet. The rule stands in doc/library.rst and on roadmap:cells:inv_16.
+   * - T1
+     - medium
+     - tap_1 with psdm over its whole lower half and nsdm over its upper half met its neighbours' implants at a corner, breaking nsdm.1, nsdm.2, psdm.1 and psdm.2 of the KLayout deck, alone between taps and in every abutment. Found by the first ``signoff run`` of a trial layout.
+     - tap_1's implants cover only its taps, and a band of the logic implant reaches 0.19 either side of each edge, as it does in the logic cells.
+     - signoff drc and abutment on tap_1 beside inv_4 and fill_1.
