@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second review of the plan and the specification, and T1 from the first sign-off run of the cells.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, and T1 from the first sign-off run of the cells.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - Not built yet. The rule stands in doc/library.rst and on roadmap:pin_access:count.
    * - S3
      - medium
-     - In inv_16 one poly contact at the input column feeds eight fingers. About 36 fF of gate through 152 ohm of contact and about 70 ohm per finger of strip adds roughly 12 ps on average, which a capacitance-only extraction leaves out of both Liberty and its re-simulation. Worked by hand only, not simulated.
+     - In inv_16 one poly contact at the input column feeds eight fingers. About 36 fF of gate through 152 ohm of contact and about 70 ohm per finger of strip adds roughly 12 ps on average, which a capacitance-only extraction leaves out of both Liberty and its re-simulation. These figures are the review's estimate and have not been simulated here.
      - Stages above two fingers get gate contacts along the middle band and drain buses joined past the last finger; one delay is checked with wiring resistance.
      - Not built yet. The rule stands in doc/library.rst and on roadmap:cells:inv_16.
    * - T1
