@@ -65,15 +65,9 @@ std::vector<std::string> pin_problems(const Table& table, const CellView& view)
 std::vector<std::string> implant_problems(const Table& table, const CellView& view)
 {
     const auto& layout = view.layout;
-    const auto rects = [&](const std::string& role) {
-        const auto& name = table.layer(role);
-        const auto& layers = layout.layers();
-        static const std::vector<Rect> none;
-        return std::find(layers.begin(), layers.end(), name) == layers.end() ? none : layout.rects(name);
-    };
-    const auto licons = rects("licon");
-    const auto polys = rects("poly");
-    const auto implants = rects("psdm");
+    const auto& licons = layout.rects(table.layer("licon"));
+    const auto& polys = layout.rects(table.layer("poly"));
+    const auto& implants = layout.rects(table.layer("psdm"));
 
     std::vector<std::string> problems;
     for (const auto& licon : licons) {

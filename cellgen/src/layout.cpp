@@ -163,14 +163,28 @@ Stage find_stage(const Table& table, const Subckt& schematic)
         if (device->width % (device->fingers * geom::grid_nm) != 0)
             fail(*device, "W/nf is off the 0.005 um grid");
     }
-    if (nfet->fingers != pfet->fingers)
-        fail(*pfet, "the nfet and pfet must have equal finger counts");
 
     const auto& ports = schematic.ports;
     for (const auto& net : {nfet->gate, nfet->drain})
         if (std::find(ports.begin(), ports.end(), net) == ports.end())
             fail(*nfet, "net " + net + " must be a port");
     return {nfet, pfet};
+}
+
+// pins in the schematic's port order
+void order_pins(CellView& view, const Subckt& schematic)
+{
+    std::vector<Pin> pins;
+    for (const auto& port : schematic.ports) {
+        const auto found = std::find_if(view.pins.begin(), view.pins.end(),
+                                        [&](const Pin& pin) { return pin.name == port; });
+        if (found == view.pins.end())
+            throw Error::at_line(schematic.path, schematic.line, "port " + port + " is not drawn in this cell");
+        pins.push_back(*found);
+    }
+    if (pins.size() != view.pins.size())
+        throw Error::at_line(schematic.path, schematic.line, "the cell draws ports that the schematic lacks");
+    view.pins = pins;
 }
 
 CellView draw_logic(const Table& table, const Subckt& schematic)
@@ -273,25 +287,9 @@ CellView draw_logic(const Table& table, const Subckt& schematic)
         drawing.rect("mcon", x - mcon_half, top - mcon_half, x + mcon_half, top + mcon_half);
     }
 
-    // pins in port order
     auto& view = drawing.view();
-    std::vector<Pin> pins;
-    for (const auto& port : schematic.ports) {
-        if (port == input) {
-            pins.push_back({port, "INPUT", "SIGNAL", "li1", {input_pin}});
-            continue;
-        }
-        if (port == output) {
-            pins.push_back({port, "OUTPUT", "SIGNAL", "li1", {output_pin}});
-            continue;
-        }
-        const auto found = std::find_if(view.pins.begin(), view.pins.end(),
-                                        [&](const Pin& pin) { return pin.name == port; });
-        if (found == view.pins.end())
-            throw Error::at_line(schematic.path, schematic.line, "port " + port + " is not drawn");
-        pins.push_back(*found);
-    }
-    view.pins = pins;
+    view.pins.push_back({input, "INPUT", "SIGNAL", "li1", {input_pin}});
+    view.pins.push_back({output, "OUTPUT", "SIGNAL", "li1", {output_pin}});
     view.logic.push_back({output, "~" + input});
     return view;
 }
@@ -348,32 +346,15 @@ CellView draw_fill(const Table& table, const Subckt& schematic)
     return drawing.view();
 }
 
-// ports of a cell without devices, in schematic order
-void order_pins(CellView& view, const Subckt& schematic)
-{
-    std::vector<Pin> pins;
-    for (const auto& port : schematic.ports) {
-        const auto found = std::find_if(view.pins.begin(), view.pins.end(),
-                                        [&](const Pin& pin) { return pin.name == port; });
-        if (found == view.pins.end())
-            throw Error::at_line(schematic.path, schematic.line, "port " + port + " is not drawn in this cell");
-        pins.push_back(*found);
-    }
-    if (pins.size() != view.pins.size())
-        throw Error::at_line(schematic.path, schematic.line, "the cell draws ports that the schematic lacks");
-    view.pins = pins;
-}
-
 }  // namespace
 
 CellView draw_cell(const Table& table, const Subckt& schematic, const std::string& kind)
 {
-    if (kind == "logic")
-        return draw_logic(table, schematic);
-
-    if (!schematic.devices.empty())
+    if (kind != "logic" && !schematic.devices.empty())
         throw Error::at_line(schematic.path, schematic.devices.front().line, "a " + kind + " cell has no devices");
-    CellView view = kind == "tap" ? draw_tap(table, schematic) : draw_fill(table, schematic);
+    CellView view = kind == "logic" ? draw_logic(table, schematic)
+                    : kind == "tap" ? draw_tap(table, schematic)
+                                    : draw_fill(table, schematic);
     order_pins(view, schematic);
     return view;
 }
