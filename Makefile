@@ -4,19 +4,27 @@ PYTHON ?= /usr/bin/python3
 JOBS ?= $(shell nproc)
 
 build := build
-cmake_build := $(build)/cmake
-cellgen := $(cmake_build)/cellgen/ixtrak_cellgen
+# a fault copy configures its own folder here by a relative path, because a copied
+# CMakeCache.txt still names the original tree
+CMAKE_BUILD ?= $(build)/cmake
+cellgen := $(CMAKE_BUILD)/cellgen/ixtrak_cellgen
 venv := $(build)/venv
 
-.PHONY: all tools views test
+.PHONY: all configure tools generator views test
 
-all: views
+all: tools views
 
-tools:
-	cmake -S . -B $(cmake_build) -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(cmake_build) -j $(JOBS)
+configure:
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 
-views: tools
+tools: configure
+	cmake --build $(CMAKE_BUILD) -j $(JOBS)
+
+# the geometry core and the generator alone, without the unit tests
+generator: configure
+	cmake --build $(CMAKE_BUILD) -j $(JOBS) --target ixtrak_cellgen
+
+views: generator
 	$(cellgen) cells/ixtrak_15t.toml $(build)
 
 $(venv)/installed: requirements.txt
@@ -25,8 +33,8 @@ $(venv)/installed: requirements.txt
 	touch $@
 
 # signoff/pending is printed whatever the verdict
-test: views $(venv)/installed
-	ctest --test-dir $(cmake_build) --output-on-failure
+test: all $(venv)/installed
+	ctest --test-dir $(CMAKE_BUILD) --output-on-failure
 	$(venv)/bin/pytest -q tests
 	status=0; signoff run signoff/ixtrak_15t.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, and T1 from the first sign-off run of the cells.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, T1 from the first sign-off run of the cells, and T2 to T4 from building the geometry core's rule set and Magic writer.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - medium
      - The KLayout deck has no poly.4 to poly.7, gives m1.4 no number and names 0.005 as m1.4a, so a lookup by name failed or took 0.005 by prefix.
      - One named source per rule, matched exactly, with m1.4 and m1.5 through a written alias to Magic's met1.4 and met1.5.
-     - Not built yet. The rule values stand in the library table until the geometry core reads them from the kit (roadmap:geom:rule_set).
+     - geom tests RuleSet.LongerNameNeverAnswersShorter (m1.4a never answers m1.4), RuleSet.OutputWithoutNumberHasNoValue and RuleSet.KitKlayoutM1_4HasNoValue (m1.4 of the deck of sign-off has no number and fails), RuleSet.AbsentRuleFailsNamingIt and RuleSet.UnknownRuleFailsNamingIt, RuleSet.MatchesWholeNameInParentheses, and RuleSet.KitMagicRules (m1.4 and m1.5 through met1.4 and met1.5 of the kit's Magic file).
    * - R9
      - medium
      - An odd finger count puts a drain at the end of a diffusion 0.115 from the side edge, against difftap.3 with a neighbour.
@@ -82,3 +82,18 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - tap_1 with psdm over its whole lower half and nsdm over its upper half met its neighbours' implants at a corner, breaking nsdm.1, nsdm.2, psdm.1 and psdm.2 of the KLayout deck, alone between taps and in every abutment. Found by the first ``signoff run`` of a trial layout.
      - tap_1's implants cover only its taps, and a band of the logic implant reaches 0.19 either side of each edge, as it does in the logic cells.
      - signoff drc and abutment on tap_1 beside inv_4 and fill_1.
+   * - T2
+     - low
+     - The kit's Magic technology file leaves the messages of capm.7 and cap2m.7 without a closing quote (sky130A.tech lines 4769 and 4792), so a reader that refused every open quote could not read the file at all.
+     - An open quote runs to the end of its statement and fails the load only when a source asks for that statement's rule.
+     - geom tests RuleSet.OpenQuoteOfRequestedRuleFails and RuleSet.OpenQuoteOfOtherRuleIsSkipped, and RuleSet.KitMagicRules on the kit's file.
+   * - T3
+     - medium
+     - No kit file gives licon.9 (0.11) by itself. Magic holds it only as "licon.9 + psdm.5a" (0.235), and neither KLayout deck codes it, so a search by exact name finds nothing.
+     - licon.9 is Magic's sum less the psdm enclosure that Magic names psd.5a (0.125), written as such in the [rules] table.
+     - geom tests RuleSet.LessSubtractsOtherRule and RuleSet.LessOfAbsentRuleFails; cellgen's implant check reads licon.9 from the rule set.
+   * - T4
+     - medium
+     - Magic grows nsdm, psdm and npc back from its own types when it writes GDS. A .mag of inv_4 with the derived types alone gave 2.20 um2 of nsdm where the drawn implant is 4.00 um2, and lost the drawn npc reaching the cell edge.
+     - The Magic writer puts the drawn implants, npc and areaid.standardc into the .mag as mask hints.
+     - tests/test_mag_writer.py, with a case that drops the nsdm hint and must see the difference.

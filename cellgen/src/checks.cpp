@@ -29,10 +29,11 @@ double distance(const Rect& a, const Rect& b)
 
 }  // namespace
 
-std::vector<std::string> pin_problems(const Table& table, const CellView& view)
+std::vector<std::string> pin_problems(const Table& table, const geom::RuleSet& rules, const CellView& view)
 {
     const auto& t = table.shape;
-    const Coord half = table.rules.licon_size / 2;
+    const Coord pin_width = rules.at("li.1");
+    const Coord half = pin_width / 2;
     std::vector<std::string> problems;
     for (const auto& pin : view.pins) {
         if (pin.lef_layer != "li1")
@@ -44,8 +45,8 @@ std::vector<std::string> pin_problems(const Table& table, const CellView& view)
             const Coord centre_x = (rect.x0 + rect.x1) / 2;
             const Coord low = rect.y0 + half - t.track_offset;
             const Coord high = rect.y1 - half - t.track_offset;
-            if (rect.width() != table.rules.licon_size)
-                problems.push_back(name + ": width is not " + geom::format_um(table.rules.licon_size));
+            if (rect.width() != pin_width)
+                problems.push_back(name + ": width is not " + geom::format_um(pin_width));
             if ((centre_x - t.column_offset) % t.site_width != 0)
                 problems.push_back(name + ": centre is off the vertical tracks");
             if (low % t.track_pitch != 0 || high % t.track_pitch != 0 || high < low) {
@@ -62,7 +63,7 @@ std::vector<std::string> pin_problems(const Table& table, const CellView& view)
     return problems;
 }
 
-std::vector<std::string> implant_problems(const Table& table, const CellView& view)
+std::vector<std::string> implant_problems(const Table& table, const geom::RuleSet& rules, const CellView& view)
 {
     const auto& layout = view.layout;
     const auto& licons = layout.rects(table.layer("licon"));
@@ -77,7 +78,7 @@ std::vector<std::string> implant_problems(const Table& table, const CellView& vi
             problems.push_back(where(layout.name(), "poly contact", licon) + ": no psdm is drawn to check against");
         for (const auto& implant : implants) {
             const double gap = distance(licon, implant);
-            if (gap < static_cast<double>(table.rules.poly_licon_psdm_space))
+            if (gap < static_cast<double>(rules.at("licon.9")))
                 problems.push_back(where(layout.name(), "poly contact", licon) + ": " +
                                    geom::format_um(static_cast<Coord>(std::floor(gap))) + " from psdm");
         }

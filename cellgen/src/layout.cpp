@@ -4,6 +4,7 @@
 #include <set>
 
 #include "ixtrak/geom/error.hpp"
+#include "ixtrak/geom/mosfet.hpp"
 
 namespace ixtrak::cellgen {
 
@@ -12,14 +13,11 @@ namespace {
 using geom::Error;
 using geom::Label;
 using geom::Rect;
+using geom::RuleSet;
+using geom::Span;
 
 const std::string nfet_model = "sky130_fd_pr__nfet_01v8";
 const std::string pfet_model = "sky130_fd_pr__pfet_01v8";
-
-struct Span {
-    Coord low;
-    Coord high;
-};
 
 class Drawing {
 public:
@@ -76,49 +74,39 @@ void draw_frame(Drawing& drawing, const Table& table)
     drawing.rect("nwell", -t.well_overhang, t.well_edge, width + t.well_overhang, t.height + t.well_overhang);
 }
 
+// half the implant spacing, so that implants of cells sharing a rail merge
+Coord implant_overhang(const RuleSet& rules)
+{
+    return rules.at("nsdm.1") / 2;
+}
+
 // implants of a logic cell or filler, full width and past the top and bottom edges
-void draw_implants(Drawing& drawing, const Table& table)
+void draw_implants(Drawing& drawing, const Table& table, const RuleSet& rules)
 {
     const auto& t = table.shape;
     const Coord width = drawing.view().width;
-    drawing.rect("nsdm", 0, -t.implant_overhang, width, t.well_edge);
-    drawing.rect("psdm", 0, t.well_edge, width, t.height + t.implant_overhang);
+    drawing.rect("nsdm", 0, -implant_overhang(rules), width, t.well_edge);
+    drawing.rect("psdm", 0, t.well_edge, width, t.height + implant_overhang(rules));
 }
 
 // body ports of cells without ties, labelled on the substrate and the well
-void draw_bodies(Drawing& drawing, const Table& table)
+void draw_bodies(Drawing& drawing, const Table& table, const RuleSet& rules)
 {
     const auto& t = table.shape;
-    const auto& r = table.rules;
     const Coord x = t.column_x(0);
-    const Coord half = r.mcon_size / 2;
+    const Coord size = rules.at("mcon.1");
+    const Coord half = size / 2;
     const Coord width = drawing.view().width;
 
-    drawing.rect("pwell_pin", x - half, 0, x + half, r.mcon_size);
+    drawing.rect("pwell_pin", x - half, 0, x + half, size);
     drawing.label("pwell_label", table.pwell_body, x, half);
-    drawing.rect("nwell_pin", x - half, t.height - r.mcon_size, x + half, t.height);
+    drawing.rect("nwell_pin", x - half, t.height - size, x + half, t.height);
     drawing.label("nwell_label", table.nwell_body, x, t.height - half);
 
     auto& pins = drawing.view().pins;
-    pins.push_back({table.pwell_body, "INOUT", "GROUND", "pwell", {Rect::make(x - half, 0, x + half, r.mcon_size)}});
+    pins.push_back({table.pwell_body, "INOUT", "GROUND", "pwell", {Rect::make(x - half, 0, x + half, size)}});
     pins.push_back({table.nwell_body, "INOUT", "POWER", "nwell",
                     {Rect::make(-t.well_overhang, t.well_edge, width + t.well_overhang, t.height + t.well_overhang)}});
-}
-
-// as many contacts as fit in [low, high], centred on the grid
-std::vector<Coord> contact_rows(const Rules& r, Span span)
-{
-    std::vector<Coord> rows;
-    if (span.high - span.low < r.licon_size)
-        return rows;
-    const Coord pitch = r.licon_size + r.licon_space;
-    const auto count = (span.high - span.low - r.licon_size) / pitch + 1;
-    const Coord used = count * r.licon_size + (count - 1) * r.licon_space;
-    Coord start = span.low + (span.high - span.low - used) / 2;
-    start -= start % geom::grid_nm;
-    for (Coord i = 0; i < count; ++i)
-        rows.push_back(start + i * pitch);
-    return rows;
 }
 
 struct Stage {
@@ -156,7 +144,7 @@ Stage find_stage(const Table& table, const Subckt& schematic)
     if (pfet->source != table.power || pfet->body != table.nwell_body)
         fail(*pfet, "the pfet must have source " + table.power + " and body " + table.nwell_body);
     for (const Device* device : {nfet, pfet}) {
-        if (device->length != table.rules.gate_length)
+        if (device->length != table.shape.gate_length)
             fail(*device, "L must equal the template's gate length");
         if (device->fingers != 2)
             fail(*device, "nf must be 2: wider stages are not drawn yet");
@@ -187,103 +175,101 @@ void order_pins(CellView& view, const Subckt& schematic)
     view.pins = pins;
 }
 
-CellView draw_logic(const Table& table, const Subckt& schematic)
+CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& schematic)
 {
     const auto& t = table.shape;
-    const auto& r = table.rules;
     const Stage stage = find_stage(table, schematic);
     const int fingers = stage.nfet->fingers;
-    const Coord nfinger = stage.nfet->width / fingers;
-    const Coord pfinger = stage.pfet->width / fingers;
     const Coord width = (fingers + 1) * t.site_width;
-    const Coord half = r.licon_size / 2;
-
-    const Coord ndiff_top = t.ndiff_bottom + nfinger;
-    const Coord pdiff_bottom = t.pdiff_top - pfinger;
-    if (ndiff_top > t.ndiff_top)
-        throw Error::at_line(schematic.path, stage.nfet->line, "nfet finger is wider than the n diffusion band");
-    if (pdiff_bottom < t.pdiff_bottom)
-        throw Error::at_line(schematic.path, stage.pfet->line, "pfet finger is wider than the p diffusion band");
+    const Coord contact = rules.at("licon.1");
+    const Coord half = contact / 2;
+    const Coord li_end = rules.at("li.5");
+    const Coord li_space = rules.at("li.3");
+    const Coord li_margin = li_space / 2;
+    const Coord poly_margin = rules.at("poly.2") / 2;
 
     Drawing drawing(table, schematic.name, width);
     draw_frame(drawing, table);
-    draw_implants(drawing, table);
-    draw_bodies(drawing, table);
+    draw_implants(drawing, table, rules);
+    draw_bodies(drawing, table, rules);
 
-    // contact columns, end sources moved inward
-    std::vector<Coord> columns;
-    for (int i = 0; i <= fingers; ++i)
-        columns.push_back(t.column_x(i));
-    columns.front() += t.end_shift;
-    columns.back() -= t.end_shift;
-
-    // diffusion
-    const Coord diff_left = columns.front() - half - r.diff_licon_enclosure;
-    const Coord diff_right = columns.back() + half + r.diff_licon_enclosure;
-    drawing.rect("diff", diff_left, t.ndiff_bottom, diff_right, ndiff_top);
-    drawing.rect("diff", diff_left, pdiff_bottom, diff_right, t.pdiff_top);
-
-    // gates and the gate strip, contacted in the input column
-    const Coord gate_half = r.gate_length / 2;
-    for (int g = 1; g <= fingers; ++g)
-        drawing.rect("poly", g * t.site_width - gate_half, t.poly_margin, g * t.site_width + gate_half,
-                     t.height - t.poly_margin);
-    const Coord input_x = t.column_x(0);
-    drawing.rect("poly", input_x - half - r.poly_licon_enclosure, t.poly_contact_bottom - r.poly_licon_enclosure_end,
-                 fingers * t.site_width + gate_half, t.poly_contact_top + r.poly_licon_enclosure_end);
-    drawing.rect("licon", input_x - half, t.poly_contact_bottom, input_x + half, t.poly_contact_top);
-    drawing.rect("npc", 0, t.npc_bottom, input_x + half + r.npc_licon_enclosure, t.npc_top);
-
-    // input pin
+    // pins: input in the left column, output on the first drain column
     const std::string& input = stage.nfet->gate;
+    const Coord input_x = t.column_x(0);
     const Rect input_pin = Rect::make(input_x - half, t.track_y(t.input_track_low) - half, input_x + half,
                                       t.track_y(t.input_track_high) + half);
-    drawing.rect("li", input_pin.x0, input_pin.y0, input_pin.x1, input_pin.y1);
-    drawing.rect("li_pin", input_pin.x0, input_pin.y0, input_pin.x1, input_pin.y1);
-    drawing.label("li_label", input, input_x, t.track_y((t.input_track_low + t.input_track_high) / 2));
-
-    // output pin on the drain column
     const std::string& output = stage.nfet->drain;
     const Coord output_x = t.column_x(1);
     const Rect output_pin = Rect::make(output_x - half, t.track_y(t.output_track_low) - half, output_x + half,
                                        t.track_y(t.output_track_high) + half);
+
+    // s/d contacts stay inside the output pin and clear of the input pin
+    const Coord open_low = 0;
+    const Coord open_high = t.height;
+    std::vector<Span> nlimits(fingers + 1, Span{open_low, open_high});
+    std::vector<Span> plimits(fingers + 1, Span{open_low, open_high});
+    for (int i = 0; i <= fingers; ++i) {
+        if (i % 2 == 1) {
+            nlimits[i].low = output_pin.y0 + li_end;
+            plimits[i].high = output_pin.y1 - li_end;
+        } else if (i == 0) {
+            nlimits[i].high = input_pin.y0 - li_space - li_end;
+            plimits[i].low = input_pin.y1 + li_space + li_end;
+        }
+    }
+
+    // the nfet draws the shared gate strip and its contact in the input column
+    const Span gate_contact{t.poly_contact_bottom, t.poly_contact_bottom + contact};
+    const auto fold = [&](const Device& device, Coord outer_edge, Coord poly_end, std::vector<int> contacted,
+                          std::vector<Span> limits) {
+        try {
+            return geom::fold({fingers, device.width, device.length, t.column_x(0), t.site_width, outer_edge, poly_end,
+                               gate_contact, std::move(contacted), std::move(limits)},
+                              rules);
+        } catch (const Error& error) {
+            throw Error::at_line(schematic.path, device.line, error.what());
+        }
+    };
+    const auto nfet = fold(*stage.nfet, t.ndiff_bottom, poly_margin, {0}, nlimits);
+    const auto pfet = fold(*stage.pfet, t.pdiff_top, t.height - poly_margin, {}, plimits);
+    if (nfet.diffusion.y1 > t.ndiff_top)
+        throw Error::at_line(schematic.path, stage.nfet->line, "nfet finger is wider than the n diffusion band");
+    if (pfet.diffusion.y0 < t.pdiff_bottom)
+        throw Error::at_line(schematic.path, stage.pfet->line, "pfet finger is wider than the p diffusion band");
+
+    // devices
+    for (const auto* device : {&nfet, &pfet}) {
+        const Rect& diffusion = device->diffusion;
+        drawing.rect("diff", diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1);
+        for (const Rect& gate : device->gates)
+            drawing.rect("poly", gate.x0, gate.y0, gate.x1, gate.y1);
+        for (const auto& column : device->contacts)
+            for (const Rect& licon : column)
+                drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
+    }
+    drawing.rect("poly", nfet.strip.x0, nfet.strip.y0, nfet.strip.x1, nfet.strip.y1);
+    const Coord npc_enclosure = rules.at("licon.15");
+    for (const Rect& licon : nfet.gate_contacts) {
+        drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
+        drawing.rect("npc", 0, licon.y0 - npc_enclosure, licon.x1 + npc_enclosure, licon.y1 + npc_enclosure);
+    }
+
+    // pins
+    drawing.rect("li", input_pin.x0, input_pin.y0, input_pin.x1, input_pin.y1);
+    drawing.rect("li_pin", input_pin.x0, input_pin.y0, input_pin.x1, input_pin.y1);
+    drawing.label("li_label", input, input_x, t.track_y((t.input_track_low + t.input_track_high) / 2));
     drawing.rect("li", output_pin.x0, output_pin.y0, output_pin.x1, output_pin.y1);
     drawing.rect("li_pin", output_pin.x0, output_pin.y0, output_pin.x1, output_pin.y1);
     drawing.label("li_label", output, output_x, t.track_y((t.output_track_low + t.output_track_high) / 2));
 
-    // s/d contacts and straps
-    const Coord end = r.diff_licon_enclosure_end;
-    const Coord strap_end = r.li_licon_enclosure_end;
-    for (int i = 0; i <= fingers; ++i) {
-        const Coord x = columns[i];
-        Span n{t.ndiff_bottom + end, ndiff_top - end};
-        Span p{pdiff_bottom + end, t.pdiff_top - end};
-        const bool drain = i % 2 == 1;
-        if (drain) {
-            n.low = std::max(n.low, output_pin.y0 + strap_end);
-            p.high = std::min(p.high, output_pin.y1 - strap_end);
-        } else if (i == 0) {
-            n.high = std::min(n.high, input_pin.y0 - r.li_space - strap_end);
-            p.low = std::max(p.low, input_pin.y1 + r.li_space + strap_end);
-        }
-        const auto nrows = contact_rows(r, n);
-        const auto prows = contact_rows(r, p);
-        if (nrows.empty() || prows.empty())
-            throw Error::at_line(schematic.path, stage.nfet->line,
-                                 "no room for a contact in column " + std::to_string(i));
-        for (const Coord y : nrows)
-            drawing.rect("licon", x - half, y, x + half, y + r.licon_size);
-        for (const Coord y : prows)
-            drawing.rect("licon", x - half, y, x + half, y + r.licon_size);
-        if (drain)
-            continue;
-
-        // source straps to the rails
-        const Coord mcon_half = r.mcon_size / 2;
-        drawing.li_obstruction(x - half, r.li_edge_margin, x + half, nrows.back() + r.licon_size + strap_end);
+    // source straps to the rails
+    const Coord mcon_half = rules.at("mcon.1") / 2;
+    const Coord top = t.track_y(t.track_count() - 1);
+    for (int i = 0; i <= fingers; i += 2) {
+        const Coord x = nfet.columns[i];
+        drawing.li_obstruction(x - half, li_margin, x + half, nfet.contacts[i].back().y1 + li_end);
         drawing.rect("mcon", x - mcon_half, t.track_y(0) - mcon_half, x + mcon_half, t.track_y(0) + mcon_half);
-        drawing.li_obstruction(x - half, prows.front() - strap_end, x + half, t.height - r.li_edge_margin);
-        const Coord top = t.track_y(t.track_count() - 1);
+        drawing.li_obstruction(x - half, pfet.contacts[i].front().y0 - li_end, x + half, t.height - li_margin);
         drawing.rect("mcon", x - mcon_half, top - mcon_half, x + mcon_half, top + mcon_half);
     }
 
@@ -294,67 +280,72 @@ CellView draw_logic(const Table& table, const Subckt& schematic)
     return view;
 }
 
-CellView draw_tap(const Table& table, const Subckt& schematic)
+CellView draw_tap(const Table& table, const RuleSet& rules, const Subckt& schematic)
 {
     const auto& t = table.shape;
-    const auto& r = table.rules;
     Drawing drawing(table, schematic.name, t.site_width);
     drawing.view().lef_class = "CORE WELLTAP";
     draw_frame(drawing, table);
 
     const Coord x = t.column_x(0);
-    const Coord half = r.licon_size / 2;
-    const Coord mcon_half = r.mcon_size / 2;
+    const Coord contact = rules.at("licon.1");
+    const Coord half = contact / 2;
+    const Coord mcon_half = rules.at("mcon.1") / 2;
+    const Coord li_end = rules.at("li.5");
+    const Coord li_margin = rules.at("li.3") / 2;
+    const Coord overhang = implant_overhang(rules);
+    const Coord enclosure = std::max(rules.at("psdm.5a"), rules.at("nsdm.5a"));
     const Coord width = t.site_width;
 
     // p tap under the ground rail, n tap under the power rail; each has its own implant
     // and keeps a band of the logic cells' implant along the edge, so that rows sharing
     // a rail see one implant across it
-    const Coord tap_low = t.implant_overhang + r.implant_tap_enclosure;
-    const Coord tap_high = tap_low + r.tap_length;
-    const Coord contact = (tap_low + tap_high) / 2 - half;
-    const Coord implant_high = tap_high + r.implant_tap_enclosure;
+    const Coord tap_low = overhang + enclosure;
+    const Coord tap_high = tap_low + t.tap_length;
+    const Coord licon = (tap_low + tap_high) / 2 - half;
+    const Coord implant_high = tap_high + enclosure;
     if (t.height - implant_high <= t.well_edge || implant_high >= t.well_edge)
         throw Error::in_file(table.path, "the tap implants reach the well edge");
+    if (licon - tap_low < rules.at("licon.7"))
+        throw Error::in_file(table.path, "the tap encloses its contact by less than licon.7");
 
-    drawing.rect("nsdm", 0, -t.implant_overhang, width, t.implant_overhang);
-    drawing.rect("psdm", 0, t.implant_overhang, width, implant_high);
+    drawing.rect("nsdm", 0, -overhang, width, overhang);
+    drawing.rect("psdm", 0, overhang, width, implant_high);
     drawing.rect("tap", x - half, tap_low, x + half, tap_high);
-    drawing.rect("licon", x - half, contact, x + half, contact + r.licon_size);
-    drawing.li_obstruction(x - half, r.li_edge_margin, x + half, contact + r.licon_size + r.li_licon_enclosure_end);
+    drawing.rect("licon", x - half, licon, x + half, licon + contact);
+    drawing.li_obstruction(x - half, li_margin, x + half, licon + contact + li_end);
     drawing.rect("mcon", x - mcon_half, t.track_y(0) - mcon_half, x + mcon_half, t.track_y(0) + mcon_half);
 
     const Coord h = t.height;
     const Coord top = t.track_y(t.track_count() - 1);
-    drawing.rect("psdm", 0, h - t.implant_overhang, width, h + t.implant_overhang);
-    drawing.rect("nsdm", 0, h - implant_high, width, h - t.implant_overhang);
+    drawing.rect("psdm", 0, h - overhang, width, h + overhang);
+    drawing.rect("nsdm", 0, h - implant_high, width, h - overhang);
     drawing.rect("tap", x - half, h - tap_high, x + half, h - tap_low);
-    drawing.rect("licon", x - half, h - contact - r.licon_size, x + half, h - contact);
-    drawing.li_obstruction(x - half, h - contact - r.licon_size - r.li_licon_enclosure_end, x + half,
-                           h - r.li_edge_margin);
+    drawing.rect("licon", x - half, h - licon - contact, x + half, h - licon);
+    drawing.li_obstruction(x - half, h - licon - contact - li_end, x + half, h - li_margin);
     drawing.rect("mcon", x - mcon_half, top - mcon_half, x + mcon_half, top + mcon_half);
     return drawing.view();
 }
 
-CellView draw_fill(const Table& table, const Subckt& schematic)
+CellView draw_fill(const Table& table, const RuleSet& rules, const Subckt& schematic)
 {
     Drawing drawing(table, schematic.name, table.shape.site_width);
     drawing.view().lef_class = "CORE SPACER";
     draw_frame(drawing, table);
-    draw_implants(drawing, table);
-    draw_bodies(drawing, table);
+    draw_implants(drawing, table, rules);
+    draw_bodies(drawing, table, rules);
     return drawing.view();
 }
 
 }  // namespace
 
-CellView draw_cell(const Table& table, const Subckt& schematic, const std::string& kind)
+CellView draw_cell(const Table& table, const RuleSet& rules, const Subckt& schematic, const std::string& kind)
 {
     if (kind != "logic" && !schematic.devices.empty())
         throw Error::at_line(schematic.path, schematic.devices.front().line, "a " + kind + " cell has no devices");
-    CellView view = kind == "logic" ? draw_logic(table, schematic)
-                    : kind == "tap" ? draw_tap(table, schematic)
-                                    : draw_fill(table, schematic);
+    CellView view = kind == "logic" ? draw_logic(table, rules, schematic)
+                    : kind == "tap" ? draw_tap(table, rules, schematic)
+                                    : draw_fill(table, rules, schematic);
     order_pins(view, schematic);
     return view;
 }

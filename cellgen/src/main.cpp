@@ -1,3 +1,4 @@
+#include <cctype>
 #include <filesystem>
 #include <iostream>
 #include <string>
@@ -11,6 +12,8 @@
 #include "ixtrak/geom/error.hpp"
 #include "ixtrak/geom/gds_writer.hpp"
 #include "ixtrak/geom/layer_map.hpp"
+#include "ixtrak/geom/mag_writer.hpp"
+#include "ixtrak/geom/rules.hpp"
 
 namespace {
 
@@ -21,18 +24,55 @@ struct Views {
     cellgen::CellView view;
     std::string lef;
     std::string verilog;
+    std::string mag;
 };
+
+std::string lower(std::string text)
+{
+    for (char& character : text)
+        character = static_cast<char>(std::tolower(static_cast<unsigned char>(character)));
+    return text;
+}
+
+std::vector<geom::MagPort> mag_ports(const cellgen::CellView& view)
+{
+    std::vector<geom::MagPort> ports;
+    for (const auto& pin : view.pins) {
+        const std::string direction = pin.direction == "INOUT" ? "bidirectional" : lower(pin.direction);
+        ports.push_back({pin.name, lower(pin.use), direction});
+    }
+    return ports;
+}
+
+// the kit's layer map and the rule set, one line each, for the comparison with other sources
+int print_kit(const std::string& table_path)
+{
+    const auto table = cellgen::read_table(table_path);
+    const auto map = geom::LayerMap::load(table.layer_properties);
+    const auto rules = cellgen::load_rules(table);
+    for (const auto& name : map.names()) {
+        const auto& numbers = map.at(name);
+        std::cout << "layer " << name << " " << numbers.layer << "/" << numbers.datatype << "\n";
+    }
+    for (const auto& name : rules.names())
+        std::cout << "rule " << name << " " << rules.at(name) << " " << rules.entry(name).where << "\n";
+    return 0;
+}
 
 int run(const std::vector<std::string>& arguments)
 {
-    if (arguments.size() < 2) {
-        std::cerr << "usage: ixtrak_cellgen TABLE OUTDIR [CELL ...]\n";
+    if (arguments.size() == 2 && arguments[0] == "--kit")
+        return print_kit(arguments[1]);
+    if (arguments.size() < 2 || arguments[0].rfind("--", 0) == 0) {
+        std::cerr << "usage: ixtrak_cellgen TABLE OUTDIR [CELL ...]\n"
+                  << "       ixtrak_cellgen --kit TABLE\n";
         return 2;
     }
     const auto table = cellgen::read_table(arguments[0]);
     const std::string out = arguments[1];
     const auto map = geom::LayerMap::load(table.layer_properties);
     cellgen::check_layers(table, map);
+    const auto rules = cellgen::load_rules(table);
 
     std::vector<std::string> names(arguments.begin() + 2, arguments.end());
     if (names.empty())
@@ -46,9 +86,9 @@ int run(const std::vector<std::string>& arguments)
         const auto schematic = cellgen::read_cdl(table.schematic_path(name));
         if (schematic.name != name)
             throw geom::Error::at_line(schematic.path, schematic.line, "the subcircuit is not named " + name);
-        auto view = cellgen::draw_cell(table, schematic, entry.kind);
-        auto problems = cellgen::pin_problems(table, view);
-        const auto implants = cellgen::implant_problems(table, view);
+        auto view = cellgen::draw_cell(table, rules, schematic, entry.kind);
+        auto problems = cellgen::pin_problems(table, rules, view);
+        const auto implants = cellgen::implant_problems(table, rules, view);
         problems.insert(problems.end(), implants.begin(), implants.end());
         if (!problems.empty()) {
             std::string message = "the drawn cell breaks the template:";
@@ -56,13 +96,17 @@ int run(const std::vector<std::string>& arguments)
                 message += "\n  " + problem;
             throw geom::Error::at_line(schematic.path, schematic.line, message);
         }
-        cells.push_back({name, view, cellgen::cell_lef(table, schematic, view), cellgen::cell_verilog(schematic, view)});
+        const auto mag = geom::mag_text(view.layout, mag_ports(view),
+                                        {{"LEFclass", view.lef_class}, {"LEFsite", table.site}, {"LEFsymmetry", "X Y"}});
+        cells.push_back({name, view, cellgen::cell_lef(table, schematic, view), cellgen::cell_verilog(schematic, view),
+                         mag});
     }
 
-    for (const auto* folder : {"gds", "lef", "verilog"})
+    for (const auto* folder : {"gds", "mag", "lef", "verilog"})
         std::filesystem::create_directories(std::filesystem::path(out) / folder);
     for (const auto& cell : cells) {
         geom::write_gds({&cell.view.layout}, map, table.library, out + "/gds/" + cell.name + ".gds");
+        cellgen::write_text(out + "/mag/" + cell.name + ".mag", cell.mag);
         cellgen::write_text(out + "/lef/" + cell.name + ".lef", cell.lef);
         cellgen::write_text(out + "/verilog/" + cell.name + ".v", cell.verilog);
     }

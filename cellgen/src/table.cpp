@@ -144,8 +144,6 @@ Table read_table(const std::string& path)
     table.library = reader.text(library, "library", "name");
     table.site = reader.text(library, "library", "site");
     table.schematic = reader.text(library, "library", "schematic");
-    table.layer_properties = expand(path, reader.node(library, "library", "layer_properties").source().begin.line,
-                                    reader.text(library, "library", "layer_properties"));
     table.power = reader.text(library, "library", "power");
     table.ground = reader.text(library, "library", "ground");
     table.nwell_body = reader.text(library, "library", "nwell_body");
@@ -163,43 +161,60 @@ Table read_table(const std::string& path)
     t.rail_half_width = length("rail_half_width");
     t.well_edge = length("well_edge");
     t.well_overhang = length("well_overhang");
-    t.implant_overhang = length("implant_overhang");
     t.ndiff_bottom = length("ndiff_bottom");
     t.ndiff_top = length("ndiff_top");
     t.pdiff_bottom = length("pdiff_bottom");
     t.pdiff_top = length("pdiff_top");
-    t.poly_margin = length("poly_margin");
     t.poly_contact_bottom = length("poly_contact_bottom");
-    t.poly_contact_top = length("poly_contact_top");
-    t.npc_bottom = length("npc_bottom");
-    t.npc_top = length("npc_top");
-    t.end_shift = length("end_shift");
+    t.gate_length = length("gate_length");
+    t.tap_length = length("tap_length");
     std::tie(t.input_track_low, t.input_track_high) = reader.tracks(shape, "template", "input_tracks");
     std::tie(t.output_track_low, t.output_track_high) = reader.tracks(shape, "template", "output_tracks");
     if (t.height % t.track_pitch != 0 || t.track_offset * 2 != t.track_pitch)
         throw Error::at_line(path, shape.source().begin.line,
                              "the height must be whole track pitches with tracks at half a pitch");
 
-    // rules
+    // kit files
+    const auto& kit = reader.table("kit");
+    const auto kit_path = [&](const char* key) {
+        return expand(path, reader.node(kit, "kit", key).source().begin.line, reader.text(kit, "kit", key));
+    };
+    table.layer_properties = kit_path("layer_properties");
+    table.kit_files["magic_tech"] = {kit_path("magic_tech"), geom::RuleFormat::magic};
+    table.kit_files["klayout_drc"] = {kit_path("klayout_drc"), geom::RuleFormat::klayout};
+    table.kit_files["klayout_lydrc"] = {kit_path("klayout_lydrc"), geom::RuleFormat::klayout};
+
+    // rule sources: a kit file key, or a table of file, name, message and less
     const auto& rules = reader.table("rules");
-    auto& r = table.rules;
-    const auto rule = [&](const char* key) { return reader.length(rules, "rules", key); };
-    r.gate_length = rule("gate_length");
-    r.licon_size = rule("licon_size");
-    r.licon_space = rule("licon_space");
-    r.diff_licon_enclosure = rule("diff_licon_enclosure");
-    r.diff_licon_enclosure_end = rule("diff_licon_enclosure_end");
-    r.poly_licon_enclosure = rule("poly_licon_enclosure");
-    r.poly_licon_enclosure_end = rule("poly_licon_enclosure_end");
-    r.npc_licon_enclosure = rule("npc_licon_enclosure");
-    r.poly_licon_psdm_space = rule("poly_licon_psdm_space");
-    r.li_licon_enclosure_end = rule("li_licon_enclosure_end");
-    r.li_space = rule("li_space");
-    r.li_edge_margin = rule("li_edge_margin");
-    r.mcon_size = rule("mcon_size");
-    r.tap_licon_enclosure_end = rule("tap_licon_enclosure_end");
-    r.implant_tap_enclosure = rule("implant_tap_enclosure");
-    r.tap_length = rule("tap_length");
+    for (const auto& [key, value] : rules) {
+        const std::string name(key.str());
+        const auto line = value.source().begin.line;
+        geom::RuleSource source{"", name, "", "", line};
+        if (value.is_string()) {
+            source.file = value.as_string()->get();
+        } else if (const auto* entry = value.as_table()) {
+            for (const auto& [field, text] : *entry) {
+                if (!text.is_string())
+                    throw Error::at_line(path, line, "rules." + name + "." + std::string(field.str()) + " must be a string");
+                const std::string& content = text.as_string()->get();
+                if (field == "file")
+                    source.file = content;
+                else if (field == "name")
+                    source.name = content;
+                else if (field == "message")
+                    source.message = content;
+                else if (field == "less")
+                    source.less = content;
+                else
+                    throw Error::at_line(path, line, "rules." + name + ": unknown key " + std::string(field.str()));
+            }
+        } else {
+            throw Error::at_line(path, line, "rules." + name + " must be a kit file key or a table");
+        }
+        if (source.file.empty())
+            throw Error::at_line(path, line, "rules." + name + " names no kit file");
+        table.rule_sources[name] = source;
+    }
 
     // layers
     const auto& layers = reader.table("layers");
@@ -229,6 +244,11 @@ Table read_table(const std::string& path)
         table.cells.push_back({name, kind, entry->source().begin.line});
     }
     return table;
+}
+
+geom::RuleSet load_rules(const Table& table)
+{
+    return geom::RuleSet::load(table.kit_files, table.rule_sources, table.path);
 }
 
 void check_layers(const Table& table, const geom::LayerMap& map)

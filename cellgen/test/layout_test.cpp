@@ -23,9 +23,15 @@ using ixtrak::geom::Rect;
 const std::string root = IXTRAK_SOURCE_DIR;
 const std::string table_path = root + "/cells/ixtrak_15t.toml";
 
+const ixtrak::geom::RuleSet& kit_rules()
+{
+    static const ixtrak::geom::RuleSet rules = load_rules(read_table(table_path));
+    return rules;
+}
+
 CellView draw(const Table& table, const std::string& name)
 {
-    return draw_cell(table, read_cdl(table.schematic_path(name)), table.cell(name).kind);
+    return draw_cell(table, kit_rules(), read_cdl(table.schematic_path(name)), table.cell(name).kind);
 }
 
 Pin& pin_named(CellView& view, const std::string& name)
@@ -41,8 +47,8 @@ TEST(Layout, EveryCellKeepsTheTemplate)
     const auto table = read_table(table_path);
     for (const auto& entry : table.cells) {
         const auto view = draw(table, entry.name);
-        EXPECT_TRUE(pin_problems(table, view).empty()) << entry.name << ": " << pin_problems(table, view).front();
-        EXPECT_TRUE(implant_problems(table, view).empty()) << entry.name;
+        EXPECT_TRUE(pin_problems(table, kit_rules(), view).empty()) << entry.name << ": " << pin_problems(table, kit_rules(), view).front();
+        EXPECT_TRUE(implant_problems(table, kit_rules(), view).empty()) << entry.name;
     }
 }
 
@@ -65,7 +71,7 @@ TEST(PinCheck, JustOffTheVerticalTrack)
     auto view = draw(table, "ixtrak_15t__inv_4");
     auto& rect = pin_named(view, "A").rects.at(0);
     rect = Rect::make(rect.x0 + 5, rect.y0, rect.x1 + 5, rect.y1);
-    EXPECT_EQ(pin_problems(table, view).size(), 1u);
+    EXPECT_EQ(pin_problems(table, kit_rules(), view).size(), 1u);
 }
 
 TEST(PinCheck, JustOffTheHorizontalTrack)
@@ -74,7 +80,7 @@ TEST(PinCheck, JustOffTheHorizontalTrack)
     auto view = draw(table, "ixtrak_15t__inv_4");
     auto& rect = pin_named(view, "Y").rects.at(0);
     rect = Rect::make(rect.x0, rect.y0 - 5, rect.x1, rect.y1 - 5);
-    EXPECT_EQ(pin_problems(table, view).size(), 1u);
+    EXPECT_EQ(pin_problems(table, kit_rules(), view).size(), 1u);
 }
 
 TEST(PinCheck, EvenTrackCountAndShortInput)
@@ -83,14 +89,14 @@ TEST(PinCheck, EvenTrackCountAndShortInput)
     auto view = draw(table, "ixtrak_15t__inv_4");
     auto& output = pin_named(view, "Y").rects.at(0);
     output = Rect::make(output.x0, output.y0, output.x1, output.y1 - 370);
-    ASSERT_EQ(pin_problems(table, view).size(), 1u);
-    EXPECT_NE(pin_problems(table, view).front().find("even"), std::string::npos);
+    ASSERT_EQ(pin_problems(table, kit_rules(), view).size(), 1u);
+    EXPECT_NE(pin_problems(table, kit_rules(), view).front().find("even"), std::string::npos);
 
     output = Rect::make(output.x0, output.y0, output.x1, output.y1 + 370);
     auto& input = pin_named(view, "A").rects.at(0);
     input = Rect::make(input.x0, input.y0, input.x1, input.y0 + 170);
-    ASSERT_EQ(pin_problems(table, view).size(), 1u);
-    EXPECT_NE(pin_problems(table, view).front().find("fewer than three"), std::string::npos);
+    ASSERT_EQ(pin_problems(table, kit_rules(), view).size(), 1u);
+    EXPECT_NE(pin_problems(table, kit_rules(), view).front().find("fewer than three"), std::string::npos);
 }
 
 TEST(PinCheck, HalfPitchInY)
@@ -99,7 +105,7 @@ TEST(PinCheck, HalfPitchInY)
     auto view = draw(table, "ixtrak_15t__inv_4");
     auto& input = pin_named(view, "A").rects.at(0);
     input = Rect::make(input.x0, input.y0 + 185, input.x1, input.y1 + 185);
-    EXPECT_EQ(pin_problems(table, view).size(), 1u);
+    EXPECT_EQ(pin_problems(table, kit_rules(), view).size(), 1u);
 }
 
 TEST(ImplantCheck, PolyContactJustInsideAndOutsideTheSpacing)
@@ -107,7 +113,7 @@ TEST(ImplantCheck, PolyContactJustInsideAndOutsideTheSpacing)
     const auto table = read_table(table_path);
     auto view = draw(table, "ixtrak_15t__inv_4");
     const auto& psdm = table.layer("psdm");
-    const Coord contact_top = table.shape.poly_contact_top;
+    const Coord contact_top = table.shape.poly_contact_bottom + kit_rules().at("licon.1");
 
     ixtrak::geom::Cell near(view.layout.name());
     for (const auto& layer : view.layout.layers())
@@ -116,7 +122,7 @@ TEST(ImplantCheck, PolyContactJustInsideAndOutsideTheSpacing)
                                 ? Rect::make(rect.x0, contact_top + 105, rect.x1, rect.y1)
                                 : rect);
     view.layout = near;
-    EXPECT_FALSE(implant_problems(table, view).empty());
+    EXPECT_FALSE(implant_problems(table, kit_rules(), view).empty());
 
     ixtrak::geom::Cell far(view.layout.name());
     for (const auto& layer : view.layout.layers())
@@ -125,7 +131,7 @@ TEST(ImplantCheck, PolyContactJustInsideAndOutsideTheSpacing)
                                ? Rect::make(rect.x0, contact_top + 110, rect.x1, rect.y1)
                                : rect);
     view.layout = far;
-    EXPECT_TRUE(implant_problems(table, view).empty());
+    EXPECT_TRUE(implant_problems(table, kit_rules(), view).empty());
 }
 
 TEST(ImplantCheck, MissingPsdmFails)
@@ -138,7 +144,7 @@ TEST(ImplantCheck, MissingPsdmFails)
             for (const auto& rect : view.layout.rects(layer))
                 stripped.add(layer, rect);
     view.layout = stripped;
-    EXPECT_EQ(implant_problems(table, view).size(), 1u);
+    EXPECT_EQ(implant_problems(table, kit_rules(), view).size(), 1u);
 }
 
 TEST(PinCheck, PinWithoutRectangleFails)
@@ -146,7 +152,7 @@ TEST(PinCheck, PinWithoutRectangleFails)
     const auto table = read_table(table_path);
     auto view = draw(table, "ixtrak_15t__inv_4");
     pin_named(view, "Y").rects.clear();
-    EXPECT_EQ(pin_problems(table, view).size(), 1u);
+    EXPECT_EQ(pin_problems(table, kit_rules(), view).size(), 1u);
 }
 
 TEST(Table, GarbledLineNamesTheLine)

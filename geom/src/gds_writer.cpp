@@ -36,6 +36,7 @@ constexpr std::uint16_t string = 0x1906;
 
 constexpr int stream_version = 600;
 constexpr std::size_t max_record_bytes = 65535;
+constexpr std::size_t max_xy_points = (max_record_bytes - 4) / 8;
 constexpr double user_unit = 1e-3;
 constexpr double database_unit_m = 1e-9;
 
@@ -178,6 +179,18 @@ std::vector<std::vector<ResolvedLayer>> resolve_layers(const std::vector<const C
                     check_coordinate(*cell, layer, value);
                 }
             }
+            for (const Polygon& polygon : cell->polygons(layer)) {
+                if (polygon.points.size() + 1 > max_xy_points) {
+                    throw Error("cell '" + cell->name() + "' layer '" + layer + "': polygon of "
+                                + std::to_string(polygon.points.size()) + " corners exceeds the "
+                                + std::to_string(max_xy_points)
+                                + " points of one XY record with its closing point");
+                }
+                for (const Point& point : polygon.points) {
+                    check_coordinate(*cell, layer, point.x);
+                    check_coordinate(*cell, layer, point.y);
+                }
+            }
             for (const Label& label : cell->labels(layer)) {
                 check_coordinate(*cell, layer, label.x);
                 check_coordinate(*cell, layer, label.y);
@@ -200,6 +213,23 @@ void write_structure(RecordStream& stream, const Cell& cell,
             stream.int16s(record::datatype, {layer.numbers.datatype});
             stream.int32s(record::xy, {rect.x0, rect.y0, rect.x1, rect.y0, rect.x1, rect.y1,
                                        rect.x0, rect.y1, rect.x0, rect.y0});
+            stream.empty(record::endel);
+        }
+
+        for (const Polygon& polygon : cell.polygons(*layer.name)) {
+            std::vector<Coord> values;
+            values.reserve(2 * polygon.points.size() + 2);
+            for (const Point& point : polygon.points) {
+                values.push_back(point.x);
+                values.push_back(point.y);
+            }
+            values.push_back(polygon.points.front().x);
+            values.push_back(polygon.points.front().y);
+
+            stream.empty(record::boundary);
+            stream.int16s(record::layer, {layer.numbers.layer});
+            stream.int16s(record::datatype, {layer.numbers.datatype});
+            stream.int32s(record::xy, values);
             stream.empty(record::endel);
         }
 

@@ -285,4 +285,12 @@ std::size_t LayerMap::size() const
     return layers_.size();
 }
 
+std::vector<std::string> LayerMap::names() const
+{
+    std::vector<std::string> names;
+    for (const auto& [name, numbers] : layers_)
+        names.push_back(name);
+    return names;
+}
+
 }  // namespace ixtrak::geom

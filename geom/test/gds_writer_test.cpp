@@ -208,6 +208,76 @@ TEST_F(GdsWriter, LabelBecomesCentredText)
     EXPECT_EQ(records[16].data, std::string("A\0", 2));
 }
 
+// staircase of 10 nm steps with 2 * steps + 2 corners
+Polygon staircase(int steps)
+{
+    std::vector<Point> points = {{0, 0}};
+    for (int step = 0; step < steps; ++step) {
+        points.push_back({10 * (steps - step), 10 * step});
+        points.push_back({10 * (steps - step), 10 * (step + 1)});
+    }
+    points.push_back({0, 10 * steps});
+    return Polygon::make(points);
+}
+
+TEST_F(GdsWriter, PolygonBecomesBoundaryAfterRects)
+{
+    cell_.add("met1.drawing", Polygon::make({{0, 400}, {200, 400}, {200, 500}, {100, 500},
+                                             {100, 600}, {0, 600}}));
+    const std::vector<std::uint16_t> expected = {
+        0x0002, 0x0102, 0x0206, 0x0305,
+        0x0502, 0x0606,
+        0x0800, 0x0D02, 0x0E02, 0x1003, 0x1100,
+        0x0800, 0x0D02, 0x0E02, 0x1003, 0x1100,
+        0x0C00, 0x0D02, 0x1602, 0x1701, 0x1003, 0x1906, 0x1100,
+        0x0700, 0x0400,
+    };
+    const std::vector<Record> records = write_and_read("inv.gds");
+
+    ASSERT_EQ(types_of(records), expected);
+    EXPECT_EQ(int32s(records[9]),
+              (std::vector<std::int64_t>{-100, 0, 500, 0, 500, 300, -100, 300, -100, 0}));
+    EXPECT_EQ(int16s(records[12]), (std::vector<std::int64_t>{68}));
+    EXPECT_EQ(int16s(records[13]), (std::vector<std::int64_t>{20}));
+    EXPECT_EQ(int32s(records[14]), (std::vector<std::int64_t>{0, 400, 200, 400, 200, 500, 100, 500,
+                                                              100, 600, 0, 600, 0, 400}));
+}
+
+TEST_F(GdsWriter, PolygonFillsOneXyRecord)
+{
+    cell_.add("met1.drawing", staircase(4094));
+    const std::vector<Record> records = write_and_read("inv.gds");
+
+    ASSERT_GE(records.size(), 15u);
+    ASSERT_EQ(records[14].type, 0x1003);
+    EXPECT_EQ(int32s(records[14]).size(), 2u * 8191);
+}
+
+TEST_F(GdsWriter, OversizePolygonFails)
+{
+    cell_.add("met1.drawing", staircase(4095));
+    const fs::path path = directory_ / "inv.gds";
+
+    EXPECT_THROW(write_gds({&cell_}, map_, "ixtrak", path.string()), Error);
+    EXPECT_FALSE(fs::exists(path));
+    EXPECT_FALSE(fs::exists(path.string() + ".tmp"));
+}
+
+TEST_F(GdsWriter, PolygonBeyondGdsRangeFails)
+{
+    const fs::path path = directory_ / "inv.gds";
+    Cell low("low");
+    low.add("met1.drawing",
+            Polygon::make({{-2147483645, 0}, {0, 0}, {0, 10}, {-2147483645, 10}}));
+    Cell beyond("beyond");
+    beyond.add("met1.drawing",
+               Polygon::make({{0, 0}, {2147483650, 0}, {2147483650, 10}, {0, 10}}));
+
+    EXPECT_NO_THROW(write_gds({&low}, map_, "ixtrak", path.string()));
+    EXPECT_THROW(write_gds({&beyond}, map_, "ixtrak", (directory_ / "beyond.gds").string()), Error);
+    EXPECT_FALSE(fs::exists(directory_ / "beyond.gds"));
+}
+
 TEST_F(GdsWriter, UnknownLayerLeavesNoFile)
 {
     cell_.add("met9.drawing", Rect::make(0, 0, 100, 100));

@@ -11,6 +11,7 @@ namespace ixtrak::geom {
 namespace {
 
 using test::case_file;
+using test::expect_starts_with;
 
 std::string load_error(const std::string& path)
 {
@@ -20,12 +21,6 @@ std::string load_error(const std::string& path)
         return error.what();
     }
     return "no error";
-}
-
-void expect_starts_with(const std::string& text, const std::string& prefix)
-{
-    EXPECT_EQ(text.compare(0, prefix.size(), prefix), 0) << "'" << text << "' does not start with '"
-                                                         << prefix << "'";
 }
 
 void expect_layer(const LayerMap& map, const std::string& name, int layer, int datatype)

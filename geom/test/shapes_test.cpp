@@ -30,6 +30,72 @@ TEST(Rect, ZeroAreaFails)
     EXPECT_THROW(Rect::make(5, 5, 5, 5), Error);
 }
 
+TEST(Polygon, KeepsCornersOnly)
+{
+    const Polygon polygon = Polygon::make({{0, 0}, {100, 0}, {200, 0}, {200, 100}, {100, 100},
+                                           {100, 200}, {0, 200}, {0, 100}, {0, 0}});
+
+    EXPECT_EQ(polygon.points,
+              (std::vector<Point>{{0, 0}, {200, 0}, {200, 100}, {100, 100}, {100, 200}, {0, 200}}));
+}
+
+TEST(Polygon, DropsRepeatedPointsAndSpikes)
+{
+    const Polygon polygon =
+        Polygon::make({{0, 0}, {100, 0}, {100, 0}, {100, 100}, {150, 100}, {0, 100}});
+
+    EXPECT_EQ(polygon.points, (std::vector<Point>{{0, 0}, {100, 0}, {100, 100}, {0, 100}}));
+}
+
+TEST(Polygon, OffGridFails)
+{
+    EXPECT_THROW(Polygon::make({{0, 0}, {102, 0}, {102, 100}, {0, 100}}), Error);
+    EXPECT_THROW(Polygon::make({{0, 0}, {100, 0}, {100, 100}, {0, 100}, {0, 53}}), Error);
+    EXPECT_THROW(Polygon::make({{0, -1}, {100, -1}, {100, 100}, {0, 100}}), Error);
+}
+
+TEST(Polygon, DiagonalEdgeFails)
+{
+    EXPECT_THROW(Polygon::make({{0, 0}, {100, 0}, {100, 100}, {50, 150}, {0, 100}}), Error);
+    EXPECT_THROW(Polygon::make({{0, 0}, {100, 0}, {100, 100}, {5, 100}}), Error);
+}
+
+TEST(Polygon, FewerThanFourCornersFails)
+{
+    EXPECT_THROW(Polygon::make({{0, 0}, {100, 0}, {100, 100}}), Error);
+    EXPECT_THROW(Polygon::make({{0, 0}, {100, 0}, {200, 0}, {100, 0}}), Error);
+    EXPECT_THROW(Polygon::make({{0, 0}, {100, 0}, {100, 100}, {100, 0}}), Error);
+    EXPECT_THROW(Polygon::make({}), Error);
+}
+
+TEST(Polygon, ZeroAreaFails)
+{
+    // two lobes wound in opposite directions cancel
+    EXPECT_THROW(Polygon::make({{0, 0}, {200, 0}, {200, 100}, {100, 100}, {100, -100}, {0, -100}}),
+                 Error);
+    EXPECT_NO_THROW(
+        Polygon::make({{0, 0}, {200, 0}, {200, 100}, {100, 100}, {100, -200}, {0, -200}}));
+}
+
+TEST(Polygon, CoordinateRange)
+{
+    const Coord edge = max_polygon_coordinate;
+
+    EXPECT_NO_THROW(Polygon::make({{-edge, -edge}, {edge, -edge}, {edge, edge}, {-edge, edge}}));
+    EXPECT_THROW(Polygon::make({{0, 0}, {edge + 5, 0}, {edge + 5, 10}, {0, 10}}), Error);
+    EXPECT_THROW(Polygon::make({{0, -edge - 5}, {10, -edge - 5}, {10, 0}, {0, 0}}), Error);
+}
+
+TEST(Polygon, Equality)
+{
+    const Polygon square = Polygon::make({{0, 0}, {100, 0}, {100, 100}, {0, 100}});
+
+    EXPECT_EQ(square, Polygon::make({{0, 0}, {100, 0}, {100, 100}, {0, 100}, {0, 0}}));
+    EXPECT_NE(square, Polygon::make({{100, 0}, {100, 100}, {0, 100}, {0, 0}}));
+    EXPECT_EQ((Point{5, 10}), (Point{5, 10}));
+    EXPECT_NE((Point{5, 10}), (Point{10, 5}));
+}
+
 TEST(Cell, KeepsInsertionOrder)
 {
     Cell cell("inv");
@@ -61,6 +127,34 @@ TEST(Cell, ChecksShapesOnAdd)
 
     cell.add("met1.drawing", Rect{10, 10, 0, 0});
     EXPECT_EQ(cell.rects("met1.drawing"), (std::vector<Rect>{{0, 0, 10, 10}}));
+}
+
+TEST(Cell, KeepsPolygons)
+{
+    Cell cell("inv");
+    cell.add("poly.drawing", Polygon{{{0, 0}, {100, 0}, {100, 100}, {50, 100}, {0, 100}, {0, 0}}});
+    cell.add("met1.drawing", Rect::make(0, 0, 100, 50));
+    cell.add("poly.drawing", Polygon::make({{0, 200}, {100, 200}, {100, 300}, {0, 300}}));
+
+    EXPECT_EQ(cell.layers(), (std::vector<std::string>{"poly.drawing", "met1.drawing"}));
+    EXPECT_EQ(cell.polygons("poly.drawing"),
+              (std::vector<Polygon>{{{{0, 0}, {100, 0}, {100, 100}, {0, 100}}},
+                                    {{{0, 200}, {100, 200}, {100, 300}, {0, 300}}}}));
+    EXPECT_TRUE(cell.rects("poly.drawing").empty());
+    EXPECT_TRUE(cell.polygons("met1.drawing").empty());
+    EXPECT_TRUE(cell.polygons("nwell.drawing").empty());
+}
+
+TEST(Cell, ChecksPolygonsOnAdd)
+{
+    Cell cell("inv");
+
+    EXPECT_THROW(cell.add("poly.drawing", Polygon{{{0, 0}, {100, 0}, {100, 100}, {50, 150}}}),
+                 Error);
+    EXPECT_THROW(cell.add("poly.drawing", Polygon{{{0, 0}, {7, 0}, {7, 100}, {0, 100}}}), Error);
+    EXPECT_THROW(cell.add("poly.drawing", Polygon{}), Error);
+    EXPECT_THROW(cell.add("", Polygon::make({{0, 0}, {10, 0}, {10, 10}, {0, 10}})), Error);
+    EXPECT_TRUE(cell.layers().empty());
 }
 
 TEST(Cell, EmptyNameFails)

@@ -9,9 +9,9 @@
 namespace ixtrak::cellgen {
 
 // li1 pin rectangles: centred on a track crossing, an odd number of tracks, three or more for an input
-std::vector<std::string> pin_problems(const Table& table, const CellView& view);
+std::vector<std::string> pin_problems(const Table& table, const geom::RuleSet& rules, const CellView& view);
 
 // drawn psdm against every licon on poly (licon.9), which Magic checks only against the implant it infers
-std::vector<std::string> implant_problems(const Table& table, const CellView& view);
+std::vector<std::string> implant_problems(const Table& table, const geom::RuleSet& rules, const CellView& view);
 
 }  // namespace ixtrak::cellgen

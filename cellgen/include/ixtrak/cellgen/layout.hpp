@@ -5,6 +5,7 @@
 
 #include "ixtrak/cellgen/cdl.hpp"
 #include "ixtrak/cellgen/table.hpp"
+#include "ixtrak/geom/rules.hpp"
 #include "ixtrak/geom/shapes.hpp"
 
 namespace ixtrak::cellgen {
@@ -31,6 +32,6 @@ struct CellView {
     std::vector<Assignment> logic;
 };
 
-CellView draw_cell(const Table& table, const Subckt& schematic, const std::string& kind);
+CellView draw_cell(const Table& table, const geom::RuleSet& rules, const Subckt& schematic, const std::string& kind);
 
 }  // namespace ixtrak::cellgen

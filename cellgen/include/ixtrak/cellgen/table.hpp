@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "ixtrak/geom/layer_map.hpp"
+#include "ixtrak/geom/rules.hpp"
 #include "ixtrak/geom/units.hpp"
 
 namespace ixtrak::cellgen {
@@ -21,44 +22,21 @@ struct Template {
     Coord rail_half_width;
     Coord well_edge;
     Coord well_overhang;
-    Coord implant_overhang;
     Coord ndiff_bottom;
     Coord ndiff_top;
     Coord pdiff_bottom;
     Coord pdiff_top;
-    Coord poly_margin;
     Coord poly_contact_bottom;
-    Coord poly_contact_top;
-    Coord npc_bottom;
-    Coord npc_top;
+    Coord gate_length;
+    Coord tap_length;
     int input_track_low;
     int input_track_high;
     int output_track_low;
     int output_track_high;
-    Coord end_shift;
 
     Coord track_y(int track) const { return track_offset + track * track_pitch; }
     Coord column_x(int column) const { return column_offset + column * site_width; }
     int track_count() const { return static_cast<int>(height / track_pitch); }
-};
-
-struct Rules {
-    Coord gate_length;
-    Coord licon_size;
-    Coord licon_space;
-    Coord diff_licon_enclosure;
-    Coord diff_licon_enclosure_end;
-    Coord poly_licon_enclosure;
-    Coord poly_licon_enclosure_end;
-    Coord npc_licon_enclosure;
-    Coord poly_licon_psdm_space;
-    Coord li_licon_enclosure_end;
-    Coord li_space;
-    Coord li_edge_margin;
-    Coord mcon_size;
-    Coord tap_licon_enclosure_end;
-    Coord implant_tap_enclosure;
-    Coord tap_length;
 };
 
 struct CellEntry {
@@ -72,13 +50,14 @@ struct Table {
     std::string library;
     std::string site;
     std::string schematic;
-    std::string layer_properties;
     std::string power;
     std::string ground;
     std::string nwell_body;
     std::string pwell_body;
     Template shape;
-    Rules rules;
+    std::string layer_properties;
+    std::map<std::string, geom::KitFile> kit_files;
+    std::map<std::string, geom::RuleSource> rule_sources;
     std::map<std::string, std::string> layers;
     std::map<std::string, std::size_t> layer_lines;
     std::vector<CellEntry> cells;
@@ -92,5 +71,8 @@ Table read_table(const std::string& path);
 
 // every layer role of the table must name a layer of the kit's map
 void check_layers(const Table& table, const geom::LayerMap& map);
+
+// the design rules of the table's [rules], read from the kit files of [kit]
+geom::RuleSet load_rules(const Table& table);
 
 }  // namespace ixtrak::cellgen

@@ -3,6 +3,7 @@
 #include <cstddef>
 #include <map>
 #include <string>
+#include <vector>
 
 namespace ixtrak::geom {
 
@@ -19,6 +20,7 @@ public:
     bool contains(const std::string& name) const;
     const std::string& source() const;
     std::size_t size() const;
+    std::vector<std::string> names() const;
 
 private:
     LayerMap(std::string source, std::map<std::string, GdsLayer> layers);

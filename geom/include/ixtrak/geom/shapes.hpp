@@ -29,6 +29,29 @@ struct Label {
 bool operator==(const Label& left, const Label& right);
 bool operator!=(const Label& left, const Label& right);
 
+struct Point {
+    Coord x, y;
+};
+
+bool operator==(const Point& left, const Point& right);
+bool operator!=(const Point& left, const Point& right);
+
+// bound for an exact 128-bit polygon area
+constexpr Coord max_polygon_coordinate = 1'000'000'000'000;
+
+// closed Manhattan outline without the repeated first point
+struct Polygon {
+    std::vector<Point> points;
+
+    // keeps the corners in the given order and drops a repeated closing point, repeated
+    // points and points on a straight run; throws Error when off grid, beyond
+    // max_polygon_coordinate, not Manhattan, shorter than four corners or without area
+    static Polygon make(std::vector<Point> points);
+};
+
+bool operator==(const Polygon& left, const Polygon& right);
+bool operator!=(const Polygon& left, const Polygon& right);
+
 class Cell {
 public:
     explicit Cell(std::string name);
@@ -37,16 +60,19 @@ public:
 
     void add(const std::string& layer, const Rect& rect);
     void add(const std::string& layer, const Label& label);
+    void add(const std::string& layer, const Polygon& polygon);
 
-    // layers in order of first use; rects and labels in order of addition
+    // layers in order of first use; shapes in order of addition
     const std::vector<std::string>& layers() const;
     const std::vector<Rect>& rects(const std::string& layer) const;
     const std::vector<Label>& labels(const std::string& layer) const;
+    const std::vector<Polygon>& polygons(const std::string& layer) const;
 
 private:
     struct LayerShapes {
         std::vector<Rect> rects;
         std::vector<Label> labels;
+        std::vector<Polygon> polygons;
     };
 
     LayerShapes& shapes_on(const std::string& layer);
