@@ -96,10 +96,11 @@ int run(const std::vector<std::string>& arguments)
                 message += "\n  " + problem;
             throw geom::Error::at_line(schematic.path, schematic.line, message);
         }
-        const auto mag = geom::mag_text(view.layout, mag_ports(view),
-                                        {{"LEFclass", view.lef_class}, {"LEFsite", table.site}, {"LEFsymmetry", "X Y"}});
-        cells.push_back({name, view, cellgen::cell_lef(table, schematic, view), cellgen::cell_verilog(schematic, view),
-                         mag});
+        const std::vector<std::pair<std::string, std::string>> properties = {
+            {"LEFclass", view.lef_class}, {"LEFsite", table.site}, {"LEFsymmetry", "X Y"}};
+        const auto mag = geom::mag_text(view.layout, mag_ports(view), properties);
+        cells.push_back(
+            {name, view, cellgen::cell_lef(table, schematic, view), cellgen::cell_verilog(schematic, view), mag});
     }
 
     for (const auto* folder : {"gds", "mag", "lef", "verilog"})

@@ -195,7 +195,8 @@ Table read_table(const std::string& path)
         } else if (const auto* entry = value.as_table()) {
             for (const auto& [field, text] : *entry) {
                 if (!text.is_string())
-                    throw Error::at_line(path, line, "rules." + name + "." + std::string(field.str()) + " must be a string");
+                    throw Error::at_line(path, line,
+                                         "rules." + name + "." + std::string(field.str()) + " must be a string");
                 const std::string& content = text.as_string()->get();
                 if (field == "file")
                     source.file = content;
@@ -206,7 +207,8 @@ Table read_table(const std::string& path)
                 else if (field == "less")
                     source.less = content;
                 else
-                    throw Error::at_line(path, line, "rules." + name + ": unknown key " + std::string(field.str()));
+                    throw Error::at_line(path, line,
+                                         "rules." + name + ": unknown key " + std::string(field.str()));
             }
         } else {
             throw Error::at_line(path, line, "rules." + name + " must be a kit file key or a table");

@@ -47,7 +47,8 @@ TEST(Layout, EveryCellKeepsTheTemplate)
     const auto table = read_table(table_path);
     for (const auto& entry : table.cells) {
         const auto view = draw(table, entry.name);
-        EXPECT_TRUE(pin_problems(table, kit_rules(), view).empty()) << entry.name << ": " << pin_problems(table, kit_rules(), view).front();
+        const auto problems = pin_problems(table, kit_rules(), view);
+        EXPECT_TRUE(problems.empty()) << entry.name << ": " << problems.front();
         EXPECT_TRUE(implant_problems(table, kit_rules(), view).empty()) << entry.name;
     }
 }
@@ -198,6 +199,48 @@ TEST(Table, UnknownLayerNamesTheTableLine)
         EXPECT_EQ(message.rfind(path + ":" + std::to_string(line) + ": layer 'met9.label'", 0), 0u) << message;
     }
     std::filesystem::remove_all(folder);
+}
+
+std::string table_error(const std::string& from, const std::string& to)
+{
+    std::ifstream in(table_path);
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string body = text.str();
+    const auto at = body.find(from);
+    if (at == std::string::npos)
+        return "no '" + from + "' in the table";
+    body.replace(at, from.size(), to);
+
+    const auto folder = std::filesystem::temp_directory_path() / "ixtrak_table_rules";
+    std::filesystem::create_directories(folder);
+    const auto path = (folder / "rules.toml").string();
+    std::ofstream(path) << body;
+    std::string message = "no error";
+    try {
+        load_rules(read_table(path));
+    } catch (const Error& error) {
+        message = error.what();
+    }
+    std::filesystem::remove_all(folder);
+    return message;
+}
+
+TEST(Table, GarbledRuleSourceFails)
+{
+    const std::string poly7 = R"("poly.7" = "magic_tech")";
+    EXPECT_NE(table_error(poly7, R"("poly.7" = 250)").find("rules.poly.7"), std::string::npos);
+    EXPECT_NE(table_error(poly7, R"("poly.7" = { file = "magic_tech", value = "250" })").find("unknown key value"),
+              std::string::npos);
+    EXPECT_NE(table_error(poly7, R"("poly.7" = { name = "poly.7" })").find("names no kit file"), std::string::npos);
+    EXPECT_NE(table_error(poly7, R"("poly.7" = "nokit_tech")").find("nokit_tech"), std::string::npos);
+}
+
+TEST(Table, RuleAbsentFromTheKitFileFails)
+{
+    const std::string alias = R"("m1.4" = { file = "magic_tech", name = "met1.4" })";
+    EXPECT_NE(table_error(alias, R"("m1.4" = "magic_tech")").find("m1.4"), std::string::npos);
+    EXPECT_NE(table_error(alias, R"("m1.4" = "klayout_drc")").find("no value"), std::string::npos);
 }
 
 TEST(Table, MissingKeyFails)
