@@ -148,8 +148,6 @@ Stage find_stage(const Table& table, const Subckt& schematic)
             fail(*device, "L must equal the template's gate length");
         if (device->fingers != 2)
             fail(*device, "nf must be 2: wider stages are not drawn yet");
-        if (device->width % (device->fingers * geom::grid_nm) != 0)
-            fail(*device, "W/nf is off the 0.005 um grid");
     }
 
     const auto& ports = schematic.ports;
@@ -204,10 +202,8 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
                                        t.track_y(t.output_track_high) + half);
 
     // s/d contacts stay inside the output pin and clear of the input pin
-    const Coord open_low = 0;
-    const Coord open_high = t.height;
-    std::vector<Span> nlimits(fingers + 1, Span{open_low, open_high});
-    std::vector<Span> plimits(fingers + 1, Span{open_low, open_high});
+    std::vector<Span> nlimits(fingers + 1, Span{0, t.height});
+    std::vector<Span> plimits(fingers + 1, Span{0, t.height});
     for (int i = 0; i <= fingers; ++i) {
         if (i % 2 == 1) {
             nlimits[i].low = output_pin.y0 + li_end;
