@@ -24,8 +24,9 @@ tools: configure
 generator: configure
 	cmake --build $(CMAKE_BUILD) -j $(JOBS) --target ixtrak_cellgen
 
+# CELLS narrows the views to some cells, as a fault build does
 views: generator
-	$(cellgen) cells/ixtrak_15t.toml $(build)
+	$(cellgen) cells/ixtrak_15t.toml $(build) $(CELLS)
 
 $(venv)/installed: requirements.txt
 	$(PYTHON) -m venv $(venv)

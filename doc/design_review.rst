@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, T1 from the first sign-off run of the cells, and T2 to T4 from building the geometry core's rule set and Magic writer.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, W1, W3 and W4 from a review of the stages of more than two fingers, T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, and T5 from sizing clkbuf_16.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - The n diffusion started 0.135 above the bottom edge and poly.8 adds 0.13 of endcap, so two rows sharing a rail put gate ends 0.01 apart against poly.2 (0.21).
      - n diffusion from y = 0.235, p diffusion to y = 5.315, poly 0.105 inside the top and bottom edges.
-     - signoff abutment, rows sharing rails, on inv_4, tap_1 and fill_1; routed drc once the proof block exists.
+     - signoff abutment on inv_4, buf_8, clkbuf_16, tie_1, tap_1 and fill_1 (every pair side by side in every flip, and across a shared rail each cell with itself and a sample of the others) in the sign-off run of the change that added buf_8, clkbuf_16 and tie_1; routed drc once the proof block exists.
    * - R2
      - high
      - A poly contact must keep 0.19 from n diffusion (licon.14) and 0.235 from p diffusion (Magic's licon.9 with psdm.5a). A middle band of 0.55 put the contact 0.19 from the p diffusion.
      - A middle band of at least 0.595. S1 moved the contact further down within it.
-     - signoff drc (Magic) on inv_4.
+     - signoff drc (Magic and the KLayout deck) on inv_4, buf_8, clkbuf_16, tie_1, tap_1 and fill_1 in the same run, with the poly contacts of every stage of buf_8 and clkbuf_16 and both of tie_1 at y = 2.31 to 2.48.
    * - R3
      - high
      - Nwell stopped at the side edges, so a cell at a row end had 0.135 of nwell around its p diffusion against diff/tap.8 (0.18), and tap_1's n tap broke diff/tap.10.
      - Nwell reaches 0.19 past both side edges and the top edge.
-     - signoff drc with each cell between taps, and signoff abutment; routed drc at the row ends once the proof block exists.
+     - signoff drc with each of inv_4, buf_8, clkbuf_16, tie_1, tap_1 and fill_1 between taps, and signoff abutment, in the same run; routed drc at the row ends once the proof block exists.
    * - R4
      - high
      - CI planned at 30 minutes on 8 cores adds up to 70 to 105 minutes on 2 cores, against the 60-minute limit.
@@ -56,7 +56,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - medium
      - An odd finger count puts a drain at the end of a diffusion 0.115 from the side edge, against difftap.3 with a neighbour.
      - Every stage has an even finger count and stages never share a contact column.
-     - cellgen refuses any other finger count; signoff drc and abutment on inv_4.
+     - cellgen refuses a schematic whose nf differs from the least even fold (cellgen test Stages.FingerCountAtTheBandLimits); signoff drc and abutment in the same run on inv_4 (2 fingers), buf_8 (2 + 4), clkbuf_16 (2 + 8) and tie_1, whose one-finger devices end in a drain only at an inner end, away from every edge.
    * - R10
      - low
      - ``tapcell -distance 14`` places taps 28 um apart, staggered by 14 um between rows, not 14 um apart.
@@ -77,6 +77,21 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - In inv_16 one poly contact at the input column feeds eight fingers. About 36 fF of gate through 152 ohm of contact and about 70 ohm per finger of strip adds roughly 12 ps on average, which a capacitance-only extraction leaves out of both Liberty and its re-simulation. These figures are the review's estimate and have not been simulated here.
      - Stages above two fingers get gate contacts along the middle band and drain buses joined past the last finger; one delay is checked with wiring resistance.
      - Not built yet. The rule stands in doc/library.rst and on roadmap:cells:inv_16.
+   * - W1
+     - medium
+     - Drain buses on the diffusion edges (1.95 to 2.12 and 2.77 to 2.94) centred the output strap at 2.445, off track 6, and left an mcon on track 7 hanging 0.08 outside the bus.
+     - Buses on track 5 (1.95 to 2.12) and track 7 (2.69 to 2.86), each drain column on tracks, the last one on tracks 1 to 13.
+     - cellgen's pin check on buf_8 and clkbuf_16 before it writes, cellgen test Stages.BufferColumnsAndOutputPin, and PinCheck.HorizontalRectangleOnAndOffTrack (a bus 0.005 off its track or past its column fails).
+   * - W3
+     - low
+     - Source contacts stopping 0.17 short of a bus left their li1 end, 0.08 past the contact, 0.09 from the bus against li.3.
+     - The source li1, not the contact, ends 0.17 short of the bus.
+     - signoff drc on buf_8 and clkbuf_16 in the sign-off run of the change that added them.
+   * - W4
+     - low
+     - A contact every two fingers put the last contact under the output strap, and moved left, separate npc pieces came 0.17 apart against npc.2 (0.27).
+     - Contacts in every source column short of the last drain column, under one npc band along the stage.
+     - signoff drc on buf_8 and clkbuf_16 in the same run.
    * - T1
      - medium
      - tap_1 with psdm over its whole lower half and nsdm over its upper half met its neighbours' implants at a corner, breaking nsdm.1, nsdm.2, psdm.1 and psdm.2 of the KLayout deck, alone between taps and in every abutment. Found by the first ``signoff run`` of a trial layout.
@@ -97,3 +112,8 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - Magic grows nsdm, psdm and npc back from its own types when it writes GDS. A .mag of inv_4 with the derived types alone gave 2.20 um2 of nsdm where the drawn implant is 4.00 um2, and lost the drawn npc reaching the cell edge.
      - The Magic writer puts the drawn implants, npc and areaid.standardc into the .mag as mask hints.
      - tests/test_mag_writer.py, with a case that drops the nsdm hint and must see the difference.
+   * - T5
+     - medium
+     - The plan sized clkbuf_16's output nfet at the kit's 6.72 or more. With pfet_01v8 pull-ups the schematic sweep gives output transitions of 58.3 and 50.4 ps into 100 fF at the typical corner, 15.6 % apart against the 10 % bound. The best width at that corner alone (5.40) reached 10.7 % at the slow corner after extraction.
+     - Output nfet 5.76 and first nfet 1.44, from the sweeps at both locked corners (doc/library.rst, section Cells).
+     - signoff spec clkbuf_16_balance on the extracted cell at both corners, and benches/clkbuf_16_sizing.sh.

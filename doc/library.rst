@@ -3,6 +3,45 @@ Ixtrak 15-track library
 
 The library is drawn on one template. Every cell is a whole number of 0.48 um sites wide and 5.55 um tall, with VGND at the bottom edge and VPWR at the top. The nfets lie below the nwell edge at y = 2.59 and the pfets above it. Coordinates below are in um from the bottom left corner of the cell. The template is kept in the library table (cells/ixtrak_15t.toml), and every design rule that the generator uses is read by name from the kit's own files at build time.
 
+Cells
+-----
+
+==========  ================  =========================================  ========  ========  ==========================
+cell        function          stages, nfet and pfet W (fingers)          width     area um2  kit cell, area um2
+==========  ================  =========================================  ========  ========  ==========================
+inv_4       Y = !A            2.6 and 4.0 (2)                            1.44      7.992     inv_4, 6.256
+buf_8       X = A             1.95 and 3.0 (2), then 5.2 and 8.0 (4)     3.84      21.312    buf_8, 15.014
+clkbuf_16   X = A             1.44 and 4.0 (2), then 5.76 and 16.0 (8)   5.76      31.968    clkbuf_16, 25.024
+tie_1       HI = 1, LO = 0    0.55 and 0.55 (1)                          1.44      7.992     conb_1, 3.754
+tap_1       well ties         none                                       0.48      2.664     tapvpwrvgnd_1, 1.251
+fill_1      filler            none                                       0.48      2.664     fill_1, 1.251
+==========  ================  =========================================  ========  ========  ==========================
+
+Every name carries the prefix ixtrak_15t__. The areas are the figures of ``signoff run signoff/ixtrak_15t.toml`` on the committed sources, and the kit's are the SIZE of its sky130_fd_sc_hd LEF. The output stages of inv_4 and buf_8 have the total device widths of the kit's cells of the same name. The pull-ups are pfet_01v8, where the kit uses pfet_01v8_hvt.
+
+The nfets of clkbuf_16 balance its output edges. ``benches/clkbuf_16_sizing.sh tt`` (and ``ss``) sweeps the output nfet on the schematic in steps of 0.04, with the first nfet at a quarter of it (the ratio of the pfets), and prints the 20 to 80 % transitions of X into 100 fF from a 0.1 ns input ramp. Some rows of the two sweeps of this change follow, with the balance as the difference over the shorter edge.
+
+==========  =========  ===================  ===================
+output n    first n    tt rise, fall ps     ss rise, fall ps
+==========  =========  ===================  ===================
+4.80        1.20       61.3, 67.2 (9.6 %)   82.1, 98.2 (19.6 %)
+5.40        1.35       59.9, 60.1 (0.2 %)   79.8, 87.3 (9.4 %)
+5.76        1.44       59.3, 56.8 (4.5 %)   78.7, 82.3 (4.5 %)
+6.20        1.55       58.8, 53.5 (9.8 %)   77.7, 77.2 (0.6 %)
+6.72        1.68       58.3, 50.4 (15.6 %)  76.7, 72.5 (5.9 %)
+==========  =========  ===================  ===================
+
+5.40 balances the typical corner best, but after extraction it reaches 10.7 % at the slow corner. 5.76 and 1.44 keep both locked corners near 4.5 %, and these are the widths of the schematic. The spec row clkbuf_16_balance runs benches/clkbuf_16_balance.sp on the extracted cell at both corners and bounds the balance at 10 %. Its figures in the sign-off run of the change that added clkbuf_16 follow.
+
+=============  ========  ========  =======
+corner         rise ps   fall ps   balance
+=============  ========  ========  =======
+tt_025C_1v80   64.2      61.9      3.7 %
+ss_100C_1v60   86.8      92.2      6.1 %
+=============  ========  ========  =======
+
+The plan gave the output nfet as the kit's 6.72 or more, which is what the kit's weaker hvt pull-ups need. With pfet_01v8 pull-ups 6.72 gives 15.6 % at the typical corner, so the nfet is narrower than the kit's.
+
 Template
 --------
 
@@ -84,9 +123,26 @@ The 26 other layers of the table and the rules poly.4, poly.5, poly.6, poly.7, m
 Devices and pins
 ----------------
 
-A stage is an nfet and a pfet that share gate and drain. It is folded into an even number of fingers, so both ends of each diffusion are sources, and a stage with F fingers is F + 1 sites wide. Every transistor is drawn by the folded MOSFET of the geometry core (geom/src/mosfet.cpp), which takes the finger count, W, L and the column grid and gives the diffusion, the gates, the S/D contacts, the gate strip and its contacts. Contact columns stand on the vertical tracks. The source column at each end is moved inward until the diffusion keeps half the diffusion spacing (0.135) from the edge of the stage, which is 0.02 on this template and leaves the contact 0.06 from the gate. The primitive refuses a device that would break poly.7, poly.8, poly.4, licon.11, licon.14 or the least finger width. The nfet and pfet of a stage share their gates, so both reach across the gate strip and the strip is drawn once. Source straps run on li1 to an mcon under their rail. The drain column carries the output on li1 across the middle band.
+A stage is an nfet and a pfet that share gate and drain, and the generator groups a schematic's transistors into stages by gate net. The stages form one chain, from the stage whose gate is the input port to the stage whose drain is the output port, and each inner net is the drain of one stage and the gate of the next. A cell of N stages has output A when N is even and !A when N is odd. The generator refuses two devices of one type on a gate net, a stage off the chain, a loop and a schematic whose nf differs from the fold.
 
-Every signal pin is a li1 rectangle 0.17 wide, centred on a vertical track, whose ends lie half a pin width past a horizontal track, so that it spans an odd number of tracks. The input pin sits in the left column on tracks 5 to 7 and is contacted to the gate strip there. The output pin of inv_4 spans tracks 1 to 13 on the drain column. VPB and VNB are labelled on nwell and on the substrate, and are tied to the rails only by tap_1.
+A stage is folded into the least even number of fingers at which both devices fit their diffusion bands (1.885 of nfet and 2.545 of pfet per finger), so both ends of each diffusion are sources. A stage with F fingers takes F + 1 contact columns, stages never share a column, and the cell is as many sites wide as it has columns. Every transistor is drawn by the folded MOSFET of the geometry core (geom/src/mosfet.cpp), which takes the finger count, W, L and the column grid and gives the diffusion, the gates, the S/D contacts, the gate strip and its contacts. Contact columns stand on the vertical tracks. An end column is moved inward until the diffusion keeps half the diffusion spacing (0.135) from the edge of the stage, which is 0.02 on this template and leaves the contact 0.06 from the gate. The primitive refuses a device that would break poly.7, poly.8, poly.4, licon.11, licon.14 or the least finger width. The nfet and pfet of a stage share their gates, so both reach across the gate strip and the strip is drawn once. Source straps run on li1 to an mcon under their rail.
+
+The drain wiring depends on the finger count.
+
+==================  ==============================================================================
+stage               drain wiring on li1
+==================  ==============================================================================
+two fingers         the drain column, tracks 1 to 13
+more fingers        the last drain column on tracks 1 to 13; each other drain column on tracks
+                    1 to 5 (nfet) and 7 to 13 (pfet); a bus on track 5 and one on track 7 from
+                    the first drain column to the last
+==================  ==============================================================================
+
+The source li1 under a bus ends 0.17 short of it, so those source columns lose contacts but keep their diffusion. The input stage is contacted in the input pin's column. Every later stage is contacted in each source column short of its last drain column, which leaves no gate more than 0.635 of poly from a contact, and one npc band runs along the contacts. The link from a stage's last drain column runs on li1 along the height of the poly contacts (y = 2.31 to 2.48) to the next stage's last gate contact, 0.23 short of that stage's last drain column. An input stage of more than two fingers is not drawn yet (inv_8 and inv_16 need one).
+
+Every signal pin is a set of li1 rectangles 0.17 wide. A rectangle along a vertical track has its ends half a pin width past a horizontal track and spans an odd number of tracks, at least three for an input. A rectangle along a horizontal track runs from one vertical track to another, and only outputs have such rectangles. The generator checks every pin before it writes. The input pin sits in the left column on tracks 5 to 7. The output pin of a stage of two fingers is its drain column, and the output pin of a wider stage is the whole of its drain wiring, buses included. A drain contact must lie within its pin, 0.08 inside track 1 and track 13, so an nfet finger narrower than 0.545 has no room for its drain contact and is refused. VPB and VNB are labelled on nwell and on the substrate, and are tied to the rails only by tap_1.
+
+tie_1 drives HI from a pfet whose gate is LO and LO from an nfet whose gate is HI, each of one finger of 0.55, so that no gate is tied straight to a rail. The pfet lies between columns 0 and 1 and the nfet between columns 1 and 2, and each gate is contacted in the middle band on the side away from the other gate. LO is column 0 on tracks 1 to 7 (the pfet's gate contact), a turn along track 1 and column 1 on tracks 1 to 3 (the nfet's drain). HI is column 2 on tracks 5 to 13 (the nfet's gate contact), a turn along track 13 and column 1 on tracks 11 to 13 (the pfet's drain). The drains sit at the inner ends of their diffusions, where nothing else is near, so those columns stay on their tracks and only the sources at the cell's side edges move inward.
 
 Abutment
 --------
@@ -108,6 +164,8 @@ abstract          lef/CELL.lef, lef/ixtrak_15t.site.lef   cellgen, committed and
 functional model  verilog/CELL.v                          cellgen, committed and compared
 ================  ======================================  ===============================
 
+Each input pin of the LEF carries ANTENNAGATEAREA, the gate area that it drives (W times L of both devices of the input stage, 0.7425 um2 on buf_8), and each output pin ANTENNADIFFAREA, the drain diffusion on it (on buf_8, two drain columns of 0.33 between gates under 1.3 of nfet and 2.0 of pfet, 2.178 um2). tie_1's outputs carry both. ``signoff`` does not check antennas, and the router reads these areas to avoid antenna violations in a block.
+
 The generator builds every view of a cell in memory before it writes any file. A missing or garbled schematic, a missing kit file, a layer name that the kit's layer properties lack, a missing or garbled design rule or a cell that breaks the template stops it with a message that names the file and line, and no view is written.
 
 The Magic layout is written for Magic's sky130A technology. Magic keeps one type for each point of a plane, so the writer derives its types from the drawn layers with the core's Boolean operations: scnmos and scpmos (gates under areaid.standardc), ndiff, pdiff, ndiffc, pdiffc, psubdiff, nsubdiff and their contacts, poly, polycont, locali, viali, metal1 and nwell. Magic grows nsdm, psdm and npc back from those types when it writes GDS, and on inv_4 that gave 1.8 um2 less nsdm than the drawn implant, so the drawn implants, npc and areaid.standardc go into the .mag as mask hints. Pins become port labels in the schematic's order, and the cell carries its abutment box and LEF class, site and symmetry as properties. A test (tests/test_mag_writer.py) has Magic read each .mag and write GDS, and compares it with the core's GDS on diff, tap, poly, licon1, li1, mcon, met1, nwell, nsdm, psdm and npc. Every difference is empty. Magic 8.3.629 prints "Mask-hint property number of values is not divisible by four" for every mask-hint line that it reads, also for lines that it has written itself, and applies the hints in full.
@@ -117,4 +175,4 @@ Planned parts
 
 The pin-access count of the proof block must count the access points of each instance orientation separately and judge the worst one. An MPin belongs to the master, so the N and FS instances of a cell share it, and pooling their points lets a pin that has one track in each orientation show two.
 
-A stage of more than two fingers must contact its gate strip at several points along the middle band rather than at the input column alone, with the drain buses joined past the last finger, and one delay of such a cell must be checked with wiring resistance extracted (parasitics = "rc").
+An input stage of more than two fingers (inv_8, inv_16) must contact its gate strip at several points along the middle band rather than at the input column alone. One delay of a cell with drain buses must be checked with wiring resistance extracted (parasitics = "rc"), because the buses carry the whole output current through li1.

@@ -42,6 +42,19 @@ std::vector<std::string> pin_problems(const Table& table, const geom::RuleSet& r
             problems.push_back(view.layout.name() + " " + pin.name + ": no rectangle");
         for (const auto& rect : pin.rects) {
             const std::string name = where(view.layout.name(), pin.name, rect);
+
+            // a rectangle along a horizontal track runs from one crossing to another
+            if (rect.height() == pin_width && rect.width() > pin_width) {
+                if (pin.direction == "INPUT")
+                    problems.push_back(name + ": an input runs along a horizontal track");
+                if ((rect.y0 + half - t.track_offset) % t.track_pitch != 0)
+                    problems.push_back(name + ": centre is off the horizontal tracks");
+                if ((rect.x0 + half - t.column_offset) % t.site_width != 0 ||
+                    (rect.x1 - half - t.column_offset) % t.site_width != 0)
+                    problems.push_back(name + ": ends are not half a pin width past a vertical track");
+                continue;
+            }
+
             const Coord centre_x = (rect.x0 + rect.x1) / 2;
             const Coord low = rect.y0 + half - t.track_offset;
             const Coord high = rect.y1 - half - t.track_offset;

@@ -1,7 +1,7 @@
 #include "ixtrak/cellgen/layout.hpp"
 
 #include <algorithm>
-#include <set>
+#include <optional>
 
 #include "ixtrak/geom/error.hpp"
 #include "ixtrak/geom/mosfet.hpp"
@@ -34,6 +34,14 @@ public:
     void label(const std::string& role, const std::string& text, Coord x, Coord y)
     {
         view_.layout.add(table_.layer(role), Label{text, x, y});
+    }
+
+    // every pin rectangle carries its own label, at its centre
+    void li_pin(const std::string& name, const Rect& pin)
+    {
+        rect("li", pin.x0, pin.y0, pin.x1, pin.y1);
+        rect("li_pin", pin.x0, pin.y0, pin.x1, pin.y1);
+        label("li_label", name, (pin.x0 + pin.x1) / 2, (pin.y0 + pin.y1) / 2);
     }
 
     void li_obstruction(Coord x0, Coord y0, Coord x1, Coord y1)
@@ -109,52 +117,133 @@ void draw_bodies(Drawing& drawing, const Table& table, const RuleSet& rules)
                     {Rect::make(-t.well_overhang, t.well_edge, width + t.well_overhang, t.height + t.well_overhang)}});
 }
 
+// li1 along a vertical track, from one horizontal track to another
+Rect on_column(const Template& t, Coord half, int column, int low_track, int high_track)
+{
+    const Coord x = t.column_x(column);
+    return Rect::make(x - half, t.track_y(low_track) - half, x + half, t.track_y(high_track) + half);
+}
+
+// li1 along a horizontal track, from one vertical track to another
+Rect on_track(const Template& t, Coord half, int track, int low_column, int high_column)
+{
+    const Coord y = t.track_y(track);
+    return Rect::make(t.column_x(low_column) - half, y - half, t.column_x(high_column) + half, y + half);
+}
+
+// drain diffusion of one contact column, from gate to gate or to the diffusion's end
+Coord drain_area(const geom::FoldedMosfetShapes& device, int column)
+{
+    const auto& gates = device.gates;
+    const Coord left = column > 0 ? gates[column - 1].x1 : device.diffusion.x0;
+    const Coord right = column < static_cast<int>(gates.size()) ? gates[column].x0 : device.diffusion.x1;
+    return (right - left) * device.diffusion.height();
+}
+
+// one inverting stage: an nfet and a pfet on one gate net, folded to an even finger count
 struct Stage {
     const Device* nfet;
     const Device* pfet;
+    int fingers;
+    int first;  // first contact column of the cell
+
+    int last() const { return first + fingers; }
+    int last_drain() const { return first + fingers - 1; }
 };
 
-Stage find_stage(const Table& table, const Subckt& schematic)
+void check_device(const Table& table, const Subckt& schematic, const Device& device)
 {
-    const Device* nfet = nullptr;
-    const Device* pfet = nullptr;
+    const bool nfet = device.model == nfet_model;
+    if (!nfet && device.model != pfet_model)
+        throw Error::at_line(schematic.path, device.line, "model " + device.model + " is not drawn by cellgen");
+    const std::string& source = nfet ? table.ground : table.power;
+    const std::string& body = nfet ? table.pwell_body : table.nwell_body;
+    if (device.source != source || device.body != body)
+        throw Error::at_line(schematic.path, device.line,
+                             std::string(nfet ? "an nfet" : "a pfet") + " must have source " + source + " and body " + body);
+    if (device.length != table.shape.gate_length)
+        throw Error::at_line(schematic.path, device.line, "L must equal the template's gate length");
+}
+
+bool is_port(const Subckt& schematic, const std::string& net)
+{
+    return std::find(schematic.ports.begin(), schematic.ports.end(), net) != schematic.ports.end();
+}
+
+// the least even finger count at which both devices fit their diffusion bands
+int fold_count(const Table& table, const Stage& stage)
+{
+    const auto& t = table.shape;
+    const auto needed = [](Coord width, Coord band) { return static_cast<int>((width + band - 1) / band); };
+    const int fingers = std::max(needed(stage.nfet->width, t.ndiff_top - t.ndiff_bottom),
+                                 needed(stage.pfet->width, t.pdiff_top - t.pdiff_bottom));
+    return std::max(2, fingers + fingers % 2);
+}
+
+// stages grouped by gate net and chained from the input port to the output port
+std::vector<Stage> find_stages(const Table& table, const Subckt& schematic)
+{
+    std::vector<Stage> groups;
     for (const auto& device : schematic.devices) {
-        const Device** slot = nullptr;
-        if (device.model == nfet_model)
-            slot = &nfet;
-        else if (device.model == pfet_model)
-            slot = &pfet;
-        else
-            throw Error::at_line(schematic.path, device.line, "model " + device.model + " is not drawn by cellgen");
-        if (*slot)
+        check_device(table, schematic, device);
+        auto group = std::find_if(groups.begin(), groups.end(),
+                                  [&](const Stage& stage) {
+                                      const Device* any = stage.nfet ? stage.nfet : stage.pfet;
+                                      return any->gate == device.gate;
+                                  });
+        if (group == groups.end())
+            group = groups.insert(groups.end(), Stage{nullptr, nullptr, 0, 0});
+        const Device*& slot = device.model == nfet_model ? group->nfet : group->pfet;
+        if (slot)
             throw Error::at_line(schematic.path, device.line,
-                                 "only single-stage cells with one nfet and one pfet are drawn so far");
-        *slot = &device;
+                                 "a second device of this type on gate " + device.gate + ": give one device nf fingers");
+        slot = &device;
     }
-    if (!nfet || !pfet)
-        throw Error::at_line(schematic.path, schematic.line, "a logic cell needs one nfet and one pfet");
-
-    const auto fail = [&](const Device& device, const std::string& message) {
-        throw Error::at_line(schematic.path, device.line, message);
-    };
-    if (nfet->gate != pfet->gate || nfet->drain != pfet->drain)
-        fail(*pfet, "the nfet and pfet must share gate and drain");
-    if (nfet->source != table.ground || nfet->body != table.pwell_body)
-        fail(*nfet, "the nfet must have source " + table.ground + " and body " + table.pwell_body);
-    if (pfet->source != table.power || pfet->body != table.nwell_body)
-        fail(*pfet, "the pfet must have source " + table.power + " and body " + table.nwell_body);
-    for (const Device* device : {nfet, pfet}) {
-        if (device->length != table.shape.gate_length)
-            fail(*device, "L must equal the template's gate length");
-        if (device->fingers != 2)
-            fail(*device, "nf must be 2: wider stages are not drawn yet");
+    if (groups.empty())
+        throw Error::at_line(schematic.path, schematic.line, "a logic cell needs at least one nfet and one pfet");
+    for (const auto& group : groups) {
+        const Device& any = group.nfet ? *group.nfet : *group.pfet;
+        if (!group.nfet || !group.pfet)
+            throw Error::at_line(schematic.path, any.line, "gate " + any.gate + " needs one nfet and one pfet");
+        if (group.nfet->drain != group.pfet->drain)
+            throw Error::at_line(schematic.path, group.pfet->line, "the nfet and pfet on one gate must share a drain");
     }
 
-    const auto& ports = schematic.ports;
-    for (const auto& net : {nfet->gate, nfet->drain})
-        if (std::find(ports.begin(), ports.end(), net) == ports.end())
-            fail(*nfet, "net " + net + " must be a port");
-    return {nfet, pfet};
+    std::vector<Stage> stages;
+    for (const auto& group : groups)
+        if (is_port(schematic, group.nfet->gate))
+            stages.push_back(group);
+    if (stages.size() != 1)
+        throw Error::at_line(schematic.path, schematic.line, "exactly one stage must take its gate from a port");
+    while (!is_port(schematic, stages.back().nfet->drain)) {
+        const auto next = std::find_if(groups.begin(), groups.end(), [&](const Stage& group) {
+            return group.nfet->gate == stages.back().nfet->drain;
+        });
+        if (next == groups.end())
+            throw Error::at_line(schematic.path, stages.back().nfet->line,
+                                 "net " + stages.back().nfet->drain + " is neither a port nor a stage's gate");
+        if (stages.size() == groups.size())
+            throw Error::at_line(schematic.path, next->nfet->line, "the stages form a loop");
+        stages.push_back(*next);
+    }
+    if (stages.size() != groups.size())
+        throw Error::at_line(schematic.path, schematic.line, "a stage lies off the chain from input to output");
+
+    int column = 0;
+    for (auto& stage : stages) {
+        stage.fingers = fold_count(table, stage);
+        for (const Device* device : {stage.nfet, stage.pfet})
+            if (device->fingers != stage.fingers)
+                throw Error::at_line(schematic.path, device->line,
+                                     "nf=" + std::to_string(device->fingers) + ", where the stage folds to " +
+                                         std::to_string(stage.fingers) + " fingers");
+        stage.first = column;
+        column += stage.fingers + 1;
+    }
+    if (stages.front().fingers != 2)
+        throw Error::at_line(schematic.path, stages.front().nfet->line,
+                             "an input stage of more than two fingers is not drawn yet");
+    return stages;
 }
 
 // pins in the schematic's port order
@@ -176,103 +265,174 @@ void order_pins(CellView& view, const Subckt& schematic)
 CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& schematic)
 {
     const auto& t = table.shape;
-    const Stage stage = find_stage(table, schematic);
-    const int fingers = stage.nfet->fingers;
-    const Coord width = (fingers + 1) * t.site_width;
+    const auto stages = find_stages(table, schematic);
+    const Coord width = stages.back().last() * t.site_width + t.site_width;
     const Coord contact = rules.at("licon.1");
     const Coord half = contact / 2;
     const Coord li_end = rules.at("li.5");
     const Coord li_space = rules.at("li.3");
     const Coord li_margin = li_space / 2;
     const Coord poly_margin = rules.at("poly.2") / 2;
+    const Coord npc_margin = rules.at("npc.2") / 2;
+    const Coord npc_enclosure = rules.at("licon.15");
+    const Coord mcon_half = rules.at("mcon.1") / 2;
+    const Span gate_contact{t.poly_contact_bottom, t.poly_contact_bottom + contact};
+    const int low = t.output_track_low;
+    const int high = t.output_track_high;
+    const int bus_low = t.input_track_low;
+    const int bus_high = t.input_track_high;
 
     Drawing drawing(table, schematic.name, width);
     draw_frame(drawing, table);
     draw_implants(drawing, table, rules);
     draw_bodies(drawing, table, rules);
 
-    // pins: input in the left column, output on the first drain column
-    const std::string& input = stage.nfet->gate;
-    const Coord input_x = t.column_x(0);
-    const Rect input_pin = Rect::make(input_x - half, t.track_y(t.input_track_low) - half, input_x + half,
-                                      t.track_y(t.input_track_high) + half);
-    const std::string& output = stage.nfet->drain;
-    const Coord output_x = t.column_x(1);
-    const Rect output_pin = Rect::make(output_x - half, t.track_y(t.output_track_low) - half, output_x + half,
-                                       t.track_y(t.output_track_high) + half);
+    const std::string& input = stages.front().nfet->gate;
+    const std::string& output = stages.back().nfet->drain;
+    const Rect input_pin = on_column(t, half, 0, t.input_track_low, t.input_track_high);
+    std::vector<Rect> output_pin;
+    Coord output_diffusion = 0;
 
-    // s/d contacts stay inside the output pin and clear of the input pin
-    std::vector<Span> nlimits(fingers + 1, Span{0, t.height});
-    std::vector<Span> plimits(fingers + 1, Span{0, t.height});
-    for (int i = 0; i <= fingers; ++i) {
-        if (i % 2 == 1) {
-            nlimits[i].low = output_pin.y0 + li_end;
-            plimits[i].high = output_pin.y1 - li_end;
-        } else if (i == 0) {
-            nlimits[i].high = input_pin.y0 - li_space - li_end;
-            plimits[i].low = input_pin.y1 + li_space + li_end;
+    // gate contacts: the input pin's column, or every source column short of the last drain
+    std::vector<std::vector<int>> contacted(stages.size());
+    contacted[0].push_back(0);
+    for (std::size_t k = 1; k < stages.size(); ++k)
+        for (int j = 0; j < stages[k].fingers - 1; j += 2)
+            contacted[k].push_back(j);
+
+    // li1 of signal nets across the middle band: the input pin, the drain buses, and the
+    // links from each stage's last drain along the next stage's gate contacts
+    std::vector<Rect> middle{input_pin};
+    std::vector<std::optional<Rect>> links(stages.size());
+    for (std::size_t k = 0; k < stages.size(); ++k) {
+        const Stage& stage = stages[k];
+        if (stage.fingers > 2) {
+            middle.push_back(on_track(t, half, bus_low, stage.first + 1, stage.last_drain()));
+            middle.push_back(on_track(t, half, bus_high, stage.first + 1, stage.last_drain()));
+        }
+        if (k > 0) {
+            links[k] = Rect::make(t.column_x(stages[k - 1].last_drain()) - half, gate_contact.low,
+                                  t.column_x(stage.first + contacted[k].back()) + half + li_end, gate_contact.high);
+            middle.push_back(*links[k]);
         }
     }
 
-    // the nfet draws the shared gate strip and its contact in the input column
-    const Span gate_contact{t.poly_contact_bottom, t.poly_contact_bottom + contact};
-    const auto fold = [&](const Device& device, Coord outer_edge, Coord poly_end, std::vector<int> contacted,
-                          std::vector<Span> limits) {
-        try {
-            return geom::fold({fingers, device.width, device.length, t.column_x(0), t.site_width, outer_edge, poly_end,
-                               gate_contact, std::move(contacted), std::move(limits)},
-                              rules);
-        } catch (const Error& error) {
-            throw Error::at_line(schematic.path, device.line, error.what());
-        }
-    };
-    const auto nfet = fold(*stage.nfet, t.ndiff_bottom, poly_margin, {0}, nlimits);
-    const auto pfet = fold(*stage.pfet, t.pdiff_top, t.height - poly_margin, {}, plimits);
-    if (nfet.diffusion.y1 > t.ndiff_top)
-        throw Error::at_line(schematic.path, stage.nfet->line, "nfet finger is wider than the n diffusion band");
-    if (pfet.diffusion.y0 < t.pdiff_bottom)
-        throw Error::at_line(schematic.path, stage.pfet->line, "pfet finger is wider than the p diffusion band");
+    for (std::size_t k = 0; k < stages.size(); ++k) {
+        const Stage& stage = stages[k];
+        const int fingers = stage.fingers;
 
-    // devices
-    for (const auto* device : {&nfet, &pfet}) {
-        const Rect& diffusion = device->diffusion;
-        drawing.rect("diff", diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1);
-        for (const Rect& gate : device->gates)
-            drawing.rect("poly", gate.x0, gate.y0, gate.x1, gate.y1);
-        for (const auto& column : device->contacts)
-            for (const Rect& licon : column)
-                drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
-    }
-    drawing.rect("poly", nfet.strip.x0, nfet.strip.y0, nfet.strip.x1, nfet.strip.y1);
-    const Coord npc_enclosure = rules.at("licon.15");
-    for (const Rect& licon : nfet.gate_contacts) {
-        drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
-        drawing.rect("npc", 0, licon.y0 - npc_enclosure, licon.x1 + npc_enclosure, licon.y1 + npc_enclosure);
+        // drains: every column reaches the buses, the last one runs the full height
+        std::vector<Rect> drains;
+        for (int j = 1; j < fingers; j += 2) {
+            if (j == fingers - 1) {
+                drains.insert(drains.begin(), on_column(t, half, stage.first + j, low, high));
+            } else {
+                drains.push_back(on_column(t, half, stage.first + j, low, bus_low));
+                drains.push_back(on_column(t, half, stage.first + j, bus_high, high));
+            }
+        }
+        if (fingers > 2) {
+            drains.push_back(on_track(t, half, bus_low, stage.first + 1, stage.last_drain()));
+            drains.push_back(on_track(t, half, bus_high, stage.first + 1, stage.last_drain()));
+        }
+
+        // s/d contacts stay inside their drain's li1, and source li1 stays clear of the middle band's nets
+        std::vector<Span> nlimits(fingers + 1, Span{0, t.height});
+        std::vector<Span> plimits(fingers + 1, Span{0, t.height});
+        for (int j = 0; j <= fingers; ++j) {
+            if (j % 2 == 1) {
+                nlimits[j].low = t.track_y(low) - half + li_end;
+                plimits[j].high = t.track_y(high) + half - li_end;
+                if (j != fingers - 1) {
+                    nlimits[j].high = t.track_y(bus_low) + half - li_end;
+                    plimits[j].low = t.track_y(bus_high) - half + li_end;
+                }
+                continue;
+            }
+            const Coord x = t.column_x(stage.first + j);
+            for (const Rect& rect : middle) {
+                if (rect.x1 + li_space <= x - half || rect.x0 - li_space >= x + half)
+                    continue;
+                nlimits[j].high = std::min(nlimits[j].high, rect.y0 - li_space - li_end);
+                plimits[j].low = std::max(plimits[j].low, rect.y1 + li_space + li_end);
+            }
+        }
+
+        const auto fold = [&](const Device& device, Coord outer_edge, Coord poly_end, std::vector<int> columns,
+                              std::vector<Span> limits) {
+            try {
+                return geom::fold({fingers, device.width, device.length, t.column_x(stage.first), t.site_width,
+                                   outer_edge, poly_end, gate_contact, std::move(columns), std::move(limits), {}},
+                                  rules);
+            } catch (const Error& error) {
+                throw Error::at_line(schematic.path, device.line, error.what());
+            }
+        };
+        const auto nfet = fold(*stage.nfet, t.ndiff_bottom, poly_margin, contacted[k], nlimits);
+        const auto pfet = fold(*stage.pfet, t.pdiff_top, t.height - poly_margin, {}, plimits);
+        if (nfet.diffusion.y1 > t.ndiff_top)
+            throw Error::at_line(schematic.path, stage.nfet->line, "nfet finger is wider than the n diffusion band");
+        if (pfet.diffusion.y0 < t.pdiff_bottom)
+            throw Error::at_line(schematic.path, stage.pfet->line, "pfet finger is wider than the p diffusion band");
+        if (k + 1 == stages.size())
+            for (int j = 1; j < fingers; j += 2)
+                output_diffusion += drain_area(nfet, j) + drain_area(pfet, j);
+
+        // devices
+        for (const auto* device : {&nfet, &pfet}) {
+            const Rect& diffusion = device->diffusion;
+            drawing.rect("diff", diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1);
+            for (const Rect& gate : device->gates)
+                drawing.rect("poly", gate.x0, gate.y0, gate.x1, gate.y1);
+            for (const auto& column : device->contacts)
+                for (const Rect& licon : column)
+                    drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
+        }
+        drawing.rect("poly", nfet.strip.x0, nfet.strip.y0, nfet.strip.x1, nfet.strip.y1);
+        for (const Rect& licon : nfet.gate_contacts)
+            drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
+
+        // one npc band along the stage's contacts, reaching a side edge that it comes near
+        Coord npc_left = nfet.gate_contacts.front().x0 - npc_enclosure;
+        Coord npc_right = nfet.gate_contacts.back().x1 + npc_enclosure;
+        if (npc_left < npc_margin)
+            npc_left = 0;
+        if (width - npc_right < npc_margin)
+            npc_right = width;
+        drawing.rect("npc", npc_left, gate_contact.low - npc_enclosure, npc_right, gate_contact.high + npc_enclosure);
+
+        // drain wiring: the output pin, or an inner net
+        for (const Rect& rect : drains) {
+            if (k + 1 == stages.size()) {
+                drawing.li_pin(output, rect);
+                output_pin.push_back(rect);
+            } else {
+                drawing.li_obstruction(rect.x0, rect.y0, rect.x1, rect.y1);
+            }
+        }
+        if (const auto& link = links[k])
+            drawing.li_obstruction(link->x0, link->y0, link->x1, link->y1);
+
+        // source straps to the rails
+        const Coord top = t.track_y(t.track_count() - 1);
+        for (int j = 0; j <= fingers; j += 2) {
+            const Coord x = nfet.columns[j];
+            drawing.li_obstruction(x - half, li_margin, x + half, nfet.contacts[j].back().y1 + li_end);
+            drawing.rect("mcon", x - mcon_half, t.track_y(0) - mcon_half, x + mcon_half, t.track_y(0) + mcon_half);
+            drawing.li_obstruction(x - half, pfet.contacts[j].front().y0 - li_end, x + half, t.height - li_margin);
+            drawing.rect("mcon", x - mcon_half, top - mcon_half, x + mcon_half, top + mcon_half);
+        }
     }
 
     // pins
-    drawing.rect("li", input_pin.x0, input_pin.y0, input_pin.x1, input_pin.y1);
-    drawing.rect("li_pin", input_pin.x0, input_pin.y0, input_pin.x1, input_pin.y1);
-    drawing.label("li_label", input, input_x, t.track_y((t.input_track_low + t.input_track_high) / 2));
-    drawing.rect("li", output_pin.x0, output_pin.y0, output_pin.x1, output_pin.y1);
-    drawing.rect("li_pin", output_pin.x0, output_pin.y0, output_pin.x1, output_pin.y1);
-    drawing.label("li_label", output, output_x, t.track_y((t.output_track_low + t.output_track_high) / 2));
-
-    // source straps to the rails
-    const Coord mcon_half = rules.at("mcon.1") / 2;
-    const Coord top = t.track_y(t.track_count() - 1);
-    for (int i = 0; i <= fingers; i += 2) {
-        const Coord x = nfet.columns[i];
-        drawing.li_obstruction(x - half, li_margin, x + half, nfet.contacts[i].back().y1 + li_end);
-        drawing.rect("mcon", x - mcon_half, t.track_y(0) - mcon_half, x + mcon_half, t.track_y(0) + mcon_half);
-        drawing.li_obstruction(x - half, pfet.contacts[i].front().y0 - li_end, x + half, t.height - li_margin);
-        drawing.rect("mcon", x - mcon_half, top - mcon_half, x + mcon_half, top + mcon_half);
-    }
+    drawing.li_pin(input, input_pin);
 
     auto& view = drawing.view();
-    view.pins.push_back({input, "INPUT", "SIGNAL", "li1", {input_pin}});
-    view.pins.push_back({output, "OUTPUT", "SIGNAL", "li1", {output_pin}});
-    view.logic.push_back({output, "~" + input});
+    const Stage& first = stages.front();
+    const Coord input_gate = first.nfet->width * first.nfet->length + first.pfet->width * first.pfet->length;
+    view.pins.push_back({input, "INPUT", "SIGNAL", "li1", {input_pin}, input_gate, 0});
+    view.pins.push_back({output, "OUTPUT", "SIGNAL", "li1", output_pin, 0, output_diffusion});
+    view.logic.push_back({output, (stages.size() % 2 ? "~" : "") + input});
     return view;
 }
 
@@ -323,6 +483,120 @@ CellView draw_tap(const Table& table, const RuleSet& rules, const Subckt& schema
     return drawing.view();
 }
 
+// HI from a pfet whose gate is LO, and LO from an nfet whose gate is HI, so that no
+// gate is tied straight to a rail. Each gate is contacted in the middle band on the
+// side away from the other, and each output turns along a rail-side track to its drain.
+CellView draw_tie(const Table& table, const RuleSet& rules, const Subckt& schematic)
+{
+    const auto& t = table.shape;
+    const Device* nfet = nullptr;
+    const Device* pfet = nullptr;
+    for (const auto& device : schematic.devices) {
+        check_device(table, schematic, device);
+        const Device*& slot = device.model == nfet_model ? nfet : pfet;
+        if (slot)
+            throw Error::at_line(schematic.path, device.line, "a tie cell has one nfet and one pfet");
+        slot = &device;
+    }
+    if (!nfet || !pfet)
+        throw Error::at_line(schematic.path, schematic.line, "a tie cell has one nfet and one pfet");
+    if (nfet->gate != pfet->drain || pfet->gate != nfet->drain)
+        throw Error::at_line(schematic.path, pfet->line, "each device's gate must be the other's drain");
+    for (const Device* device : {nfet, pfet}) {
+        if (device->fingers != 1)
+            throw Error::at_line(schematic.path, device->line, "a tie device has one finger");
+        if (!is_port(schematic, device->drain))
+            throw Error::at_line(schematic.path, device->line, "net " + device->drain + " must be a port");
+    }
+
+    const int columns = 3;
+    const Coord width = columns * t.site_width;
+    const Coord contact = rules.at("licon.1");
+    const Coord half = contact / 2;
+    const Coord li_end = rules.at("li.5");
+    const Coord li_space = rules.at("li.3");
+    const Coord li_margin = li_space / 2;
+    const Coord poly_margin = rules.at("poly.2") / 2;
+    const Coord npc_enclosure = rules.at("licon.15");
+    const Coord mcon_half = rules.at("mcon.1") / 2;
+    const Span gate_contact{t.poly_contact_bottom, t.poly_contact_bottom + contact};
+    const int low = t.output_track_low;
+    const int high = t.output_track_high;
+
+    Drawing drawing(table, schematic.name, width);
+    draw_frame(drawing, table);
+    draw_implants(drawing, table, rules);
+    draw_bodies(drawing, table, rules);
+
+    // LO: pfet gate contact in column 0, nfet drain in column 1
+    // HI: nfet gate contact in column 2, pfet drain in column 1
+    const std::vector<Rect> low_pin{on_column(t, half, 0, low, t.input_track_high), on_track(t, half, low, 0, 1),
+                                    on_column(t, half, 1, low, low + 2)};
+    const std::vector<Rect> high_pin{on_column(t, half, 2, t.input_track_low, high), on_track(t, half, high, 1, 2),
+                                     on_column(t, half, 1, high - 2, high)};
+
+    const auto fold = [&](const Device& device, int first, Coord outer_edge, Coord poly_end, int contacted,
+                          std::vector<Span> limits) {
+        try {
+            return geom::fold({1, device.width, device.length, t.column_x(first), t.site_width, outer_edge, poly_end,
+                               gate_contact, {contacted}, std::move(limits), Span{0, width}},
+                              rules);
+        } catch (const Error& error) {
+            throw Error::at_line(schematic.path, device.line, error.what());
+        }
+    };
+    const auto n = fold(*nfet, 1, t.ndiff_bottom, poly_margin, 1,
+                        {Span{low_pin[2].y0 + li_end, low_pin[2].y1 - li_end},
+                         Span{0, high_pin[0].y0 - li_space - li_end}});
+    const auto p = fold(*pfet, 0, t.pdiff_top, t.height - poly_margin, 0,
+                        {Span{low_pin[0].y1 + li_space + li_end, t.height},
+                         Span{high_pin[2].y0 + li_end, high_pin[2].y1 - li_end}});
+
+    // devices
+    for (const auto* device : {&n, &p}) {
+        const Rect& diffusion = device->diffusion;
+        drawing.rect("diff", diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1);
+        for (const Rect& gate : device->gates)
+            drawing.rect("poly", gate.x0, gate.y0, gate.x1, gate.y1);
+        for (const auto& column : device->contacts)
+            for (const Rect& licon : column)
+                drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
+        drawing.rect("poly", device->strip.x0, device->strip.y0, device->strip.x1, device->strip.y1);
+        for (const Rect& licon : device->gate_contacts) {
+            drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
+            // npc runs out to the nearer side edge, inside the band where neighbours merge
+            const bool left = licon.x0 + licon.x1 < width;
+            drawing.rect("npc", left ? 0 : licon.x0 - npc_enclosure, licon.y0 - npc_enclosure,
+                         left ? licon.x1 + npc_enclosure : width, licon.y1 + npc_enclosure);
+        }
+    }
+
+    // outputs
+    const auto gate_area = [](const Device& device) { return device.width * device.length; };
+    drawing.view().pins.push_back(
+        {nfet->drain, "OUTPUT", "SIGNAL", "li1", low_pin, gate_area(*pfet), drain_area(n, 0)});
+    drawing.view().pins.push_back(
+        {pfet->drain, "OUTPUT", "SIGNAL", "li1", high_pin, gate_area(*nfet), drain_area(p, 1)});
+    for (const auto& pin : drawing.view().pins)
+        if (pin.lef_layer == "li1")
+            for (const Rect& rect : pin.rects)
+                drawing.li_pin(pin.name, rect);
+
+    // source straps to the rails
+    const Coord top = t.track_y(t.track_count() - 1);
+    const Coord nx = n.columns[1];
+    drawing.li_obstruction(nx - half, li_margin, nx + half, n.contacts[1].back().y1 + li_end);
+    drawing.rect("mcon", nx - mcon_half, t.track_y(0) - mcon_half, nx + mcon_half, t.track_y(0) + mcon_half);
+    const Coord px = p.columns[0];
+    drawing.li_obstruction(px - half, p.contacts[0].front().y0 - li_end, px + half, t.height - li_margin);
+    drawing.rect("mcon", px - mcon_half, top - mcon_half, px + mcon_half, top + mcon_half);
+
+    auto& view = drawing.view();
+    view.logic.push_back({pfet->drain, "1'b1"});
+    view.logic.push_back({nfet->drain, "1'b0"});
+    return view;
+}
+
 CellView draw_fill(const Table& table, const RuleSet& rules, const Subckt& schematic)
 {
     Drawing drawing(table, schematic.name, table.shape.site_width);
@@ -337,9 +611,10 @@ CellView draw_fill(const Table& table, const RuleSet& rules, const Subckt& schem
 
 CellView draw_cell(const Table& table, const RuleSet& rules, const Subckt& schematic, const std::string& kind)
 {
-    if (kind != "logic" && !schematic.devices.empty())
+    if ((kind == "tap" || kind == "fill") && !schematic.devices.empty())
         throw Error::at_line(schematic.path, schematic.devices.front().line, "a " + kind + " cell has no devices");
     CellView view = kind == "logic" ? draw_logic(table, rules, schematic)
+                    : kind == "tie" ? draw_tie(table, rules, schematic)
                     : kind == "tap" ? draw_tap(table, rules, schematic)
                                     : draw_fill(table, rules, schematic);
     order_pins(view, schematic);

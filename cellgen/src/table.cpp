@@ -237,9 +237,9 @@ Table read_table(const std::string& path)
             throw Error::at_line(path, node.source().begin.line, "[[cell]] must be a table");
         const std::string name = reader.text(*entry, "cell", "name");
         const std::string kind = reader.text(*entry, "cell", "kind");
-        if (kind != "logic" && kind != "tap" && kind != "fill")
+        if (kind != "logic" && kind != "tie" && kind != "tap" && kind != "fill")
             throw Error::at_line(path, entry->get("kind")->source().begin.line,
-                                 "cell kind " + kind + " is not logic, tap or fill");
+                                 "cell kind " + kind + " is not logic, tie, tap or fill");
         for (const auto& other : table.cells)
             if (other.name == name)
                 throw Error::at_line(path, entry->source().begin.line, "cell " + name + " is listed twice");

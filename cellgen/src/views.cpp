@@ -18,6 +18,17 @@ std::string rect_line(const geom::Rect& rect, const std::string& indent)
            format_um(rect.y1) + " ;\n";
 }
 
+// um2 from nm2, to the 0.000001 um2 that nm2 resolves
+std::string format_area(Coord nm2)
+{
+    std::string text = std::to_string(nm2 / 1000000) + "." + std::to_string(1000000 + nm2 % 1000000).substr(1);
+    while (text.back() == '0')
+        text.pop_back();
+    if (text.back() == '.')
+        text.pop_back();
+    return text;
+}
+
 }  // namespace
 
 std::string site_lef(const Table& table)
@@ -54,6 +65,10 @@ std::string cell_lef(const Table& table, const Subckt& schematic, const CellView
         out << "  PIN " << pin.name << "\n"
             << "    DIRECTION " << pin.direction << " ;\n"
             << "    USE " << pin.use << " ;\n";
+        if (pin.gate_area > 0)
+            out << "    ANTENNAGATEAREA " << format_area(pin.gate_area) << " ;\n";
+        if (pin.diff_area > 0)
+            out << "    ANTENNADIFFAREA " << format_area(pin.diff_area) << " ;\n";
         if (pin.lef_layer == "met1")
             out << "    SHAPE ABUTMENT ;\n";
         out << "    PORT\n"

@@ -81,15 +81,21 @@ FoldedMosfetShapes fold(const FoldedMosfet& device, const RuleSet& rules)
 
     FoldedMosfetShapes shapes{};
 
-    // columns; the end sources move inward until the diffusion keeps half the diffusion
-    // spacing from the stage boundary, half a pitch outside the end columns
-    const Coord reach = device.pitch / 2 - half - side_enclosure;
+    // columns; the end columns move inward until the diffusion keeps half the diffusion
+    // spacing from the stage's edges
+    const Coord last_column = device.first_column + fingers * device.pitch;
+    const Span edges =
+        device.edges.value_or(Span{device.first_column - device.pitch / 2, last_column + device.pitch / 2});
     const Coord margin = ceil_to_grid((rules.at("difftap.3") + 1) / 2);
-    const Coord shift = std::max<Coord>(0, ceil_to_grid(margin - reach));
+    const auto inward = [&](Coord room) {
+        return std::max<Coord>(0, ceil_to_grid(margin - (room - half - side_enclosure)));
+    };
+    const Coord first_shift = inward(device.first_column - edges.low);
+    const Coord last_shift = inward(edges.high - last_column);
     for (int column = 0; column <= fingers; ++column)
         shapes.columns.push_back(device.first_column + column * device.pitch);
-    shapes.columns.front() += shift;
-    shapes.columns.back() -= shift;
+    shapes.columns.front() += first_shift;
+    shapes.columns.back() -= last_shift;
 
     // diffusion
     const bool grows_up = device.gate_contact.low > device.outer_edge;

@@ -45,7 +45,7 @@ RuleSet rules_with(const std::map<std::string, std::string>& changes, const std:
 // the nfet of inv_4: two fingers of 1.3 on the 0.48 grid
 FoldedMosfet inverter_nfet()
 {
-    return {2, 2600, 150, 240, 480, 235, 105, {2310, 2480}, {0}, {}};
+    return {2, 2600, 150, 240, 480, 235, 105, {2310, 2480}, {0}, {}, {}};
 }
 
 std::string fold_error(const FoldedMosfet& device, const RuleSet& rules)
@@ -76,7 +76,7 @@ TEST(FoldedMosfet, InverterNfetByHand)
 
 TEST(FoldedMosfet, PfetGrowsDownFromItsOuterEdge)
 {
-    FoldedMosfet pfet{2, 4000, 150, 240, 480, 5315, 5445, {2310, 2480}, {}, {}};
+    FoldedMosfet pfet{2, 4000, 150, 240, 480, 5315, 5445, {2310, 2480}, {}, {}, {}};
     const auto shapes = fold(pfet, rules_with({}));
 
     EXPECT_EQ(shapes.diffusion, Rect::make(135, 3315, 1305, 5315));
@@ -88,6 +88,21 @@ TEST(FoldedMosfet, EndShiftFollowsTheDiffusionSpacing)
 {
     EXPECT_EQ(fold(inverter_nfet(), rules_with({{"difftap.3", "0.28"}})).columns.front(), 265);
     EXPECT_EQ(fold(inverter_nfet(), rules_with({{"difftap.3", "0.22"}})).columns.front(), 240);
+}
+
+TEST(FoldedMosfet, EndShiftFromTheStageEdges)
+{
+    // the diffusion ends 0.125 outside an end column, and must keep 0.135 from the edge
+    auto device = inverter_nfet();
+    device.edges = Span{-20, 1460};
+    EXPECT_EQ(fold(device, rules_with({})).columns.front(), 240);
+    EXPECT_EQ(fold(device, rules_with({})).columns.back(), 1200);
+    device.edges = Span{-15, 1455};
+    EXPECT_EQ(fold(device, rules_with({})).columns.front(), 245);
+    EXPECT_EQ(fold(device, rules_with({})).columns.back(), 1195);
+    device.edges = Span{-1000, 1440};
+    EXPECT_EQ(fold(device, rules_with({})).columns.front(), 240);
+    EXPECT_EQ(fold(device, rules_with({})).columns.back(), 1180);
 }
 
 TEST(FoldedMosfet, DiffusionPastTheGateAtPolySeven)

@@ -8,7 +8,9 @@
 
 namespace ixtrak::cellgen {
 
-// li1 pin rectangles: centred on a track crossing, an odd number of tracks, three or more for an input
+// li1 pin rectangles: along a vertical track, centred on a crossing and spanning an odd number
+// of horizontal tracks (three or more for an input), or along a horizontal track between two
+// crossings (outputs only)
 std::vector<std::string> pin_problems(const Table& table, const geom::RuleSet& rules, const CellView& view);
 
 // drawn psdm against every licon on poly (licon.9), which Magic checks only against the implant it infers

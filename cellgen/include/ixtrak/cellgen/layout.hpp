@@ -16,6 +16,8 @@ struct Pin {
     std::string use;
     std::string lef_layer;
     std::vector<geom::Rect> rects;
+    Coord gate_area = 0;  // nm2 of gate that the pin drives
+    Coord diff_area = 0;  // nm2 of drain diffusion on the pin
 };
 
 struct Assignment {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <vector>
 
 #include "ixtrak/geom/rules.hpp"
@@ -15,7 +16,8 @@ struct Span {
 // One transistor folded into fingers on a column grid. Contact columns stand at
 // first_column + i * pitch for i = 0 to fingers, and each gate lies half-way between
 // two columns. The diffusion grows from outer_edge towards the gate strip, which lies
-// on the far side of the diffusion from outer_edge.
+// on the far side of the diffusion from outer_edge. An end column moves inward only as
+// far as the diffusion needs to keep half the diffusion spacing from the stage's edge.
 struct FoldedMosfet {
     int fingers;
     Coord width;   // W over all fingers
@@ -27,6 +29,7 @@ struct FoldedMosfet {
     Span gate_contact;       // y of the poly contacts in the strip
     std::vector<int> contacted_columns;  // columns where the strip is contacted
     std::vector<Span> contact_limits;    // per column: y range open to S/D contacts (empty: all)
+    std::optional<Span> edges;           // x of the stage's ends (unset: half a pitch outside the end columns)
 };
 
 struct FoldedMosfetShapes {

@@ -1,0 +1,236 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <string>
+#include <vector>
+
+#include "ixtrak/cellgen/cdl.hpp"
+#include "ixtrak/cellgen/checks.hpp"
+#include "ixtrak/cellgen/layout.hpp"
+#include "ixtrak/cellgen/table.hpp"
+#include "ixtrak/cellgen/views.hpp"
+#include "ixtrak/geom/error.hpp"
+
+namespace {
+
+using namespace ixtrak::cellgen;
+using ixtrak::geom::Error;
+using ixtrak::geom::Rect;
+
+const std::string root = IXTRAK_SOURCE_DIR;
+const std::string table_path = root + "/cells/ixtrak_15t.toml";
+const std::string nfet = "sky130_fd_pr__nfet_01v8";
+const std::string pfet = "sky130_fd_pr__pfet_01v8";
+
+const Table& table()
+{
+    static const Table read = read_table(table_path);
+    return read;
+}
+
+const ixtrak::geom::RuleSet& kit_rules()
+{
+    static const ixtrak::geom::RuleSet rules = load_rules(table());
+    return rules;
+}
+
+CellView draw(const std::string& name)
+{
+    return draw_cell(table(), kit_rules(), read_cdl(table().schematic_path(name)), table().cell(name).kind);
+}
+
+Pin& pin_named(CellView& view, const std::string& name)
+{
+    for (auto& pin : view.pins)
+        if (pin.name == name)
+            return pin;
+    throw std::runtime_error("no pin " + name);
+}
+
+// an inverting stage on gate IN driving OUT, widths in nm
+std::vector<Device> stage(const std::string& in, const std::string& out, Coord nwidth, Coord pwidth, int fingers)
+{
+    return {{"MN" + out, out, in, "VGND", "VNB", nfet, nwidth, 150, fingers, 1},
+            {"MP" + out, out, in, "VPWR", "VPB", pfet, pwidth, 150, fingers, 2}};
+}
+
+Subckt cell(const std::vector<std::vector<Device>>& stages, std::vector<std::string> ports = {"A", "VGND", "VNB",
+                                                                                                "VPB", "VPWR", "X"})
+{
+    Subckt subckt{"test.cdl", 1, "test_cell", std::move(ports), {}};
+    for (const auto& devices : stages)
+        subckt.devices.insert(subckt.devices.end(), devices.begin(), devices.end());
+    return subckt;
+}
+
+std::string logic_error(const Subckt& schematic, const std::string& kind = "logic")
+{
+    try {
+        draw_cell(table(), kit_rules(), schematic, kind);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+bool holds(const std::vector<Rect>& rects, const Rect& rect)
+{
+    return std::find(rects.begin(), rects.end(), rect) != rects.end();
+}
+
+TEST(Stages, BufferColumnsAndOutputPin)
+{
+    auto view = draw("ixtrak_15t__buf_8");
+    EXPECT_EQ(view.width, 3840);
+    ASSERT_EQ(view.logic.size(), 1u);
+    EXPECT_EQ(view.logic[0].expression, "A");
+
+    // the last drain column runs the full height; the other drain reaches both buses
+    const auto& output = pin_named(view, "X").rects;
+    ASSERT_EQ(output.size(), 5u);
+    EXPECT_EQ(output[0], Rect::make(3035, 470, 3205, 5080));
+    EXPECT_TRUE(holds(output, Rect::make(2075, 470, 2245, 2120)));
+    EXPECT_TRUE(holds(output, Rect::make(2075, 2690, 2245, 5080)));
+    EXPECT_TRUE(holds(output, Rect::make(2075, 1950, 3205, 2120)));
+    EXPECT_TRUE(holds(output, Rect::make(2075, 2690, 3205, 2860)));
+
+    // the link from the first stage's drain to the last gate contact before the strap
+    EXPECT_TRUE(holds(view.li_obstructions, Rect::make(635, 2310, 2805, 2480)));
+    EXPECT_TRUE(pin_problems(table(), kit_rules(), view).empty());
+}
+
+TEST(Stages, AntennaAreasByHand)
+{
+    // gate: (1.95 + 3.0) x 0.15; drain: two columns of 0.33 between gates, 1.3 of nfet and 2.0 of pfet
+    auto view = draw("ixtrak_15t__buf_8");
+    EXPECT_EQ(pin_named(view, "A").gate_area, 742500);
+    EXPECT_EQ(pin_named(view, "X").diff_area, 2178000);
+    const auto schematic = read_cdl(table().schematic_path("ixtrak_15t__buf_8"));
+    const auto lef = cell_lef(table(), schematic, view);
+    EXPECT_NE(lef.find("ANTENNAGATEAREA 0.7425 ;"), std::string::npos);
+    EXPECT_NE(lef.find("ANTENNADIFFAREA 2.178 ;"), std::string::npos);
+
+    // tie_1: each output drives the other device's 0.55 x 0.15 gate, and its drain runs
+    // 0.29 from the gate to the diffusion's inner end
+    auto tie = draw("ixtrak_15t__tie_1");
+    EXPECT_EQ(pin_named(tie, "HI").gate_area, 82500);
+    EXPECT_EQ(pin_named(tie, "LO").diff_area, 290 * 550);
+    EXPECT_EQ(pin_named(tie, "HI").diff_area, 290 * 550);
+}
+
+TEST(Stages, ClockBufferWidth)
+{
+    auto view = draw("ixtrak_15t__clkbuf_16");
+    EXPECT_EQ(view.width, 12 * 480);
+    EXPECT_EQ(pin_named(view, "X").rects.size(), 2u + 3u * 2u + 1u);
+}
+
+TEST(Stages, InverterChainAlternatesSense)
+{
+    const auto one = draw_cell(table(), kit_rules(), cell({stage("A", "X", 1200, 1500, 2)}), "logic");
+    EXPECT_EQ(one.logic[0].expression, "~A");
+    const auto three = draw_cell(
+        table(), kit_rules(),
+        cell({stage("N1", "N2", 1200, 1500, 2), stage("A", "N1", 1200, 1500, 2), stage("N2", "X", 1200, 1500, 2)}),
+        "logic");
+    EXPECT_EQ(three.logic[0].expression, "~A");
+    EXPECT_EQ(three.width, 9 * 480);
+}
+
+TEST(Stages, FingerCountAtTheBandLimits)
+{
+    // a p finger holds at most 2.545 and an n finger 1.885
+    EXPECT_EQ(logic_error(cell({stage("A", "X", 1200, 5090, 2)})), "no error");
+    EXPECT_NE(logic_error(cell({stage("A", "X", 1200, 5100, 2)})).find("folds to 4 fingers"), std::string::npos);
+    EXPECT_EQ(logic_error(cell({stage("A", "X", 3770, 4000, 2)})), "no error");
+    EXPECT_NE(logic_error(cell({stage("A", "X", 3780, 4000, 2)})).find("folds to 4 fingers"), std::string::npos);
+    EXPECT_NE(logic_error(cell({stage("A", "X", 1200, 1500, 1)})).find("nf=1"), std::string::npos);
+}
+
+TEST(Stages, WideInputStageIsRefused)
+{
+    EXPECT_NE(logic_error(cell({stage("A", "X", 2000, 8000, 4)})).find("input stage"), std::string::npos);
+}
+
+TEST(Stages, ChainFaultsAreNamed)
+{
+    const std::vector<std::string> ports{"A", "B", "VGND", "VNB", "VPB", "VPWR", "X"};
+    EXPECT_NE(logic_error(cell({stage("A", "N1", 1200, 1500, 2), stage("B", "X", 1200, 1500, 2)}, ports))
+                  .find("exactly one stage"),
+              std::string::npos);
+    EXPECT_NE(logic_error(cell({stage("A", "N1", 1200, 1500, 2), stage("N1", "N2", 1200, 1500, 2),
+                                stage("N2", "N1", 1200, 1500, 2)}))
+                  .find("loop"),
+              std::string::npos);
+    EXPECT_NE(logic_error(cell({stage("A", "X", 1200, 1500, 2), stage("N5", "N6", 1200, 1500, 2)}))
+                  .find("off the chain"),
+              std::string::npos);
+    EXPECT_NE(logic_error(cell({stage("A", "N1", 1200, 1500, 2)})).find("neither a port"), std::string::npos);
+
+    auto doubled = cell({stage("A", "X", 1200, 1500, 2)});
+    doubled.devices.push_back(doubled.devices.front());
+    EXPECT_NE(logic_error(doubled).find("a second device"), std::string::npos);
+
+    auto split = cell({stage("A", "X", 1200, 1500, 2)});
+    split.devices[1].drain = "Y";
+    EXPECT_NE(logic_error(split).find("share a drain"), std::string::npos);
+
+    auto lone = cell({stage("A", "X", 1200, 1500, 2)});
+    lone.devices.pop_back();
+    EXPECT_NE(logic_error(lone).find("one nfet and one pfet"), std::string::npos);
+}
+
+TEST(Tie, OutputsAndSize)
+{
+    auto view = draw("ixtrak_15t__tie_1");
+    EXPECT_EQ(view.width, 3 * 480);
+    EXPECT_EQ(pin_named(view, "HI").rects.size(), 3u);
+    EXPECT_EQ(pin_named(view, "LO").rects.size(), 3u);
+    EXPECT_EQ(pin_named(view, "HI").direction, "OUTPUT");
+    ASSERT_EQ(view.logic.size(), 2u);
+    EXPECT_EQ(view.logic[0].output, "HI");
+    EXPECT_EQ(view.logic[0].expression, "1'b1");
+    EXPECT_EQ(view.logic[1].output, "LO");
+    EXPECT_EQ(view.logic[1].expression, "1'b0");
+    EXPECT_TRUE(pin_problems(table(), kit_rules(), view).empty());
+}
+
+TEST(Tie, GateOnARailIsRefused)
+{
+    const std::vector<std::string> ports{"HI", "LO", "VGND", "VNB", "VPB", "VPWR"};
+    Subckt tie{"test.cdl", 1, "test_tie", ports, {}};
+    tie.devices = {{"MN0", "LO", "HI", "VGND", "VNB", nfet, 550, 150, 1, 1},
+                   {"MP0", "HI", "LO", "VPWR", "VPB", pfet, 550, 150, 1, 2}};
+    EXPECT_EQ(logic_error(tie, "tie"), "no error");
+    tie.devices[0].gate = "VPWR";
+    EXPECT_NE(logic_error(tie, "tie").find("the other's drain"), std::string::npos);
+    tie.devices[0].gate = "HI";
+    tie.devices[1].fingers = 2;
+    EXPECT_NE(logic_error(tie, "tie").find("one finger"), std::string::npos);
+}
+
+TEST(PinCheck, HorizontalRectangleOnAndOffTrack)
+{
+    auto view = draw("ixtrak_15t__buf_8");
+    auto& rects = pin_named(view, "X").rects;
+    const auto bus = std::find(rects.begin(), rects.end(), Rect::make(2075, 1950, 3205, 2120));
+    ASSERT_NE(bus, rects.end());
+    const Rect original = *bus;
+
+    *bus = Rect::make(original.x0, original.y0 + 5, original.x1, original.y1 + 5);
+    ASSERT_EQ(pin_problems(table(), kit_rules(), view).size(), 1u);
+    EXPECT_NE(pin_problems(table(), kit_rules(), view).front().find("off the horizontal tracks"), std::string::npos);
+
+    *bus = Rect::make(original.x0, original.y0, original.x1 + 5, original.y1);
+    ASSERT_EQ(pin_problems(table(), kit_rules(), view).size(), 1u);
+    EXPECT_NE(pin_problems(table(), kit_rules(), view).front().find("past a vertical track"), std::string::npos);
+
+    *bus = original;
+    EXPECT_TRUE(pin_problems(table(), kit_rules(), view).empty());
+    auto& input = pin_named(view, "A").rects;
+    input.push_back(original);
+    ASSERT_EQ(pin_problems(table(), kit_rules(), view).size(), 1u);
+    EXPECT_NE(pin_problems(table(), kit_rules(), view).front().find("input runs along"), std::string::npos);
+}
+
+}  // namespace

@@ -7,10 +7,13 @@ Each cell starts as a CDL schematic in cells/cdl/, written directly and never de
 | cell | function | size (um) | area (um2) |
 |---|---|---|---|
 | ixtrak_15t__inv_4 | Y = !A, nfet 2.6 and pfet 4.0 in two fingers | 1.44 by 5.55 | 7.992 |
+| ixtrak_15t__buf_8 | X = A, two stages, output nfet 5.2 and pfet 8.0 in four fingers | 3.84 by 5.55 | 21.312 |
+| ixtrak_15t__clkbuf_16 | X = A with balanced edges, output nfet 5.76 and pfet 16.0 in eight fingers | 5.76 by 5.55 | 31.968 |
+| ixtrak_15t__tie_1 | HI = 1 and LO = 0, no gate tied to a rail | 1.44 by 5.55 | 7.992 |
 | ixtrak_15t__tap_1 | substrate and nwell ties to VGND and VPWR | 0.48 by 5.55 | 2.664 |
 | ixtrak_15t__fill_1 | filler | 0.48 by 5.55 | 2.664 |
 
-The areas are the figures of `signoff run signoff/ixtrak_15t.toml` on the committed sources. The kit's sky130_fd_sc_hd__inv_4 is 2.30 by 2.72 (6.26 um2), so the tall inv_4 is 28 % larger at equal device width. The template, the pins and the abutment rules are described in doc/library.rst, and the findings of the design review in doc/design_review.rst.
+The areas are the figures of `signoff run signoff/ixtrak_15t.toml` on the committed sources. The kit's sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16 take 6.26, 15.01 and 25.02 um2, so the tall cells are 28 %, 42 % and 28 % larger at equal pull-up width. The template, the pins and the abutment rules are described in doc/library.rst, and the findings of the design review in doc/design_review.rst.
 
 ## Building and testing
 
@@ -20,6 +23,8 @@ On a fresh machine with the packages below installed, from the repository root:
     make test
 
 `make` builds the C++ tools and writes every view into build/. `make test` runs the unit tests (ctest and pytest, among them the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings it prints, and Magic's reading of every .mag), then `signoff run signoff/ixtrak_15t.toml`, then prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
+
+benches/ holds the ngspice benches. `signoff run` simulates benches/clkbuf_16_balance.sp on the extracted clkbuf_16 at both corners, and `sh benches/clkbuf_16_sizing.sh tt` (or `ss`) repeats the schematic sweep that chose its nfet widths in about 30 s.
 
 The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine and configured by signoff/ixtrak_15t.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
