@@ -44,6 +44,32 @@ public:
         label("li_label", name, (pin.x0 + pin.x1) / 2, (pin.y0 + pin.y1) / 2);
     }
 
+    // diffusion, gates and s/d contacts of a folded device
+    void device(const geom::FoldedMosfetShapes& shapes)
+    {
+        const Rect& diffusion = shapes.diffusion;
+        rect("diff", diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1);
+        for (const Rect& gate : shapes.gates)
+            rect("poly", gate.x0, gate.y0, gate.x1, gate.y1);
+        for (const auto& column : shapes.contacts)
+            for (const Rect& licon : column)
+                rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
+    }
+
+    void gate_strip(const geom::FoldedMosfetShapes& shapes)
+    {
+        rect("poly", shapes.strip.x0, shapes.strip.y0, shapes.strip.x1, shapes.strip.y1);
+        for (const Rect& licon : shapes.gate_contacts)
+            rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
+    }
+
+    // li1 from a source column's contacts to an mcon under its rail
+    void strap(Coord x, Coord from, Coord rail_edge, Coord track, Coord half, Coord mcon_half)
+    {
+        li_obstruction(x - half, std::min(from, rail_edge), x + half, std::max(from, rail_edge));
+        rect("mcon", x - mcon_half, track - mcon_half, x + mcon_half, track + mcon_half);
+    }
+
     void li_obstruction(Coord x0, Coord y0, Coord x1, Coord y1)
     {
         rect("li", x0, y0, x1, y1);
@@ -117,6 +143,43 @@ void draw_bodies(Drawing& drawing, const Table& table, const RuleSet& rules)
                     {Rect::make(-t.well_overhang, t.well_edge, width + t.well_overhang, t.height + t.well_overhang)}});
 }
 
+// rule values that the device cells draw with
+struct Measures {
+    Coord half;           // half a contact, and half a pin
+    Coord li_end;         // li1 past a contact
+    Coord li_space;
+    Coord li_margin;      // li1 to the cell edge
+    Coord poly_margin;    // gate end to the cell edge
+    Coord npc_margin;     // npc to the cell edge
+    Coord npc_enclosure;
+    Coord mcon_half;
+    Span gate_contact;    // y of the poly contacts
+};
+
+Measures measures(const Template& t, const RuleSet& rules)
+{
+    const Coord contact = rules.at("licon.1");
+    return {contact / 2,
+            rules.at("li.5"),
+            rules.at("li.3"),
+            rules.at("li.3") / 2,
+            rules.at("poly.2") / 2,
+            rules.at("npc.2") / 2,
+            rules.at("licon.15"),
+            rules.at("mcon.1") / 2,
+            {t.poly_contact_bottom, t.poly_contact_bottom + contact}};
+}
+
+// frame, implants and body labels of a logic, tie or fill cell
+Drawing start_cell(const Table& table, const RuleSet& rules, const std::string& name, Coord width)
+{
+    Drawing drawing(table, name, width);
+    draw_frame(drawing, table);
+    draw_implants(drawing, table, rules);
+    draw_bodies(drawing, table, rules);
+    return drawing;
+}
+
 // li1 along a vertical track, from one horizontal track to another
 Rect on_column(const Template& t, Coord half, int column, int low_track, int high_track)
 {
@@ -138,6 +201,17 @@ Coord drain_area(const geom::FoldedMosfetShapes& device, int column)
     const Coord left = column > 0 ? gates[column - 1].x1 : device.diffusion.x0;
     const Coord right = column < static_cast<int>(gates.size()) ? gates[column].x0 : device.diffusion.x1;
     return (right - left) * device.diffusion.height();
+}
+
+// the device's schematic line goes on any refusal
+geom::FoldedMosfetShapes fold_device(const Subckt& schematic, const Device& device, const geom::FoldedMosfet& folded,
+                                     const RuleSet& rules)
+{
+    try {
+        return geom::fold(folded, rules);
+    } catch (const Error& error) {
+        throw Error::at_line(schematic.path, device.line, error.what());
+    }
 }
 
 // one inverting stage: an nfet and a pfet on one gate net, folded to an even finger count
@@ -267,25 +341,13 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
     const auto& t = table.shape;
     const auto stages = find_stages(table, schematic);
     const Coord width = stages.back().last() * t.site_width + t.site_width;
-    const Coord contact = rules.at("licon.1");
-    const Coord half = contact / 2;
-    const Coord li_end = rules.at("li.5");
-    const Coord li_space = rules.at("li.3");
-    const Coord li_margin = li_space / 2;
-    const Coord poly_margin = rules.at("poly.2") / 2;
-    const Coord npc_margin = rules.at("npc.2") / 2;
-    const Coord npc_enclosure = rules.at("licon.15");
-    const Coord mcon_half = rules.at("mcon.1") / 2;
-    const Span gate_contact{t.poly_contact_bottom, t.poly_contact_bottom + contact};
+    const auto [half, li_end, li_space, li_margin, poly_margin, npc_margin, npc_enclosure, mcon_half, gate_contact] =
+        measures(t, rules);
     const int low = t.output_track_low;
     const int high = t.output_track_high;
     const int bus_low = t.input_track_low;
     const int bus_high = t.input_track_high;
-
-    Drawing drawing(table, schematic.name, width);
-    draw_frame(drawing, table);
-    draw_implants(drawing, table, rules);
-    draw_bodies(drawing, table, rules);
+    Drawing drawing = start_cell(table, rules, schematic.name, width);
 
     const std::string& input = stages.front().nfet->gate;
     const std::string& output = stages.back().nfet->drain;
@@ -303,13 +365,14 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
     // li1 of signal nets across the middle band: the input pin, the drain buses, and the
     // links from each stage's last drain along the next stage's gate contacts
     std::vector<Rect> middle{input_pin};
+    std::vector<std::vector<Rect>> buses(stages.size());
     std::vector<std::optional<Rect>> links(stages.size());
     for (std::size_t k = 0; k < stages.size(); ++k) {
         const Stage& stage = stages[k];
-        if (stage.fingers > 2) {
-            middle.push_back(on_track(t, half, bus_low, stage.first + 1, stage.last_drain()));
-            middle.push_back(on_track(t, half, bus_high, stage.first + 1, stage.last_drain()));
-        }
+        if (stage.fingers > 2)
+            buses[k] = {on_track(t, half, bus_low, stage.first + 1, stage.last_drain()),
+                        on_track(t, half, bus_high, stage.first + 1, stage.last_drain())};
+        middle.insert(middle.end(), buses[k].begin(), buses[k].end());
         if (k > 0) {
             links[k] = Rect::make(t.column_x(stages[k - 1].last_drain()) - half, gate_contact.low,
                                   t.column_x(stage.first + contacted[k].back()) + half + li_end, gate_contact.high);
@@ -331,10 +394,7 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
                 drains.push_back(on_column(t, half, stage.first + j, bus_high, high));
             }
         }
-        if (fingers > 2) {
-            drains.push_back(on_track(t, half, bus_low, stage.first + 1, stage.last_drain()));
-            drains.push_back(on_track(t, half, bus_high, stage.first + 1, stage.last_drain()));
-        }
+        drains.insert(drains.end(), buses[k].begin(), buses[k].end());
 
         // s/d contacts stay inside their drain's li1, and source li1 stays clear of the middle band's nets
         std::vector<Span> nlimits(fingers + 1, Span{0, t.height});
@@ -360,13 +420,10 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
 
         const auto fold = [&](const Device& device, Coord outer_edge, Coord poly_end, std::vector<int> columns,
                               std::vector<Span> limits) {
-            try {
-                return geom::fold({fingers, device.width, device.length, t.column_x(stage.first), t.site_width,
-                                   outer_edge, poly_end, gate_contact, std::move(columns), std::move(limits), {}},
-                                  rules);
-            } catch (const Error& error) {
-                throw Error::at_line(schematic.path, device.line, error.what());
-            }
+            return fold_device(schematic, device,
+                               {fingers, device.width, device.length, t.column_x(stage.first), t.site_width,
+                                outer_edge, poly_end, gate_contact, std::move(columns), std::move(limits), {}},
+                               rules);
         };
         const auto nfet = fold(*stage.nfet, t.ndiff_bottom, poly_margin, contacted[k], nlimits);
         const auto pfet = fold(*stage.pfet, t.pdiff_top, t.height - poly_margin, {}, plimits);
@@ -378,19 +435,10 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
             for (int j = 1; j < fingers; j += 2)
                 output_diffusion += drain_area(nfet, j) + drain_area(pfet, j);
 
-        // devices
-        for (const auto* device : {&nfet, &pfet}) {
-            const Rect& diffusion = device->diffusion;
-            drawing.rect("diff", diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1);
-            for (const Rect& gate : device->gates)
-                drawing.rect("poly", gate.x0, gate.y0, gate.x1, gate.y1);
-            for (const auto& column : device->contacts)
-                for (const Rect& licon : column)
-                    drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
-        }
-        drawing.rect("poly", nfet.strip.x0, nfet.strip.y0, nfet.strip.x1, nfet.strip.y1);
-        for (const Rect& licon : nfet.gate_contacts)
-            drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
+        // devices, with the strip drawn once for both
+        drawing.device(nfet);
+        drawing.device(pfet);
+        drawing.gate_strip(nfet);
 
         // one npc band along the stage's contacts, reaching a side edge that it comes near
         Coord npc_left = nfet.gate_contacts.front().x0 - npc_enclosure;
@@ -417,10 +465,8 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
         const Coord top = t.track_y(t.track_count() - 1);
         for (int j = 0; j <= fingers; j += 2) {
             const Coord x = nfet.columns[j];
-            drawing.li_obstruction(x - half, li_margin, x + half, nfet.contacts[j].back().y1 + li_end);
-            drawing.rect("mcon", x - mcon_half, t.track_y(0) - mcon_half, x + mcon_half, t.track_y(0) + mcon_half);
-            drawing.li_obstruction(x - half, pfet.contacts[j].front().y0 - li_end, x + half, t.height - li_margin);
-            drawing.rect("mcon", x - mcon_half, top - mcon_half, x + mcon_half, top + mcon_half);
+            drawing.strap(x, nfet.contacts[j].back().y1 + li_end, li_margin, t.track_y(0), half, mcon_half);
+            drawing.strap(x, pfet.contacts[j].front().y0 - li_end, t.height - li_margin, top, half, mcon_half);
         }
     }
 
@@ -511,22 +557,11 @@ CellView draw_tie(const Table& table, const RuleSet& rules, const Subckt& schema
 
     const int columns = 3;
     const Coord width = columns * t.site_width;
-    const Coord contact = rules.at("licon.1");
-    const Coord half = contact / 2;
-    const Coord li_end = rules.at("li.5");
-    const Coord li_space = rules.at("li.3");
-    const Coord li_margin = li_space / 2;
-    const Coord poly_margin = rules.at("poly.2") / 2;
-    const Coord npc_enclosure = rules.at("licon.15");
-    const Coord mcon_half = rules.at("mcon.1") / 2;
-    const Span gate_contact{t.poly_contact_bottom, t.poly_contact_bottom + contact};
+    const auto [half, li_end, li_space, li_margin, poly_margin, npc_margin, npc_enclosure, mcon_half, gate_contact] =
+        measures(t, rules);
     const int low = t.output_track_low;
     const int high = t.output_track_high;
-
-    Drawing drawing(table, schematic.name, width);
-    draw_frame(drawing, table);
-    draw_implants(drawing, table, rules);
-    draw_bodies(drawing, table, rules);
+    Drawing drawing = start_cell(table, rules, schematic.name, width);
 
     // LO: pfet gate contact in column 0, nfet drain in column 1
     // HI: nfet gate contact in column 2, pfet drain in column 1
@@ -537,13 +572,10 @@ CellView draw_tie(const Table& table, const RuleSet& rules, const Subckt& schema
 
     const auto fold = [&](const Device& device, int first, Coord outer_edge, Coord poly_end, int contacted,
                           std::vector<Span> limits) {
-        try {
-            return geom::fold({1, device.width, device.length, t.column_x(first), t.site_width, outer_edge, poly_end,
-                               gate_contact, {contacted}, std::move(limits), Span{0, width}},
-                              rules);
-        } catch (const Error& error) {
-            throw Error::at_line(schematic.path, device.line, error.what());
-        }
+        return fold_device(schematic, device,
+                           {1, device.width, device.length, t.column_x(first), t.site_width, outer_edge, poly_end,
+                            gate_contact, {contacted}, std::move(limits), Span{0, width}},
+                           rules);
     };
     const auto n = fold(*nfet, 1, t.ndiff_bottom, poly_margin, 1,
                         {Span{low_pin[2].y0 + li_end, low_pin[2].y1 - li_end},
@@ -554,16 +586,9 @@ CellView draw_tie(const Table& table, const RuleSet& rules, const Subckt& schema
 
     // devices
     for (const auto* device : {&n, &p}) {
-        const Rect& diffusion = device->diffusion;
-        drawing.rect("diff", diffusion.x0, diffusion.y0, diffusion.x1, diffusion.y1);
-        for (const Rect& gate : device->gates)
-            drawing.rect("poly", gate.x0, gate.y0, gate.x1, gate.y1);
-        for (const auto& column : device->contacts)
-            for (const Rect& licon : column)
-                drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
-        drawing.rect("poly", device->strip.x0, device->strip.y0, device->strip.x1, device->strip.y1);
+        drawing.device(*device);
+        drawing.gate_strip(*device);
         for (const Rect& licon : device->gate_contacts) {
-            drawing.rect("licon", licon.x0, licon.y0, licon.x1, licon.y1);
             // npc runs out to the nearer side edge, inside the band where neighbours merge
             const bool left = licon.x0 + licon.x1 < width;
             drawing.rect("npc", left ? 0 : licon.x0 - npc_enclosure, licon.y0 - npc_enclosure,
@@ -584,12 +609,8 @@ CellView draw_tie(const Table& table, const RuleSet& rules, const Subckt& schema
 
     // source straps to the rails
     const Coord top = t.track_y(t.track_count() - 1);
-    const Coord nx = n.columns[1];
-    drawing.li_obstruction(nx - half, li_margin, nx + half, n.contacts[1].back().y1 + li_end);
-    drawing.rect("mcon", nx - mcon_half, t.track_y(0) - mcon_half, nx + mcon_half, t.track_y(0) + mcon_half);
-    const Coord px = p.columns[0];
-    drawing.li_obstruction(px - half, p.contacts[0].front().y0 - li_end, px + half, t.height - li_margin);
-    drawing.rect("mcon", px - mcon_half, top - mcon_half, px + mcon_half, top + mcon_half);
+    drawing.strap(n.columns[1], n.contacts[1].back().y1 + li_end, li_margin, t.track_y(0), half, mcon_half);
+    drawing.strap(p.columns[0], p.contacts[0].front().y0 - li_end, t.height - li_margin, top, half, mcon_half);
 
     auto& view = drawing.view();
     view.logic.push_back({pfet->drain, "1'b1"});
@@ -599,11 +620,8 @@ CellView draw_tie(const Table& table, const RuleSet& rules, const Subckt& schema
 
 CellView draw_fill(const Table& table, const RuleSet& rules, const Subckt& schematic)
 {
-    Drawing drawing(table, schematic.name, table.shape.site_width);
+    Drawing drawing = start_cell(table, rules, schematic.name, table.shape.site_width);
     drawing.view().lef_class = "CORE SPACER";
-    draw_frame(drawing, table);
-    draw_implants(drawing, table, rules);
-    draw_bodies(drawing, table, rules);
     return drawing.view();
 }
 

@@ -13,6 +13,7 @@
 #include "ixtrak/cellgen/table.hpp"
 #include "ixtrak/geom/error.hpp"
 #include "ixtrak/geom/layer_map.hpp"
+#include "kit_library.hpp"
 
 namespace {
 
@@ -20,27 +21,7 @@ using namespace ixtrak::cellgen;
 using ixtrak::geom::Error;
 using ixtrak::geom::Rect;
 
-const std::string root = IXTRAK_SOURCE_DIR;
-const std::string table_path = root + "/cells/ixtrak_15t.toml";
-
-const ixtrak::geom::RuleSet& kit_rules()
-{
-    static const ixtrak::geom::RuleSet rules = load_rules(read_table(table_path));
-    return rules;
-}
-
-CellView draw(const Table& table, const std::string& name)
-{
-    return draw_cell(table, kit_rules(), read_cdl(table.schematic_path(name)), table.cell(name).kind);
-}
-
-Pin& pin_named(CellView& view, const std::string& name)
-{
-    for (auto& pin : view.pins)
-        if (pin.name == name)
-            return pin;
-    throw std::runtime_error("no pin " + name);
-}
+using namespace ixtrak::cellgen::testing;
 
 TEST(Layout, EveryCellKeepsTheTemplate)
 {

@@ -10,6 +10,7 @@
 #include "ixtrak/cellgen/table.hpp"
 #include "ixtrak/cellgen/views.hpp"
 #include "ixtrak/geom/error.hpp"
+#include "kit_library.hpp"
 
 namespace {
 
@@ -17,34 +18,19 @@ using namespace ixtrak::cellgen;
 using ixtrak::geom::Error;
 using ixtrak::geom::Rect;
 
-const std::string root = IXTRAK_SOURCE_DIR;
-const std::string table_path = root + "/cells/ixtrak_15t.toml";
+using namespace ixtrak::cellgen::testing;
+
 const std::string nfet = "sky130_fd_pr__nfet_01v8";
 const std::string pfet = "sky130_fd_pr__pfet_01v8";
 
 const Table& table()
 {
-    static const Table read = read_table(table_path);
-    return read;
-}
-
-const ixtrak::geom::RuleSet& kit_rules()
-{
-    static const ixtrak::geom::RuleSet rules = load_rules(table());
-    return rules;
+    return kit_table();
 }
 
 CellView draw(const std::string& name)
 {
-    return draw_cell(table(), kit_rules(), read_cdl(table().schematic_path(name)), table().cell(name).kind);
-}
-
-Pin& pin_named(CellView& view, const std::string& name)
-{
-    for (auto& pin : view.pins)
-        if (pin.name == name)
-            return pin;
-    throw std::runtime_error("no pin " + name);
+    return ixtrak::cellgen::testing::draw(table(), name);
 }
 
 // an inverting stage on gate IN driving OUT, widths in nm
