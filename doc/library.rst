@@ -140,7 +140,7 @@ more fingers        the last drain column on tracks 1 to 13; each other drain co
 
 The source li1 under a bus ends 0.17 short of it, so those source columns lose contacts but keep their diffusion. The input stage is contacted in the input pin's column. Every later stage is contacted in each source column short of its last drain column, which leaves no gate more than 0.635 of poly from a contact, and one npc band runs along the contacts. The link from a stage's last drain column runs on li1 along the height of the poly contacts (y = 2.31 to 2.48) to the next stage's last gate contact, 0.23 short of that stage's last drain column. An input stage of more than two fingers is not drawn yet (inv_8 and inv_16 need one).
 
-Every signal pin is a set of li1 rectangles 0.17 wide. A rectangle along a vertical track has its ends half a pin width past a horizontal track and spans an odd number of tracks, at least three for an input. A rectangle along a horizontal track runs from one vertical track to another, and only outputs have such rectangles. The generator checks every pin before it writes. The input pin sits in the left column on tracks 5 to 7. The output pin of a stage of two fingers is its drain column, and the output pin of a wider stage is the whole of its drain wiring, buses included. A drain contact must lie within its pin, 0.08 inside track 1 and track 13, so an nfet finger narrower than 0.545 has no room for its drain contact and is refused. VPB and VNB are labelled on nwell and on the substrate, and are tied to the rails only by tap_1.
+Every signal pin is a set of li1 rectangles 0.17 wide. A rectangle along a vertical track has its ends half a pin width past a horizontal track and spans an odd number of tracks, at least three for an input. A rectangle along a horizontal track runs from one vertical track to another, and only outputs have such rectangles. The generator checks every pin before it writes. The input pin sits in the left column on tracks 5 to 7. The output pin of a stage of two fingers is its drain column, and the output pin of a wider stage is the whole of its drain wiring, buses included. A drain contact must lie within its pin, 0.08 inside track 1 and track 13, so an nfet finger narrower than 0.545 has no room for its drain contact and is refused. The kit's nfet_01v8 models have no bin for a finger under 0.42 at L = 0.15, so ngspice cannot simulate such a finger although the standard-cell rule allows 0.36. VPB and VNB are labelled on nwell and on the substrate, and are tied to the rails only by tap_1.
 
 tie_1 drives HI from a pfet whose gate is LO and LO from an nfet whose gate is HI, each of one finger of 0.55, so that no gate is tied straight to a rail. The pfet lies between columns 0 and 1 and the nfet between columns 1 and 2, and each gate is contacted in the middle band on the side away from the other gate. LO is column 0 on tracks 1 to 7 (the pfet's gate contact), a turn along track 1 and column 1 on tracks 1 to 3 (the nfet's drain). HI is column 2 on tracks 5 to 13 (the nfet's gate contact), a turn along track 13 and column 1 on tracks 11 to 13 (the pfet's drain). The drains sit at the inner ends of their diffusions, where nothing else is near, so those columns stay on their tracks and only the sources at the cell's side edges move inward.
 
