@@ -8,13 +8,28 @@ build := build
 # CMakeCache.txt still names the original tree
 CMAKE_BUILD ?= $(build)/cmake
 cellgen := $(CMAKE_BUILD)/cellgen/ixtrak_cellgen
+characteriser := $(CMAKE_BUILD)/char/ixtrak_char
 venv := $(build)/venv
 
-.PHONY: all configure tools generator views test
+debian_packages := cmake g++ make libboost-dev libtomlplusplus-dev libgtest-dev python3-venv python3-pip rsync
 
-all: tools views
+.PHONY: all packages configure tools generator views extract characterise test
 
-configure:
+all: tools views characterise
+
+# installs what is missing when run as root, else names the command to run
+packages:
+	@missing=$$(for package in $(debian_packages); do \
+	    dpkg-query -W -f='$${Status}' $$package 2>/dev/null | grep -q 'install ok installed' || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+	    if [ "$$(id -u)" = 0 ]; then \
+	        apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; \
+	    else \
+	        echo "missing Debian packages; run: sudo apt-get install" $$missing; exit 1; \
+	    fi; \
+	fi
+
+configure: packages
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 
 tools: configure
@@ -28,6 +43,24 @@ generator: configure
 views: generator
 	$(cellgen) cells/ixtrak_15t.toml $(build) $(CELLS)
 
+# the netlists that the characteriser and signoff's re-simulation share
+extract: views
+	signoff extract signoff/ixtrak_15t.toml
+	signoff extract signoff/hd_reference.toml
+
+# runs again only when a source of the netlists or of the characteriser has changed;
+# remove build/lib to force it
+characterise: tools extract
+	$(MAKE) --no-print-directory $(build)/lib/characterised
+
+char_sources := $(characteriser) $(cellgen) $(wildcard char/*.toml) cells/ixtrak_15t.toml \
+	$(wildcard cells/cdl/*.cdl) signoff/ixtrak_15t.toml signoff/hd_reference.toml
+
+$(build)/lib/characterised: $(char_sources)
+	$(characteriser) char/ixtrak_15t.toml $(build) --jobs $(JOBS)
+	$(characteriser) char/hd_reference.toml $(build)/reference --jobs $(JOBS)
+	touch $@
+
 $(venv)/installed: requirements.txt
 	$(PYTHON) -m venv $(venv)
 	$(venv)/bin/pip install --quiet --no-cache-dir -r requirements.txt
@@ -38,4 +71,5 @@ test: all $(venv)/installed
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure
 	$(venv)/bin/pytest -q tests
 	status=0; signoff run signoff/ixtrak_15t.toml || status=$$?; \
+	signoff run signoff/hd_reference.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -161,7 +161,8 @@ schematic         cells/cdl/CELL.cdl                      written directly
 layout            build/gds/CELL.gds                      cellgen
 Magic layout      build/mag/CELL.mag                      cellgen
 abstract          lef/CELL.lef, lef/ixtrak_15t.site.lef   cellgen, committed and compared
-functional model  verilog/CELL.v                          cellgen, committed and compared
+timing and power  lib/ixtrak_15t__CORNER.lib               ixtrak_char, committed and compared
+functional model  verilog/CELL.v                          ixtrak_char, committed and compared
 ================  ======================================  ===============================
 
 Each input pin of the LEF carries ANTENNAGATEAREA, the gate area that it drives (W times L of both devices of the input stage, 0.7425 um2 on buf_8), and each output pin ANTENNADIFFAREA, the drain diffusion on it (on buf_8, two drain columns of 0.33 between gates under 1.3 of nfet and 2.0 of pfet, 2.178 um2). tie_1's outputs carry both. ``signoff`` does not check antennas, and the router reads these areas to avoid antenna violations in a block.
@@ -170,9 +171,43 @@ The generator builds every view of a cell in memory before it writes any file. A
 
 The Magic layout is written for Magic's sky130A technology. Magic keeps one type for each point of a plane, so the writer derives its types from the drawn layers with the core's Boolean operations: scnmos and scpmos (gates under areaid.standardc), ndiff, pdiff, ndiffc, pdiffc, psubdiff, nsubdiff and their contacts, poly, polycont, locali, viali, metal1 and nwell. Magic grows nsdm, psdm and npc back from those types when it writes GDS, and on inv_4 that gave 1.8 um2 less nsdm than the drawn implant, so the drawn implants, npc and areaid.standardc go into the .mag as mask hints. Pins become port labels in the schematic's order, and the cell carries its abutment box and LEF class, site and symmetry as properties. A test (tests/test_mag_writer.py) has Magic read each .mag and write GDS, and compares it with the core's GDS on diff, tap, poly, licon1, li1, mcon, met1, nwell, nsdm, psdm and npc. Every difference is empty. Magic 8.3.629 prints "Mask-hint property number of values is not divisible by four" for every mask-hint line that it reads, also for lines that it has written itself, and applies the hints in full.
 
+Characterisation
+----------------
+
+The characteriser (char/, the program ixtrak_char) writes one Liberty file per corner, lib/ixtrak_15t__tt_025C_1v80.lib and lib/ixtrak_15t__ss_100C_1v60.lib, and the Verilog models. It simulates the netlists that ``signoff extract`` writes (build/extracted/CELL.spice) with the kit's combined models (libs.tech/combined/sky130.lib.spice), so that its tables and the re-simulation of sign-off see one circuit. Every cell is extracted with wiring resistance (parasitics = "rc"), because the drain buses of buf_8 and clkbuf_16 carry the whole output current through li1. The cells, their pins and functions come from the schematics through the generator, and the corners from the locked limits file.
+
+=================  ===========================================================================
+item               value
+=================  ===========================================================================
+corners            tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C)
+delay thresholds   50 % of the supply on input and output
+slew thresholds    20 and 80 %, slew_derate_from_library 1
+input waveform     a straight ramp from rail to rail, whose 20 to 80 % time is the index value
+input slews        0.01, 0.0231, 0.0531, 0.122, 0.282, 0.651 and 1.5 ns (the kit's)
+loads              0.125, 0.403, 1.30, 4.19, 13.5, 43.6 and 141 fF times the drive
+units              1 ns, 1 pF, 1 V, 1 mA, energy in pJ, leakage in nW
+=================  ===========================================================================
+
+The loads are the kit inv_4's over its drive, so inv_4 has the kit's loads and the larger cells scale with theirs. One ngspice process (``-b``, one thread) runs each arc of a cell at one corner. It loads the models once and sweeps the 49 table points in a control loop, altering the load and the input pulse. At each point the input rises, the output settles, and the input falls. Each half lasts the ramp plus 1 ns plus 25 time constants of a 10 kohm pull-up over the drive, and the output must have settled within 1 % of its rail by its end. A second process per cell and corner finds the leakage in every input state and the charge of each input. Up to JOBS processes (default ``nproc``) run at once, each in its own folder under build/char/. The characteriser reads the waveforms that ngspice writes and measures them itself. A missing point, a garbled number, an ngspice error or an output that has not settled stops it with the cell, arc and corner named, and no Liberty file is written. ``make characterise`` runs again only when a source of the netlists or of the characteriser has changed.
+
+The figures are defined as follows.
+
+* A delay runs from the 50 % crossing of the input to that of the output. Where other inputs can sensitise an arc, each such state is simulated and the slowest is taken at each table point.
+* rise_power is the energy drawn from VPWR and VPB from the start of the input edge to the next edge while the output rises, less the settled supply current over that time and less C V\ :sup:`2` of the load.
+* fall_power is the same while the output falls, with no load term, so rise_power plus fall_power is the energy of one output cycle beyond the load's C V\ :sup:`2`, which Liberty readers add as switching power.
+* Leakage is the power drawn from VPWR and VPB at rest in each input state, and cell_leakage_power is the mean over the states.
+* The rise and fall capacitance of an input is the charge that its source delivers over a ramp of 1.5 ns (20 to 80 %) in each direction divided by the supply, with the smallest table load on the output, and capacitance is their mean.
+* max_capacitance is the load at which the slower output transition at the fastest input slew reaches default_max_transition (1.5 ns), interpolated between table loads or extrapolated from the last two.
+
+Each Verilog model carries a specify block with cell_rise and cell_fall of the typical corner's tables at an input slew of 0.122 ns and a load of 4.19 fF times the drive (16.8 fF on inv_4). ``signoff run`` re-simulates the delays, slews, capacitances, leakage and the sum of the two energies. Two figures that it does not re-simulate are checked by hand in char's tests. inv_4's max_capacitance at the typical corner is 0.607 pF against 0.594 pF worked from the pull-up's current (MaxCapacitance.Inv4AgainstTheHandFigure), and at its largest load neither rise_power nor fall_power holds the load's 1.82 pJ (Energy.Inv4LoadEnergyOnTheRisingEdge).
+
+The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The kit's slew index leaves a gap from 0.65 to 1.5 ns across which inv_4's fall delay at small loads bends 3.7 ps away from its interpolation, so the reference tables have two more slews (0.4286 and 0.988 ns).
+
+REFERENCE_TABLE
+
 Planned parts
 -------------
 
 The pin-access count of the proof block must count the access points of each instance orientation separately and judge the worst one. An MPin belongs to the master, so the N and FS instances of a cell share it, and pooling their points lets a pin that has one track in each orientation show two.
 
-An input stage of more than two fingers (inv_8, inv_16) must contact its gate strip at several points along the middle band rather than at the input column alone. One delay of a cell with drain buses must be checked with wiring resistance extracted (parasitics = "rc"), because the buses carry the whole output current through li1.
+An input stage of more than two fingers (inv_8, inv_16) must contact its gate strip at several points along the middle band rather than at the input column alone.

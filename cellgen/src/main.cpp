@@ -23,7 +23,6 @@ struct Views {
     std::string name;
     cellgen::CellView view;
     std::string lef;
-    std::string verilog;
     std::string mag;
 };
 
@@ -100,16 +99,15 @@ int run(const std::vector<std::string>& arguments)
             {"LEFclass", view.lef_class}, {"LEFsite", table.site}, {"LEFsymmetry", "X Y"}};
         const auto mag = geom::mag_text(view.layout, mag_ports(view), properties);
         cells.push_back(
-            {name, view, cellgen::cell_lef(table, schematic, view), cellgen::cell_verilog(schematic, view), mag});
+            {name, view, cellgen::cell_lef(table, schematic, view), mag});
     }
 
-    for (const auto* folder : {"gds", "mag", "lef", "verilog"})
+    for (const auto* folder : {"gds", "mag", "lef"})
         std::filesystem::create_directories(std::filesystem::path(out) / folder);
     for (const auto& cell : cells) {
         geom::write_gds({&cell.view.layout}, map, table.library, out + "/gds/" + cell.name + ".gds");
         cellgen::write_text(out + "/mag/" + cell.name + ".mag", cell.mag);
         cellgen::write_text(out + "/lef/" + cell.name + ".lef", cell.lef);
-        cellgen::write_text(out + "/verilog/" + cell.name + ".v", cell.verilog);
     }
     cellgen::write_text(out + "/lef/" + table.site + ".site.lef", cellgen::site_lef(table));
     return 0;

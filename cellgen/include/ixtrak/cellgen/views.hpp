@@ -10,7 +10,6 @@ namespace ixtrak::cellgen {
 
 std::string site_lef(const Table& table);
 std::string cell_lef(const Table& table, const Subckt& schematic, const CellView& view);
-std::string cell_verilog(const Subckt& schematic, const CellView& view);
 
 // PATH is replaced whole through PATH.tmp
 void write_text(const std::string& path, const std::string& text);

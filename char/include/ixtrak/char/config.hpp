@@ -1,0 +1,63 @@
+#pragma once
+
+#include <cstddef>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ixtrak::characteriser {
+
+struct Corner {
+    std::string name;
+    std::string process;
+    double vdd = 0;
+    double temp = 0;
+};
+
+struct PortPin {
+    std::string name;
+    std::string direction;  // input, output or inout
+};
+
+struct Cell {
+    std::string name;
+    std::string kind;  // logic, tie, tap or fill
+    std::string source;
+    std::vector<PortPin> pins;                    // in the order of the cell's views
+    std::map<std::string, std::string> functions;  // output pin to function text
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    double area = 0;
+    int drive = 0;
+    std::vector<double> loads_pf;
+    std::string netlist;
+};
+
+struct Config {
+    std::string path;
+    std::string name;
+    std::string models;
+    std::string ngspice = "ngspice";
+    std::string power = "VPWR";
+    std::string ground = "VGND";
+    std::string nwell_body = "VPB";
+    std::string pwell_body = "VNB";
+    std::vector<Corner> corners;
+    std::vector<double> slews_ns;
+    double max_transition_ns = 0;
+    std::size_t specify_slew = 0;
+    std::size_t specify_load = 0;
+    bool verilog = false;
+    std::vector<Cell> cells;
+
+    const Corner& corner(const std::string& name) const;
+    bool supply(const std::string& pin) const;
+};
+
+// the characteriser's table of a library; paths in it are relative to the working folder
+Config read_config(const std::string& path);
+
+// the number after the last underscore of a cell name: inv_4 has drive 4
+int drive_of(const std::string& cell);
+
+}  // namespace ixtrak::characteriser

@@ -1,0 +1,190 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <limits>
+#include <regex>
+#include <sstream>
+#include <string>
+
+#include "ixtrak/char/characterise.hpp"
+#include "ixtrak/char/config.hpp"
+#include "ixtrak/geom/error.hpp"
+
+namespace {
+
+namespace fs = std::filesystem;
+using namespace ixtrak::characteriser;
+using ixtrak::geom::Error;
+
+const std::string source = IXTRAK_SOURCE_DIR;
+const std::string cases = source + "/tests/cases/char/";
+
+fs::path scratch(const std::string& name)
+{
+    const auto folder = fs::temp_directory_path() / ("ixtrak_char_test_" + name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+// a library of one inverter around the stand-in netlist
+std::string write_config(const fs::path& folder, const std::string& models, const std::string& ngspice)
+{
+    const auto path = folder / "char.toml";
+    std::ofstream file(path);
+    file << "[library]\n"
+         << "name = \"case\"\n"
+         << "netlist = \"" << cases << "cell_1.spice\"\n"
+         << "corners = \"" << cases << "corners.toml\"\n"
+         << "models = \"" << models << "\"\n"
+         << "ngspice = \"" << ngspice << "\"\n"
+         << "[tables]\n"
+         << "slews_ns = [0.01, 0.1]\n"
+         << "loads_pf_per_drive = [0.001, 0.01]\n"
+         << "max_transition_ns = 1.5\n"
+         << "specify_point = [0, 0]\n"
+         << "[[cell]]\n"
+         << "name = \"case__inv_1\"\n"
+         << "kind = \"logic\"\n"
+         << "area = 1.0\n"
+         << "functions = { Y = \"!A\" }\n";
+    return path.string();
+}
+
+std::string failure(const std::string& config_path, const fs::path& work)
+{
+    try {
+        characterise(read_config(config_path), work.string(), 2);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+double liberty_max_capacitance(const std::string& path, const std::string& cell, const std::string& pin)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    const std::string body = text.str();
+    const auto at_cell = body.find("cell (\"" + cell + "\")");
+    const auto at_pin = body.find("pin (\"" + pin + "\")", at_cell);
+    const auto at_figure = body.find("max_capacitance : ", at_pin);
+    if (at_cell == std::string::npos || at_pin == std::string::npos || at_figure == std::string::npos)
+        return std::numeric_limits<double>::quiet_NaN();
+    return std::stod(body.substr(at_figure + 18));
+}
+
+// one entry of a table of a cell's output pin, read from a Liberty file
+double liberty_entry(const std::string& path, const std::string& cell, const std::string& table, std::size_t slew,
+                     std::size_t load)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    const std::string body = text.str();
+    const auto at_cell = body.find("cell (\"" + cell + "\")");
+    const auto at_table = body.find(table + " (", at_cell);
+    const auto at_values = body.find("values(", at_table);
+    if (at_cell == std::string::npos || at_table == std::string::npos || at_values == std::string::npos)
+        return std::numeric_limits<double>::quiet_NaN();
+    std::size_t open = at_values;
+    for (std::size_t row = 0; row <= slew; ++row) {
+        open = body.find('"', open + 1);
+        if (row < slew)
+            open = body.find('"', open + 1);
+    }
+    std::istringstream row(body.substr(open + 1, body.find('"', open + 1) - open - 1));
+    std::string entry;
+    for (std::size_t column = 0; column <= load; ++column)
+        std::getline(row, entry, ',');
+    return std::stod(entry);
+}
+
+TEST(MaxCapacitance, InterpolatesTheSlowerEdge)
+{
+    EXPECT_DOUBLE_EQ(max_capacitance({1, 2, 3}, {0.5, 1.0, 2.0}, {0.4, 0.8, 1.2}, 1.5), 2.5);
+}
+
+TEST(MaxCapacitance, SlowerEdgeInEitherOrder)
+{
+    EXPECT_DOUBLE_EQ(max_capacitance({1, 2, 3}, {0.4, 0.8, 1.2}, {0.5, 1.0, 2.0}, 1.5), 2.5);
+}
+
+TEST(MaxCapacitance, ExtrapolatesPastTheLastLoad)
+{
+    EXPECT_DOUBLE_EQ(max_capacitance({1, 2, 3}, {0.5, 1.0, 2.0}, {0.4, 0.8, 1.2}, 3.0), 4.0);
+}
+
+TEST(MaxCapacitance, LimitAtTheSmallestLoad)
+{
+    EXPECT_NEAR(max_capacitance({1, 2}, {1.4999, 2.0}, {0.1, 0.2}, 1.5), 1 + 0.0001 / 0.5001, 1e-9);
+    EXPECT_THROW(max_capacitance({1, 2}, {1.5001, 2.0}, {0.1, 0.2}, 1.5), Error);
+}
+
+TEST(MaxCapacitance, GarbledTablesFail)
+{
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    EXPECT_THROW(max_capacitance({1, 2}, {0.5, nan}, {0.4, 0.8}, 1.5), Error);
+    EXPECT_THROW(max_capacitance({1, 2}, {0.5}, {0.4, 0.8}, 1.5), Error);
+    EXPECT_THROW(max_capacitance({1, 2}, {0.5, 0.5}, {0.4, 0.4}, 1.5), Error);
+}
+
+// The pull-up of inv_4 is 4.0 um of pfet_01v8, which gives 0.741 mA at |Vgs| = |Vds| = 1.8 V
+// at tt, 25 C (one dc operating point of the kit's models). Its effective resistance is
+// 0.75 x 1.8 V / 0.741 mA = 1.82 kohm, and an RC output passes 20 to 80 % in ln 4 x RC, so
+// 1.5 ns is reached at 1.5 ns / (1.386 x 1.82 kohm) = 0.594 pF.
+TEST(MaxCapacitance, Inv4AgainstTheHandFigure)
+{
+    const double figure = liberty_max_capacitance(source + "/lib/ixtrak_15t__tt_025C_1v80.lib",
+                                                  "ixtrak_15t__inv_4", "Y");
+    EXPECT_NEAR(figure, 0.594, 0.594 * 0.25);
+}
+
+// At the largest load, 0.5631 pF, the supply gives the load C V^2 = 0.5631 x 1.8^2 = 1.82 pJ
+// while the output rises and nothing of it while it falls. rise_power less that, and fall_power,
+// hold only the cell's own charge and crossing current, well under a tenth of it. Taking the
+// load's energy off the wrong edge would put 1.82 pJ in one and -1.82 pJ in the other.
+TEST(Energy, Inv4LoadEnergyOnTheRisingEdge)
+{
+    const std::string lib = source + "/lib/ixtrak_15t__tt_025C_1v80.lib";
+    const double load_energy = 0.5630592 * 1.8 * 1.8;
+    EXPECT_NEAR(liberty_entry(lib, "ixtrak_15t__inv_4", "rise_power", 0, 6), 0.0, 0.1 * load_energy);
+    EXPECT_NEAR(liberty_entry(lib, "ixtrak_15t__inv_4", "fall_power", 0, 6), 0.0, 0.1 * load_energy);
+}
+
+TEST(Runs, MissingModelsStop)
+{
+    const auto folder = scratch("models");
+    const auto message = failure(write_config(folder, (folder / "absent_models.spice").string(), "ngspice"), folder);
+    EXPECT_NE(message.find("absent_models.spice: the device models are missing"), std::string::npos) << message;
+}
+
+TEST(Runs, MissingNgspiceStops)
+{
+    const auto folder = scratch("ngspice");
+    const auto message = failure(write_config(folder, cases + "cell_1.spice", "ngspice_absent"), folder);
+    EXPECT_EQ(message, "ngspice_absent is not on PATH");
+}
+
+TEST(Runs, LogWithoutMeasurementsFailsNamingTheArc)
+{
+    const auto folder = scratch("silent");
+    const auto message = failure(write_config(folder, cases + "cell_1.spice", cases + "ngspice_silent.sh"), folder);
+    EXPECT_NE(message.find("no Liberty file is written"), std::string::npos) << message;
+    EXPECT_NE(message.find("case__inv_1 A_Y at tt_025C_1v80"), std::string::npos) << message;
+    EXPECT_NE(message.find("holds 0 of 4 points"), std::string::npos) << message;
+    EXPECT_NE(message.find("case__inv_1 static at tt_025C_1v80"), std::string::npos) << message;
+}
+
+TEST(Runs, GarbledNumberFailsNamingTheLine)
+{
+    const auto folder = scratch("garbled");
+    const auto message = failure(write_config(folder, cases + "cell_1.spice", cases + "ngspice_garbled.sh"), folder);
+    EXPECT_NE(message.find("case__inv_1 static at tt_025C_1v80"), std::string::npos) << message;
+    EXPECT_NE(message.find("run.log:1:"), std::string::npos) << message;
+}
+
+}  // namespace

@@ -2,7 +2,7 @@
 
 Ixtrak is a standard-cell library for high drive on the SkyWater SKY130 process (sky130A, 1.8 V devices). Its rows are 15 met1 tracks tall (5.55 um on a 0.48 um site named ixtrak_15t), twice the height of the kit's sky130_fd_sc_hd rows. A strong driver therefore needs fewer, wider fingers, its internal wiring fits on li1, and met1 over a cell carries only the two rails. Every signal pin is a set of li1 rectangles centred on crossings of the vertical and horizontal routing tracks, so the router reaches it from more than one met1 track.
 
-Each cell starts as a CDL schematic in cells/cdl/, written directly and never derived from the layout. The cell generator (cellgen/) reads the schematic and the library table (cells/ixtrak_15t.toml), folds the transistors on the template and writes GDS, a Magic layout (.mag), LEF and a Verilog functional model. It draws through the project's own C++17 geometry core (geom/). The core holds rectangles and Manhattan polygons on the kit's named layers with Boolean operations from Boost.Polygon, draws every transistor with one folded MOSFET primitive, reads its layer map from the kit's KLayout layer properties and every design rule by name from the kit's Magic technology file and KLayout DRC decks, and writes its own GDSII stream with fixed timestamps, so two builds give equal bytes. The LEF and Verilog views in lef/ and verilog/ are generated files, committed and compared with each rebuild.
+Each cell starts as a CDL schematic in cells/cdl/, written directly and never derived from the layout. The cell generator (cellgen/) reads the schematic and the library table (cells/ixtrak_15t.toml), folds the transistors on the template and writes GDS, a Magic layout (.mag) and LEF. It draws through the project's own C++17 geometry core (geom/). The core holds rectangles and Manhattan polygons on the kit's named layers with Boolean operations from Boost.Polygon, draws every transistor with one folded MOSFET primitive, reads its layer map from the kit's KLayout layer properties and every design rule by name from the kit's Magic technology file and KLayout DRC decks, and writes its own GDSII stream with fixed timestamps, so two builds give equal bytes. The characteriser (char/, also C++17) runs ngspice on the netlists that `signoff extract` writes, with wiring resistance, and writes one Liberty file per corner (tt_025C_1v80 and ss_100C_1v60) and a Verilog model of each cell whose specify block takes its delays from the typical corner. The LEF, Liberty and Verilog views in lef/, lib/ and verilog/ are generated files, committed and compared with each rebuild.
 
 | cell | function | size (um) | area (um2) |
 |---|---|---|---|
@@ -17,15 +17,15 @@ The areas are the figures of `signoff run signoff/ixtrak_15t.toml` on the commit
 
 ## Building and testing
 
-On a fresh machine with the packages below installed, from the repository root:
+On a fresh machine, from the repository root:
 
     make
     make test
 
-`make` builds the C++ tools and writes every view into build/. `make test` runs the unit tests (ctest and pytest, among them the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings it prints, and Magic's reading of every .mag), then `signoff run signoff/ixtrak_15t.toml`, then prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
+`make` first installs the Debian packages below that are missing (with apt-get when run as root, otherwise it stops and prints the one command to run). It then builds the C++ tools, writes every cell's views into build/, extracts the cells with `signoff extract`, and characterises them at both corners into build/lib/ and build/verilog/. It also characterises the kit's sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. The characterisation runs as many ngspice processes at once as there are cores (JOBS=N sets another number) and takes about 2 minutes on 8 cores. `make test` installs the Python packages into a virtual environment under build/, runs the unit tests (ctest and pytest, among them the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings it prints, and Magic's reading of every .mag), then `signoff run signoff/ixtrak_15t.toml` and `signoff run signoff/hd_reference.toml`, then prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
 
 benches/ holds the ngspice benches. `signoff run` simulates benches/clkbuf_16_balance.sp on the extracted clkbuf_16 at both corners, and `sh benches/clkbuf_16_sizing.sh tt` (or `ss`) repeats the schematic sweep that chose its nfet widths in about 30 s.
 
-The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine and configured by signoff/ixtrak_15t.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine and configured by signoff/ixtrak_15t.toml for the library and signoff/hd_reference.toml for the check of the characteriser against the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
-The build uses cmake, g++, make, libboost-dev, libtomlplusplus-dev, libgtest-dev and python3-venv from Debian, the SKY130 kit under $PDK_ROOT (default /opt/pdk), and pytest, gdstk and klayout from PyPI, which `make test` installs into a virtual environment under build/. The tests also run Magic with the kit's sky130A set-up, as installed on the machine. .ci/run installs the Debian packages and runs both commands with the time of each step.
+The build uses cmake, g++, make, libboost-dev, libtomlplusplus-dev, libgtest-dev, python3-venv, python3-pip and rsync from Debian, the SKY130 kit under $PDK_ROOT (default /opt/pdk), ngspice and Magic with the kit's sky130A set-up as installed on the machine, and pytest, gdstk and klayout from PyPI, which `make test` installs into a virtual environment under build/. .ci/run installs the Debian packages and runs both commands with the time of each step.
