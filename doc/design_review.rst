@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, W1, W3 and W4 from a review of the stages of more than two fingers, T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, and T5 from sizing clkbuf_16.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, P4 from the review of characterisation, W1 to W4 from a review of the stages of more than two fingers, T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, and T5 from sizing clkbuf_16.
 
 .. list-table::
    :header-rows: 1
@@ -77,11 +77,21 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - In inv_16 one poly contact at the input column feeds eight fingers. About 36 fF of gate through 152 ohm of contact and about 70 ohm per finger of strip adds roughly 12 ps on average, which a capacitance-only extraction leaves out of both Liberty and its re-simulation. These figures are the review's estimate and have not been simulated here.
      - Stages above two fingers get gate contacts along the middle band and drain buses joined past the last finger; one delay is checked with wiring resistance.
      - Not built yet. The rule stands in doc/library.rst and on roadmap:cells:inv_16.
+   * - P4
+     - medium
+     - In kind models an accuracy miss (a reference median or an arcs item) can't stand on the pending list, so a reference median of 12 % at ss would fail ``make test``.
+     - A corner that misses is left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present, with the medians of an ``--only`` run as the reason.
+     - signoff reference on signoff/hd_reference.toml in the ``make test`` run of the change that added the characteriser: 7.59 % at tt and 9.93 % at ss, so no corner is left out. With the kit's cells extracted with capacitance only, one run of the same change gave 18.8 % at ss, which this rule would have left out. The arcs check of kind models also compares points between table points, and the reference tables carry two more slews for it (doc/library.rst, section Characterisation).
    * - W1
      - medium
      - Drain buses on the diffusion edges (1.95 to 2.12 and 2.77 to 2.94) centred the output strap at 2.445, off track 6, and left an mcon on track 7 hanging 0.08 outside the bus.
      - Buses on track 5 (1.95 to 2.12) and track 7 (2.69 to 2.86), each drain column on tracks, the last one on tracks 1 to 13.
      - cellgen's pin check on buf_8 and clkbuf_16 before it writes, cellgen test Stages.BufferColumnsAndOutputPin, and PinCheck.HorizontalRectangleOnAndOffTrack (a bus 0.005 off its track or past its column fails).
+   * - W2
+     - medium
+     - Each 0.96 um of a 0.17 li1 bus is 72 ohm, so clkbuf_16's bus and strap add 63 to 119 ohm, 10 to 20 % of its drive, and up to 15 ps between its edges, which a capacitance-only extraction hides from the Liberty and from its re-simulation.
+     - Every cell is extracted and characterised with parasitics = "rc". Buses may widen away from the middle band.
+     - signoff arcs at both corners on the RC netlists that the tables were made from, and spec clkbuf_16_balance on the RC netlist (4.55 % at tt, 4.51 % at ss), in the ``make test`` run of the change that added the characteriser. Characterised once on capacitance-only netlists of the same layouts, the delays at an input slew of 0.122 ns and 4.19 fF per drive were 8 to 17 % shorter and clkbuf_16's transitions 28 to 38 % shorter than in the committed tables, more than the review's estimate. The straps from the rails and the buses are both in that figure, and widening them is not done yet.
    * - W3
      - low
      - Source contacts stopping 0.17 short of a bus left their li1 end, 0.08 past the contact, 0.09 from the bus against li.3.

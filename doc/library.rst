@@ -31,14 +31,16 @@ output n    first n    tt rise, fall ps     ss rise, fall ps
 6.72        1.68       58.3, 50.4 (15.6 %)  76.7, 72.5 (5.9 %)
 ==========  =========  ===================  ===================
 
-5.40 balances the typical corner best, but after extraction it reaches 10.7 % at the slow corner. 5.76 and 1.44 keep both locked corners near 4.5 %, and these are the widths of the schematic. The spec row clkbuf_16_balance runs benches/clkbuf_16_balance.sp on the extracted cell at both corners and bounds the balance at 10 %. Its figures in the sign-off run of the change that added clkbuf_16 follow.
+5.40 balances the typical corner best, but after extraction it reaches 10.7 % at the slow corner. 5.76 and 1.44 keep both locked corners near 4.5 %, and these are the widths of the schematic. The spec row clkbuf_16_balance runs benches/clkbuf_16_balance.sp on the extracted cell at both corners and bounds the balance at 10 %. Its figures follow, from the sign-off run of the change that added clkbuf_16 (capacitance only) and from the ``make test`` run of the change that added the characteriser, which extracts wiring resistance too.
 
-=============  ========  ========  =======
-corner         rise ps   fall ps   balance
-=============  ========  ========  =======
-tt_025C_1v80   64.2      61.9      3.7 %
-ss_100C_1v60   86.8      92.2      6.1 %
-=============  ========  ========  =======
+=============  ===========  ===================  ===================
+corner         extraction   rise, fall ps        balance
+=============  ===========  ===================  ===================
+tt_025C_1v80   C            64.2, 61.9           3.7 %
+ss_100C_1v60   C            86.8, 92.2           6.1 %
+tt_025C_1v80   RC           89.3, 85.4           4.6 %
+ss_100C_1v60   RC           112.5, 117.6         4.5 %
+=============  ===========  ===================  ===================
 
 The plan gave the output nfet as the kit's 6.72 or more, which is what the kit's weaker hvt pull-ups need. With pfet_01v8 pull-ups 6.72 gives 15.6 % at the typical corner, so the nfet is narrower than the kit's.
 
@@ -199,11 +201,20 @@ The figures are defined as follows.
 * The rise and fall capacitance of an input is the charge that its source delivers over a ramp of 1.5 ns (20 to 80 %) in each direction divided by the supply, with the smallest table load on the output, and capacitance is their mean.
 * max_capacitance is the load at which the slower output transition at the fastest input slew reaches default_max_transition (1.5 ns), interpolated between table loads or extrapolated from the last two.
 
-Each Verilog model carries a specify block with cell_rise and cell_fall of the typical corner's tables at an input slew of 0.122 ns and a load of 4.19 fF times the drive (16.8 fF on inv_4). ``signoff run`` re-simulates the delays, slews, capacitances, leakage and the sum of the two energies. Two figures that it does not re-simulate are checked by hand in char's tests. inv_4's max_capacitance at the typical corner is 0.607 pF against 0.594 pF worked from the pull-up's current (MaxCapacitance.Inv4AgainstTheHandFigure), and at its largest load neither rise_power nor fall_power holds the load's 1.82 pJ (Energy.Inv4LoadEnergyOnTheRisingEdge).
+Each Verilog model carries a specify block with cell_rise and cell_fall of the typical corner's tables at an input slew of 0.122 ns and a load of 4.19 fF times the drive (16.8 fF on inv_4). ``signoff run`` re-simulates the delays, slews, capacitances, leakage and the sum of the two energies. Two figures that it does not re-simulate are compared with hand calculations in char's tests. inv_4's max_capacitance at the typical corner is 0.607 pF against 0.594 pF worked from the pull-up's current (MaxCapacitance.Inv4AgainstTheHandFigure), and at its largest load neither rise_power nor fall_power holds the load's 1.82 pJ (Energy.Inv4LoadEnergyOnTheRisingEdge).
 
 The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The kit's slew index leaves a gap from 0.65 to 1.5 ns across which inv_4's fall delay at small loads bends 3.7 ps away from its interpolation, so the reference tables have two more slews (0.4286 and 0.988 ns).
 
-REFERENCE_TABLE
+The medians of the reference check in the ``make test`` run of this change follow, each over every delay and slew entry of the three cells at that corner.
+
+=============  ======================  ==============================
+corner         median error (max 10)   furthest cell, its median
+=============  ======================  ==============================
+tt_025C_1v80   7.59 %                  inv_4, 10.3 %
+ss_100C_1v60   9.93 %                  clkbuf_16, 11.0 %
+=============  ======================  ==============================
+
+In one ``signoff run signoff/hd_reference.toml`` of the same change with the kit's cells extracted with capacitance only, the medians were 5.84 % at tt and 18.8 % at ss. The kit's typical tables lie closest to capacitance-only netlists (inv_4 within 1 to 4 % per table), and its slow tables lie about 20 % above what the combined models give on them. Wiring resistance slows the kit's cells by about 10 %, so at ss the two offsets partly cancel, and the typical corner is the sharper check of the characteriser. A corner that misses the 10 % bar can't stand on the pending list in kind models, so it would be left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present with its medians.
 
 Planned parts
 -------------

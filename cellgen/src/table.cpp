@@ -74,6 +74,8 @@ private:
     const toml::table& root_;
 };
 
+}  // namespace
+
 std::string expand(const std::string& path, std::size_t line, const std::string& text)
 {
     std::string result;
@@ -94,8 +96,6 @@ std::string expand(const std::string& path, std::size_t line, const std::string&
     }
     return result;
 }
-
-}  // namespace
 
 const std::string& Table::layer(const std::string& role) const
 {

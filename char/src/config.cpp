@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cctype>
-#include <cstdlib>
 #include <filesystem>
 
 #include <toml++/toml.hpp>
@@ -62,25 +61,13 @@ std::vector<double> numbers(const std::string& path, const toml::table& table, c
     return values;
 }
 
-std::string expand(const std::string& path, const std::string& value)
+toml::table parse(const std::string& path)
 {
-    std::string result;
-    for (std::size_t i = 0; i < value.size();) {
-        if (value[i] != '$') {
-            result += value[i++];
-            continue;
-        }
-        std::size_t end = i + 1;
-        while (end < value.size() && (std::isalnum(static_cast<unsigned char>(value[end])) || value[end] == '_'))
-            ++end;
-        const std::string name = value.substr(i + 1, end - i - 1);
-        const char* setting = std::getenv(name.c_str());
-        if (name.empty() || !setting)
-            throw Error::in_file(path, "$" + name + " is not set");
-        result += setting;
-        i = end;
+    try {
+        return toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        throw Error::at_line(path, error.source().begin.line, std::string(error.description()));
     }
-    return result;
 }
 
 std::string with_cell(std::string pattern, const std::string& cell)
@@ -100,12 +87,7 @@ std::string lower(std::string value)
 
 std::vector<Corner> read_corners(const std::string& path)
 {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw Error::at_line(path, error.source().begin.line, std::string(error.description()));
-    }
+    const auto root = parse(path);
     const auto* list = root.get_as<toml::array>("corner");
     if (!list || list->empty())
         throw Error::in_file(path, "no [[corner]] is given");
@@ -196,12 +178,7 @@ int drive_of(const std::string& cell)
 
 Config read_config(const std::string& path)
 {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw Error::at_line(path, error.source().begin.line, std::string(error.description()));
-    }
+    const auto root = parse(path);
 
     Config config;
     config.path = path;
@@ -209,7 +186,9 @@ Config read_config(const std::string& path)
     if (!library)
         throw Error::in_file(path, "table [library] is missing");
     config.name = text(path, *library, "name");
-    config.models = std::filesystem::absolute(expand(path, text(path, *library, "models"))).string();
+    config.models = std::filesystem::absolute(
+                        cellgen::expand(path, line_of(need(path, *library, "models")), text(path, *library, "models")))
+                        .string();
     const std::string netlist = text(path, *library, "netlist");
     config.corners = read_corners(text(path, *library, "corners"));
     if (library->contains("ngspice"))

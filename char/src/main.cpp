@@ -1,9 +1,9 @@
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <string>
 #include <vector>
 
+#include "ixtrak/cellgen/views.hpp"
 #include "ixtrak/char/characterise.hpp"
 #include "ixtrak/char/config.hpp"
 #include "ixtrak/char/views.hpp"
@@ -12,18 +12,6 @@
 namespace {
 
 using namespace ixtrak;
-
-void write_text(const std::string& path, const std::string& text)
-{
-    const std::string temporary = path + ".tmp";
-    {
-        std::ofstream file(temporary, std::ios::binary | std::ios::trunc);
-        file << text;
-        if (!file)
-            throw geom::Error::in_file(path, "cannot write");
-    }
-    std::filesystem::rename(temporary, path);
-}
 
 int run(const std::vector<std::string>& arguments)
 {
@@ -65,7 +53,7 @@ int run(const std::vector<std::string>& arguments)
     std::filesystem::create_directories(out + "/lib");
     for (std::size_t k = 0; k < config.corners.size(); ++k) {
         const auto& corner = config.corners[k];
-        write_text(out + "/lib/" + config.name + "__" + corner.name + ".lib",
+        cellgen::write_text(out + "/lib/" + config.name + "__" + corner.name + ".lib",
                    characteriser::liberty(config, corner, figures[k]));
     }
     if (!config.verilog)
@@ -79,7 +67,7 @@ int run(const std::vector<std::string>& arguments)
         throw geom::Error::in_file(config.path, "no typical corner for the Verilog delays");
     std::filesystem::create_directories(out + "/verilog");
     for (std::size_t k = 0; k < config.cells.size(); ++k)
-        write_text(out + "/verilog/" + config.cells[k].name + ".v",
+        cellgen::write_text(out + "/verilog/" + config.cells[k].name + ".v",
                    characteriser::verilog(config, config.cells[k], config.corners[typical],
                                           figures[typical].cells[k]));
     return 0;

@@ -10,6 +10,7 @@
 
 #include "ixtrak/char/characterise.hpp"
 #include "ixtrak/char/config.hpp"
+#include "ixtrak/char/deck.hpp"
 #include "ixtrak/geom/error.hpp"
 
 namespace {
@@ -101,6 +102,60 @@ double liberty_entry(const std::string& path, const std::string& cell, const std
     for (std::size_t column = 0; column <= load; ++column)
         std::getline(row, entry, ',');
     return std::stod(entry);
+}
+
+std::string config_failure(const std::string& text)
+{
+    const auto folder = scratch("config");
+    const auto path = folder / "char.toml";
+    std::ofstream(path) << text;
+    try {
+        read_config(path.string());
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+TEST(Config, ReadsTheInverter)
+{
+    const auto folder = scratch("read");
+    const auto config = read_config(write_config(folder, cases + "cell_1.spice", "ngspice"));
+    ASSERT_EQ(config.cells.size(), 1u);
+    EXPECT_EQ(config.cells[0].drive, 1);
+    EXPECT_EQ(config.cells[0].inputs, std::vector<std::string>{"A"});
+    EXPECT_EQ(config.cells[0].loads_pf, (std::vector<double>{0.001, 0.01}));
+    EXPECT_EQ(config.corners.at(0).name, "tt_025C_1v80");
+    EXPECT_EQ(netlist_ports(config.cells[0].netlist, "case__inv_1"),
+              (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+}
+
+TEST(Config, GarbledTablesFail)
+{
+    const auto folder = scratch("garbled_tables");
+    std::ifstream file(write_config(folder, cases + "cell_1.spice", "ngspice"));
+    std::stringstream text;
+    text << file.rdbuf();
+    std::string falling = text.str();
+    falling.replace(falling.find("[0.01, 0.1]"), 11, "[0.1, 0.01]");
+    EXPECT_NE(config_failure(falling).find("slews_ns must be positive and rising"), std::string::npos);
+    std::string garbled = text.str();
+    garbled.replace(garbled.find("1.5\n"), 3, "\"1.5 ns\"");
+    EXPECT_NE(config_failure(garbled).find("max_transition_ns must be a number"), std::string::npos);
+    EXPECT_NE(config_failure("[library\n").find("char.toml:1"), std::string::npos);
+}
+
+TEST(Config, MissingNetlistSubcircuitFails)
+{
+    EXPECT_THROW(netlist_ports(cases + "cell_1.spice", "case__inv_2"), Error);
+    EXPECT_THROW(netlist_ports(cases + "absent.spice", "case__inv_1"), Error);
+}
+
+TEST(Config, DriveComesFromTheName)
+{
+    EXPECT_EQ(drive_of("ixtrak_15t__clkbuf_16"), 16);
+    EXPECT_THROW(drive_of("ixtrak_15t__clkbuf"), Error);
+    EXPECT_THROW(drive_of("ixtrak_15t__inv_0"), Error);
 }
 
 TEST(MaxCapacitance, InterpolatesTheSlowerEdge)

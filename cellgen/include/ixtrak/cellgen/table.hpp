@@ -69,6 +69,9 @@ struct Table {
 
 Table read_table(const std::string& path);
 
+// TEXT with each $NAME replaced by that environment variable; an unset one fails at PATH:LINE
+std::string expand(const std::string& path, std::size_t line, const std::string& text);
+
 // every layer role of the table must name a layer of the kit's map
 void check_layers(const Table& table, const geom::LayerMap& map);
 
