@@ -203,7 +203,7 @@ The figures are defined as follows.
 
 Each Verilog model carries a specify block with cell_rise and cell_fall of the typical corner's tables at an input slew of 0.122 ns and a load of 4.19 fF times the drive (16.8 fF on inv_4). ``signoff run`` re-simulates the delays, slews, capacitances, leakage and the sum of the two energies. Two figures that it does not re-simulate are compared with hand calculations in char's tests. inv_4's max_capacitance at the typical corner is 0.607 pF against 0.594 pF worked from the pull-up's current (MaxCapacitance.Inv4AgainstTheHandFigure), and at its largest load neither rise_power nor fall_power holds the load's 1.82 pJ (Energy.Inv4LoadEnergyOnTheRisingEdge).
 
-The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The kit's slew index leaves a gap from 0.65 to 1.5 ns across which inv_4's fall delay at small loads bends 3.7 ps away from its interpolation, so the reference tables have two more slews (0.4286 and 0.988 ns).
+The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The kit's slew index leaves a gap from 0.65 to 1.5 ns across which inv_4's fall delay at small loads bends 3.7 ps away from its interpolation, so the reference tables have two more slews (0.4286 and 0.988 ns). The library's own tables keep the seven slews. In one characterisation of inv_4, buf_8 and clkbuf_16 with the two further slews, inv_4's fall delay at tt, 0.988 ns and 5.2 fF was 39.2 ps, 2.2 ps (5.6 %) above the interpolation of its committed table. No other delay or slew of the three cells at either corner, at the two added slews and each table load, differed by more than 5 % or 2 ps.
 
 The medians of the reference check in the ``make test`` run of this change follow, each over every delay and slew entry of the three cells at that corner.
 
