@@ -88,7 +88,7 @@ void run_job(Job& job, const Config& config, const std::string& ngspice)
         if (charges.size() != cell.inputs.size())
             throw Error::in_file(log.string(), "lacks a charge record");
         for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
-            const auto window = charge_window(config, cell);
+            const auto window = charge_window(cell);
             const auto trace = read_wrdata((folder / ("charge_" + std::to_string(k) + ".txt")).string());
             job.charges.push_back(measure_charge(trace, cell.inputs[k], window, vdd));
         }
@@ -210,7 +210,8 @@ PointFigures measure_point(const Trace& trace, const std::string& input, const s
         const Edge in_edge = input_rises ? Edge::rise : Edge::fall;
         const Edge out_edge = output_rises ? Edge::rise : Edge::fall;
 
-        const double settled = value_at(time, out, std::min(end, time.back()));
+        const double stop = std::min(end, time.back());
+        const double settled = value_at(time, out, stop);
         if (std::fabs(settled - (output_rises ? vdd : 0.0)) > settled_share * vdd) {
             std::ostringstream message;
             message << "the output has not settled " << (output_rises ? "high" : "low") << " by " << end
@@ -225,7 +226,6 @@ PointFigures measure_point(const Trace& trace, const std::string& input, const s
         const double high = crossing(time, out, 0.8 * vdd, out_edge, begin);
         figure.transition = std::fabs(high - low);
 
-        const double stop = std::min(end, time.back());
         const double leakage = value_at(time, current, stop);
         figure.energy = vdd * (integral(time, current, begin, stop) - leakage * (stop - begin));
         if (output_rises)

@@ -37,9 +37,8 @@ std::string number(double value)
     return out.str();
 }
 
-double slew_ramp(const Config& config, double slew_ns)
+double slew_ramp(double slew_ns)
 {
-    (void)config;
     // the index is the 20 to 80 % time of a straight ramp
     return slew_ns * 1e-9 / 0.6;
 }
@@ -114,19 +113,19 @@ Window point_window(const Config& config, const Cell& cell, std::size_t slew, st
 {
     Window window;
     window.start = start_s;
-    window.ramp = slew_ramp(config, config.slews_ns.at(slew));
+    window.ramp = slew_ramp(config.slews_ns.at(slew));
     const double settle = settle_base_s + settle_s_per_farad * cell.loads_pf.at(load) * 1e-12 / cell.drive;
     window.half = window.ramp + settle;
     return window;
 }
 
-Window charge_window(const Config& config, const Cell& cell)
+Window charge_window(const Cell& cell)
 {
     if (cell.loads_pf.empty() || cell.drive < 1)
         throw Error(cell.name + " has no load table to measure its inputs with");
     Window window;
     window.start = start_s;
-    window.ramp = slew_ramp(config, charge_slew_ns);
+    window.ramp = slew_ramp(charge_slew_ns);
     window.half = window.ramp + settle_base_s + settle_s_per_farad * cell.loads_pf.front() * 1e-12 / cell.drive;
     return window;
 }
@@ -258,7 +257,7 @@ std::string static_deck(const Config& config, const Cell& cell, const Corner& co
     }
 
     for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
-        const auto window = charge_window(config, cell);
+        const auto window = charge_window(cell);
         const auto& pin = cell.inputs[k];
         std::map<std::string, bool> side;
         for (const auto& output : cell.outputs) {

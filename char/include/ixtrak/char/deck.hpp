@@ -27,7 +27,7 @@ struct Window {
 Window point_window(const Config& config, const Cell& cell, std::size_t slew, std::size_t load);
 
 // the window of the slow ramp that measures an input's charge
-Window charge_window(const Config& config, const Cell& cell);
+Window charge_window(const Cell& cell);
 
 // the ports of the subcircuit in the netlist, in order
 std::vector<std::string> netlist_ports(const std::string& netlist, const std::string& cell);
