@@ -13,9 +13,9 @@ venv := $(build)/venv
 
 debian_packages := cmake g++ make libboost-dev libtomlplusplus-dev libgtest-dev python3-venv python3-pip rsync
 
-.PHONY: all packages configure tools generator views extract characterise test
+.PHONY: all packages configure tools generator views extract characterise block pin-access pin-access-count test
 
-all: tools views characterise
+all: tools views characterise block
 
 # installs what is missing when run as root, else names the command to run
 packages:
@@ -60,6 +60,65 @@ $(build)/lib/characterised: $(char_sources)
 	$(characteriser) char/ixtrak_15t.toml $(build) --jobs $(JOBS)
 	$(characteriser) char/hd_reference.toml $(build)/reference --jobs $(JOBS)
 	touch $@
+
+# proof block: the tree of every logic cell placed and routed by OpenROAD-flow-scripts on
+# platform/ixtrak_15t, and the same tree of the kit's cells placed on sky130hd
+FLOW_HOME ?= /opt/orfs/flow
+block_build := $(build)/block
+kit_build := $(build)/block_hd
+results := $(block_build)/results/ixtrak_15t/tree128/base
+kit_results := $(kit_build)/results/sky130hd/tree128/base
+kit_tech_lef := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+kit_cell_lef := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
+kit_liberty := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# one thread, so that the placement and the reports are the same on any machine
+orfs = $(MAKE) --no-print-directory -C $(FLOW_HOME) IXTRAK_ROOT=$(CURDIR) IXTRAK_BUILD=$(CURDIR)/$(build) NUM_CORES=1
+openroad_python = openroad -python -exit -no_init
+
+make_lefs = $(PYTHON) platform/ixtrak_15t/make_lefs.py \
+	--kit-lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef \
+	--site-lef $(build)/lef/ixtrak_15t.site.lef --tech-out $(block_build)/platform/ixtrak_15t.tlef \
+	--cells-out $(block_build)/platform/ixtrak_15t_merged.lef $(filter-out %.site.lef,$(wildcard $(build)/lef/*.lef))
+write_placed = openroad -exit -no_init -threads 1 block/tree128/write_placed.tcl
+
+# runs again only when a source of the block or of the views has changed; remove
+# build/block to force it
+block: characterise
+	$(MAKE) --no-print-directory $(block_build)/routed
+
+block_sources := $(build)/lib/characterised $(wildcard block/tree128/*) $(wildcard platform/ixtrak_15t/*) \
+	scripts/pin_access.py scripts/antennas.py signoff/pending
+
+$(block_build)/routed: $(block_sources)
+	rm -rf $(block_build) $(kit_build)
+	$(PYTHON) block/tree128/generate.py cells/ixtrak_15t.toml $(build)/lib/ixtrak_15t__tt_025C_1v80.lib \
+	    $(block_build)/tree128
+	$(PYTHON) block/tree128/generate.py cells/ixtrak_15t.toml $(build)/lib/ixtrak_15t__tt_025C_1v80.lib \
+	    $(kit_build)/tree128 --kit-liberty $(kit_liberty)
+	$(make_lefs)
+	$(orfs) DESIGN_CONFIG=$(CURDIR)/block/tree128/config.mk WORK_HOME=$(CURDIR)/$(block_build) finish
+	$(openroad_python) scripts/antennas.py $(results)/6_final.odb --pending signoff/pending \
+	    --report $(block_build)/antennas.rpt
+	$(orfs) DESIGN_CONFIG=$(CURDIR)/block/tree128/config_hd.mk WORK_HOME=$(CURDIR)/$(kit_build) place
+	PLACED_ODB=$(results)/3_place.odb PLACED_DEF=$(block_build)/placed.def $(write_placed)
+	PLACED_ODB=$(kit_results)/3_place.odb PLACED_DEF=$(kit_build)/placed.def $(write_placed)
+	$(openroad_python) scripts/pin_access.py databases --tech $(kit_tech_lef) --lef $(kit_cell_lef) \
+	    --placed $(kit_build)/placed.def --out $(kit_build)
+	$(openroad_python) scripts/pin_access.py count --compare-only --title "pin access of the tree of the kit's cells" \
+	    --report $(build)/reports/pin_access_hd.txt $(kit_build)/pin_access_*.odb
+	$(MAKE) --no-print-directory pin-access pin-access-count
+	touch $@
+
+# the count always reads these databases; the pin_off_track fault rebuilds them from the
+# placed block with the LEF of its own build
+pin-access:
+	$(make_lefs)
+	$(openroad_python) scripts/pin_access.py databases --tech $(block_build)/platform/ixtrak_15t.tlef \
+	    --lef $(block_build)/platform/ixtrak_15t_merged.lef --placed $(block_build)/placed.def --out $(block_build)
+
+pin-access-count:
+	$(openroad_python) scripts/pin_access.py count --pending signoff/pending \
+	    --report $(build)/reports/pin_access.txt $(block_build)/pin_access_*.odb
 
 $(venv)/installed: requirements.txt
 	$(PYTHON) -m venv $(venv)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 to S3 from a second reading of the plan and the specification, P4 from the review of characterisation, W1 to W4 from a review of the stages of more than two fingers, T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, and T5 from sizing clkbuf_16.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, and T5 from sizing clkbuf_16.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - The n diffusion started 0.135 above the bottom edge and poly.8 adds 0.13 of endcap, so two rows sharing a rail put gate ends 0.01 apart against poly.2 (0.21).
      - n diffusion from y = 0.235, p diffusion to y = 5.315, poly 0.105 inside the top and bottom edges.
-     - signoff abutment on inv_4, buf_8, clkbuf_16, tie_1, tap_1 and fill_1 (every pair side by side in every flip, and across a shared rail each cell with itself and a sample of the others) in the sign-off run of the change that added buf_8, clkbuf_16 and tie_1; routed drc once the proof block exists.
+     - signoff abutment on inv_4, buf_8, clkbuf_16, tie_1, tap_1 and fill_1 (every pair side by side in every flip, and across a shared rail each cell with itself and a sample of the others) in the sign-off run of the change that added buf_8, clkbuf_16 and tie_1, and signoff routed (Magic and KLayout DRC) on the tree128 block, whose rows share their rails in both flips, in the ``make test`` run of the change that added the block.
    * - R2
      - high
      - A poly contact must keep 0.19 from n diffusion (licon.14) and 0.235 from p diffusion (Magic's licon.9 with psdm.5a). A middle band of 0.55 put the contact 0.19 from the p diffusion.
@@ -26,7 +26,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - Nwell stopped at the side edges, so a cell at a row end had 0.135 of nwell around its p diffusion against diff/tap.8 (0.18), and tap_1's n tap broke diff/tap.10.
      - Nwell reaches 0.19 past both side edges and the top edge.
-     - signoff drc with each of inv_4, buf_8, clkbuf_16, tie_1, tap_1 and fill_1 between taps, and signoff abutment, in the same run; routed drc at the row ends once the proof block exists.
+     - signoff drc with each of inv_4, buf_8, clkbuf_16, tie_1, tap_1 and fill_1 between taps, and signoff abutment, in the same run, and signoff routed DRC on the tree128 block, with a cell at each end of every row, in the ``make test`` run of the change that added the block.
    * - R4
      - high
      - CI planned at 30 minutes on 8 cores adds up to 70 to 105 minutes on 2 cores, against the 60-minute limit.
@@ -41,12 +41,12 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - medium
      - The pin-access count is not a check of ``signoff``, so ``fails = "pin_access"`` is refused, and a fault without a build changes nothing in build/.
      - Each fault has its own build; pin_off_track is an entry with a command and says.
-     - Not built yet (the roadmap:faults rows). signoff faults once the entries exist.
+     - signoff faults on cut_inner_node_lvs, cut_inner_node_logic and drop_poly7 (each with its own build), and on pin_off_track, an entry with a build, a command (``make pin-access-count``) and says (shortfall).
    * - R7
      - medium
      - A pin moved 0.185 in y still covers two tracks, so a count of two distinct tracks passes it.
      - The planted fault moves pins 0.24 in x. The y case becomes a listed miss of the count's tests.
-     - The generator's pin check, cellgen test PinCheck.HalfPitchInY, and the check that cellgen runs on every cell before it writes. The count's own case is not written yet (roadmap:pin_access:count).
+     - The generator's pin check, cellgen test PinCheck.HalfPitchInY, and the check that cellgen runs on every cell before it writes. The count's own case, tests/test_pin_access.py with inv_4/A moved 0.185 in y, is a listed miss (an expected failure of the count).
    * - R8
      - medium
      - The KLayout deck has no poly.4 to poly.7, gives m1.4 no number and names 0.005 as m1.4a, so a lookup by name failed or took 0.005 by prefix.
@@ -61,27 +61,42 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - low
      - ``tapcell -distance 14`` places taps 28 um apart, staggered by 14 um between rows, not 14 um apart.
      - Text corrected; LU.2 and LU.3 still hold with about 1 um of margin.
-     - Not built yet. signoff routed drc (Magic latch-up rules) on the proof block.
+     - signoff routed DRC (Magic's full rules, LU.2 and LU.3 among them) on the tree128 block with its 18 taps from ``tapcell -distance 14``, in the ``make test`` run of the change that added the block.
    * - S1
      - high
      - The plan's poly contact at y = 2.365 to 2.535 lies 0.055 from the drawn psdm at 2.59, where licon.9 needs 0.11. Magic infers the implant from the diffusion and the KLayout deck has no licon.9, so the violation passes. A trial inv_4 with the plan's contact passed ``signoff run --only drc`` while a KLayout separation check of poly licon against drawn psdm found the 0.055 gap.
      - Poly contacts at y = 2.31 to 2.48, npc from 2.21 to 2.58, n diffusion band to 2.12.
      - cellgen's implant check on every cell before it writes, with cellgen test ImplantCheck.PolyContactJustInsideAndOutsideTheSpacing (0.105 fails, 0.11 passes).
-   * - S2
-     - medium
-     - The planned pin-access count identifies access points by master pin and point, so the N and FS instances of a cell pool their points. A pin reachable on one track in each orientation shows two and passes.
-     - Count each orientation separately and judge the worst one.
-     - Not built yet. The rule stands in doc/library.rst and on roadmap:pin_access:count.
    * - S3
      - medium
      - In inv_16 one poly contact at the input column feeds eight fingers. About 36 fF of gate through 152 ohm of contact and about 70 ohm per finger of strip adds roughly 12 ps on average, which a capacitance-only extraction leaves out of both Liberty and its re-simulation. These figures are the review's estimate and have not been simulated here.
      - Stages above two fingers get gate contacts along the middle band and drain buses joined past the last finger; one delay is checked with wiring resistance.
      - Not built yet. The rule stands in doc/library.rst and on roadmap:cells:inv_16.
+   * - P1
+     - high
+     - ``signoff`` plants each fault in a copy of the project and its build, where the copied CMakeCache.txt still names the original tree, so ``cmake -S . -B build/cmake`` in the copy exits 1 and ``cmake --build`` builds the original sources. Every C++ fault either fails its build or is never planted.
+     - A fault build configures a fresh CMake folder inside the copy by a relative path (``make views CMAKE_BUILD=build/cmake-fault``).
+     - signoff faults on drop_poly7, cut_inner_node_lvs, cut_inner_node_logic and pin_off_track, each caught in the ``make test`` run of the change that added the block.
+   * - P2
+     - high
+     - The pin_off_track build stopped after pin access while the count read the routed database, so in the fault copy the count read the old database and passed. Naming the new file instead made the clean run fail with a missing database.
+     - ``make`` writes the databases that the count always reads (build/block/pin_access_ORIENT.odb, from the placed block and pin access only). The fault build (``make pin-access``) deletes and writes them again from the placed block with the LEF of its own build.
+     - signoff faults on pin_off_track: the clean copy and the fault copy both hold the databases, and only the fault copy's count reports shortfalls.
+   * - P3
+     - medium
+     - dbBlock.getAccessPoints() gives each point in its instance's frame with no orientation, so inv_4/A placed in R0 and MX shows its points pooled, and a pin with one track in each orientation shows two and passes. No Python or Tcl call joins a point to its orientation.
+     - For each orientation that the block uses, pin access runs on a copy of the placed block that keeps only the instances in that orientation, and each master pin is judged at its worst orientation.
+     - tests/test_pin_access.py (worst orientation from unequal counts in both orders, inv_4/A placed in four orientations against its LEF rectangle, three tracks in each), and reports/pin_access.txt, which lists every pin per orientation.
    * - P4
      - medium
      - In kind models an accuracy miss (a reference median or an arcs item) can't stand on the pending list, so a reference median of 12 % at ss would fail ``make test``.
      - A corner that misses is left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present, with the medians of an ``--only`` run as the reason.
      - signoff reference on signoff/hd_reference.toml in the ``make test`` run of the change that added the characteriser: 7.59 % at tt and 9.93 % at ss, so no corner is left out. With the kit's cells extracted with capacitance only, one run of the same change gave 18.8 % at ss, which this rule would have left out. The arcs check of kind models also compares points between table points, and the reference tables carry two more slews for it (doc/library.rst, section Characterisation).
+   * - P5
+     - medium
+     - initialize_floorplan snaps the core corner to whole sites and rows, so CORE_UTILIZATION 70 places a small block at 80 % or more while the report would say 70.
+     - block/tree128/generate.py writes DIE_AREA and CORE_AREA on multiples of 0.48 and 5.55, sized for 70 % with the taps counted.
+     - tests/test_block.py reads the utilisation that the flow reports after placement and at the finish and fails outside 68 to 72 %. The ``make`` run of the change that added the block reported 69.8 %.
    * - W1
      - medium
      - Drain buses on the diffusion edges (1.95 to 2.12 and 2.77 to 2.94) centred the output strap at 2.445, off track 6, and left an mcon on track 7 hanging 0.08 outside the bus.

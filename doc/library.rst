@@ -216,9 +216,69 @@ ss_100C_1v60   9.93 %                  clkbuf_16, 11.0 %
 
 In one ``signoff run signoff/hd_reference.toml`` of the same change with the kit's cells extracted with capacitance only, the medians were 5.84 % at tt and 18.8 % at ss. The kit's typical tables lie closest to capacitance-only netlists (inv_4 within 1 to 4 % per table), and its slow tables lie about 20 % above what the combined models give on them. Wiring resistance slows the kit's cells by about 10 %, so at ss the two offsets partly cancel, and the typical corner is the sharper check of the characteriser. A corner that misses the 10 % bar can't stand on the pending list in kind models, so it would be left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present with its medians.
 
+Proof block
+-----------
+
+The proof block tree128 is a structural netlist that block/tree128/generate.py writes from the library table and the typical Liberty file. A clock tree fans out from the input clk and a data tree from din, each in three levels of four to 64 leaves, and each leaf drives an output port. The clock tree is built of the clock cells (names starting with clk) and the data tree of the other logic cells. Each tree's strongest cell drives its first level and the tree's cells take the other inner places in turn, so every logic cell of the table appears and a cell added to the table joins its tree. The leaves are the smallest logic cell (inv_4). A tie_1 drives two more output ports. The netlist (block/tree128/tree128.v) and its floorplan (block/tree128/floorplan.mk) are generated files, committed with their generator, and a test compares them with a fresh run.
+
+OpenROAD-flow-scripts (``make block``, work folders under build/block/) takes the netlist as written, on the library's own platform (platform/ixtrak_15t/), through floorplan, tap insertion, power grid, placement, clock tree step, global and detailed routing, filler insertion and the final report, and writes 6_final.odb and 6_final.gds. Nothing is resized, buffered or repaired. A hook at the start of the floorplan marks every instance and signal net dont_touch, no clock is defined, and the platform turns off tie repair, port buffering, timing-driven placement, timing repair after the clock tree and global route, and antenna repair. The flow runs on one thread (NUM_CORES=1) so that the placement and the reports are the same on every machine.
+
+=====================  ==========================================================================
+platform item          value
+=====================  ==========================================================================
+technology LEF         the kit's sky130_fd_sc_hd__nom.tlef with the ixtrak_15t site, made at build time
+cell LEF and GDS       build/lef/ and build/gds/, the views just built (nothing of the kit's cells)
+Liberty                build/lib/ixtrak_15t__tt_025C_1v80.lib
+tracks                 li1, met1 and met2 at 0.48 in x from 0.24 and 0.37 in y from 0.185,
+                       met3 to met5 as on the sky130hd platform
+power grid             met1 rails 0.74 wide along the rows, met4 and met5 stripes
+taps and fillers       ``tapcell -distance 14`` with tap_1, fill_1 as filler
+routing layers         met1 to met5
+=====================  ==========================================================================
+
+initialize_floorplan snaps the core to whole sites and rows, so a requested utilisation of 70 % would place a block this small near 80 %. The generator therefore writes DIE_AREA and CORE_AREA itself, on multiples of 0.48 in x and 5.55 in y, and sizes the core for 70 % with the taps counted. The rules for resistance, capacitance and the GDS layer map are those of the sky130hd platform, because the metal stack is the kit's.
+
+``signoff run`` checks the routed block (section [routed] of signoff/ixtrak_15t.toml): every row cell as now drawn, DRC in Magic and in the kit's KLayout deck, and LVS of the GDS against the database. ``signoff`` does not check antennas, so ``make block`` runs check_antennas on the routed database (scripts/antennas.py) and stops when it finds a violation that is not listed as antenna:tree128 in signoff/pending. The router reads the antenna areas of the LEF views (section Views).
+
+The figures of the ``make block`` run of the change that added the block follow.
+
+==============================================  ============================================
+figure                                          value
+==============================================  ============================================
+logic cells, taps, fillers                      171, 18, 335 (524 instances)
+core, die                                       53.28 by 55.5 um, 72.48 by 77.7 um
+utilisation after placement and at the finish   69.8 %
+detailed-route violations                       0 after the first iteration (the last)
+wire length                                     2759 um (met1 828, met2 1386, met3 543)
+antenna violations                              0
+signoff routed                                  DRC clean in Magic and KLayout, 406 devices match
+==============================================  ============================================
+
+Pin access
+~~~~~~~~~~
+
+The library gives the router at least two access points on distinct met1 tracks for every pin, and scripts/pin_access.py counts them in the block. The router keeps access points for each unique instance (master and orientation), but dbBlock.getAccessPoints() names a point only by its master pin and gives it in the master's frame, and no Python or Tcl call joins a point to its orientation. For each orientation that the block uses, ``make`` therefore writes a copy of the placed block that keeps only the instances in that orientation and runs the router's pin access on it (build/block/pin_access_ORIENT.odb). The count reads these databases. For each instance pin it takes the access points that lie, once placed, on a crossing of a vertical met2 track and a horizontal met1 track (x = 0.24 + 0.48 i and y = 0.185 + 0.37 j on this platform) and counts the distinct met1 tracks among them. Each master pin is judged at its worst orientation, and a pin with fewer than two distinct tracks is a shortfall. The count writes reports/pin_access.txt, prints each shortfall and exits non-zero on a shortfall that is not listed in signoff/pending as pin_access:CELL/PIN. The same tree of the kit's cells (inv_4, buf_8, clkbuf_16 and conb_1 for tie_1) is placed on the sky130hd platform and taken through placement and pin access only, and its count is written to reports/pin_access_hd.txt without failing. On sky130hd the vertical tracks are met2's (0.46 from 0.23), which is the kit's site pitch.
+
+The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make block`` run of the change that added the block, follow.
+
+=========  =====  ================  =========
+cell       pin    Ixtrak            kit hd
+=========  =====  ================  =========
+inv_4      A      3                 1
+inv_4      Y      11                6
+buf_8      A      3                 1
+buf_8      X      11                3
+clkbuf_16  A      3                 2
+clkbuf_16  X      11                6
+tie_1      HI     8                 4 (conb_1)
+tie_1      LO     6                 4 (conb_1)
+=========  =====  ================  =========
+
+No pin of the library falls short. The kit's inv_4 and buf_8 offer their inputs on one met1 track only.
+
+A pin moved half a pitch in y (0.185) still spans two tracks, so the count passes it. That case is a test of the count listed as a known miss, and the generator's pin-centring test is what catches such a pin. The fault pin_off_track (tests/faults/pin_off_track.patch) shifts every signal pin of the LEF views 0.24 in x, between two vertical tracks. Its build rebuilds the views and the pin-access databases in the fault copy, and the count must report the shortfalls.
+
 Planned parts
 -------------
-
-The pin-access count of the proof block must count the access points of each instance orientation separately and judge the worst one. An MPin belongs to the master, so the N and FS instances of a cell share it, and pooling their points lets a pin that has one track in each orientation show two.
 
 An input stage of more than two fingers (inv_8, inv_16) must contact its gate strip at several points along the middle band rather than at the input column alone.

@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""Writes the tree128 proof block: its structural netlist and its floorplan."""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+LEAVES_PER_TREE = 64
+FANOUT = 4
+UTILISATION = 0.70
+TAP_DISTANCE_UM = 14.0
+
+
+class BlockError(Exception):
+    pass
+
+
+class Platform:
+    def __init__(self, name, prefix, site_width, row_height, tap_cell, tap_area):
+        self.name = name
+        self.prefix = prefix
+        self.site_width = site_width
+        self.row_height = row_height
+        self.tap_cell = tap_cell
+        self.tap_area = tap_area
+
+
+def read_table(path):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise BlockError(f"{path}: no such library table")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BlockError(f"{path}: {error}")
+    cells = table.get("cell")
+    if not isinstance(cells, list) or not cells:
+        raise BlockError(f"{path}: the table lists no [[cell]]")
+    for cell in cells:
+        if not isinstance(cell, dict) or "name" not in cell or "kind" not in cell:
+            raise BlockError(f"{path}: a [[cell]] lacks name or kind")
+    return table, cells
+
+
+def read_liberty(path):
+    """Area and output functions of every cell, from a Liberty file."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except FileNotFoundError:
+        raise BlockError(f"{path}: no such Liberty file")
+    except OSError as error:
+        raise BlockError(f"{path}: {error.strerror}")
+    cells = {}
+    starts = list(re.finditer(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', text, re.M))
+    if not starts:
+        raise BlockError(f"{path}: no cell group")
+    for index, start in enumerate(starts):
+        end = starts[index + 1].start() if index + 1 < len(starts) else len(text)
+        body = text[start.end():end]
+        area = re.search(r"^\s*area\s*:\s*([^;\n]*);", body, re.M)
+        if not area:
+            raise BlockError(f"{path}: cell {start.group(1)} has no area")
+        try:
+            value = float(area.group(1).strip())
+        except ValueError:
+            raise BlockError(f"{path}: cell {start.group(1)} has a garbled area {area.group(1)}")
+        pins = {}
+        for pin in re.finditer(r'^\s*pin\s*\(\s*"?(\w+)"?\s*\)\s*\{(.*?)^\s*\}', body, re.M | re.S):
+            direction = re.search(r'direction\s*:\s*"?(\w+)"?\s*;', pin.group(2))
+            function = re.search(r'function\s*:\s*"([^"]*)"\s*;', pin.group(2))
+            pins[pin.group(1)] = (direction.group(1) if direction else None,
+                                  function.group(1) if function else None)
+        cells[start.group(1)] = {"area": value, "pins": pins}
+    return cells
+
+
+def drive(name):
+    match = re.search(r"_(\d+)$", name)
+    return int(match.group(1)) if match else 0
+
+
+def classify(cells, liberty, prefix):
+    """Sorts the library's cells into the clock tree, the data tree and ties."""
+    clock, data, ties = [], [], []
+    for cell in cells:
+        name, kind = cell["name"], cell["kind"]
+        if kind in ("tap", "fill"):
+            continue
+        if name not in liberty:
+            raise BlockError(f"cell {name} is not in the Liberty file")
+        pins = liberty[name]["pins"]
+        inputs = sorted(pin for pin, (direction, _) in pins.items() if direction == "input")
+        outputs = sorted(pin for pin, (direction, _) in pins.items() if direction == "output")
+        if kind == "tie":
+            if inputs or not outputs:
+                raise BlockError(f"tie cell {name} must have outputs only")
+            ties.append((name, outputs))
+            continue
+        if kind != "logic":
+            raise BlockError(f"cell {name} has an unknown kind {kind}")
+        if len(inputs) != 1 or len(outputs) != 1:
+            raise BlockError(f"cell {name} is not a single-input driver; the tree has no place for it")
+        entry = (name, inputs[0], outputs[0])
+        short = name[len(prefix):] if name.startswith(prefix) else name
+        (clock if short.startswith("clk") else data).append(entry)
+    if not data:
+        raise BlockError("the library has no data driver for the leaves")
+    return clock, data, ties
+
+
+def ordered(drivers, liberty):
+    return sorted(drivers, key=lambda entry: (-drive(entry[0]), -liberty[entry[0]]["area"], entry[0]))
+
+
+def build_tree(prefix, port, drivers, leaf, liberty):
+    """A fan-out tree of FANOUT per level from one port to LEAVES_PER_TREE leaves."""
+    levels = round(math.log(LEAVES_PER_TREE, FANOUT))
+    if FANOUT ** levels != LEAVES_PER_TREE:
+        raise BlockError("the leaf count is no power of the fan-out")
+    inner = ordered(drivers, liberty)
+    instances, outputs = [], []
+    sources = [port]
+    slot = 0
+    for level in range(levels):
+        nets = []
+        for index in range(FANOUT ** level):
+            cell, pin_in, pin_out = inner[slot % len(inner)]
+            slot += 1
+            net = f"{prefix}_n{level}_{index}"
+            instances.append((cell, f"{prefix}_l{level}_{index}", {pin_in: sources[index // FANOUT] if level else port,
+                                                                   pin_out: net}))
+            nets.append(net)
+        sources = nets
+    if slot < len(inner):
+        raise BlockError(f"the {prefix} tree has {slot} inner places for {len(inner)} cells")
+    cell, pin_in, pin_out = leaf
+    for index in range(LEAVES_PER_TREE):
+        out = f"{prefix}_leaf_{index}"
+        instances.append((cell, f"{prefix}_leaf{index}", {pin_in: sources[index // FANOUT], pin_out: out}))
+        outputs.append(out)
+    return instances, outputs
+
+
+def netlist(name, clock, data, ties, liberty, source):
+    leaf = min(data, key=lambda entry: (liberty[entry[0]]["area"], entry[0]))
+    instances, outputs = [], []
+    for prefix, port, drivers in (("clk", "clk", clock or data), ("data", "din", data)):
+        tree, leaves = build_tree(prefix, port, drivers, leaf, liberty)
+        instances += tree
+        outputs += leaves
+    for index, (cell, pins) in enumerate(ties):
+        connections = {}
+        for pin in pins:
+            out = f"tie{index}_{pin.lower()}"
+            connections[pin] = out
+            outputs.append(out)
+        instances.append((cell, f"tie{index}", connections))
+
+    lines = [f"// generated by block/tree128/generate.py from {source}; do not edit",
+             f"module {name} ("]
+    ports = ["clk", "din"] + outputs
+    lines += [f"    {port}," for port in ports[:-1]] + [f"    {ports[-1]}", ");"]
+    lines += ["    input clk;", "    input din;"] + [f"    output {port};" for port in outputs]
+    wires = sorted({net for _, _, pins in instances for net in pins.values()} - set(ports))
+    lines += [f"    wire {net};" for net in wires]
+    for cell, instance, pins in instances:
+        joined = ", ".join(f".{pin}({net})" for pin, net in sorted(pins.items()))
+        lines.append(f"    {cell} {instance} ({joined});")
+    lines += ["endmodule", ""]
+    area = sum(liberty[cell]["area"] for cell, _, _ in instances)
+    return "\n".join(lines), area, len(instances)
+
+
+def taps_in_row(width, row, site_width):
+    """Taps that `tapcell -distance 14` puts in one row: every 28 um, odd rows shifted by 14 um."""
+    pitch = 2 * TAP_DISTANCE_UM
+    start = 0.0 if row % 2 == 0 else TAP_DISTANCE_UM
+    if start >= width:
+        return 1
+    return int((width - start - site_width) // pitch) + 1
+
+
+def floorplan(area, platform, margin_sites=20, margin_rows=2):
+    """Core and die on whole sites and rows, sized for UTILISATION with the taps counted."""
+    best = None
+    for rows in range(2, 200):
+        height = rows * platform.row_height
+        sites = math.ceil(height / platform.site_width)
+        for width_sites in range(max(2, sites - sites // 2), sites + sites // 2 + 1):
+            width = width_sites * platform.site_width
+            taps = sum(taps_in_row(width, row, platform.site_width) for row in range(rows))
+            utilisation = (area + taps * platform.tap_area) / (width * height)
+            score = abs(utilisation - UTILISATION)
+            if best is None or score < best[0] - 1e-12:
+                best = (score, rows, width_sites, utilisation, taps)
+        if best and best[1] < rows - 4:
+            break
+    _, rows, width_sites, utilisation, taps = best
+    x0 = margin_sites * platform.site_width
+    y0 = margin_rows * platform.row_height
+    core = (x0, y0, x0 + width_sites * platform.site_width, y0 + rows * platform.row_height)
+    die = (0.0, 0.0, core[2] + x0, core[3] + y0)
+    return die, core, utilisation, taps
+
+
+def number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def floorplan_text(die, core, utilisation, taps, area, instances, source):
+    return "\n".join([
+        f"# generated by block/tree128/generate.py from {source}; do not edit",
+        f"# {instances} cells of {number(area)} um2 and about {taps} taps, planned at {utilisation * 100:.1f} %",
+        "export DIE_AREA = " + " ".join(number(value) for value in die),
+        "export CORE_AREA = " + " ".join(number(value) for value in core),
+        "",
+    ])
+
+
+PLATFORMS = {
+    "ixtrak_15t": Platform("ixtrak_15t", "ixtrak_15t__", 0.48, 5.55, "ixtrak_15t__tap_1", 2.664),
+    "sky130hd": Platform("sky130hd", "sky130_fd_sc_hd__", 0.46, 2.72, "sky130_fd_sc_hd__tapvpwrvgnd_1", 1.251),
+}
+
+KIT_NAMES = {"tie_1": "conb_1"}
+
+
+def kit_counterparts(clock, data, ties, own_prefix, kit_liberty):
+    """The kit's cells of the same function and drive, by name, tie_1 as conb_1."""
+    def rename(name, pins):
+        short = name[len(own_prefix):]
+        kit = "sky130_fd_sc_hd__" + KIT_NAMES.get(short, short)
+        if kit not in kit_liberty:
+            raise BlockError(f"the kit has no {kit} for {name}")
+        missing = [pin for pin in pins if pin not in kit_liberty[kit]["pins"]]
+        if missing:
+            raise BlockError(f"the kit's {kit} has no pin {missing[0]} of {name}")
+        return kit
+    return ([(rename(n, (i, o)), i, o) for n, i, o in clock], [(rename(n, (i, o)), i, o) for n, i, o in data],
+            [(rename(n, pins), pins) for n, pins in ties])
+
+
+def generate(table_path, liberty_path, out, kit_liberty=None):
+    table, cells = read_table(table_path)
+    library = table.get("library", {}).get("name")
+    if not library:
+        raise BlockError(f"{table_path}: [library] has no name")
+    prefix = library + "__"
+    liberty = read_liberty(liberty_path)
+    clock, data, ties = classify(cells, liberty, prefix)
+    platform = PLATFORMS[library] if library in PLATFORMS else None
+    if platform is None:
+        raise BlockError(f"no platform for library {library}")
+    source = f"{pathlib.Path(table_path).name} and {pathlib.Path(liberty_path).name}"
+    if kit_liberty is not None:
+        kit = read_liberty(kit_liberty)
+        clock, data, ties = kit_counterparts(clock, data, ties, prefix, kit)
+        liberty, platform = kit, PLATFORMS["sky130hd"]
+        source = f"{pathlib.Path(table_path).name}, with the kit's cells of {pathlib.Path(kit_liberty).name}"
+    text, area, count = netlist("tree128", clock, data, ties, liberty, source)
+    die, core, utilisation, taps = floorplan(area, platform)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "tree128.v").write_text(text)
+    (out / "floorplan.mk").write_text(floorplan_text(die, core, utilisation, taps, area, count, source))
+    return count, utilisation
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("table")
+    parser.add_argument("liberty")
+    parser.add_argument("out", type=pathlib.Path)
+    parser.add_argument("--kit-liberty", help="write the same tree from the kit's cells")
+    args = parser.parse_args(argv)
+    try:
+        count, utilisation = generate(args.table, args.liberty, args.out, args.kit_liberty)
+    except BlockError as error:
+        print(f"generate.py: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}/tree128.v ({count} cells) and floorplan.mk ({utilisation * 100:.1f} % planned)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,330 @@
+import importlib.util
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "block"
+GENERATE = ROOT / "block" / "tree128" / "generate.py"
+MAKE_LEFS = ROOT / "platform" / "ixtrak_15t" / "make_lefs.py"
+ANTENNAS = ROOT / "scripts" / "antennas.py"
+TABLE = "cells/ixtrak_15t.toml"
+LIBERTY = "lib/ixtrak_15t__tt_025C_1v80.lib"
+LOGS = ROOT / "build" / "block" / "logs" / "ixtrak_15t" / "tree128" / "base"
+ROUTED = ROOT / "build" / "block" / "results" / "ixtrak_15t" / "tree128" / "base" / "6_final.odb"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+KIT_LIBERTY = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+KIT_TECH_LEF = KIT / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+CELL_LEFS = sorted((ROOT / "lef").glob("ixtrak_15t__*.lef"))
+
+LOWEST_UTILISATION = 0.68
+HIGHEST_UTILISATION = 0.72
+UTILISATION = {
+    "placed": ("3_5_place_dp.json", "detailedplace__design__instance__utilization"),
+    "finished": ("6_report.json", "finish__design__instance__utilization"),
+}
+
+
+def load_antennas():
+    spec = importlib.util.spec_from_file_location("antennas", ANTENNAS)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+antennas = load_antennas()
+
+
+def generate(table, liberty, out, *options):
+    return subprocess.run([sys.executable, str(GENERATE), str(table), str(liberty), str(out), *options],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    out = tmp_path_factory.mktemp("tree128")
+    result = generate(TABLE, LIBERTY, out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def kit_tree(tmp_path_factory):
+    out = tmp_path_factory.mktemp("tree128_hd")
+    result = generate(TABLE, LIBERTY, out, "--kit-liberty", str(KIT_LIBERTY))
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def instance_cells(netlist):
+    return re.findall(r"^    (\w+) \w+ \(", netlist, re.M)
+
+
+def output_ports(netlist):
+    return re.findall(r"^    output (\w+);", netlist, re.M)
+
+
+def areas(floorplan):
+    found = dict(re.findall(r"^export (DIE_AREA|CORE_AREA) = (.*)$", floorplan.read_text(), re.M))
+    assert set(found) == {"DIE_AREA", "CORE_AREA"}, f"{floorplan} lacks DIE_AREA or CORE_AREA"
+    return {name: [float(value) for value in text.split()] for name, text in found.items()}
+
+
+def on_grid(value, pitch):
+    quotient = value / pitch
+    return abs(quotient - round(quotient)) <= 1e-9
+
+
+def reported_utilisation(path, key):
+    try:
+        metrics = json.loads(path.read_text())
+    except FileNotFoundError:
+        pytest.fail(f"{path}: no metrics file; the block is not built")
+    if key not in metrics:
+        pytest.fail(f"{path}: no {key}")
+    return metrics[key]
+
+
+def check_utilisation(utilisation, stage):
+    if not LOWEST_UTILISATION <= utilisation <= HIGHEST_UTILISATION:
+        pytest.fail(f"{stage} utilisation {utilisation * 100:.2f} % is outside "
+                    f"{LOWEST_UTILISATION * 100:.0f} % to {HIGHEST_UTILISATION * 100:.0f} %")
+
+
+def liberty_group(text, cell):
+    start = re.search(r'^\s*cell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), text, re.M)
+    assert start, f"no cell group {cell}"
+    depth = 0
+    for index in range(start.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return start.start(), index + 1
+    raise AssertionError(f"the cell group {cell} is not closed")
+
+
+# utilisation of the flow
+
+@pytest.mark.parametrize("stage", UTILISATION)
+def test_placed_and_finished_utilisation_within_bounds(stage):
+    name, key = UTILISATION[stage]
+    check_utilisation(reported_utilisation(LOGS / name, key), stage)
+
+
+@pytest.mark.parametrize("utilisation", [0.6799, 0.7201])
+def test_utilisation_just_past_a_bound_fails(utilisation):
+    with pytest.raises(pytest.fail.Exception, match="outside 68 % to 72 %"):
+        check_utilisation(utilisation, "placed")
+
+
+@pytest.mark.parametrize("utilisation", [0.68, 0.72])
+def test_utilisation_on_a_bound_passes(utilisation):
+    check_utilisation(utilisation, "placed")
+
+
+def test_missing_metrics_file_fails_with_message(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="6_report.json: no metrics file"):
+        reported_utilisation(tmp_path / "6_report.json", UTILISATION["finished"][1])
+
+
+def test_missing_utilisation_key_fails_with_message():
+    path = CASES / "metrics_without_utilisation.json"
+    with pytest.raises(pytest.fail.Exception, match="no finish__design__instance__utilization"):
+        reported_utilisation(path, UTILISATION["finished"][1])
+
+
+# committed netlist and floorplan
+
+@pytest.mark.parametrize("name", ["tree128.v", "floorplan.mk"])
+def test_committed_file_equals_fresh_run(fresh, name):
+    committed = ROOT / "block" / "tree128" / name
+    if not committed.exists():
+        pytest.fail(f"{committed} is not committed; write it with block/tree128/generate.py {TABLE} {LIBERTY}")
+    assert committed.read_text() == (fresh / name).read_text(), f"{committed} differs from a fresh run"
+
+
+# cells of the tree
+
+def test_every_logic_cell_and_the_tie_cell_are_in_the_netlist(fresh):
+    table = tomllib.loads((ROOT / TABLE).read_text())
+    wanted = {cell["name"] for cell in table["cell"] if cell["kind"] in ("logic", "tie")}
+    assert len([cell for cell in table["cell"] if cell["kind"] == "tie"]) == 1
+    missing = wanted - set(instance_cells((fresh / "tree128.v").read_text()))
+    assert not missing, f"cells missing from the tree: {sorted(missing)}"
+
+
+def test_added_logic_cell_joins_the_tree(tmp_path):
+    table = tmp_path / "ixtrak_15t.toml"
+    table.write_text((ROOT / TABLE).read_text() + '\n[[cell]]\nname = "ixtrak_15t__buf_9"\nkind = "logic"\n')
+    text = (ROOT / LIBERTY).read_text()
+    start, end = liberty_group(text, "ixtrak_15t__buf_8")
+    copy = text[start:end].replace("ixtrak_15t__buf_8", "ixtrak_15t__buf_9")
+    liberty = tmp_path / "ixtrak_15t__tt_025C_1v80.lib"
+    liberty.write_text(text[:end] + "\n" + copy + text[end:])
+
+    out = tmp_path / "tree128"
+    result = generate(table, liberty, out)
+    assert result.returncode == 0, result.stderr
+    assert "ixtrak_15t__buf_9" in instance_cells((out / "tree128.v").read_text())
+
+
+def test_netlist_has_128_leaves_and_two_tie_outputs(fresh):
+    outputs = output_ports((fresh / "tree128.v").read_text())
+    assert len([port for port in outputs if "_leaf_" in port]) == 128
+    assert len([port for port in outputs if port.startswith("tie")]) == 2
+
+
+# floorplan grid
+
+def test_floorplan_on_whole_sites_and_rows(fresh):
+    for name, (x0, y0, x1, y1) in areas(fresh / "floorplan.mk").items():
+        assert all(on_grid(x, 0.48) for x in (x0, x1)), f"{name} x off the 0.48 site"
+        assert all(on_grid(y, 5.55) for y in (y0, y1)), f"{name} y off the 5.55 row"
+
+
+def test_kit_floorplan_on_whole_kit_sites_and_rows(kit_tree):
+    for name, (x0, y0, x1, y1) in areas(kit_tree / "floorplan.mk").items():
+        assert all(on_grid(x, 0.46) for x in (x0, x1)), f"{name} x off the 0.46 site"
+        assert all(on_grid(y, 2.72) for y in (y0, y1)), f"{name} y off the 2.72 row"
+
+
+# generator failures
+
+def test_missing_liberty_names_the_file(tmp_path):
+    liberty = tmp_path / "nokit.lib"
+    result = generate(TABLE, liberty, tmp_path / "out")
+    assert result.returncode != 0
+    assert str(liberty) in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("case", ["garbled_area.lib", "no_area.lib"])
+def test_garbled_liberty_names_the_file(tmp_path, case):
+    result = generate(TABLE, CASES / case, tmp_path / "out")
+    assert result.returncode != 0
+    assert f"{CASES / case}: cell ixtrak_15t__inv_4" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_table_names_the_file(tmp_path):
+    table = tmp_path / "ixtrak_15t.toml"
+    result = generate(table, LIBERTY, tmp_path / "out")
+    assert result.returncode != 0
+    assert str(table) in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+# antenna check
+
+@pytest.mark.parametrize("answer, count", [("0", 0), ("3", 3)])
+def test_antenna_answer_is_read_as_count(answer, count):
+    assert antennas.violations(answer) == count
+
+
+@pytest.mark.parametrize("answer", ["", "abc", "1.5"])
+def test_garbled_antenna_answer_raises(answer):
+    with pytest.raises(antennas.AntennaError):
+        antennas.violations(answer)
+
+
+@pytest.mark.parametrize("count, on_list, status", [(0, False, 0), (1, False, 1), (1, True, 0)])
+def test_antenna_verdict(count, on_list, status):
+    assert antennas.verdict(count, on_list)[0] == status
+
+
+def test_pending_row_of_the_block_is_found():
+    assert antennas.listed(CASES / "pending_listed")
+
+
+def test_pending_rows_of_other_keys_are_not_taken():
+    assert not antennas.listed(CASES / "pending_other_key")
+
+
+def test_missing_pending_file_raises(tmp_path):
+    with pytest.raises(antennas.AntennaError, match="pending"):
+        antennas.listed(tmp_path / "pending")
+
+
+def run_antennas(database, report):
+    assert shutil.which("openroad"), "openroad is not on PATH"
+    return subprocess.run(["openroad", "-python", "-exit", "-no_init", str(ANTENNAS), str(database),
+                           "--pending", "signoff/pending", "--report", str(report)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def test_routed_block_antenna_check_passes(tmp_path):
+    assert ROUTED.exists(), f"{ROUTED} is not built"
+    report = tmp_path / "antennas.rpt"
+    result = run_antennas(ROUTED, report)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^antenna violations: \d+ nets", result.stdout, re.M), result.stdout
+    assert report.exists()
+
+
+def test_antenna_check_of_missing_database_exits_2(tmp_path):
+    database = tmp_path / "6_final.odb"
+    result = run_antennas(database, tmp_path / "antennas.rpt")
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert f"{database}: no such database" in result.stderr
+
+
+# platform LEFs
+
+def make_lefs(out, cell_lefs):
+    return subprocess.run([sys.executable, str(MAKE_LEFS), "--kit-lef", str(KIT_TECH_LEF),
+                           "--site-lef", str(ROOT / "lef" / "ixtrak_15t.site.lef"),
+                           "--tech-out", str(out / "ixtrak_15t.tlef"),
+                           "--cells-out", str(out / "ixtrak_15t_merged.lef"), *map(str, cell_lefs)],
+                          capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def platform_lefs(tmp_path_factory):
+    out = tmp_path_factory.mktemp("platform")
+    result = make_lefs(out, CELL_LEFS)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def test_technology_lef_is_kit_lef_with_site_before_first_layer(platform_lefs):
+    tech = (platform_lefs / "ixtrak_15t.tlef").read_text()
+    site = re.search(r"^SITE ixtrak_15t\n.*?^END ixtrak_15t\n", tech, re.M | re.S)
+    assert site, "no SITE ixtrak_15t"
+    assert re.search(r"^\s*SIZE 0\.48 BY 5\.55 ;$", site.group(0), re.M)
+    assert site.end() <= re.search(r"^LAYER\s", tech, re.M).start()
+    without_site = tech[:site.start()] + tech[site.end():].removeprefix("\n")
+    assert without_site == KIT_TECH_LEF.read_text()
+
+
+def test_merged_lef_holds_one_macro_per_cell_lef(platform_lefs):
+    merged = (platform_lefs / "ixtrak_15t_merged.lef").read_text()
+    macros = re.findall(r"^MACRO\s+(\S+)", merged, re.M)
+    assert macros == [path.stem for path in CELL_LEFS]
+    assert not [macro for macro in macros if macro.startswith("sky130_fd_sc_hd__")]
+
+
+def test_missing_cell_lef_names_the_file(tmp_path):
+    missing = tmp_path / "ixtrak_15t__inv_8.lef"
+    result = make_lefs(tmp_path, CELL_LEFS + [missing])
+    assert result.returncode != 0
+    assert str(missing) in result.stderr
+
+
+# antenna view
+
+def test_inv_4_gate_area_equals_hand_figure():
+    nfet_width, pfet_width, length = 2.6, 4.0, 0.15
+    hand_figure = (nfet_width + pfet_width) * length
+    lef = (ROOT / "lef" / "ixtrak_15t__inv_4.lef").read_text()
+    pin = re.search(r"^  PIN A\n(.*?)^  END A$", lef, re.M | re.S)
+    assert pin, "inv_4 has no PIN A"
+    area = re.search(r"ANTENNAGATEAREA ([0-9.eE+-]+) ;", pin.group(1))
+    assert area, "inv_4 A carries no ANTENNAGATEAREA"
+    assert abs(float(area.group(1)) - hand_figure) <= 1e-6
