@@ -240,7 +240,7 @@ initialize_floorplan snaps the core to whole sites and rows, so a requested util
 
 ``signoff run`` checks the routed block (section [routed] of signoff/ixtrak_15t.toml): every row cell as now drawn, DRC in Magic and in the kit's KLayout deck, and LVS of the GDS against the database. ``signoff`` does not check antennas, so ``make block`` runs check_antennas on the routed database (scripts/antennas.py) and stops when it finds a violation that is not listed as antenna:tree128 in signoff/pending. The router reads the antenna areas of the LEF views (section Views).
 
-The figures of the ``make block`` run of the change that added the block follow.
+The figures of the ``make block`` run of the change that added the block follow, with those of signoff routed from the ``make test`` run of the same change.
 
 ==============================================  ============================================
 figure                                          value
@@ -257,7 +257,7 @@ signoff routed                                  DRC clean in Magic and KLayout, 
 Pin access
 ~~~~~~~~~~
 
-The library gives the router at least two access points on distinct met1 tracks for every pin, and scripts/pin_access.py counts them in the block. The router keeps access points for each unique instance (master and orientation), but dbBlock.getAccessPoints() names a point only by its master pin and gives it in the master's frame, and no Python or Tcl call joins a point to its orientation. For each orientation that the block uses, ``make`` therefore writes a copy of the placed block that keeps only the instances in that orientation and runs the router's pin access on it (build/block/pin_access_ORIENT.odb). The count reads these databases. For each instance pin it takes the access points that lie, once placed, on a crossing of a vertical met2 track and a horizontal met1 track (x = 0.24 + 0.48 i and y = 0.185 + 0.37 j on this platform) and counts the distinct met1 tracks among them. Each master pin is judged at its worst orientation, and a pin with fewer than two distinct tracks is a shortfall. The count writes reports/pin_access.txt, prints each shortfall and exits non-zero on a shortfall that is not listed in signoff/pending as pin_access:CELL/PIN. The same tree of the kit's cells (inv_4, buf_8, clkbuf_16 and conb_1 for tie_1) is placed on the sky130hd platform and taken through placement and pin access only, and its count is written to reports/pin_access_hd.txt without failing. On sky130hd the vertical tracks are met2's (0.46 from 0.23), which is the kit's site pitch.
+The library gives the router at least two access points on distinct met1 tracks for every pin, and scripts/pin_access.py counts them in the block. The router keeps access points for each unique instance (master and orientation), but dbBlock.getAccessPoints() names a point only by its master pin and gives it in the master's frame, and no Python or Tcl call joins a point to its orientation. For each orientation that the block uses, ``make`` therefore writes a copy of the placed block that keeps only the instances in that orientation and runs the router's pin access on it (build/block/pin_access_ORIENT.odb). The count reads these databases. For each instance pin it takes the access points that lie, once placed, on a crossing of a vertical met2 track and a horizontal met1 track (x = 0.24 + 0.48 i and y = 0.185 + 0.37 j on this platform) and counts the distinct met1 tracks among them. Each master pin is judged at its worst orientation, and a pin with fewer than two distinct tracks is a shortfall. The count writes reports/pin_access.txt, prints each shortfall and exits non-zero on a shortfall that is not listed in signoff/pending as pin_access:CELL/PIN. ``make pin-access`` writes the databases again from the placed block (build/block/placed.def) with the LEF of the current build, and ``make pin-access-count`` runs the count. The same tree of the kit's cells (inv_4, buf_8, clkbuf_16 and conb_1 for tie_1) is placed on the sky130hd platform and taken through placement and pin access only, and its count is written to reports/pin_access_hd.txt without failing. On sky130hd the vertical tracks are met2's (0.46 from 0.23), which is the kit's site pitch.
 
 The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make block`` run of the change that added the block, follow.
 
