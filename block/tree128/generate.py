@@ -19,12 +19,9 @@ class BlockError(Exception):
 
 
 class Platform:
-    def __init__(self, name, prefix, site_width, row_height, tap_cell, tap_area):
-        self.name = name
-        self.prefix = prefix
+    def __init__(self, site_width, row_height, tap_area):
         self.site_width = site_width
         self.row_height = row_height
-        self.tap_cell = tap_cell
         self.tap_area = tap_area
 
 
@@ -221,8 +218,8 @@ def floorplan_text(die, core, utilisation, taps, area, instances, source):
 
 
 PLATFORMS = {
-    "ixtrak_15t": Platform("ixtrak_15t", "ixtrak_15t__", 0.48, 5.55, "ixtrak_15t__tap_1", 2.664),
-    "sky130hd": Platform("sky130hd", "sky130_fd_sc_hd__", 0.46, 2.72, "sky130_fd_sc_hd__tapvpwrvgnd_1", 1.251),
+    "ixtrak_15t": Platform(0.48, 5.55, 2.664),
+    "sky130hd": Platform(0.46, 2.72, 1.251),
 }
 
 KIT_NAMES = {"tie_1": "conb_1"}
@@ -251,7 +248,7 @@ def generate(table_path, liberty_path, out, kit_liberty=None):
     prefix = library + "__"
     liberty = read_liberty(liberty_path)
     clock, data, ties = classify(cells, liberty, prefix)
-    platform = PLATFORMS[library] if library in PLATFORMS else None
+    platform = PLATFORMS.get(library)
     if platform is None:
         raise BlockError(f"no platform for library {library}")
     source = f"{pathlib.Path(table_path).name} and {pathlib.Path(liberty_path).name}"
