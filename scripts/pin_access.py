@@ -1,10 +1,4 @@
-"""Pin-access count of a placed block, run by `openroad -python -exit`.
-
-databases: one copy of the placed block per instance orientation, each with the
-router's pin access run on it, as OUT/pin_access_ORIENT.odb.
-count: the access points on met1 track crossings and their distinct met1 tracks,
-for every instance pin, judged at each master pin's worst orientation.
-"""
+"""Pin-access count of a placed block, run by `openroad -python -exit`."""
 
 import argparse
 import pathlib
