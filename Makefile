@@ -13,9 +13,10 @@ venv := $(build)/venv
 
 debian_packages := cmake g++ make libboost-dev libtomlplusplus-dev libgtest-dev python3-venv python3-pip rsync
 
-.PHONY: all packages configure tools generator views extract characterise block pin-access pin-access-count test
+.PHONY: all packages configure tools generator views extract characterise block pin-access pin-access-count \
+	kit-comparison test
 
-all: tools views characterise block
+all: tools views characterise block kit-comparison
 
 # installs what is missing when run as root, else names the command to run
 packages:
@@ -119,6 +120,19 @@ pin-access:
 pin-access-count:
 	$(openroad_python) scripts/pin_access.py count --pending signoff/pending \
 	    --report $(build)/reports/pin_access.txt $(block_build)/pin_access_*.odb
+
+# the central cells beside the kit's, both from the characteriser on extracted netlists;
+# doc/kit_comparison.rst is the committed copy
+comparison_cells := inv_4 buf_8 clkbuf_16
+comparison_corners := tt_025C_1v80 ss_100C_1v60
+
+kit-comparison: block
+	$(MAKE) --no-print-directory $(build)/doc/kit_comparison.rst
+
+$(build)/doc/kit_comparison.rst: $(build)/lib/characterised $(build)/block/routed study/kit_comparison.py scripts/liberty.py
+	$(PYTHON) study/kit_comparison.py --cells $(comparison_cells) --corners $(comparison_corners) \
+	    --ours '$(build)/lib/ixtrak_15t__{corner}.lib' --kit '$(build)/reference/lib/hd_reference__{corner}.lib' \
+	    --access $(build)/reports/pin_access.txt --kit-access $(build)/reports/pin_access_hd.txt --out $@
 
 $(venv)/installed: requirements.txt
 	$(PYTHON) -m venv $(venv)

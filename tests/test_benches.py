@@ -10,23 +10,45 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 NGSPICE = shutil.which("ngspice")
 
-# a stand-in for the cell whose output ramps as given, 0 to 100 % in each time
+VDD = 1.8
+# 50 % crossings of the input edges of the cell benches: the fourth slew over 0.6 from 1 ns and 11 ns
+INPUT_RISE = 1e-9 + 0.1224745e-9 / 0.6 / 2
+INPUT_FALL = 11e-9 + 0.1224745e-9 / 0.6 / 2
+
+# a stand-in for a cell: a capacitor on A and an output that ramps as given, whatever A does
 STUB = """\
-.subckt ixtrak_15t__clkbuf_16 A VGND VNB VPB VPWR X
-vx X VGND pwl(0 0 0.7n 0 {rise_end} {{vdd}} 2.9n {{vdd}} {fall_end} 0)
+.subckt {cell} A VGND VNB VPB VPWR {output}
+cin A VGND {capacitance}
+vout {output} VGND pwl(0 {start} {first} {start} {first_end} {end} {second} {end} {second_end} {start})
 .ends
 """
 
 
-def balance_run(tmp_path, rise_ps, fall_ps):
+def ramp_times(middle, length):
+    return f"{middle - length / 2:.6e}", f"{middle + length / 2:.6e}"
+
+
+def run_bench(tmp_path, deck_name, cell, output, inverting, rise_ps, fall_ps, rise_delay_ps=40.0,
+              fall_delay_ps=40.0, capacitance_ff=10.0):
+    """Runs a cell bench on a stand-in whose output edges are straight ramps of the given lengths."""
     assert NGSPICE, "ngspice is not on PATH"
-    body = (BENCHES / "clkbuf_16_balance.sp").read_text().splitlines()
+    body = (BENCHES / deck_name).read_text().splitlines()
     body = [line for line in body[1:] if line.strip().lower() != ".end"]
-    stub = STUB.format(rise_end=f"{0.7e-9 + rise_ps * 1e-12:.4e}", fall_end=f"{2.9e-9 + fall_ps * 1e-12:.4e}")
-    deck = tmp_path / "balance.sp"
-    deck.write_text("balance bench on a stand-in cell\n.param vdd=1.8\n" + stub + "\n".join(body) + "\n.end\n")
+    if inverting:
+        first = ramp_times(INPUT_RISE + fall_delay_ps * 1e-12, fall_ps * 1e-12)
+        second = ramp_times(INPUT_FALL + rise_delay_ps * 1e-12, rise_ps * 1e-12)
+        start, end = "{vdd}", "0"
+    else:
+        first = ramp_times(INPUT_RISE + rise_delay_ps * 1e-12, rise_ps * 1e-12)
+        second = ramp_times(INPUT_FALL + fall_delay_ps * 1e-12, fall_ps * 1e-12)
+        start, end = "0", "{vdd}"
+    stub = STUB.format(cell=cell, output=output, capacitance=f"{capacitance_ff}f", start=start, end=end,
+                       first=first[0], first_end=first[1], second=second[0], second_end=second[1])
+    deck = tmp_path / "bench.sp"
+    deck.write_text(f"cell bench on a stand-in\n.param vdd={VDD}\n" + stub + "\n".join(body) + "\n.end\n")
     result = subprocess.run([NGSPICE, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
+    (tmp_path / "run.log").write_text(result.stdout + result.stderr)
     figures = {}
     for line in (result.stdout + result.stderr).splitlines():
         found = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line.strip())
@@ -35,21 +57,42 @@ def balance_run(tmp_path, rise_ps, fall_ps):
     return result, figures
 
 
+@pytest.mark.parametrize("deck_name, cell, output, inverting", [
+    ("inv_4.sp", "ixtrak_15t__inv_4", "Y", True),
+    ("buf_8.sp", "ixtrak_15t__buf_8", "X", False),
+    ("clkbuf_16.sp", "ixtrak_15t__clkbuf_16", "X", False),
+])
+@pytest.mark.parametrize("rise, fall", [((30.0, 100.0), (50.0, 60.0)), ((50.0, 60.0), (30.0, 100.0))])
+def test_cell_bench_edges_and_charge(tmp_path, deck_name, cell, output, inverting, rise, fall):
+    # unequal edges both ways round, so a swapped edge or sense shows
+    result, figures = run_bench(tmp_path, deck_name, cell, output, inverting, rise_ps=rise[1], fall_ps=fall[1],
+                                rise_delay_ps=rise[0], fall_delay_ps=fall[0], capacitance_ff=12.0)
+    assert result.returncode == 0, result.stderr
+    assert figures["cell_rise_ps"] == pytest.approx(rise[0], abs=0.5)
+    assert figures["cell_fall_ps"] == pytest.approx(fall[0], abs=0.5)
+    assert figures["rise_transition_ps"] == pytest.approx(0.6 * rise[1], abs=0.5)
+    assert figures["fall_transition_ps"] == pytest.approx(0.6 * fall[1], abs=0.5)
+    assert figures["cap_rise_ff"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["cap_fall_ff"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["slew_ps"] == pytest.approx(122.4745, rel=1e-5)
+
+
 @pytest.mark.parametrize("rise_ps, fall_ps", [(100.0, 100.0 * 5 / 6), (100.0 * 5 / 6, 100.0)])
 def test_balance_over_the_shorter_edge_in_both_orders(tmp_path, rise_ps, fall_ps):
     # 20 to 80 % of a straight ramp is 0.6 of it: 60 ps against 50 ps is 20 %
-    result, figures = balance_run(tmp_path, rise_ps, fall_ps)
+    result, figures = run_bench(tmp_path, "clkbuf_16.sp", "ixtrak_15t__clkbuf_16", "X", False, rise_ps, fall_ps)
     assert result.returncode == 0, result.stderr
-    assert figures["tr_ps"] == pytest.approx(0.6 * rise_ps, abs=0.5)
-    assert figures["tf_ps"] == pytest.approx(0.6 * fall_ps, abs=0.5)
+    assert figures["balance_rise_ps"] == pytest.approx(0.6 * rise_ps, abs=0.5)
+    assert figures["balance_fall_ps"] == pytest.approx(0.6 * fall_ps, abs=0.5)
     assert figures["balance_pct"] == pytest.approx(20.0, abs=1.0)
 
 
 def test_balance_without_a_fall_edge_gives_no_figure(tmp_path):
-    result, figures = balance_run(tmp_path, 100.0, 5000.0)
+    result, figures = run_bench(tmp_path, "clkbuf_16.sp", "ixtrak_15t__clkbuf_16", "X", False, 100.0, 5000.0,
+                                fall_delay_ps=9000.0)
     assert "balance_pct" not in figures
-    assert "tf_ps" not in figures
-    assert re.search(r"tf.*fail|fail.*tf", result.stdout + result.stderr, re.IGNORECASE)
+    assert "balance_fall_ps" not in figures
+    assert re.search(r"balance_fall.*fail|fail.*balance_fall", result.stdout + result.stderr, re.IGNORECASE)
 
 
 def sizing(tmp_path, *arguments, pdk_root=None):

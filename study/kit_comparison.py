@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+"""Figures of the Ixtrak cells beside the kit's cells of the same name, as reStructuredText."""
+
+import argparse
+import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import liberty  # noqa: E402
+
+OURS = "ixtrak_15t__"
+KIT = "sky130_fd_sc_hd__"
+INPUT = "A"
+EDGES = ("rise", "fall")
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+SLEWS = (0.0531329, 0.2823108)
+LOAD_POINTS = (1, 3, 5)
+START_SLEW = 0.1
+MOST_ITERATIONS = 100
+SETTLED = 1e-7
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
+WORST_HEADER = ["master", "pin", "worst", "points", "tracks"]
+
+
+class ComparisonError(Exception):
+    pass
+
+
+def fixed(value):
+    """Three significant digits in fixed notation."""
+    if value == 0:
+        return "0"
+    rounded = float(f"{value:.2e}")
+    if rounded == 0:
+        return "0"
+    decimals = max(2 - math.floor(math.log10(abs(rounded))), 0)
+    return f"{rounded:.{decimals}f}"
+
+
+def ratio(ours, kit):
+    if ours > 0 and kit > 0:
+        return ours / kit
+    return None
+
+
+def shown_ratio(ours, kit):
+    value = ratio(ours, kit)
+    return "n/a" if value is None else f"{value:.2f}"
+
+
+def shown(value):
+    return str(value) if isinstance(value, int) else fixed(value)
+
+
+def shown_path(text):
+    path = pathlib.Path(text)
+    if path.is_absolute():
+        try:
+            return str(path.resolve().relative_to(ROOT))
+        except ValueError:
+            return text
+    return text
+
+
+# pin-access reports
+
+def read_access(path, wanted=()):
+    """(master, pin) -> fewest distinct met1 tracks, from the table of worst orientations."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise ComparisonError(f"{path}: no such pin-access report")
+    except OSError as error:
+        raise ComparisonError(f"{path}: {error.strerror}")
+
+    starts = [number for number, line in enumerate(lines) if line.split() == WORST_HEADER]
+    if len(starts) != 1:
+        raise ComparisonError(f"{path}: {len(starts)} tables of worst orientations, expected one")
+
+    tracks = {}
+    for number in range(starts[0] + 1, len(lines)):
+        fields = lines[number].split()
+        if not fields:
+            continue
+        where = f"{path}:{number + 1}"
+        if len(fields) not in (5, 6) or (len(fields) == 6 and fields[5] != "shortfall"):
+            raise ComparisonError(f"{where}: cannot read {lines[number].strip()!r}")
+        master, pin, _, points, count = fields[:5]
+        if not (points.isdigit() and count.isdigit()):
+            raise ComparisonError(f"{where}: points and tracks must be whole numbers in {lines[number].strip()!r}")
+        if (master, pin) in tracks:
+            raise ComparisonError(f"{where}: a second row for {master} {pin}")
+        tracks[(master, pin)] = int(count)
+
+    for master, pin in wanted:
+        if (master, pin) not in tracks:
+            raise ComparisonError(f"{path}: no row for {master} {pin}")
+    return tracks
+
+
+# liberty figures
+
+def check_library(library, corner):
+    for name, unit in UNITS.items():
+        if library.attribute(name).lower() != unit.lower():
+            raise ComparisonError(f"{library.path}: {name} is {library.attribute(name)}, expected {unit}")
+    capacitance = library.group.complex.get("capacitive_load_unit", [])
+    if [[word.lower() for word in words] for words in capacitance] != [["1", "pf"]]:
+        raise ComparisonError(f"{library.path}: capacitive_load_unit is not 1 pf")
+    if library.attribute("default_operating_conditions") != corner:
+        raise ComparisonError(f"{library.path}: the operating conditions are "
+                              f"{library.attribute('default_operating_conditions')}, not {corner}")
+
+
+def output_pin(library, cell):
+    outputs = [pin.name for pin in library.cell(cell).children("pin")
+               if pin.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise ComparisonError(f"{library.path}: cell {cell} has {len(outputs)} output pins, expected one")
+    return outputs[0]
+
+
+def output_edges(library, cell, input, output):
+    """Input edge -> output edge, from the function of the output pin."""
+    function = "".join(library.pin(cell, output).attributes.get("function", "").split())
+    if function == input:
+        return {edge: edge for edge in EDGES}
+    if function in (f"!{input}", f"(!{input})"):
+        return dict(OPPOSITE)
+    raise ComparisonError(f"{library.path}: cell {cell} pin {output} has function {function!r}, "
+                          f"neither a buffer nor an inverter of {input}")
+
+
+def fo4(library, cell, input, output):
+    """Slews, delay and energy of the cell in a chain where each copy drives four copies (ns, pF, pJ)."""
+    edges = output_edges(library, cell, input, output)
+    load = 4 * library.capacitance(cell, input)
+    voltage = library.number("nom_voltage")
+    transition = {edge: library.table(cell, output, input, f"{edge}_transition") for edge in EDGES}
+
+    slew = {edge: START_SLEW for edge in EDGES}
+    for iteration in range(1, MOST_ITERATIONS + 1):
+        following = {edges[edge]: transition[edges[edge]].at(slew[edge], load) for edge in EDGES}
+        change = max(abs(following[edge] - slew[edge]) for edge in EDGES)
+        slew = following
+        if change < SETTLED:
+            break
+    else:
+        raise ComparisonError(f"{library.path}: the FO4 slews of {cell} do not settle "
+                              f"in {MOST_ITERATIONS} iterations")
+
+    delays = [library.table(cell, output, input, f"cell_{edges[edge]}").at(slew[edge], load) for edge in EDGES]
+    energies = [library.table(cell, output, input, f"{edges[edge]}_power", kind="internal_power")
+                .at(slew[edge], load) + load * voltage ** 2 / 2 for edge in EDGES]
+    delay = sum(delays) / 2
+    energy = sum(energies) / 2
+    return {"load": load, "slew": slew, "delay": delay, "energy": energy, "edp": delay * energy,
+            "iterations": iteration}
+
+
+def load_points(library, cell, output):
+    loads = library.table(cell, output, INPUT, "cell_rise").loads
+    if len(loads) <= max(LOAD_POINTS):
+        raise ComparisonError(f"{library.path}: cell {cell} has {len(loads)} loads, too few for "
+                              f"point {max(LOAD_POINTS)}")
+    return [loads[point] for point in LOAD_POINTS]
+
+
+def cell_rows(library, cell, loads):
+    """(label, unit, value) rows in display units, with the output pin and the FO4 figures."""
+    output = output_pin(library, cell)
+    rows = [("area", "um2", library.area(cell)),
+            (f"capacitance of {INPUT}", "fF", 1e3 * library.capacitance(cell, INPUT))]
+
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        table = library.table(cell, output, INPUT, name)
+        for slew in SLEWS:
+            for load in loads:
+                rows.append((f"{name}, {fixed(1e3 * slew)} ps, {fixed(1e3 * load)} fF", "ps",
+                             1e3 * table.at(slew, load)))
+
+    for edge in EDGES:
+        table = library.table(cell, output, INPUT, f"{edge}_power", kind="internal_power")
+        for slew in SLEWS:
+            for load in loads:
+                rows.append((f"{edge} energy, {fixed(1e3 * slew)} ps, {fixed(1e3 * load)} fF", "fJ",
+                             1e3 * table.at(slew, load)))
+
+    for when, value in sorted(library.leakage(cell).items()):
+        rows.append((f"leakage, {when}", "nW", value))
+
+    chain = fo4(library, cell, INPUT, output)
+    rows += [("FO4 load", "fF", 1e3 * chain["load"]),
+             ("FO4 input slew, rise", "ps", 1e3 * chain["slew"]["rise"]),
+             ("FO4 input slew, fall", "ps", 1e3 * chain["slew"]["fall"]),
+             ("FO4 delay", "ps", 1e3 * chain["delay"]),
+             ("FO4 energy per transition", "fJ", 1e3 * chain["energy"]),
+             ("FO4 EDP", "fJ ps", 1e6 * chain["edp"])]
+    return output, rows, chain
+
+
+def same_rows(rows, reference, library, cell):
+    labels = [label for label, _, _ in rows]
+    expected = [label for label, _, _ in reference]
+    if labels != expected:
+        missing = [label for label in expected if label not in labels] or ["none"]
+        extra = [label for label in labels if label not in expected] or ["none"]
+        raise ComparisonError(f"{library.path}: the figures of {cell} do not match those of the first Ixtrak "
+                              f"cell (missing {', '.join(missing)}, extra {', '.join(extra)})")
+
+
+def figures(cells, corners, ours_paths, kit_paths, access_path, kit_access_path):
+    """cell -> rows and FO4 figures of both sides at each corner, and the access tracks of both sides."""
+    libraries = {corner: (liberty.read(ours_paths[corner]), liberty.read(kit_paths[corner])) for corner in corners}
+    for corner, pair in libraries.items():
+        for library in pair:
+            check_library(library, corner)
+
+    results = {}
+    for cell in cells:
+        names = {"ours": OURS + cell, "kit": KIT + cell}
+        first, _ = libraries[corners[0]]
+        loads = load_points(first, names["ours"], output_pin(first, names["ours"]))
+        reference = None
+        results[cell] = {"names": names, "corners": {}}
+        for corner in corners:
+            figures_at = {}
+            for side, library in zip(("ours", "kit"), libraries[corner]):
+                output, rows, chain = cell_rows(library, names[side], loads)
+                reference = reference or rows
+                same_rows(rows, reference, library, names[side])
+                figures_at[side] = {"output": output, "rows": rows, "fo4": chain,
+                                    "area": library.area(names[side])}
+            results[cell]["corners"][corner] = figures_at
+
+    for side, path in (("ours", access_path), ("kit", kit_access_path)):
+        pins = {}
+        for cell in cells:
+            name = results[cell]["names"][side]
+            output = results[cell]["corners"][corners[0]][side]["output"]
+            pins[cell] = [(name, INPUT), (name, output)]
+        access = read_access(path, [pin for cell in cells for pin in pins[cell]])
+        for cell in cells:
+            results[cell].setdefault("tracks", {})[side] = [access[pin] for pin in pins[cell]]
+    return results
+
+
+# document
+
+def table(header, rows):
+    """A simple table. header is a list of cells, each a list of lines."""
+    height = max(len(cell) for cell in header)
+    header_lines = [[cell[line] if line < len(cell) else "" for cell in header] for line in range(height)]
+    widths = [max(len(line[column]) for line in header_lines + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(text.ljust(width) for text, width in zip(cells, widths)).rstrip()
+
+    return [rule, *map(line, header_lines), rule, *map(line, rows), rule]
+
+
+def render(results, cells, corners, sources):
+    first = corners[0]
+    title = "Comparison with the kit"
+    lines = [title, "=" * len(title), ""]
+    lines.append(
+        "Both columns were characterised by ixtrak_char, the characteriser of this project, on netlists that "
+        "``signoff extract`` wrote with wiring resistance, so like is compared with like. The Ixtrak figures "
+        f"were read from {' and '.join(sources['ours'])}, the kit's figures from {' and '.join(sources['kit'])}, "
+        f"and the access tracks from {sources['access']} and {sources['kit_access']}. Every ratio is Ixtrak over "
+        "the kit, and it is given as n/a where either figure is zero or negative. This document is written by "
+        "``make kit-comparison`` (study/kit_comparison.py) and must not be edited.")
+    lines.append("")
+
+    lines += ["Summary", "-------", ""]
+    header = [["cell"], ["area", "ratio"]]
+    for name in ("delay", "energy", "EDP"):
+        header += [[f"{name} ratio", corner] for corner in corners]
+    header += [["tracks in, out", "Ixtrak"], ["tracks in, out", "kit"]]
+    rows = []
+    for cell in cells:
+        at_corner = results[cell]["corners"]
+        row = [cell, shown_ratio(at_corner[first]["ours"]["area"], at_corner[first]["kit"]["area"])]
+        for key in ("delay", "energy", "edp"):
+            row += [shown_ratio(at_corner[corner]["ours"]["fo4"][key], at_corner[corner]["kit"]["fo4"][key])
+                    for corner in corners]
+        row += [", ".join(map(str, results[cell]["tracks"][side])) for side in ("ours", "kit")]
+        rows.append(row)
+    lines += table(header, rows)
+    lines.append("")
+    lines.append(
+        f"Delay, energy and EDP are the FO4 figures below, and the area ratio is taken at {first}. The tracks are "
+        f"the fewest distinct met1 tracks that reach the pin at its worst orientation in the pin-access report, "
+        f"for {INPUT} and then the output, and they do not depend on the corner.")
+    lines.append("")
+
+    lines += ["Figures", "-------", ""]
+    lines.append(
+        f"Timing and energy are read from the tables by bilinear interpolation at input slews of "
+        f"{' and '.join(fixed(1e3 * slew) for slew in SLEWS)} ps and at the loads of points "
+        f"{', '.join(map(str, LOAD_POINTS[:-1]))} and {LOAD_POINTS[-1]} of the Ixtrak load index "
+        f"at {first}, counting from 0. Rise and fall energy are the internal energies of the Liberty tables, "
+        "which exclude leakage and the C V^2 of the load, so the fall energy can be negative at small slews and "
+        "then has no ratio. Leakage is given for each state of the input.")
+    lines.append("")
+    lines.append(
+        "The FO4 figures place the cell in a chain of copies of itself, in which every copy drives four copies. "
+        f"The load is four times the capacitance of {INPUT}, and each input edge is the output edge of the "
+        "previous copy in the same direction. The input slews of the rising and the falling edge are found by "
+        f"fixed-point iteration from {fixed(1e3 * START_SLEW)} ps until both move by less than "
+        f"{SETTLED * 1e3:g} ps. The FO4 delay is the mean of the delays of the two input edges. The energy per "
+        "transition is the mean over the two output edges of the internal energy plus C V^2 / 2 of the load at "
+        "the nominal voltage of the library, which is the energy drawn from the supply per transition. EDP is "
+        "the product of the FO4 delay and this energy.")
+    lines.append("")
+
+    for cell in cells:
+        lines += [cell, "-" * len(cell), ""]
+        header = [["figure"], ["unit"]]
+        for corner in corners:
+            header += [[corner, "Ixtrak"], [corner, "kit"], ["ratio"]]
+        at_corner = results[cell]["corners"]
+        rows = []
+        for index, (label, unit, _) in enumerate(at_corner[first]["ours"]["rows"]):
+            row = [label, unit]
+            for corner in corners:
+                ours = at_corner[corner]["ours"]["rows"][index][2]
+                kit = at_corner[corner]["kit"]["rows"][index][2]
+                row += [shown(ours), shown(kit), shown_ratio(ours, kit)]
+            rows.append(row)
+        tracks = results[cell]["tracks"]
+        for position, pin in enumerate((INPUT, at_corner[first]["ours"]["output"])):
+            ours, kit = tracks["ours"][position], tracks["kit"][position]
+            rows.append([f"access tracks, {pin}", "tracks"] + [shown(ours), shown(kit), shown_ratio(ours, kit)]
+                        * len(corners))
+        lines += table(header, rows)
+        lines.append("")
+    return "\n".join(lines[:-1]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kit_comparison.py",
+                                     description="Write the comparison of the Ixtrak cells with the kit's cells.")
+    parser.add_argument("--cells", nargs="+", required=True, help="names without the library prefix")
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--ours", required=True, help="Ixtrak Liberty, with {corner} in the name")
+    parser.add_argument("--kit", required=True, help="the kit's Liberty, with {corner} in the name")
+    parser.add_argument("--access", required=True, help="pin-access report of the Ixtrak cells")
+    parser.add_argument("--kit-access", required=True, help="pin-access report of the kit's cells")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        for option, template in (("--ours", args.ours), ("--kit", args.kit)):
+            if len(set(args.corners)) > 1 and "{corner}" not in template:
+                raise ComparisonError(f"{template}: {option} has no {{corner}}, so every corner would read it")
+        ours_paths = {corner: args.ours.replace("{corner}", corner) for corner in args.corners}
+        kit_paths = {corner: args.kit.replace("{corner}", corner) for corner in args.corners}
+        results = figures(args.cells, args.corners, ours_paths, kit_paths, args.access, args.kit_access)
+        sources = {"ours": [shown_path(ours_paths[corner]) for corner in args.corners],
+                   "kit": [shown_path(kit_paths[corner]) for corner in args.corners],
+                   "access": shown_path(args.access), "kit_access": shown_path(args.kit_access)}
+        text = render(results, args.cells, args.corners, sources)
+    except (liberty.LibertyError, ComparisonError) as error:
+        print(f"kit_comparison: {error}", file=sys.stderr)
+        return 1
+
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"kit_comparison: wrote {shown_path(args.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,212 @@
+import importlib.util
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "study" / "kit_comparison.py"
+CASES = ROOT / "tests" / "cases" / "kit_comparison"
+CHAIN = CASES / "chain.lib"
+
+spec = importlib.util.spec_from_file_location("kit_comparison", SCRIPT)
+kit_comparison = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(kit_comparison)
+liberty = kit_comparison.liberty
+
+REAL = {
+    "--ours": "build/lib/ixtrak_15t__{corner}.lib",
+    "--kit": "build/reference/lib/hd_reference__{corner}.lib",
+    "--access": "build/reports/pin_access.txt",
+    "--kit-access": "build/reports/pin_access_hd.txt",
+}
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+
+
+def run(out, cells, corners, files):
+    arguments = [sys.executable, str(SCRIPT), "--cells", *cells, "--corners", *corners, "--out", str(out)]
+    for option, path in files.items():
+        arguments += [option, str(path)]
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def failure(tmp_path, cells, ours):
+    out = tmp_path / "kit_comparison.rst"
+    files = {"--ours": ours, "--kit": ours, "--access": CASES / "access.txt", "--kit-access": CASES / "access.txt"}
+    result = run(out, cells, CORNERS[:1], files)
+    assert result.returncode == 1, result.stderr
+    assert not out.exists()
+    message = result.stderr.strip()
+    assert message.startswith("kit_comparison: ") and "\n" not in message
+    return message
+
+
+# liberty failures
+
+def test_missing_liberty_is_named(tmp_path):
+    message = failure(tmp_path, ["inv_1"], CASES / "nokit__{corner}.lib")
+    assert "nokit__tt_025C_1v80.lib" in message
+
+
+def test_missing_cell_is_named(tmp_path):
+    message = failure(tmp_path, ["nand_2"], CHAIN)
+    assert "ixtrak_15t__nand_2" in message and "chain.lib" in message
+
+
+@pytest.mark.parametrize("cell, complaint", [("inv_1", "'slow' is not a number"), ("buf_1", "are not 3 by 3")])
+def test_garbled_table_fails(tmp_path, cell, complaint):
+    message = failure(tmp_path, [cell], CASES / "garbled.lib")
+    assert "garbled.lib" in message and complaint in message
+
+
+# ratio
+
+def test_ratio_is_ours_over_kit():
+    assert kit_comparison.ratio(2.0, 1.0) == 2.0
+    assert kit_comparison.ratio(1.0, 2.0) == 0.5
+
+
+@pytest.mark.parametrize("ours, kit", [(0.0, 1.0), (1.0, 0.0), (-1.0, 2.0), (2.0, -1.0)])
+def test_no_ratio_unless_both_positive(ours, kit):
+    assert kit_comparison.ratio(ours, kit) is None
+    assert kit_comparison.shown_ratio(ours, kit) == "n/a"
+
+
+def test_fixed_keeps_three_digits():
+    shown = [kit_comparison.fixed(value) for value in (45.23, 0.12345, 3521.0, 9.996, -0.0061, 0.0)]
+    assert shown == ["45.2", "0.123", "3520", "10.0", "-0.00610", "0"]
+
+
+# pin-access reports
+
+def test_access_takes_the_worst_table():
+    tracks = kit_comparison.read_access(CASES / "access.txt")
+    assert tracks[("ixtrak_15t__inv_1", "A")] == 2
+    assert tracks[("ixtrak_15t__inv_1", "Y")] == 6
+    assert tracks[("ixtrak_15t__buf_1", "A")] == 1
+
+
+def test_access_missing_pin_fails():
+    with pytest.raises(kit_comparison.ComparisonError, match=r"access\.txt: no row for ixtrak_15t__buf_1 X"):
+        kit_comparison.read_access(CASES / "access.txt", [("ixtrak_15t__buf_1", "A"), ("ixtrak_15t__buf_1", "X")])
+
+
+def test_access_garbled_row_fails():
+    with pytest.raises(kit_comparison.ComparisonError, match=r"access_garbled\.txt:8: cannot read"):
+        kit_comparison.read_access(CASES / "access_garbled.txt")
+
+
+# fo4 chain on chain.lib at C = 4 * 0.005 = 0.02 pF, V = 1.8
+#   rise_transition 0.06 + 0.5 s    fall_transition 0.05 + 0.25 s
+#   cell_rise       0.03 + 0.2 s    cell_fall       0.025 + 0.1 s
+#   rise_power      0.01 + 0.02 s   fall_power      0.002 + 0.01 s
+# inverter: s_rise = 0.06 + 0.5 (0.05 + 0.25 s_rise), so s_rise = 0.085 / 0.875 = 17/175
+#   and s_fall = 0.05 + 0.25 * 17/175 = 13/175
+#   delay = (cell_fall(17/175) + cell_rise(13/175)) / 2
+# buffer: s_rise = 0.06 / 0.5 = 0.12, s_fall = 0.05 / 0.75 = 1/15
+#   delay = (cell_rise(0.12) + cell_fall(1/15)) / 2
+LOAD_ENERGY = 0.02 * 1.8 ** 2 / 2
+
+
+def test_fo4_of_inverter():
+    chain = kit_comparison.fo4(liberty.read(CHAIN), "ixtrak_15t__inv_1", "A", "Y")
+    s_rise, s_fall = 17 / 175, 13 / 175
+    assert chain["load"] == pytest.approx(0.02)
+    assert chain["slew"]["rise"] == pytest.approx(s_rise, abs=1e-6)
+    assert chain["slew"]["fall"] == pytest.approx(s_fall, abs=1e-6)
+    delay = ((0.025 + 0.1 * s_rise) + (0.03 + 0.2 * s_fall)) / 2
+    energy = ((0.01 + 0.02 * s_fall) + (0.002 + 0.01 * s_rise)) / 2 + LOAD_ENERGY
+    assert chain["delay"] == pytest.approx(delay, abs=1e-6)
+    assert chain["energy"] == pytest.approx(energy, abs=1e-6)
+    assert chain["edp"] == pytest.approx(delay * energy, rel=1e-5)
+
+
+def test_fo4_of_buffer():
+    chain = kit_comparison.fo4(liberty.read(CHAIN), "ixtrak_15t__buf_1", "A", "X")
+    assert chain["slew"]["rise"] == pytest.approx(0.12, abs=1e-6)
+    assert chain["slew"]["fall"] == pytest.approx(1 / 15, abs=1e-6)
+    assert chain["delay"] == pytest.approx(((0.03 + 0.2 * 0.12) + (0.025 + 0.1 / 15)) / 2, abs=1e-6)
+
+
+def test_fo4_that_never_settles_fails():
+    with pytest.raises(kit_comparison.ComparisonError, match=r"oscillating\.lib: .* do not settle"):
+        kit_comparison.fo4(liberty.read(CASES / "oscillating.lib"), "ixtrak_15t__buf_1", "A", "X")
+
+
+# whole run on the build
+
+def test_real_run_is_repeatable(tmp_path):
+    for template in (REAL["--ours"], REAL["--kit"]):
+        for corner in CORNERS:
+            if not (ROOT / template.replace("{corner}", corner)).is_file():
+                pytest.fail(f"{template.replace('{corner}', corner)} is missing: run make first")
+    for name in (REAL["--access"], REAL["--kit-access"]):
+        if not (ROOT / name).is_file():
+            pytest.fail(f"{name} is missing: run make first")
+
+    written = []
+    for attempt in ("first", "second"):
+        out = tmp_path / attempt / "kit_comparison.rst"
+        result = run(out, ["inv_4", "buf_8", "clkbuf_16"], CORNERS, REAL)
+        assert result.returncode == 0, result.stderr
+        written.append(out.read_bytes())
+    assert written[0] == written[1]
+
+    text = written[0].decode()
+    assert text.startswith("Comparison with the kit\n")
+    assert str(ROOT) not in text and "build/lib/ixtrak_15t__ss_100C_1v60.lib" in text
+    for cell in ("inv_4", "buf_8", "clkbuf_16"):
+        assert f"\n{cell}\n{'-' * len(cell)}\n" in text
+
+
+def test_cell_missing_from_the_kit_is_named(tmp_path):
+    out = tmp_path / "kit_comparison.rst"
+    ours = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
+    kit = tmp_path / "kit.lib"
+    kit.write_text(ours.read_text().replace("ixtrak_15t__buf_8", "sky130_fd_sc_hd__buf_8"))
+    files = {"--ours": ours, "--kit": kit, "--access": ROOT / "reports" / "pin_access.txt",
+             "--kit-access": ROOT / "reports" / "pin_access_hd.txt"}
+    result = run(out, ["inv_4"], CORNERS[:1], files)
+    assert result.returncode == 1 and not out.exists()
+    assert "no cell sky130_fd_sc_hd__inv_4" in result.stderr
+
+
+# inv_4 at tt, by hand: the entries of lib/ixtrak_15t__tt_025C_1v80.lib at the fourth and fifth loads
+# (16.8 and 54.1 fF) and the third and fourth slews (53.1 and 122 ps), rows by slew
+HAND_SLEWS = (0.0531329, 0.1224745)
+HAND_LOADS = (0.01677884, 0.0541202)
+HAND_TABLES = {
+    "rise_transition": ((0.0520572, 0.1424384), (0.06617849, 0.1443197)),
+    "fall_transition": ((0.0284988, 0.06887636), (0.04339371, 0.07757045)),
+    "cell_rise": ((0.06227324, 0.123446), (0.08763178, 0.1502764)),
+    "cell_fall": ((0.043754, 0.07615812), (0.05987794, 0.1018514)),
+}
+HAND_CAPACITANCE = 0.009460246
+
+
+def by_hand(name, slew, load):
+    (a, b), (c, d) = HAND_TABLES[name]
+    u = (slew - HAND_SLEWS[0]) / (HAND_SLEWS[1] - HAND_SLEWS[0])
+    v = (load - HAND_LOADS[0]) / (HAND_LOADS[1] - HAND_LOADS[0])
+    assert 0 <= u <= 1 and 0 <= v <= 1
+    return (1 - u) * ((1 - v) * a + v * b) + u * ((1 - v) * c + v * d)
+
+
+def test_inv_4_fo4_by_hand():
+    # a rising input meets the previous inverter's rising output, so each input slew is the other edge's output
+    load = 4 * HAND_CAPACITANCE
+    rising, falling = 0.1, 0.1
+    for _ in range(20):
+        rising, falling = by_hand("rise_transition", falling, load), by_hand("fall_transition", rising, load)
+    delay_ps = 1e3 * (by_hand("cell_fall", rising, load) + by_hand("cell_rise", falling, load)) / 2
+
+    library = liberty.read(ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib")
+    assert library.capacitance("ixtrak_15t__inv_4", "A") == HAND_CAPACITANCE
+    study = kit_comparison.fo4(library, "ixtrak_15t__inv_4", "A", "Y")
+    assert 1e3 * study["delay"] == pytest.approx(delay_ps, rel=0.05)
+
+    document = (ROOT / "doc" / "kit_comparison.rst").read_text()
+    section = document[document.index("\ninv_4\n"):document.index("\nbuf_8\n")]
+    row = next(line for line in section.splitlines() if line.startswith("FO4 delay "))
+    assert float(row.split()[3]) == pytest.approx(delay_ps, rel=0.05)
