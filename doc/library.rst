@@ -17,7 +17,7 @@ tap_1       well ties         none                                       0.48   
 fill_1      filler            none                                       0.48      2.664     fill_1, 1.251
 ==========  ================  =========================================  ========  ========  ==========================
 
-Every name carries the prefix ixtrak_15t__. The areas are the figures of ``signoff run signoff/ixtrak_15t.toml`` on the committed sources, and the kit's are the SIZE of its sky130_fd_sc_hd LEF. The output stages of inv_4 and buf_8 have the total device widths of the kit's cells of the same name. The pull-ups are pfet_01v8, where the kit uses pfet_01v8_hvt.
+Every name carries the prefix ``ixtrak_15t__``. The areas are the figures of ``signoff run signoff/ixtrak_15t.toml`` on the committed sources, and the kit's are the SIZE of its sky130_fd_sc_hd LEF. The output stages of inv_4 and buf_8 have the total device widths of the kit's cells of the same name. The pull-ups are pfet_01v8, where the kit uses pfet_01v8_hvt.
 
 The nfets of clkbuf_16 balance its output edges. ``benches/clkbuf_16_sizing.sh tt`` (and ``ss``) sweeps the output nfet on the schematic in steps of 0.04, with the first nfet at a quarter of it (the ratio of the pfets), and prints the 20 to 80 % transitions of X into 100 fF from a 0.1 ns input ramp. Some rows of the two sweeps of this change follow, with the balance as the difference over the shorter edge.
 
@@ -31,7 +31,7 @@ output n    first n    tt rise, fall ps     ss rise, fall ps
 6.72        1.68       58.3, 50.4 (15.6 %)  76.7, 72.5 (5.9 %)
 ==========  =========  ===================  ===================
 
-5.40 balances the typical corner best, but after extraction it reaches 10.7 % at the slow corner. 5.76 and 1.44 keep both locked corners near 4.5 %, and these are the widths of the schematic. The spec row clkbuf_16_balance runs benches/clkbuf_16_balance.sp on the extracted cell at both corners and bounds the balance at 10 %. Its figures follow, from the sign-off run of the change that added clkbuf_16 (capacitance only) and from the ``make test`` run of the change that added the characteriser, which extracts wiring resistance too.
+5.40 balances the typical corner best, but after extraction it reaches 10.7 % at the slow corner. 5.76 and 1.44 keep both locked corners near 4.5 %, and these are the widths of the schematic. The spec row clkbuf_16_balance takes this balance from the cell's bench (benches/clkbuf_16.sp, section Independent benches) on the extracted cell at both corners and bounds it at 10 %. Its figures follow, from the sign-off run of the change that added clkbuf_16 (capacitance only) and from the ``make test`` run of the change that added the characteriser, which extracts wiring resistance too. The bench of the change that added the independent benches gave 4.55 % at tt and 4.51 % at ss.
 
 =============  ===========  ===================  ===================
 corner         extraction   rise, fall ps        balance
@@ -73,40 +73,40 @@ The generator reads each rule from one kit file under the kit's own name, matche
 
 The set below is what ``build/cmake/cellgen/ixtrak_cellgen --kit cells/ixtrak_15t.toml`` printed on the kit of this machine.
 
-==========  =========  =============  ==============================
-rule        value um   kit file       used for
-==========  =========  =============  ==============================
-poly.1a     0.15       sky130A.tech   gate length
-poly.2      0.21       sky130A.tech   poly margin to the cell edge
-poly.4      0.075      sky130A.tech   gate strip to diffusion
-poly.5      0.055      sky130A.tech   comparison with the lecture
-poly.6      0.30       sky130A.tech   comparison with the lecture
-poly.7      0.25       sky130A.tech   diffusion past the outer gates
-poly.8      0.13       sky130A.tech   gate endcap
-licon.1     0.17       sky130A.tech   contact size
-licon.2     0.17       sky130A.tech   contact spacing
-licon.5a    0.04       sky130A.tech   diffusion around a contact
-licon.5c    0.06       sky130A.tech   diffusion past a contact column
-licon.7     0.12       sky130A.tech   tap around its contact
-licon.8     0.05       sky130A.tech   gate strip around its contact
-licon.8a    0.08       sky130A.tech   gate strip past its contact
-licon.9     0.11       sky130A.tech   poly contact to drawn psdm
-licon.11    0.055      sky130A.lydrc  contact to gate
-licon.14    0.19       sky130A.tech   poly contact to diffusion
-licon.15    0.10       sky130A.lydrc  npc around a poly contact
-li.1        0.17       sky130A.tech   pin width
-li.3        0.17       sky130A.tech   li1 spacing and edge margin
-li.5        0.08       sky130A.tech   li1 past a contact
-mcon.1      0.17       sky130A.tech   mcon size
-m1.4        0.03       sky130A.tech   comparison with the lecture
-m1.5        0.06       sky130A.tech   comparison with the lecture
-difftap.2   0.36       sky130A.tech   least finger width
-difftap.3   0.27       sky130A_mr.drc diffusion margin to the stage edge
-nsdm.1      0.38       sky130A_mr.drc implant overhang (half)
-psdm.5a     0.125      sky130A.tech   tap implant, and licon.9
-nsdm.5a     0.125      sky130A.tech   tap implant
-LU.2, LU.3  15         sky130A.tech   not used yet (taps of the block)
-==========  =========  =============  ==============================
+==========  =========  ==============  ==============================
+rule        value um   kit file        used for
+==========  =========  ==============  ==============================
+poly.1a     0.15       sky130A.tech    gate length
+poly.2      0.21       sky130A.tech    poly margin to the cell edge
+poly.4      0.075      sky130A.tech    gate strip to diffusion
+poly.5      0.055      sky130A.tech    comparison with the lecture
+poly.6      0.30       sky130A.tech    comparison with the lecture
+poly.7      0.25       sky130A.tech    diffusion past the outer gates
+poly.8      0.13       sky130A.tech    gate endcap
+licon.1     0.17       sky130A.tech    contact size
+licon.2     0.17       sky130A.tech    contact spacing
+licon.5a    0.04       sky130A.tech    diffusion around a contact
+licon.5c    0.06       sky130A.tech    diffusion past a contact column
+licon.7     0.12       sky130A.tech    tap around its contact
+licon.8     0.05       sky130A.tech    gate strip around its contact
+licon.8a    0.08       sky130A.tech    gate strip past its contact
+licon.9     0.11       sky130A.tech    poly contact to drawn psdm
+licon.11    0.055      sky130A.lydrc   contact to gate
+licon.14    0.19       sky130A.tech    poly contact to diffusion
+licon.15    0.10       sky130A.lydrc   npc around a poly contact
+li.1        0.17       sky130A.tech    pin width
+li.3        0.17       sky130A.tech    li1 spacing and edge margin
+li.5        0.08       sky130A.tech    li1 past a contact
+mcon.1      0.17       sky130A.tech    mcon size
+m1.4        0.03       sky130A.tech    comparison with the lecture
+m1.5        0.06       sky130A.tech    comparison with the lecture
+difftap.2   0.36       sky130A.tech    least finger width
+difftap.3   0.27       sky130A_mr.drc  diffusion margin to the stage edge
+nsdm.1      0.38       sky130A_mr.drc  implant overhang (half)
+psdm.5a     0.125      sky130A.tech    tap implant, and licon.9
+nsdm.5a     0.125      sky130A.tech    tap implant
+LU.2, LU.3  15         sky130A.tech    not used yet (taps of the block)
+==========  =========  ==============  ==============================
 
 The kit against the lecture
 ---------------------------
@@ -216,6 +216,37 @@ ss_100C_1v60   9.93 %                  clkbuf_16, 11.0 %
 
 In one ``signoff run signoff/hd_reference.toml`` of the same change with the kit's cells extracted with capacitance only, the medians were 5.84 % at tt and 18.8 % at ss. The kit's typical tables lie closest to capacitance-only netlists (inv_4 within 1 to 4 % per table), and its slow tables lie about 20 % above what the combined models give on them. Wiring resistance slows the kit's cells by about 10 %, so at ss the two offsets partly cancel, and the typical corner is the sharper check of the characteriser. A corner that misses the 10 % bar can't stand on the pending list in kind models, so it would be left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present with its medians.
 
+Independent benches
+~~~~~~~~~~~~~~~~~~~
+
+Each logic cell has a testbench of its own in benches/ (inv_4.sp, buf_8.sp and clkbuf_16.sp), written apart from the characteriser and sharing no code or deck with it. ``signoff run`` simulates each at both corners on the extracted netlist through a [[bench]] entry of signoff/ixtrak_15t.toml. One copy of the cell, with its output open, takes a 2 ns rail-to-rail ramp up and down on A, and the charge that the source delivers over each ramp, divided by the supply, is the rise and fall capacitance. A second copy takes a straight ramp whose 20 to 80 % time is the fourth slew of the tables (0.122 ns) and drives the fifth load (13.5 fF times the drive, so 54.1 fF on inv_4), which gives both delays (50 % to 50 %) and both transitions (20 to 80 %). clkbuf_16's bench also drives 100 fF from a 0.1 ns ramp for the balance row.
+
+The post script benches/liberty_difference.py reads the bench's log and the Liberty file of the corner, checks that the file's thresholds are those the bench measures at, takes the table entry at the bench's slew and load (which must be a point of the index), and prints each difference. The spec rows follow.
+
+======================================  ==========================================================
+row                                     bound, at both corners
+======================================  ==========================================================
+CELL_cap_rise, CELL_cap_fall            charge over swing within 5 % of rise_capacitance and
+                                        fall_capacitance, either way
+CELL_cell_rise, CELL_cell_fall,         the larger of 5 % and 2 ps of the table entry, less the
+CELL_rise_transition,                   difference, is at least 0
+CELL_fall_transition
+clkbuf_16_balance                       rise and fall transitions into 100 fF differ by at most
+                                        10 % of the shorter
+======================================  ==========================================================
+
+The largest differences in the ``signoff run`` of the change that added the benches follow. Every row passes at both corners.
+
+==========  ===================  ===================================  ==================
+cell        capacitance          delay or transition                  least margin
+==========  ===================  ===================================  ==================
+inv_4       0.027 % (ss, rise)   -0.60 % (tt, fall_transition)        3.41 ps
+buf_8       -0.036 % (tt, fall)  -0.58 % (tt, fall_transition)        3.80 ps
+clkbuf_16   -0.051 % (ss, fall)  -0.10 % (tt, fall_transition)        7.65 ps
+==========  ===================  ===================================  ==================
+
+Tests run each deck on a stand-in cell (a capacitor on A and an output of known edges, with unequal rise and fall in both orders) and the post script on hand-made logs, among them a missing, a garbled and an off-grid figure, each of which must fail.
+
 Proof block
 -----------
 
@@ -277,6 +308,25 @@ tie_1      LO     6                 4 (conb_1)
 No pin of the library falls short. The kit's inv_4 and buf_8 offer their inputs on one met1 track only.
 
 A pin moved half a pitch in y (0.185) still spans two tracks, so the count passes it. That case is a test of the count listed as a known miss, and the generator's pin-centring test is what catches such a pin. The fault pin_off_track (tests/faults/pin_off_track.patch) shifts every signal pin of the LEF views 0.24 in x, between two vertical tracks. Its build rebuilds the views and the pin-access databases in the fault copy, and the count must report the shortfalls.
+
+Comparison with the kit
+-----------------------
+
+doc/kit_comparison.rst sets inv_4, buf_8 and clkbuf_16 beside sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16 at both corners. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
+
+Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A test works inv_4's FO4 delay at tt by hand from eight entries of its tables and the pin capacitance (88.5 ps), and it agrees with the study's figure. The figures below are from the ``make`` run of the change that added the study, as ratios of Ixtrak over the kit.
+
+==========  ======  ==================  ==================  ==================  ==========================
+cell        area    FO4 delay tt, ss    energy tt, ss       EDP tt, ss          leakage at tt, worst state
+==========  ======  ==================  ==================  ==================  ==========================
+inv_4       1.28    0.80, 0.75          0.98, 0.98          0.78, 0.74          56 (A = 1)
+buf_8       1.42    0.83, 0.78          1.00, 1.00          0.83, 0.78          46 (A = 0)
+clkbuf_16   1.28    0.87, 0.79          0.94, 0.94          0.82, 0.75          50 (A = 0)
+==========  ======  ==================  ==================  ==================  ==========================
+
+The tall cells are 13 to 25 % faster at FO4 for the same output device widths and the same energy, and nearly all of the gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
+
+The tall template loses in area. At equal drive the cells are 1.28 to 1.42 times the kit's, because every stage takes a contact column per finger plus one and a multi-stage cell spends a whole site on the column between its stages (buf_8 loses most). Input capacitance is within 4 % of the kit's. The template gains in pin access. Every pin of the three cells reaches at least 3 distinct met1 tracks for A and 11 for the output in the proof block, against 1 or 2 for the kit's inputs and 3 to 6 for its outputs.
 
 Planned parts
 -------------
