@@ -181,6 +181,8 @@ HAND_TABLES = {
     "fall_transition": ((0.0284988, 0.06887636), (0.04339371, 0.07757045)),
     "cell_rise": ((0.06227324, 0.123446), (0.08763178, 0.1502764)),
     "cell_fall": ((0.043754, 0.07615812), (0.05987794, 0.1018514)),
+    "rise_power": ((0.02401344, 0.02509452), (0.02414916, 0.02460683)),
+    "fall_power": ((-0.006645205, -0.005809419), (-0.007427449, -0.00633696)),
 }
 HAND_CAPACITANCE = 0.009460246
 
@@ -193,20 +195,24 @@ def by_hand(name, slew, load):
     return (1 - u) * ((1 - v) * a + v * b) + u * ((1 - v) * c + v * d)
 
 
-def test_inv_4_fo4_by_hand():
+def test_inv_4_fo4_delay_and_energy_by_hand():
     # a rising input meets the previous inverter's rising output, so each input slew is the other edge's output
     load = 4 * HAND_CAPACITANCE
     rising, falling = 0.1, 0.1
     for _ in range(20):
         rising, falling = by_hand("rise_transition", falling, load), by_hand("fall_transition", rising, load)
     delay_ps = 1e3 * (by_hand("cell_fall", rising, load) + by_hand("cell_rise", falling, load)) / 2
+    internal = (by_hand("fall_power", rising, load) + by_hand("rise_power", falling, load)) / 2
+    energy_fj = 1e3 * (internal + load * 1.8 ** 2 / 2)
 
     library = liberty.read(ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib")
     assert library.capacitance("ixtrak_15t__inv_4", "A") == HAND_CAPACITANCE
     study = kit_comparison.fo4(library, "ixtrak_15t__inv_4", "A", "Y")
     assert 1e3 * study["delay"] == pytest.approx(delay_ps, rel=0.05)
+    assert 1e3 * study["energy"] == pytest.approx(energy_fj, rel=0.05)
 
     document = (ROOT / "doc" / "kit_comparison.rst").read_text()
     section = document[document.index("\ninv_4\n"):document.index("\nbuf_8\n")]
-    row = next(line for line in section.splitlines() if line.startswith("FO4 delay "))
-    assert float(row.split()[3]) == pytest.approx(delay_ps, rel=0.05)
+    rows = {line.split("  ")[0]: line.split() for line in section.splitlines() if line.startswith("FO4 ")}
+    assert float(rows["FO4 delay"][3]) == pytest.approx(delay_ps, rel=0.05)
+    assert float(rows["FO4 energy per transition"][5]) == pytest.approx(energy_fj, rel=0.05)
