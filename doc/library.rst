@@ -314,7 +314,7 @@ Comparison with the kit
 
 doc/kit_comparison.rst sets inv_4, buf_8 and clkbuf_16 beside sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16 at both corners. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
 
-Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A test works inv_4's FO4 delay and energy per transition at tt by hand from the pin capacitance and the table entries around the FO4 point (88.5 ps and 70.3 fJ), and both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that added the study, as ratios of Ixtrak over the kit.
+Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (88.5 ps and 70.3 fJ). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that added the study, as ratios of Ixtrak over the kit.
 
 ==========  ======  ==================  ==================  ==================  ==========================
 cell        area    FO4 delay tt, ss    energy tt, ss       EDP tt, ss          leakage at tt, worst state

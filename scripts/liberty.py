@@ -111,7 +111,6 @@ def parse(text, path="<text>"):
             else:
                 raise LibertyError(f"{path}:{line}: expected ':' or '(' after {token}")
 
-    root = Group("", [], 0)
     token, line = take()
     if token != "library":
         raise LibertyError(f"{path}:{line}: the file does not open with a library group")
@@ -125,7 +124,6 @@ def parse(text, path="<text>"):
     take("{")
     library = Group("library", names, line)
     body(library)
-    root.groups.append(library)
     if index != len(stream):
         raise LibertyError(f"{path}:{stream[index][1]}: text after the library group")
     return library

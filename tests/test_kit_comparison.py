@@ -172,7 +172,7 @@ def test_cell_missing_from_the_kit_is_named(tmp_path):
     assert "no cell sky130_fd_sc_hd__inv_4" in result.stderr
 
 
-# inv_4 at tt, by hand: the entries of lib/ixtrak_15t__tt_025C_1v80.lib at the fourth and fifth loads
+# hand calculation for inv_4 at tt: the entries of lib/ixtrak_15t__tt_025C_1v80.lib at the fourth and fifth loads
 # (16.8 and 54.1 fF) and the third and fourth slews (53.1 and 122 ps), rows by slew
 HAND_SLEWS = (0.0531329, 0.1224745)
 HAND_LOADS = (0.01677884, 0.0541202)
