@@ -88,7 +88,7 @@ block: characterise
 	$(MAKE) --no-print-directory $(block_build)/routed
 
 block_sources := $(build)/lib/characterised $(wildcard block/tree128/*) $(wildcard platform/ixtrak_15t/*) \
-	scripts/pin_access.py scripts/antennas.py
+	scripts/pin_access.py scripts/antennas.py scripts/liberty.py
 
 $(block_build)/routed: $(block_sources)
 	rm -rf $(block_build) $(kit_build)

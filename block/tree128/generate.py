@@ -8,6 +8,9 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "scripts"))
+from liberty import LibertyError, read as read_liberty_file  # noqa: E402
+
 LEAVES_PER_TREE = 64
 FANOUT = 4
 UTILISATION = 0.70
@@ -45,32 +48,22 @@ def read_table(path):
 def read_liberty(path):
     """Area and output functions of every cell, from a Liberty file."""
     try:
-        text = pathlib.Path(path).read_text()
-    except FileNotFoundError:
-        raise BlockError(f"{path}: no such Liberty file")
-    except OSError as error:
-        raise BlockError(f"{path}: {error.strerror}")
+        library = read_liberty_file(path)
+    except LibertyError as error:
+        raise BlockError(str(error))
     cells = {}
-    starts = list(re.finditer(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', text, re.M))
-    if not starts:
-        raise BlockError(f"{path}: no cell group")
-    for index, start in enumerate(starts):
-        end = starts[index + 1].start() if index + 1 < len(starts) else len(text)
-        body = text[start.end():end]
-        area = re.search(r"^\s*area\s*:\s*([^;\n]*);", body, re.M)
-        if not area:
-            raise BlockError(f"{path}: cell {start.group(1)} has no area")
+    for cell in library.group.children("cell"):
+        if "area" not in cell.attributes:
+            raise BlockError(f"{path}: cell {cell.name} has no area")
         try:
-            value = float(area.group(1).strip())
+            area = float(cell.attributes["area"])
         except ValueError:
-            raise BlockError(f"{path}: cell {start.group(1)} has a garbled area {area.group(1)}")
-        pins = {}
-        for pin in re.finditer(r'^\s*pin\s*\(\s*"?(\w+)"?\s*\)\s*\{(.*?)^\s*\}', body, re.M | re.S):
-            direction = re.search(r'direction\s*:\s*"?(\w+)"?\s*;', pin.group(2))
-            function = re.search(r'function\s*:\s*"([^"]*)"\s*;', pin.group(2))
-            pins[pin.group(1)] = (direction.group(1) if direction else None,
-                                  function.group(1) if function else None)
-        cells[start.group(1)] = {"area": value, "pins": pins}
+            raise BlockError(f"{path}: cell {cell.name} has a garbled area {cell.attributes['area']}")
+        pins = {pin.name: (pin.attributes.get("direction"), pin.attributes.get("function"))
+                for pin in cell.children("pin")}
+        cells[cell.name] = {"area": area, "pins": pins}
+    if not cells:
+        raise BlockError(f"{path}: no cell group")
     return cells
 
 
