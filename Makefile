@@ -14,9 +14,9 @@ venv := $(build)/venv
 debian_packages := cmake g++ make libboost-dev libtomlplusplus-dev libgtest-dev python3-venv python3-pip rsync
 
 .PHONY: all packages configure tools generator views extract characterise block pin-access pin-access-count \
-	kit-comparison test
+	kit-comparison datasheets test
 
-all: tools views characterise block kit-comparison
+all: tools views characterise block kit-comparison datasheets
 
 # installs what is missing when run as root, else names the command to run
 packages:
@@ -129,10 +129,29 @@ comparison_corners := tt_025C_1v80 ss_100C_1v60
 kit-comparison: block
 	$(MAKE) --no-print-directory $(build)/doc/kit_comparison.rst
 
-$(build)/doc/kit_comparison.rst: $(build)/lib/characterised $(build)/block/routed study/kit_comparison.py scripts/liberty.py
+$(build)/doc/kit_comparison.rst: $(build)/lib/characterised $(build)/block/routed study/kit_comparison.py scripts/liberty.py \
+		scripts/access_report.py
 	$(PYTHON) study/kit_comparison.py --cells $(comparison_cells) --corners $(comparison_corners) \
 	    --ours '$(build)/lib/ixtrak_15t__{corner}.lib' --kit '$(build)/reference/lib/hd_reference__{corner}.lib' \
 	    --access $(build)/reports/pin_access.txt --kit-access $(build)/reports/pin_access_hd.txt --out $@
+
+# one page per cell from the Liberty files, the LEF, the schematic and the block's access report;
+# the generator writes the pictures beside them, and doc/datasheets/ holds the committed copies
+library_cells := $(shell sed -n 's/^name = "\(ixtrak_15t__[a-z0-9_]*\)"$$/\1/p' cells/ixtrak_15t.toml)
+datasheets := $(build)/doc/datasheets
+
+datasheets: block
+	$(MAKE) --no-print-directory $(datasheets)/written
+
+$(datasheets)/written: $(build)/lib/characterised $(build)/block/routed char/datasheet.py scripts/liberty.py \
+		scripts/access_report.py cells/ixtrak_15t.toml $(wildcard cells/cdl/*.cdl)
+	for cell in $(library_cells); do \
+	    $(PYTHON) char/datasheet.py --cell $$cell --table cells/ixtrak_15t.toml \
+	        --liberty $(foreach corner,$(comparison_corners),$(build)/lib/ixtrak_15t__$(corner).lib) \
+	        --lef $(build)/lef/$$cell.lef --schematic cells/cdl/$$cell.cdl --access $(build)/reports/pin_access.txt \
+	        --out $(datasheets)/$$cell.rst || exit 1; \
+	done
+	touch $@
 
 $(venv)/installed: requirements.txt
 	$(PYTHON) -m venv $(venv)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, and T5 from sizing clkbuf_16.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V4 and V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets, whose V1 to V3 stand with the cells that they concern), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, and T5 from sizing clkbuf_16.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,16 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - A contact every two fingers put the last contact under the output strap, and moved left, separate npc pieces came 0.17 apart against npc.2 (0.27).
      - Contacts in every source column short of the last drain column, under one npc band along the stage.
      - signoff drc on buf_8 and clkbuf_16 in the same run.
+   * - V4
+     - high
+     - The plan's CI table gave characterisation 6 minutes. At 0.68 s per point on 2 cores, nine cells with arcs and three reference cells at 63 points, with 24 points per arc for the interpolation check, take about 24 minutes, and the table's sum reaches 61 to 63 minutes against the 45.
+     - The interpolation check simulates the middle load only (eight points per arc) and the library's cells only, and the CI time is measured on 2 cores with each change rather than planned.
+     - The characterisation step of .ci/run on 2 cores (taskset -c 0,1) in each clean-clone run, CHAR_TIMES.
+   * - V5
+     - low
+     - The datasheet heading named the kit cell of the same name, but the kit has no tie_1 or tap_1 and gives no area of its fill and tap cells in Liberty. reports/interpolation.txt was to be rebuilt but stood in no [[rebuilt]] pair.
+     - Each cell's counterpart is the key kit of its entry in cells/ixtrak_15t.toml (``sky130_fd_sc_hd__conb_1`` for tie_1, tapvpwrvgnd_1 for tap_1, fill_1 for fill_1), and its area is the SIZE of the kit's LEF. ``reports/*.txt``, ``doc/datasheets/*.rst`` and ``doc/datasheets/*.svg`` are [[rebuilt]] pairs.
+     - signoff rebuilt on reports/ and doc/datasheets/ (31 items) in the ``make test`` run of the change that added the datasheets.
    * - T1
      - medium
      - tap_1 with psdm over its whole lower half and nsdm over its upper half met its neighbours' implants at a corner, breaking nsdm.1, nsdm.2, psdm.1 and psdm.2 of the KLayout deck, alone between taps and in every abutment. Found by the first ``signoff run`` of a trial layout.

@@ -165,11 +165,15 @@ Magic layout      build/mag/CELL.mag                      cellgen
 abstract          lef/CELL.lef, lef/ixtrak_15t.site.lef   cellgen, committed and compared
 timing and power  lib/ixtrak_15t__CORNER.lib               ixtrak_char, committed and compared
 functional model  verilog/CELL.v                          ixtrak_char, committed and compared
+picture           doc/datasheets/CELL.svg                 cellgen, committed and compared
+datasheet         doc/datasheets/CELL.rst                 char/datasheet.py, committed and compared
 ================  ======================================  ===============================
 
 Each input pin of the LEF carries ANTENNAGATEAREA, the gate area that it drives (W times L of both devices of the input stage, 0.7425 um2 on buf_8), and each output pin ANTENNADIFFAREA, the drain diffusion on it (on buf_8, two drain columns of 0.33 between gates under 1.3 of nfet and 2.0 of pfet, 2.178 um2). tie_1's outputs carry both. ``signoff`` does not check antennas, and the router reads these areas to avoid antenna violations in a block.
 
 The generator builds every view of a cell in memory before it writes any file. A missing or garbled schematic, a missing kit file, a layer name that the kit's layer properties lack, a missing or garbled design rule or a cell that breaks the template stops it with a message that names the file and line, and no view is written.
+
+Each cell has a one-page datasheet in doc/datasheets/. It gives the function, drive, size and area beside the kit's counterpart (named by the key kit of the cell in cells/ixtrak_15t.toml, with its SIZE read from the kit's sky130_fd_sc_hd.lef), the picture of the layout, each pin's direction, capacitance at both corners, antenna areas and distinct met1 tracks in the proof block, each stage's devices from the schematic, the delays and transitions at input slews of 23.1, 122 and 651 ps by the second, fourth and sixth loads of the cell's index at both corners, max_capacitance, the energy of each edge at the middle of the tables, and the leakage in each input state. Every figure is a table entry or a figure of a file that ``make`` writes (the Liberty files, the LEF, the schematic and build/reports/pin_access.txt), never of the report of ``signoff run``, and the page names its sources. The generator draws the picture through the geometry core's SVG writer. It takes each layer's fill colour, frame colour and dither pattern from the kit's sky130A.lyp, where a layer's pattern C\ *n* is the custom pattern of order *n* + 1, and draws the layers in the file's order on a black canvas, as KLayout does. The boundary and areaid.standardc are drawn as outlines only, and the pin labels go on top with a light halo. All numbers are written in hundredths of a pixel at 100 pixels per um, so a rebuild gives equal bytes. tests/test_datasheet.py compares inv_4's cell_fall at 122 ps and the fourth load with its Liberty entry and every cell's widths with its schematic.
 
 The Magic layout is written for Magic's sky130A technology. Magic keeps one type for each point of a plane, so the writer derives its types from the drawn layers with the core's Boolean operations: scnmos and scpmos (gates under areaid.standardc), ndiff, pdiff, ndiffc, pdiffc, psubdiff, nsubdiff and their contacts, poly, polycont, locali, viali, metal1 and nwell. Magic grows nsdm, psdm and npc back from those types when it writes GDS, and on inv_4 that gave 1.8 um2 less nsdm than the drawn implant, so the drawn implants, npc and areaid.standardc go into the .mag as mask hints. Pins become port labels in the schematic's order, and the cell carries its abutment box and LEF class, site and symmetry as properties. A test (tests/test_mag_writer.py) has Magic read each .mag and write GDS, and compares it with the core's GDS on diff, tap, poly, licon1, li1, mcon, met1, nwell, nsdm, psdm and npc. Every difference is empty. Magic 8.3.629 prints "Mask-hint property number of values is not divisible by four" for every mask-hint line that it reads, also for lines that it has written itself, and applies the hints in full.
 
@@ -185,12 +189,12 @@ corners            tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V,
 delay thresholds   50 % of the supply on input and output
 slew thresholds    20 and 80 %, slew_derate_from_library 1
 input waveform     a straight ramp from rail to rail, whose 20 to 80 % time is the index value
-input slews        0.01, 0.0231, 0.0531, 0.122, 0.282, 0.651 and 1.5 ns (the kit's)
+input slews        0.01, 0.0231, 0.0531, 0.122, 0.282, 0.4286, 0.651, 0.988 and 1.5 ns
 loads              0.125, 0.403, 1.30, 4.19, 13.5, 43.6 and 141 fF times the drive
 units              1 ns, 1 pF, 1 V, 1 mA, energy in pJ, leakage in nW
 =================  ===========================================================================
 
-The loads are the kit inv_4's over its drive, so inv_4 has the kit's loads and the larger cells scale with theirs. One ngspice process (``-b``, one thread) runs each arc of a cell at one corner. It loads the models once and sweeps the 49 table points in a control loop, altering the load and the input pulse. At each point the input rises, the output settles, and the input falls. Each half lasts the ramp plus 1 ns plus 25 time constants of a 10 kohm pull-up over the drive, and the output must have settled within 1 % of its rail by its end. A second process per cell and corner finds the leakage in every input state and the charge of each input. Up to JOBS processes (default ``nproc``) run at once, each in its own folder under build/char/. The characteriser reads the waveforms that ngspice writes and measures them itself. A missing point, a garbled number, an ngspice error or an output that has not settled stops it with the cell, arc and corner named, and no Liberty file is written. ``make characterise`` runs again only when a source of the netlists or of the characteriser has changed.
+The loads are the kit inv_4's over its drive, so inv_4 has the kit's loads and the larger cells scale with theirs. One ngspice process (``-b``, one thread) runs each arc of a cell at one corner. It loads the models once and sweeps the 63 table points in a control loop, altering the load and the input pulse, and then the eight points of the interpolation check. At each point the input rises, the output settles, and the input falls. Each half lasts the ramp plus 1 ns plus 25 time constants of a 10 kohm pull-up over the drive, and the output must have settled within 1 % of its rail by its end. A second process per cell and corner finds the leakage in every input state and the charge of each input. Up to JOBS processes (default ``nproc``) run at once, each in its own folder under build/char/. The characteriser reads the waveforms that ngspice writes and measures them itself. A missing point, a garbled number, an ngspice error or an output that has not settled stops it with the cell, arc and corner named, and no Liberty file is written. ``make characterise`` runs again only when a source of the netlists or of the characteriser has changed.
 
 The figures are defined as follows.
 
@@ -203,7 +207,27 @@ The figures are defined as follows.
 
 Each Verilog model carries a specify block with cell_rise and cell_fall of the typical corner's tables at an input slew of 0.122 ns and a load of 4.19 fF times the drive (16.8 fF on inv_4). ``signoff run`` re-simulates the delays, slews, capacitances, leakage and the sum of the two energies. Two figures that it does not re-simulate are compared with hand calculations in char's tests. inv_4's max_capacitance at the typical corner is 0.607 pF against 0.594 pF worked from the pull-up's current (MaxCapacitance.Inv4AgainstTheHandFigure), and at its largest load neither rise_power nor fall_power holds the load's 1.82 pJ (Energy.Inv4LoadEnergyOnTheRisingEdge).
 
-The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The kit's slew index leaves a gap from 0.65 to 1.5 ns across which inv_4's fall delay at small loads bends 3.7 ps away from its interpolation, so the reference tables have two more slews (0.4286 and 0.988 ns). The library's own tables keep the seven slews. In one characterisation of inv_4, buf_8 and clkbuf_16 with the two further slews, inv_4's fall delay at tt, 0.988 ns and 5.2 fF was 39.2 ps, 2.2 ps (5.6 %) above the interpolation of its committed table. No other delay or slew of the three cells at either corner, at the two added slews and each table load, differed by more than 5 % or 2 ps.
+Between the slews
+~~~~~~~~~~~~~~~~~
+
+A static timer reads a delay between table points by bilinear interpolation, so a table is only as good as its interpolation. The kit's seven slews leave a gap from 0.65 to 1.5 ns across which an inverter's delay bends away from a straight line, and the library's index has 0.4286 and 0.988 ns added to close it.
+
+The characteriser checks its tables there. For every arc of the library's cells at each corner it also simulates the middle of each of the eight slew intervals at the middle load of the index (the fourth of seven, 4.19 fF times the drive), in the same ngspice process as the table points, and compares each delay and transition with the bilinear interpolation of its table at that point. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A point that misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification, stops the characteriser with the cell, arc, corner and point, and no Liberty file is written. The kit's cells of the reference check skip it, because ``signoff`` compares their tables with the kit's own. reports/interpolation.txt gives the worst point of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a point past 1 fails). It is committed and compared with each rebuild, and tests/test_interpolation_report.py works inv_4's cell_fall row at tt by hand from the two table entries and the middle point's value. The worst point of each cell and corner in the ``make`` run of this change follows.
+
+==========  =============  ===============  =========  ==========  ========  ==========  =========
+cell        corner         table            slew ns    ngspice ps  table ps  difference  tolerance
+==========  =============  ===============  =========  ==========  ========  ==========  =========
+inv_4       tt_025C_1v80   cell_fall        0.2024     71.05       69.28     -2.49 %     0.499
+inv_4       ss_100C_1v60   fall_transition  0.0878     41.75       42.76     2.44 %      0.488
+buf_8       tt_025C_1v80   cell_rise        0.2024     147.77      145.57    -1.49 %     0.298
+buf_8       ss_100C_1v60   fall_transition  0.2024     55.65       56.56     1.63 %      0.327
+clkbuf_16   tt_025C_1v80   fall_transition  0.2024     66.57       67.32     1.13 %      0.227
+clkbuf_16   ss_100C_1v60   cell_fall        1.2440     507.48      504.48    -0.59 %     0.118
+==========  =============  ===============  =========  ==========  ========  ==========  =========
+
+Run on the seven slews, the same check passes as well, with inv_4's cell_fall at tt at 1.075 ns the worst point (-3.63 %, -3.62 ps, 0.726 of the tolerance). The gap shows at the other loads. A probe of this change simulated 20 random points per cell and corner in ngspice (a fixed seed, slews from 0.023 to 1.5 ns and loads from the second to the last of each index, drawn evenly on a log scale), apart from the characteriser. With the seven slews, 6 of the 120 points were past both 5 % and 2 ps, every one a delay of inv_4, and at 0.92 ns and 0.30 pF inv_4's cell_fall read 6.05 % (35.9 ps) low. With the nine slews one point is left, inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.35 % (16.7 ps) low, and the point at 0.92 ns and 0.30 pF reads 4.67 % low. Nearly all of what is left comes from the load direction. Interpolated in load alone between simulations at the two loads of the index either side, the same point is 4.85 % low, because inv_4's loads step by a factor of 3.2. More slews can't mend it, and the check at the middle load does not see it, so it stands on signoff/pending. The buffers stay within 3.6 % at every point of the probe with either index.
+
+The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
 
 The medians of the reference check in the ``make test`` run of this change follow, each over every delay and slew entry of the three cells at that corner.
 

@@ -6,6 +6,9 @@ import pathlib
 import re
 
 
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
+
+
 class LibertyError(Exception):
     pass
 
@@ -210,6 +213,16 @@ class Library:
         if name not in group.attributes:
             raise LibertyError(f"{self.path}:{group.line}: {group.kind} {group.name} has no {name}")
         return numbers(group.attributes[name], f"{self.path}:{group.line} {name}")[0]
+
+    def check_units(self):
+        """The default operating conditions, after the units that the project's readers assume."""
+        for name, unit in UNITS.items():
+            if self.attribute(name).lower() != unit.lower():
+                raise LibertyError(f"{self.path}: {name} is {self.attribute(name)}, expected {unit}")
+        capacitance = self.group.complex.get("capacitive_load_unit", [])
+        if [[word.lower() for word in words] for words in capacitance] != [["1", "pf"]]:
+            raise LibertyError(f"{self.path}: capacitive_load_unit is not 1 pf")
+        return self.attribute("default_operating_conditions")
 
     def cell(self, name):
         cell = self.group.child("cell", name)

@@ -2,14 +2,15 @@
 """Figures of the Ixtrak cells beside the kit's cells of the same name, as reStructuredText."""
 
 import argparse
-import math
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import access_report  # noqa: E402
 import liberty  # noqa: E402
+from rst_text import fixed, shown_path, table  # noqa: E402
 
 OURS = "ixtrak_15t__"
 KIT = "sky130_fd_sc_hd__"
@@ -21,23 +22,10 @@ LOAD_POINTS = (1, 3, 5)
 START_SLEW = 0.1
 MOST_ITERATIONS = 100
 SETTLED = 1e-7
-UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW"}
-WORST_HEADER = ["master", "pin", "worst", "points", "tracks"]
 
 
 class ComparisonError(Exception):
     pass
-
-
-def fixed(value):
-    """Three significant digits in fixed notation."""
-    if value == 0:
-        return "0"
-    rounded = float(f"{value:.2e}")
-    if rounded == 0:
-        return "0"
-    decimals = max(2 - math.floor(math.log10(abs(rounded))), 0)
-    return f"{rounded:.{decimals}f}"
 
 
 def ratio(ours, kit):
@@ -55,64 +43,24 @@ def shown(value):
     return str(value) if isinstance(value, int) else fixed(value)
 
 
-def shown_path(text):
-    path = pathlib.Path(text)
-    if path.is_absolute():
-        try:
-            return str(path.resolve().relative_to(ROOT))
-        except ValueError:
-            return text
-    return text
-
-
 # pin-access reports
 
 def read_access(path, wanted=()):
-    """(master, pin) -> fewest distinct met1 tracks, from the table of worst orientations."""
     try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise ComparisonError(f"{path}: no such pin-access report")
-    except OSError as error:
-        raise ComparisonError(f"{path}: {error.strerror}")
-
-    starts = [number for number, line in enumerate(lines) if line.split() == WORST_HEADER]
-    if len(starts) != 1:
-        raise ComparisonError(f"{path}: {len(starts)} tables of worst orientations, expected one")
-
-    tracks = {}
-    for number in range(starts[0] + 1, len(lines)):
-        fields = lines[number].split()
-        if not fields:
-            continue
-        where = f"{path}:{number + 1}"
-        if len(fields) not in (5, 6) or (len(fields) == 6 and fields[5] != "shortfall"):
-            raise ComparisonError(f"{where}: cannot read {lines[number].strip()!r}")
-        master, pin, _, points, count = fields[:5]
-        if not (points.isdigit() and count.isdigit()):
-            raise ComparisonError(f"{where}: points and tracks must be whole numbers in {lines[number].strip()!r}")
-        if (master, pin) in tracks:
-            raise ComparisonError(f"{where}: a second row for {master} {pin}")
-        tracks[(master, pin)] = int(count)
-
-    for master, pin in wanted:
-        if (master, pin) not in tracks:
-            raise ComparisonError(f"{path}: no row for {master} {pin}")
-    return tracks
+        return access_report.worst_tracks(path, wanted)
+    except access_report.AccessReportError as error:
+        raise ComparisonError(str(error))
 
 
 # liberty figures
 
 def check_library(library, corner):
-    for name, unit in UNITS.items():
-        if library.attribute(name).lower() != unit.lower():
-            raise ComparisonError(f"{library.path}: {name} is {library.attribute(name)}, expected {unit}")
-    capacitance = library.group.complex.get("capacitive_load_unit", [])
-    if [[word.lower() for word in words] for words in capacitance] != [["1", "pf"]]:
-        raise ComparisonError(f"{library.path}: capacitive_load_unit is not 1 pf")
-    if library.attribute("default_operating_conditions") != corner:
-        raise ComparisonError(f"{library.path}: the operating conditions are "
-                              f"{library.attribute('default_operating_conditions')}, not {corner}")
+    try:
+        conditions = library.check_units()
+    except liberty.LibertyError as error:
+        raise ComparisonError(str(error))
+    if conditions != corner:
+        raise ComparisonError(f"{library.path}: the operating conditions are {conditions}, not {corner}")
 
 
 def output_pin(library, cell):
@@ -249,19 +197,6 @@ def figures(cells, corners, ours_paths, kit_paths, access_path, kit_access_path)
 
 
 # document
-
-def table(header, rows):
-    """A simple table. header is a list of cells, each a list of lines."""
-    height = max(len(cell) for cell in header)
-    header_lines = [[cell[line] if line < len(cell) else "" for cell in header] for line in range(height)]
-    widths = [max(len(line[column]) for line in header_lines + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(text.ljust(width) for text, width in zip(cells, widths)).rstrip()
-
-    return [rule, *map(line, header_lines), rule, *map(line, rows), rule]
-
 
 def render(results, cells, corners, sources):
     first = corners[0]

@@ -30,6 +30,7 @@ def test_clean_table_writes_every_view(cells, tmp_path):
     assert result.returncode == 0, result.stderr
     assert "gds/ixtrak_15t__inv_4.gds" in written(out)
     assert "lef/ixtrak_15t.site.lef" in written(out)
+    assert "doc/datasheets/ixtrak_15t__inv_4.svg" in written(out)
 
 
 def test_garbled_schematic_names_its_line_and_writes_nothing(cells, tmp_path):

@@ -14,6 +14,7 @@
 #include "ixtrak/geom/layer_map.hpp"
 #include "ixtrak/geom/mag_writer.hpp"
 #include "ixtrak/geom/rules.hpp"
+#include "ixtrak/geom/svg_writer.hpp"
 
 namespace {
 
@@ -24,6 +25,7 @@ struct Views {
     cellgen::CellView view;
     std::string lef;
     std::string mag;
+    std::string svg;
 };
 
 std::string lower(std::string text)
@@ -72,6 +74,11 @@ int run(const std::vector<std::string>& arguments)
     const auto map = geom::LayerMap::load(table.layer_properties);
     cellgen::check_layers(table, map);
     const auto rules = cellgen::load_rules(table);
+    const auto styles = geom::LayerStyles::load(table.layer_properties);
+
+    // the boundary and standard-cell marker would cover the whole cell with their stipple
+    geom::SvgOptions picture;
+    picture.outline_only = {table.layer("boundary"), table.layer("standard_cell")};
 
     std::vector<std::string> names(arguments.begin() + 2, arguments.end());
     if (names.empty())
@@ -98,16 +105,17 @@ int run(const std::vector<std::string>& arguments)
         const std::vector<std::pair<std::string, std::string>> properties = {
             {"LEFclass", view.lef_class}, {"LEFsite", table.site}, {"LEFsymmetry", "X Y"}};
         const auto mag = geom::mag_text(view.layout, mag_ports(view), properties);
-        cells.push_back(
-            {name, view, cellgen::cell_lef(table, schematic, view), mag});
+        const auto svg = geom::svg_text(view.layout, styles, picture);
+        cells.push_back({name, view, cellgen::cell_lef(table, schematic, view), mag, svg});
     }
 
-    for (const auto* folder : {"gds", "mag", "lef"})
+    for (const auto* folder : {"gds", "mag", "lef", "doc/datasheets"})
         std::filesystem::create_directories(std::filesystem::path(out) / folder);
     for (const auto& cell : cells) {
         geom::write_gds({&cell.view.layout}, map, table.library, out + "/gds/" + cell.name + ".gds");
         cellgen::write_text(out + "/mag/" + cell.name + ".mag", cell.mag);
         cellgen::write_text(out + "/lef/" + cell.name + ".lef", cell.lef);
+        cellgen::write_text(out + "/doc/datasheets/" + cell.name + ".svg", cell.svg);
     }
     cellgen::write_text(out + "/lef/" + table.site + ".site.lef", cellgen::site_lef(table));
     return 0;

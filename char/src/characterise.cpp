@@ -31,6 +31,7 @@ struct Job {
     bool is_static = false;
     Arc arc;
     std::vector<PointFigures> points;
+    std::vector<PointFigures> middles;
     std::vector<double> leakage;
     std::vector<std::pair<double, double>> charges;
     std::string error;
@@ -117,6 +118,22 @@ void run_job(Job& job, const Config& config, const std::string& ngspice)
                 throw Error::in_file(path.string(), error.what());
             }
         }
+
+    if (!config.check_interpolation)
+        return;
+    const std::size_t intervals = middle_records(log.string(), config.slews_ns.size() - 1);
+    for (std::size_t k = 0; k < intervals; ++k) {
+        const auto path = folder / ("middle_" + std::to_string(k) + ".txt");
+        const auto trace = read_wrdata(path.string());
+        try {
+            job.middles.push_back(measure_point(trace, job.arc.input, job.arc.output, config.power,
+                                                config.nwell_body, job.arc.output_rises_with_input,
+                                                middle_window(config, cell, k), vdd,
+                                                cell.loads_pf[middle_load(cell)] * 1e-12));
+        } catch (const Error& error) {
+            throw Error::in_file(path.string(), error.what());
+        }
+    }
 }
 
 std::vector<Job> plan_jobs(const Config& config, const std::string& work)
@@ -169,6 +186,18 @@ Grid grid(std::size_t slews, std::size_t loads)
 }
 
 }  // namespace
+
+std::size_t middle_records(const std::string& log, std::size_t intervals)
+{
+    const auto records = log_records(log, "middle");
+    if (records.size() != intervals)
+        throw Error::in_file(log, "holds " + std::to_string(records.size()) + " of " + std::to_string(intervals) +
+                                      " points between the slews");
+    for (std::size_t k = 0; k < intervals; ++k)
+        if (records[k].size() != 1 || records[k][0] != static_cast<double>(k))
+            throw Error::in_file(log, "points between the slews are out of order at interval " + std::to_string(k));
+    return intervals;
+}
 
 std::string find_program(const std::string& name)
 {
@@ -363,6 +392,37 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
                             arc.fall_transition[i][j] = fall.transition * 1e9;
                             arc.fall_energy[i][j] = fall.energy * 1e12;
                         }
+                    if (config.check_interpolation) {
+                        const std::size_t middle = middle_load(cell);
+                        for (std::size_t k = 0; k + 1 < slews; ++k) {
+                            std::vector<double> rises;
+                            std::vector<double> falls;
+                            for (const auto* job : states) {
+                                rises.push_back(job->middles.at(k).rise.delay);
+                                falls.push_back(job->middles.at(k).fall.delay);
+                            }
+                            const auto& rise = states[slowest(rises)]->middles[k].rise;
+                            const auto& fall = states[slowest(falls)]->middles[k].fall;
+                            const std::pair<const char*, std::pair<double, const Grid*>> tables[] = {
+                                {"cell_rise", {rise.delay, &arc.cell_rise}},
+                                {"cell_fall", {fall.delay, &arc.cell_fall}},
+                                {"rise_transition", {rise.transition, &arc.rise_transition}},
+                                {"fall_transition", {fall.transition, &arc.fall_transition}}};
+                            for (const auto& [name, figure] : tables) {
+                                MiddlePoint point;
+                                point.cell = cell.name;
+                                point.corner = corner.name;
+                                point.arc = input + "->" + output;
+                                point.table = name;
+                                point.slew_ns = middle_slew_ns(config, k);
+                                point.load_pf = cell.loads_pf[middle];
+                                point.simulated_ns = figure.first * 1e9;
+                                point.interpolated_ns = interpolate(config.slews_ns, cell.loads_pf, *figure.second,
+                                                                    point.slew_ns, point.load_pf);
+                                result.middle_points.push_back(point);
+                            }
+                        }
+                    }
                     const double limit = max_capacitance(cell.loads_pf, arc.rise_transition.front(),
                                                          arc.fall_transition.front(), config.max_transition_ns);
                     if (!result.max_capacitance.count(output) || limit < result.max_capacitance[output])
@@ -374,6 +434,19 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
         }
         corners.push_back(figures);
     }
+
+    std::ostringstream off;
+    for (const auto& corner : corners)
+        for (const auto& cell : corner.cells)
+            for (const auto& point : cell.middle_points)
+                if (point.off())
+                    off << "\n  " << point.cell << " " << point.arc << " " << point.table << " at " << point.corner
+                        << ", slew " << point.slew_ns << " ns, load " << point.load_pf << " pF: ngspice "
+                        << point.simulated_ns * 1e3 << " ps, table " << point.interpolated_ns * 1e3 << " ps ("
+                        << 100 * point.difference_ns() / point.simulated_ns << " %)";
+    if (!off.str().empty())
+        throw Error("the tables interpolate past 5 % and 2 ps between slews, no Liberty file is written:" +
+                    off.str());
     return corners;
 }
 

@@ -219,6 +219,14 @@ Config read_config(const std::string& path)
     config.specify_load = static_cast<std::size_t>((*pair)[1].value<int64_t>().value());
     if (config.specify_slew >= config.slews_ns.size() || config.specify_load >= loads_per_drive.size())
         throw Error::at_line(path, line_of(point), "specify_point lies outside the tables");
+    if (tables->contains("check_interpolation")) {
+        const auto& node = need(path, *tables, "check_interpolation");
+        if (!node.is_boolean())
+            throw Error::at_line(path, line_of(node), "check_interpolation must be true or false");
+        config.check_interpolation = node.value<bool>().value();
+        if (config.check_interpolation && config.slews_ns.size() < 2)
+            throw Error::at_line(path, line_of(node), "check_interpolation needs two slews or more");
+    }
 
     if (library->contains("cells"))
         config.cells = table_cells(path, text(path, *library, "cells"));

@@ -97,6 +97,26 @@ std::string control_start()
     return ".control\nset wr_singlescale\nset wr_vecnames\nset noaskquit\n";
 }
 
+// one rise and fall of the input at the ramp and half period set before it, written out and logged
+std::string transient(const Config& config, const Arc& arc, const std::string& indent, const std::string& load,
+                      const std::string& file, const std::string& record)
+{
+    std::ostringstream out;
+    out << indent << "let width = half - ramp\n"
+        << indent << "let period = 4 * half\n"
+        << indent << "let stop = start + 2 * half\n"
+        << indent << "let ceiling = half / " << number(steps_per_window) << "\n"
+        << indent << "alter cload = " << load << "\n"
+        << indent << "alter @" << source_name(arc.input)
+        << "[pulse] = [ 0 $&vdd $&start $&ramp $&ramp $&width $&period ]\n"
+        << indent << "tran 1p $&stop 0 $&ceiling\n"
+        << indent << "wrdata " << file << " v(" << node(arc.input) << ") v(" << node(arc.output) << ") i(v"
+        << node(config.power) << ") i(v" << node(config.nwell_body) << ")\n"
+        << indent << "echo ixtrak " << record << "\n"
+        << indent << "destroy all\n";
+    return out.str();
+}
+
 }  // namespace
 
 std::string node(const std::string& pin)
@@ -109,14 +129,40 @@ std::string spiceinit()
     return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n";
 }
 
-Window point_window(const Config& config, const Cell& cell, std::size_t slew, std::size_t load)
+namespace {
+
+Window window_of(const Cell& cell, double slew_ns, std::size_t load)
 {
     Window window;
     window.start = start_s;
-    window.ramp = slew_ramp(config.slews_ns.at(slew));
+    window.ramp = slew_ramp(slew_ns);
     const double settle = settle_base_s + settle_s_per_farad * cell.loads_pf.at(load) * 1e-12 / cell.drive;
     window.half = window.ramp + settle;
     return window;
+}
+
+}  // namespace
+
+Window point_window(const Config& config, const Cell& cell, std::size_t slew, std::size_t load)
+{
+    return window_of(cell, config.slews_ns.at(slew), load);
+}
+
+double middle_slew_ns(const Config& config, std::size_t slew)
+{
+    return 0.5 * (config.slews_ns.at(slew) + config.slews_ns.at(slew + 1));
+}
+
+std::size_t middle_load(const Cell& cell)
+{
+    if (cell.loads_pf.empty())
+        throw Error(cell.name + " has no load table");
+    return cell.loads_pf.size() / 2;
+}
+
+Window middle_window(const Config& config, const Cell& cell, std::size_t slew)
+{
+    return window_of(cell, middle_slew_ns(config, slew), middle_load(cell));
 }
 
 Window charge_window(const Cell& cell)
@@ -213,22 +259,30 @@ std::string arc_deck(const Config& config, const Cell& cell, const Corner& corne
         << "  while j < " << loads << "\n"
         << "    let ramp = ramps[i]\n"
         << "    let half = ramps[i] + settles[j]\n"
-        << "    let width = half - ramp\n"
-        << "    let period = 4 * half\n"
-        << "    let stop = start + 2 * half\n"
-        << "    let ceiling = half / " << number(steps_per_window) << "\n"
-        << "    alter cload = loads[j]\n"
-        << "    alter @" << source_name(arc.input) << "[pulse] = [ 0 $&vdd $&start $&ramp $&ramp $&width $&period ]\n"
-        << "    tran 1p $&stop 0 $&ceiling\n"
-        << "    wrdata point_{$&i}_{$&j}.txt v(" << node(arc.input) << ") v(" << node(arc.output) << ") i(v"
-        << node(config.power) << ") i(v" << node(config.nwell_body) << ")\n"
-        << "    echo ixtrak point $&i $&j\n"
-        << "    destroy all\n"
+        << transient(config, arc, "    ", "loads[j]", "point_{$&i}_{$&j}.txt", "point $&i $&j")
         << "    let j = j + 1\n"
         << "  end\n"
         << "  let i = i + 1\n"
-        << "end\n"
-        << ".endc\n.end\n";
+        << "end\n";
+
+    // between the table's slews at the middle load, for the interpolation check
+    if (config.check_interpolation) {
+        std::vector<double> middle_ramps;
+        for (std::size_t k = 0; k + 1 < config.slews_ns.size(); ++k)
+            middle_ramps.push_back(middle_window(config, cell, k).ramp);
+        const auto window = middle_window(config, cell, 0);
+        out << vector_lines("middle_ramps", middle_ramps)
+            << "let middle_settle = " << number(window.half - window.ramp) << "\n"
+            << "let middle_load = " << number(cell.loads_pf.at(middle_load(cell)) * 1e-12) << "\n"
+            << "let k = 0\n"
+            << "while k < " << middle_ramps.size() << "\n"
+            << "  let ramp = middle_ramps[k]\n"
+            << "  let half = ramp + middle_settle\n"
+            << transient(config, arc, "  ", "middle_load", "middle_{$&k}.txt", "middle $&k")
+            << "  let k = k + 1\n"
+            << "end\n";
+    }
+    out << ".endc\n.end\n";
     return out.str();
 }
 

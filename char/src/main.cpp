@@ -56,6 +56,14 @@ int run(const std::vector<std::string>& arguments)
         cellgen::write_text(out + "/lib/" + config.name + "__" + corner.name + ".lib",
                    characteriser::liberty(config, corner, figures[k]));
     }
+    if (config.check_interpolation) {
+        std::vector<characteriser::MiddlePoint> points;
+        for (const auto& corner : figures)
+            for (const auto& cell : corner.cells)
+                points.insert(points.end(), cell.middle_points.begin(), cell.middle_points.end());
+        std::filesystem::create_directories(out + "/reports");
+        cellgen::write_text(out + "/reports/interpolation.txt", characteriser::interpolation_report(points, config.path));
+    }
     if (!config.verilog)
         return 0;
 

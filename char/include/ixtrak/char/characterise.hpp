@@ -8,6 +8,7 @@
 #include "ixtrak/char/config.hpp"
 #include "ixtrak/char/deck.hpp"
 #include "ixtrak/char/function.hpp"
+#include "ixtrak/char/interpolation.hpp"
 #include "ixtrak/char/waveform.hpp"
 
 namespace ixtrak::characteriser {
@@ -50,6 +51,7 @@ struct CellFigures {
     std::map<std::string, double> fall_capacitance;
     std::vector<TimingArc> arcs;
     std::map<std::string, double> max_capacitance;  // pF
+    std::vector<MiddlePoint> middle_points;
 };
 
 struct CornerFigures {
@@ -72,6 +74,9 @@ std::pair<double, double> measure_charge(const Trace& trace, const std::string& 
 // interpolated between table loads or extrapolated from the last two
 double max_capacitance(const std::vector<double>& loads, const std::vector<double>& rise_transition,
                        const std::vector<double>& fall_transition, double limit);
+
+// the number of middle records of an arc's log, checked to run 0, 1, ... INTERVALS - 1 in order
+std::size_t middle_records(const std::string& log, std::size_t intervals);
 
 // every cell of the configuration at every corner; throws naming each failed run, after all have run
 std::vector<CornerFigures> characterise(const Config& config, const std::string& work, int jobs);

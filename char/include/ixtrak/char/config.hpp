@@ -47,6 +47,7 @@ struct Config {
     double max_transition_ns = 0;
     std::size_t specify_slew = 0;
     std::size_t specify_load = 0;
+    bool check_interpolation = false;
     bool verilog = false;
     std::vector<Cell> cells;
 

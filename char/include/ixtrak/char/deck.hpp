@@ -26,6 +26,12 @@ struct Window {
 
 Window point_window(const Config& config, const Cell& cell, std::size_t slew, std::size_t load);
 
+// the window of a point between the table's slews: the middle of slew interval SLEW (between
+// index entries SLEW and SLEW + 1) at the middle load of the index
+Window middle_window(const Config& config, const Cell& cell, std::size_t slew);
+double middle_slew_ns(const Config& config, std::size_t slew);
+std::size_t middle_load(const Cell& cell);
+
 // the window of the slow ramp that measures an input's charge
 Window charge_window(const Cell& cell);
 

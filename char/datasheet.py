@@ -1,0 +1,597 @@
+#!/usr/bin/env python3
+"""Writes the one-page datasheet of one Ixtrak cell in reStructuredText."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import access_report  # noqa: E402
+import liberty  # noqa: E402
+from rst_text import fixed, shown_path, table  # noqa: E402
+
+SCRIPT = "char/datasheet.py"
+SLEWS = (0.0230506, 0.1224745, 0.6507428)
+LOAD_POSITIONS = (1, 3, 5)
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY = ("rise_power", "fall_power")
+SITE_TOLERANCE = 1e-6
+# a bare dash in a table cell reads as an empty bullet list, so it is escaped
+DASH = "\\-"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# numbers
+
+def exact(value):
+    """A length or area on the manufacturing grid, with at least two decimals."""
+    text = f"{value:.6f}".rstrip("0")
+    whole, decimals = text.split(".")
+    return f"{whole}.{decimals.ljust(2, '0')}"
+
+
+def read_text(path, what):
+    try:
+        return pathlib.Path(path).read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such {what}")
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}")
+
+
+# library table
+
+def expand(text, path):
+    def variable(found):
+        value = os.environ.get(found.group(1))
+        if not value:
+            raise DatasheetError(f"{path}: environment variable {found.group(1)} is not set")
+        return value
+
+    return re.sub(r"\$(\w+)", variable, text)
+
+
+def read_table(path, cell):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such library table")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}")
+
+    entries = [entry for entry in table.get("cell", []) if isinstance(entry, dict) and entry.get("name") == cell]
+    if len(entries) != 1:
+        raise DatasheetError(f"{path}: cell {cell} is listed {len(entries)} times, expected once")
+    counterpart = entries[0].get("kit")
+    if not isinstance(counterpart, str) or not counterpart:
+        raise DatasheetError(f"{path}: cell {cell} has no kit key naming its counterpart in the kit")
+
+    site_width = table.get("template", {}).get("site_width")
+    if isinstance(site_width, bool) or not isinstance(site_width, (int, float)) or site_width <= 0:
+        raise DatasheetError(f"{path}: template.site_width is missing or not a positive number")
+
+    kit = table.get("kit", {})
+    for key in ("cell_lef", "layer_properties"):
+        if not isinstance(kit.get(key), str):
+            raise DatasheetError(f"{path}: kit.{key} is missing or not a string")
+    return {"counterpart": counterpart, "site_width": float(site_width), "kit_lef": kit["cell_lef"],
+            "layer_properties": pathlib.PurePosixPath(kit["layer_properties"]).name}
+
+
+# lef
+
+def read_lef(path, macros, what="LEF"):
+    """Size and pins of the named macros."""
+    lines = read_text(path, what).splitlines()
+    found = {}
+    macro = pin = None
+    skipping = False
+    for number, line in enumerate(lines, 1):
+        words = line.split("#", 1)[0].replace(";", " ; ").split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        keyword = words[0]
+
+        if keyword == "MACRO" and macro is None and not skipping:
+            if len(words) != 2:
+                raise DatasheetError(f"{where}: cannot read {line.strip()!r}")
+            if words[1] in macros:
+                macro = words[1]
+                found[macro] = {"size": None, "pins": {}}
+            else:
+                skipping = words[1]
+            continue
+        if skipping:
+            if words == ["END", skipping]:
+                skipping = False
+            continue
+        if macro is None:
+            continue
+
+        record = found[macro]
+        if words == ["END", macro] and pin is None:
+            macro = None
+        elif keyword == "SIZE":
+            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                raise DatasheetError(f"{where}: cannot read {line.strip()!r}")
+            try:
+                size = (float(words[1]), float(words[3]))
+            except ValueError:
+                raise DatasheetError(f"{where}: the SIZE of {macro} is not two numbers")
+            if not all(math.isfinite(value) and value > 0 for value in size):
+                raise DatasheetError(f"{where}: the SIZE of {macro} is not positive")
+            record["size"] = size
+        elif keyword == "PIN" and pin is None:
+            if len(words) != 2:
+                raise DatasheetError(f"{where}: cannot read {line.strip()!r}")
+            pin = words[1]
+            record["pins"][pin] = {}
+        elif pin is not None and words == ["END", pin]:
+            pin = None
+        elif pin is not None and keyword in ("DIRECTION", "USE"):
+            if len(words) != 3 or words[2] != ";":
+                raise DatasheetError(f"{where}: cannot read {line.strip()!r}")
+            record["pins"][pin][keyword] = words[1].lower()
+        elif pin is not None and keyword in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            if keyword in record["pins"][pin]:
+                raise DatasheetError(f"{where}: a second {keyword} for pin {pin} of {macro}")
+            try:
+                record["pins"][pin][keyword] = float(words[1])
+            except (IndexError, ValueError):
+                raise DatasheetError(f"{where}: cannot read {line.strip()!r}")
+
+    if macro is not None:
+        raise DatasheetError(f"{path}: MACRO {macro} has no END")
+    for name in macros:
+        if name not in found:
+            raise DatasheetError(f"{path}: no MACRO {name}")
+        if found[name]["size"] is None:
+            raise DatasheetError(f"{path}: MACRO {name} has no SIZE")
+    return found
+
+
+# schematic
+
+def width_um(text, where):
+    digits = text[:-1] if text[-1:] in ("u", "U") else text
+    try:
+        value = float(digits)
+    except ValueError:
+        raise DatasheetError(f"{where}: W={text} is not a length in um")
+    if not math.isfinite(value) or value <= 0:
+        raise DatasheetError(f"{where}: W={text} is not a positive length")
+    return value
+
+
+def read_schematic(path, cell):
+    """Description, ports and transistors of the subcircuit."""
+    statements = []
+    description = None
+    for number, line in enumerate(read_text(path, "schematic").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith("*"):
+            if description is None and not words[0].startswith("*."):
+                description = line.lstrip("*").strip()
+            continue
+        if words[0].startswith("+"):
+            if not statements:
+                raise DatasheetError(f"{path}:{number}: a continuation line with nothing to continue")
+            statements[-1][1].extend(word for word in [words[0][1:]] + words[1:] if word)
+            continue
+        statements.append((number, words))
+
+    if description and description.startswith(f"{cell}:"):
+        description = description[len(cell) + 1:].strip()
+    if not description:
+        raise DatasheetError(f"{path}: no comment line describes the cell")
+
+    ports = None
+    devices = []
+    for number, words in statements:
+        where = f"{path}:{number}"
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            if ports is not None or len(words) < 2:
+                raise DatasheetError(f"{where}: cannot read {' '.join(words)!r}")
+            if words[1] != cell:
+                raise DatasheetError(f"{where}: the subcircuit is {words[1]}, not {cell}")
+            ports = words[2:]
+        elif head == ".ENDS":
+            continue
+        elif head.startswith("M"):
+            if ports is None:
+                raise DatasheetError(f"{where}: device {words[0]} outside the subcircuit")
+            if len(words) < 6 or any("=" in word for word in words[1:6]):
+                raise DatasheetError(f"{where}: device {words[0]} needs drain, gate, source, body and model")
+            model = words[5]
+            kind = "nfet" if "nfet" in model else "pfet" if "pfet" in model else None
+            if kind is None:
+                raise DatasheetError(f"{where}: model {model} is neither an nfet nor a pfet")
+            parameters = {}
+            for word in words[6:]:
+                key, equals, value = word.partition("=")
+                if not equals or not key or not value:
+                    raise DatasheetError(f"{where}: {word!r} is not KEY=VALUE")
+                parameters[key.upper()] = value
+            if "W" not in parameters:
+                raise DatasheetError(f"{where}: device {words[0]} has no W")
+            fingers = parameters.get("NF", "1")
+            if not fingers.isdigit() or int(fingers) < 1:
+                raise DatasheetError(f"{where}: nf={fingers} is not a whole number of fingers")
+            devices.append({"name": words[0], "drain": words[1], "gate": words[2], "kind": kind,
+                            "width": width_um(parameters["W"], where), "fingers": int(fingers)})
+        else:
+            raise DatasheetError(f"{where}: cannot read {' '.join(words)!r}")
+
+    if ports is None:
+        raise DatasheetError(f"{path}: no .SUBCKT {cell}")
+    return description, ports, devices
+
+
+def stages(devices):
+    """Devices grouped by drain net, in the order of the schematic."""
+    grouped = {}
+    for device in devices:
+        stage = grouped.setdefault(device["drain"], {"inputs": [], "names": [], "nfet": [0.0, 0], "pfet": [0.0, 0]})
+        if device["gate"] not in stage["inputs"]:
+            stage["inputs"].append(device["gate"])
+        stage["names"].append(device["name"])
+        stage[device["kind"]][0] += device["width"]
+        stage[device["kind"]][1] += device["fingers"]
+    return grouped
+
+
+# pin-access report
+
+def read_access(path, cell, pins):
+    """Pin -> distinct met1 tracks at the worst orientation, for the pins of one cell."""
+    try:
+        tracks = access_report.worst_tracks(path, [(cell, pin) for pin in pins])
+    except access_report.AccessReportError as error:
+        raise DatasheetError(str(error))
+    return {pin: count for (master, pin), count in tracks.items() if master == cell}
+
+
+# liberty
+
+def check_library(library):
+    try:
+        return library.check_units()
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error))
+
+
+def bare(function):
+    """The function without spaces and without parentheses around the whole."""
+    text = "".join(function.split())
+    while text.startswith("(") and text.endswith(")"):
+        depth = 0
+        for position, character in enumerate(text):
+            depth += {"(": 1, ")": -1}.get(character, 0)
+            if depth == 0 and position < len(text) - 1:
+                return text
+        text = text[1:-1]
+    return text
+
+
+def arcs(library, cell, kind):
+    """(related, output) pairs of the output pins with groups of one kind."""
+    found = []
+    for pin in library.cell(cell).children("pin"):
+        for group in pin.children(kind):
+            if "related_pin" not in group.attributes:
+                raise DatasheetError(f"{library.path}:{group.line}: a {kind} group of {cell} {pin.name} "
+                                     "has no related_pin")
+            found.append((group.attributes["related_pin"], pin.name))
+    return found
+
+
+def timing_figures(library, cell, related, output):
+    tables = {name: library.table(cell, output, related, name) for name in TIMING}
+    loads = tables[TIMING[0]].loads
+    for name, table in tables.items():
+        if len(table.loads) <= max(LOAD_POSITIONS):
+            raise DatasheetError(f"{table.where}: {len(table.loads)} loads, too few for position "
+                                 f"{max(LOAD_POSITIONS)}")
+        if table.loads != loads:
+            raise DatasheetError(f"{table.where}: the load index differs from that of {TIMING[0]}")
+    points = [loads[position] for position in LOAD_POSITIONS]
+    rows = {name: [table.grid_point(slew, load) for slew in SLEWS for load in points]
+            for name, table in tables.items()}
+    return {"loads": points, "rows": rows,
+            "max_capacitance": library.number("max_capacitance", library.pin(cell, output))}
+
+
+def energy_figures(library, cell, related, output):
+    figures = {}
+    point = None
+    for name in ENERGY:
+        table = library.table(cell, output, related, name, kind="internal_power")
+        middle = (table.slews[len(table.slews) // 2], table.loads[len(table.loads) // 2])
+        if point is not None and middle != point:
+            raise DatasheetError(f"{table.where}: the middle of the index differs from that of {ENERGY[0]}")
+        point = middle
+        figures[name] = table.values[len(table.slews) // 2][len(table.loads) // 2]
+    return point, figures
+
+
+def corner_figures(library, cell, pins):
+    figures = {"pins": {}, "timing": {}, "energy": {}, "leakage": {}}
+    group = library.cell(cell)
+    for pin in group.children("pin"):
+        if pin.name not in pins:
+            raise DatasheetError(f"{library.path}: pin {pin.name} of {cell} is not in the LEF")
+        direction = pin.attributes.get("direction")
+        if direction != pins[pin.name].get("DIRECTION"):
+            raise DatasheetError(f"{library.path}:{pin.line}: pin {pin.name} of {cell} is {direction} in the "
+                                 f"Liberty and {pins[pin.name].get('DIRECTION')} in the LEF")
+        figures["pins"][pin.name] = {kind: library.capacitance(cell, pin.name, kind) if kind in pin.attributes
+                                     else None for kind in ("capacitance", "rise_capacitance", "fall_capacitance")}
+        if direction == "output":
+            if "function" not in pin.attributes:
+                raise DatasheetError(f"{library.path}:{pin.line}: output {pin.name} of {cell} has no function")
+            figures["pins"][pin.name]["function"] = bare(pin.attributes["function"])
+
+    for name, lef in pins.items():
+        if lef.get("USE") == "signal" and name not in figures["pins"]:
+            raise DatasheetError(f"{library.path}: cell {cell} has no pin {name}")
+
+    for related, output in arcs(library, cell, "timing"):
+        figures["timing"][(related, output)] = timing_figures(library, cell, related, output)
+    points = set()
+    for related, output in arcs(library, cell, "internal_power"):
+        point, energy = energy_figures(library, cell, related, output)
+        points.add(point)
+        figures["energy"][(related, output)] = energy
+    if len(points) > 1:
+        raise DatasheetError(f"{library.path}: the power tables of {cell} have different middle points")
+    figures["energy_point"] = points.pop() if points else None
+    if group.children("leakage_power"):
+        figures["leakage"] = library.leakage(cell)
+    elif "cell_leakage_power" in group.attributes:
+        figures["leakage"] = {"cell": library.number("cell_leakage_power", group)}
+    return figures
+
+
+def same_shape(corners, cell):
+    first_corner, first = next(iter(corners.items()))
+    for corner, figures in corners.items():
+        for part in ("timing", "energy", "leakage"):
+            if list(figures[part]) != list(first[part]):
+                raise DatasheetError(f"{figures['path']}: the {part} of {cell} at {corner} does not have the "
+                                     f"arcs or states of {first_corner} in {first['path']}")
+
+
+# document
+
+def section(title):
+    return [title, "-" * len(title), ""]
+
+
+def capacitance(figures):
+    if figures is None or figures["capacitance"] is None:
+        return DASH
+    text = fixed(1e3 * figures["capacitance"])
+    edges = [figures[kind] for kind in ("rise_capacitance", "fall_capacitance")]
+    if all(value is not None for value in edges):
+        text += f" ({', '.join(fixed(1e3 * value) for value in edges)})"
+    return text
+
+
+def render(cell, facts):
+    corners = facts["corners"]
+    names = list(corners)
+    first = corners[names[0]]
+    width, height = facts["size"]
+    kit_width, kit_height = facts["kit_size"]
+    area, kit_area = width * height, kit_width * kit_height
+
+    lines = [f".. generated by make with {SCRIPT}, not to be edited", "", cell, "=" * len(cell), ""]
+    lines += [facts["description"][0].upper() + facts["description"][1:].rstrip(".") + ".", ""]
+    summary = []
+    outputs = [name for name, pin in first["pins"].items() if "function" in pin]
+    if outputs:
+        summary.append(["function", ", ".join(f"{name} = {first['pins'][name]['function']}" for name in outputs)])
+    summary += [["drive", facts["drive"]],
+                ["size", f"{facts['sites']} {'site' if facts['sites'] == 1 else 'sites'} ({exact(width)} um) by "
+                         f"{exact(height)} um, {exact(area)} um2"],
+                ["kit counterpart", f"{facts['counterpart']}, {exact(kit_width)} um by {exact(kit_height)} um, "
+                                    f"{exact(kit_area)} um2"],
+                ["area ratio", f"{area / kit_area:.2f}"]]
+    lines += table(None, summary) + [""]
+    lines += [f".. figure:: {cell}.svg", "",
+              f"   The generated layout, drawn with the colours and stipples of the kit's {facts['lyp']}.", ""]
+
+    # pins
+    lines += section("Pins")
+    header = [["pin"], ["direction"], ["use"]]
+    header += [["capacitance (fF)", corner] for corner in names]
+    header += [["antenna gate", "area (um2)"], ["antenna diff", "area (um2)"], ["met1", "tracks"]]
+    rows = []
+    ordered = sorted(facts["pins"], key=lambda name: facts["pins"][name].get("USE") != "signal")
+    for name in ordered:
+        lef = facts["pins"][name]
+        row = [name, lef.get("DIRECTION", DASH), lef.get("USE", DASH)]
+        row += [capacitance(corners[corner]["pins"].get(name)) for corner in names]
+        row += [exact(lef[key]) if key in lef else DASH for key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA")]
+        row.append(str(facts["tracks"][name]) if name in facts["tracks"] else DASH)
+        rows.append(row)
+    lines += table(header, rows) + [""]
+    lines += ["The capacitance of a pin is followed by its rise and fall capacitance where the Liberty gives "
+              "them. The antenna areas are those of the LEF. The tracks are the distinct met1 tracks that reach "
+              "the pin at its worst orientation in the proof block. A dash marks a figure that the pin does "
+              "not have.", ""]
+
+    # devices
+    lines += section("Devices")
+    if facts["stages"]:
+        header = [["output"], ["input"], ["nfet W", "(um)"], ["nfet", "nf"], ["pfet W", "(um)"], ["pfet", "nf"],
+                  ["devices"]]
+        rows = []
+        for drain, stage in facts["stages"].items():
+            row = [drain, ", ".join(stage["inputs"])]
+            for kind in ("nfet", "pfet"):
+                total, fingers = stage[kind]
+                row += [exact(total), str(fingers)] if fingers else [DASH, DASH]
+            rows.append(row + [", ".join(stage["names"])])
+        lines += table(header, rows) + [""]
+        lines += ["The devices are grouped into stages by their drain net. W is the total over the fingers, as "
+                  "in the schematic.", ""]
+    else:
+        lines += ["The cell contains no transistors.", ""]
+
+    # timing
+    if first["timing"]:
+        lines += section("Timing")
+        lines += [f"Delays and transitions are entries of the Liberty tables, without interpolation, in ps. The "
+                  f"columns are the input slews of the first header row and the loads at points "
+                  f"{', '.join(map(str, LOAD_POSITIONS[:-1]))} and {LOAD_POSITIONS[-1]} of the cell's load index, "
+                  "counting from 0, in the second.", ""]
+        for corner in names:
+            for (related, output), timing in corners[corner]["timing"].items():
+                header = [["input slew (ps)", "load (fF)"]]
+                header += [[fixed(1e3 * slew), fixed(1e3 * load)] for slew in SLEWS for load in timing["loads"]]
+                rows = [[name] + [fixed(1e3 * value) for value in timing["rows"][name]] for name in TIMING]
+                lines += table(header, rows, f"{related} to {output} at {corner}") + [""]
+        lines += ["The largest load that each output drives:", ""]
+        header = [["output"]] + [["max_capacitance (fF)", corner] for corner in names]
+        rows = []
+        for related, output in first["timing"]:
+            row = [output] + [fixed(1e3 * corners[corner]["timing"][(related, output)]["max_capacitance"])
+                              for corner in names]
+            if row not in rows:
+                rows.append(row)
+        lines += table(header, rows) + [""]
+
+    # power
+    if first["energy"] or first["leakage"]:
+        lines += section("Power")
+        several = len(first["energy"]) > 1
+        header = [["corner"]]
+        if first["energy"]:
+            header += [["input slew", "(ps)"], ["load", "(fF)"]]
+        for related, output in first["energy"]:
+            prefix = f"{related} to {output}, " if several else ""
+            header += [[f"{prefix}{edge} energy", "(fJ)"] for edge in ("rise", "fall")]
+        header += [[f"leakage, {when}", "(nW)"] for when in first["leakage"]]
+        rows = []
+        for corner in names:
+            figures = corners[corner]
+            row = [corner]
+            if figures["energy"]:
+                slew, load = figures["energy_point"]
+                row += [fixed(1e3 * slew), fixed(1e3 * load)]
+            for energy in figures["energy"].values():
+                row += [fixed(1e3 * energy[name]) for name in ENERGY]
+            row += [fixed(value) for value in figures["leakage"].values()]
+            rows.append(row)
+        lines += table(header, rows) + [""]
+        text = []
+        if first["energy"]:
+            text.append("Rise and fall energy are the internal energy of the Liberty tables at the middle entry of "
+                        "the slew index and of the load index. They exclude leakage and the C V^2 of the load, so "
+                        "an energy can be negative.")
+        if list(first["leakage"]) == ["cell"]:
+            text.append("The cell has no input, and its leakage is the cell_leakage_power of the Liberty.")
+        elif first["leakage"]:
+            text.append("Leakage is given for each state of the inputs.")
+        lines += [" ".join(text), ""]
+
+    # sources
+    lines += section("Sources")
+    sources = facts["sources"]
+    files = [sources["table"], *sources["liberty"], sources["lef"], sources["schematic"], sources["access"]]
+    lines += [f"This page is written by ``make`` with ``{SCRIPT}`` and must not be edited. Its figures were read "
+              f"from {', '.join(f'``{name}``' for name in files)} and the kit's LEF ``{sources['kit_lef']}``. "
+              "The Liberty files come from ``make characterise`` (the project's characteriser, "
+              "``ixtrak_char char/ixtrak_15t.toml``) on the netlists that ``signoff extract`` writes, the access "
+              "report from ``make block``, and the picture beside the page from the generator "
+              "(``ixtrak_cellgen cells/ixtrak_15t.toml``).", ""]
+    return "\n".join(lines[:-1]) + "\n"
+
+
+def gather(args):
+    setup = read_table(args.table, args.cell)
+    description, ports, devices = read_schematic(args.schematic, args.cell)
+
+    drive = args.cell.rsplit("_", 1)[-1]
+    if not drive.isdigit():
+        raise DatasheetError(f"{args.table}: cell {args.cell} does not end in its drive")
+
+    lef = read_lef(args.lef, [args.cell])[args.cell]
+    pins = lef["pins"]
+    if sorted(ports) != sorted(pins):
+        raise DatasheetError(f"{args.schematic}: the ports {' '.join(ports)} are not the pins "
+                             f"{' '.join(pins)} of {args.lef}")
+    for name, pin in pins.items():
+        if "DIRECTION" not in pin or "USE" not in pin:
+            raise DatasheetError(f"{args.lef}: pin {name} of {args.cell} lacks DIRECTION or USE")
+
+    sites = lef["size"][0] / setup["site_width"]
+    if abs(sites - round(sites)) > SITE_TOLERANCE:
+        raise DatasheetError(f"{args.lef}: the width {lef['size'][0]:g} of {args.cell} is not a whole number "
+                             f"of sites of {setup['site_width']:g}")
+
+    kit_lef = expand(setup["kit_lef"], args.table)
+    kit = read_lef(kit_lef, [setup["counterpart"]], "kit LEF")[setup["counterpart"]]
+
+    corners = {}
+    for path in args.liberty:
+        library = liberty.read(path)
+        corner = check_library(library)
+        if corner in corners:
+            raise DatasheetError(f"{path}: corner {corner} is also that of {corners[corner]['path']}")
+        corners[corner] = corner_figures(library, args.cell, pins)
+        corners[corner]["path"] = path
+    same_shape(corners, args.cell)
+
+    signals = [name for name, pin in pins.items() if pin["USE"] == "signal"]
+    tracks = read_access(args.access, args.cell, signals)
+
+    return {"description": description, "drive": drive, "size": lef["size"], "sites": round(sites),
+            "counterpart": setup["counterpart"], "kit_size": kit["size"], "lyp": setup["layer_properties"],
+            "pins": pins, "stages": stages(devices), "tracks": tracks, "corners": corners,
+            "sources": {"table": shown_path(args.table), "liberty": [shown_path(path) for path in args.liberty],
+                        "lef": shown_path(args.lef), "schematic": shown_path(args.schematic),
+                        "access": shown_path(args.access), "kit_lef": setup["kit_lef"]}}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet.py", description="Write the datasheet of one Ixtrak cell.")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--table", required=True, help="the library table, cells/ixtrak_15t.toml")
+    parser.add_argument("--liberty", nargs="+", required=True, help="one Liberty file per corner")
+    parser.add_argument("--lef", required=True, help="the cell's own LEF")
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--access", required=True, help="pin-access report of the proof block")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        text = render(args.cell, gather(args))
+    except (liberty.LibertyError, DatasheetError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"datasheet: wrote {shown_path(args.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,321 @@
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "char" / "datasheet.py"
+CASES = ROOT / "tests" / "cases" / "datasheet"
+TABLE = ROOT / "cells" / "ixtrak_15t.toml"
+COMMITTED = ROOT / "doc" / "datasheets" / "ixtrak_15t__inv_4.rst"
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+CELLS = ("inv_4", "buf_8", "clkbuf_16", "tie_1", "tap_1", "fill_1")
+WITH_DEVICES = ("inv_4", "buf_8", "clkbuf_16", "tie_1")
+
+# inv_4's cell_fall at the fourth slew of the index and the fourth load (position 3)
+HAND_SLEW = 0.1224745
+HAND_LOAD_POSITION = 3
+# the kit's sky130_fd_sc_hd__inv_4 is SIZE 2.300 BY 2.720 in its LEF
+HAND_KIT_AREA = 6.256
+
+
+def inputs(cell):
+    name = f"ixtrak_15t__{cell}"
+    return {"--cell": name, "--table": TABLE,
+            "--liberty": [ROOT / "lib" / f"ixtrak_15t__{corner}.lib" for corner in CORNERS],
+            "--lef": ROOT / "lef" / f"{name}.lef", "--schematic": ROOT / "cells" / "cdl" / f"{name}.cdl",
+            "--access": ROOT / "reports" / "pin_access.txt"}
+
+
+def run(out, files):
+    arguments = [sys.executable, str(SCRIPT), "--out", str(out)]
+    for option, value in files.items():
+        arguments += [option, *map(str, value if isinstance(value, list) else [value])]
+    environment = dict(os.environ)
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    return subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=120, env=environment)
+
+
+def failure(tmp_path, files, *expected):
+    out = tmp_path / "page.rst"
+    result = run(out, files)
+    assert result.returncode == 1, result.stderr
+    assert not out.exists()
+    message = result.stderr.strip()
+    assert message.startswith("datasheet: ") and "\n" not in message
+    for text in expected:
+        assert text in message
+    return message
+
+
+@pytest.fixture(scope="module")
+def pages(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("datasheets")
+    written = {}
+    for cell in CELLS:
+        out = folder / f"ixtrak_15t__{cell}.rst"
+        result = run(out, inputs(cell))
+        assert result.returncode == 0, result.stderr
+        written[cell] = out
+    return written
+
+
+# reading a page
+
+def simple_tables(text):
+    """(title, header, rows) of every simple table, with header cells joined over their lines."""
+    lines = text.splitlines()
+    found = []
+    number = 0
+    while number < len(lines):
+        line = lines[number]
+        # a title's underline follows its title, a table's first rule a blank line
+        if not re.fullmatch(r"\s*=+( +=+)*", line) or (number and lines[number - 1].strip()):
+            number += 1
+            continue
+        starts = [match.start() for match in re.finditer(r"=+", line)]
+        title = None
+        for before in reversed(lines[:number]):
+            if before.strip():
+                found_title = re.fullmatch(r"\.\. table:: (.*)", before)
+                title = found_title.group(1) if found_title else None
+                break
+
+        def cells(text):
+            return [text[start:end].strip() for start, end in zip(starts, starts[1:] + [len(text)])]
+
+        rules = [number]
+        rows = []
+        number += 1
+        while len(rules) < 3:
+            if re.fullmatch(r"\s*=+( +=+)*", lines[number]):
+                rules.append(number)
+                if len(rules) == 2 and (number + 1 == len(lines) or not lines[number + 1].strip()):
+                    break
+            else:
+                rows.append(cells(lines[number]))
+            number += 1
+        if len(rules) == 3:
+            height = rules[1] - rules[0] - 1
+            header = [" ".join(filter(None, column)) for column in zip(*rows[:height])]
+            found.append((title, header, rows[height:]))
+        else:
+            found.append((title, None, rows))
+        number += 1
+    return found
+
+
+def table_with(text, first_header=None, title=None):
+    for found_title, header, rows in simple_tables(text):
+        if title is not None and found_title == title:
+            return header, rows
+        if first_header is not None and header and header[0] == first_header:
+            return header, rows
+    raise AssertionError(f"no table {title or first_header!r} in the page")
+
+
+def shown(value):
+    return float(f"{value:.3g}")
+
+
+# reading the sources apart from the writer
+
+def liberty_table(path, cell, name):
+    text = path.read_text()
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("\n    cell (", start)
+    body = text[start:end if end >= 0 else len(text)]
+    groups = re.findall(name + r'\s*\("[^"]*"\)\s*\{(.*?)\}', body, re.S)
+    assert len(groups) == 1, f"{path}: {len(groups)} {name} tables in {cell}"
+    slews = [float(field) for field in re.search(r'index_1\("([^"]*)"\)', groups[0]).group(1).split(",")]
+    loads = [float(field) for field in re.search(r'index_2\("([^"]*)"\)', groups[0]).group(1).split(",")]
+    rows = re.findall(r'"([^"]*)"', re.search(r"values\((.*?)\);", groups[0], re.S).group(1))
+    return slews, loads, [[float(field) for field in row.split(",")] for row in rows]
+
+
+def schematic_stages(path):
+    """drain -> total nfet and pfet W."""
+    totals = {}
+    for line in path.read_text().splitlines():
+        device = re.match(r"M\S*\s+(\S+)\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(.*)", line)
+        if device:
+            width = float(re.search(r"\bW=([\d.]+)", device.group(3)).group(1))
+            kind = "nfet" if "nfet" in device.group(2) else "pfet"
+            totals.setdefault(device.group(1), {"nfet": 0.0, "pfet": 0.0})[kind] += width
+    return totals
+
+
+def check_delay(text, library):
+    slews, loads, values = liberty_table(library, "ixtrak_15t__inv_4", "cell_fall")
+    row = next(k for k, slew in enumerate(slews) if abs(slew - HAND_SLEW) <= 1e-4 * HAND_SLEW)
+    entry = values[row][HAND_LOAD_POSITION]
+
+    header, rows = table_with(text, title="A to Y at tt_025C_1v80")
+    columns = [k for k, label in enumerate(header) if k and label.split()
+               == [f"{1e3 * HAND_SLEW:.3g}", f"{1e3 * loads[HAND_LOAD_POSITION]:.3g}"]]
+    assert len(columns) == 1, header
+    figures = next(cells for cells in rows if cells[0] == "cell_fall")
+    assert float(figures[columns[0]]) == shown(1e3 * entry)
+
+
+def check_widths(text, schematic):
+    header, rows = table_with(text, first_header="output")
+    expected = schematic_stages(schematic)
+    assert [cells[0] for cells in rows] == list(expected)
+    for cells in rows:
+        for kind in ("nfet", "pfet"):
+            shown_width = cells[header.index(f"{kind} W (um)")]
+            width = 0.0 if shown_width == "\\-" else float(shown_width)
+            assert width == pytest.approx(expected[cells[0]][kind], abs=1e-9), f"{cells[0]} {kind}"
+
+
+# every cell
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_page_parses_under_docutils(pages, cell):
+    result = subprocess.run([sys.executable, "-m", "docutils", "--halt=warning", str(pages[cell]), "/dev/null"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, f"docutils: {result.stderr.strip()}"
+    assert result.stderr == ""
+
+
+def test_inv_4_delay_is_the_liberty_entry(pages):
+    check_delay(pages["inv_4"].read_text(), ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib")
+
+
+@pytest.mark.parametrize("cell", WITH_DEVICES)
+def test_widths_are_those_of_the_schematic(pages, cell):
+    check_widths(pages[cell].read_text(), ROOT / "cells" / "cdl" / f"ixtrak_15t__{cell}.cdl")
+
+
+@pytest.mark.parametrize("cell", ("tap_1", "fill_1"))
+def test_tap_and_fill_have_no_timing_or_power(pages, cell):
+    text = pages[cell].read_text()
+    assert "The cell contains no transistors." in text
+    assert "\nTiming\n" not in text and "\nPower\n" not in text
+
+
+def test_tie_leakage_is_the_cell_leakage(pages):
+    header, rows = table_with(pages["tie_1"].read_text(), first_header="corner")
+    assert header[-1] == "leakage, cell (nW)"
+    text = (ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib").read_text()
+    start = text.index('cell ("ixtrak_15t__tie_1")')
+    value = float(text[text.index("cell_leakage_power :", start):].split(":")[1].split(";")[0])
+    assert rows[0][0] == "tt_025C_1v80"
+    assert float(rows[0][-1]) == shown(value)
+
+
+def test_kit_area_of_inv_4(pages):
+    summary = next(rows for title, header, rows in simple_tables(pages["inv_4"].read_text()) if header is None)
+    counterpart = next(cells[1] for cells in summary if cells[0] == "kit counterpart")
+    assert counterpart.startswith("sky130_fd_sc_hd__inv_4,")
+    assert float(re.search(r"([\d.]+) um2$", counterpart).group(1)) == HAND_KIT_AREA
+
+
+def test_two_runs_give_equal_bytes(pages, tmp_path):
+    for cell in CELLS:
+        again = tmp_path / f"ixtrak_15t__{cell}.rst"
+        result = run(again, inputs(cell))
+        assert result.returncode == 0, result.stderr
+        assert again.read_bytes() == pages[cell].read_bytes(), cell
+
+
+# failures
+
+def test_missing_liberty_fails(tmp_path):
+    files = inputs("inv_4")
+    files["--liberty"] = [files["--liberty"][0], CASES / "nokit__ss_100C_1v60.lib"]
+    failure(tmp_path, files, "nokit__ss_100C_1v60.lib: no such Liberty file")
+
+
+@pytest.mark.parametrize("option, what", [("--table", "library table"), ("--lef", "LEF"),
+                                          ("--schematic", "schematic"), ("--access", "pin-access report")])
+def test_missing_file_fails(tmp_path, option, what):
+    files = inputs("inv_4")
+    files[option] = CASES / "nokit.missing"
+    failure(tmp_path, files, f"nokit.missing: no such {what}")
+
+
+def test_garbled_access_row_fails(tmp_path):
+    files = inputs("inv_4")
+    files["--access"] = CASES / "access_garbled.txt"
+    failure(tmp_path, files, "access_garbled.txt:9: points and tracks must be whole numbers")
+
+
+def test_missing_kit_key_fails(tmp_path):
+    table = tmp_path / "ixtrak_15t.toml"
+    text = TABLE.read_text()
+    assert text.count('kit = "sky130_fd_sc_hd__inv_4"\n') == 1
+    table.write_text(text.replace('kit = "sky130_fd_sc_hd__inv_4"\n', ""))
+    files = inputs("inv_4")
+    files["--table"] = table
+    failure(tmp_path, files, "ixtrak_15t.toml: cell ixtrak_15t__inv_4 has no kit key")
+
+
+def test_counterpart_absent_from_kit_lef_fails(tmp_path):
+    table = tmp_path / "ixtrak_15t.toml"
+    table.write_text(TABLE.read_text().replace('kit = "sky130_fd_sc_hd__inv_4"', 'kit = "nokit__inv_4"'))
+    files = inputs("inv_4")
+    files["--table"] = table
+    failure(tmp_path, files, "sky130_fd_sc_hd.lef: no MACRO nokit__inv_4")
+
+
+def test_slew_absent_from_index_fails(tmp_path):
+    library = tmp_path / "ixtrak_15t__tt_025C_1v80.lib"
+    text = (ROOT / "lib" / library.name).read_text()
+    changed = re.sub(r'index_1\("[^"]*"\)', lambda found: found.group(0).replace("0.1224745", "0.125"), text)
+    assert changed != text
+    library.write_text(changed)
+    files = inputs("inv_4")
+    files["--liberty"] = [library]
+    failure(tmp_path, files, "ixtrak_15t__tt_025C_1v80.lib:", "slew 0.12247", "is not a point of the index")
+
+
+def test_lef_without_size_fails(tmp_path):
+    lef = tmp_path / "ixtrak_15t__inv_4.lef"
+    text = (ROOT / "lef" / lef.name).read_text()
+    lef.write_text(re.sub(r"\n\s*SIZE [^\n]*", "", text))
+    files = inputs("inv_4")
+    files["--lef"] = lef
+    failure(tmp_path, files, "ixtrak_15t__inv_4.lef: MACRO ixtrak_15t__inv_4 has no SIZE")
+
+
+def test_cell_absent_from_liberty_fails(tmp_path):
+    library = tmp_path / "ixtrak_15t__tt_025C_1v80.lib"
+    text = (ROOT / "lib" / library.name).read_text()
+    library.write_text(text.replace('cell ("ixtrak_15t__inv_4")', 'cell ("ixtrak_15t__inv_5")'))
+    files = inputs("inv_4")
+    files["--liberty"] = [library]
+    failure(tmp_path, files, "ixtrak_15t__tt_025C_1v80.lib: no cell ixtrak_15t__inv_4")
+
+
+@pytest.mark.parametrize("option, path, complaint", [
+    ("--lef", ROOT / "lef" / "ixtrak_15t__buf_8.lef", "ixtrak_15t__buf_8.lef: no MACRO ixtrak_15t__inv_4"),
+    ("--schematic", ROOT / "cells" / "cdl" / "ixtrak_15t__buf_8.cdl",
+     "ixtrak_15t__buf_8.cdl:2: the subcircuit is ixtrak_15t__buf_8, not ixtrak_15t__inv_4")])
+def test_view_of_another_cell_fails(tmp_path, option, path, complaint):
+    files = inputs("inv_4")
+    files[option] = path
+    failure(tmp_path, files, complaint)
+
+
+def test_cell_absent_from_access_report_fails(tmp_path):
+    report = tmp_path / "pin_access.txt"
+    lines = (ROOT / "reports" / "pin_access.txt").read_text().splitlines(keepends=True)
+    report.write_text("".join(line for line in lines if not line.startswith("ixtrak_15t__inv_4 ")))
+    files = inputs("inv_4")
+    files["--access"] = report
+    failure(tmp_path, files, "pin_access.txt: no row for ixtrak_15t__inv_4 A")
+
+
+# the committed page
+
+def test_committed_inv_4_page():
+    if not COMMITTED.is_file():
+        pytest.fail(f"{COMMITTED.relative_to(ROOT)} is missing: run make and commit the page")
+    text = COMMITTED.read_text()
+    check_delay(text, ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib")
+    check_widths(text, ROOT / "cells" / "cdl" / "ixtrak_15t__inv_4.cdl")

@@ -2,7 +2,7 @@
 
 Ixtrak is a standard-cell library for high drive on the SkyWater SKY130 process (sky130A, 1.8 V devices). Its rows are 15 met1 tracks tall (5.55 um on a 0.48 um site named ixtrak_15t), twice the height of the kit's sky130_fd_sc_hd rows. A strong driver therefore needs fewer, wider fingers, its internal wiring fits on li1, and met1 over a cell carries only the two rails. Every signal pin is a set of li1 rectangles centred on crossings of the vertical and horizontal routing tracks, so the router reaches it from more than one met1 track.
 
-Each cell starts as a CDL schematic in cells/cdl/, written directly and never derived from the layout. The cell generator (cellgen/) reads the schematic and the library table (cells/ixtrak_15t.toml), folds the transistors on the template and writes GDS, a Magic layout (.mag) and LEF. It draws through the project's own C++17 geometry core (geom/). The core holds rectangles and Manhattan polygons on the kit's named layers with Boolean operations from Boost.Polygon, draws every transistor with one folded MOSFET primitive, reads its layer map from the kit's KLayout layer properties and every design rule by name from the kit's Magic technology file and KLayout DRC decks, and writes its own GDSII stream with fixed timestamps, so two builds give equal bytes. The characteriser (char/, also C++17) runs ngspice on the netlists that `signoff extract` writes, with wiring resistance, and writes one Liberty file per corner (tt_025C_1v80 and ss_100C_1v60) and a Verilog model of each cell whose specify block takes its delays from the typical corner. The LEF, Liberty and Verilog views in lef/, lib/ and verilog/ are generated files, committed and compared with each rebuild.
+Each cell starts as a CDL schematic in cells/cdl/, written directly and never derived from the layout. The cell generator (cellgen/) reads the schematic and the library table (cells/ixtrak_15t.toml), folds the transistors on the template and writes GDS, a Magic layout (.mag) and LEF. It draws through the project's own C++17 geometry core (geom/). The core holds rectangles and Manhattan polygons on the kit's named layers with Boolean operations from Boost.Polygon, draws every transistor with one folded MOSFET primitive, reads its layer map from the kit's KLayout layer properties and every design rule by name from the kit's Magic technology file and KLayout DRC decks, and writes its own GDSII stream with fixed timestamps, so two builds give equal bytes. The characteriser (char/, also C++17) runs ngspice on the netlists that `signoff extract` writes, with wiring resistance, and writes one Liberty file per corner (tt_025C_1v80 and ss_100C_1v60) and a Verilog model of each cell whose specify block takes its delays from the typical corner. The LEF, Liberty and Verilog views in lef/, lib/ and verilog/, the reports in reports/ and the datasheets in doc/datasheets/ are generated files, committed and compared with each rebuild.
 
 | cell | function | size (um) | area (um2) |
 |---|---|---|---|
@@ -22,12 +22,14 @@ On a fresh machine, from the repository root:
     make
     make test
 
-`make` first installs the Debian packages below that are missing (with apt-get when run as root, otherwise it stops and prints the one command to run). It then builds the C++ tools, writes every cell's views into build/, extracts the cells with `signoff extract`, and characterises them at both corners into build/lib/ and build/verilog/. It also characterises the kit's sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. Then it builds the proof block (`make block`): block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. Last it writes the comparison with the kit (`make kit-comparison`, build/doc/kit_comparison.rst). In the clean-clone runs of .ci/run for the change that added the block, `make block` took 130 s on 8 cores and 128 s on 2 cores (it runs one thread), the characterisation 216 s and 442 s, and the whole run 616 s and 946 s. The characterisation runs as many ngspice processes at once as there are cores (JOBS=N sets another number). In the clean-clone runs of .ci/run for the change that added it, it took 155 s on 8 cores and 313 s on 2 cores, and the whole run 340 s and 627 s. `make test` installs the Python packages into a virtual environment under build/, runs the unit tests (ctest and pytest, among them the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings it prints, and Magic's reading of every .mag), then `signoff run signoff/ixtrak_15t.toml` and `signoff run signoff/hd_reference.toml`, then prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
+`make` first installs the Debian packages below that are missing (with apt-get when run as root, otherwise it stops and prints the one command to run). It then builds the C++ tools, writes every cell's views into build/, extracts the cells with `signoff extract`, and characterises them at both corners into build/lib/ and build/verilog/. The characteriser also simulates each arc between the table's slews and stops if the tables interpolate there past the Liberty tolerance (5 % and 2 ps), and it writes the worst point per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. Then it builds the proof block (`make block`): block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. Last it writes the comparison with the kit (`make kit-comparison`, build/doc/kit_comparison.rst) and the datasheets (`make datasheets`, build/doc/datasheets/). In the clean-clone runs of .ci/run for the change that added the block, `make block` took 130 s on 8 cores and 128 s on 2 cores (it runs one thread), the characterisation 216 s and 442 s, and the whole run 616 s and 946 s. The characterisation runs as many ngspice processes at once as there are cores (JOBS=N sets another number). In the clean-clone runs of .ci/run for the change that added it, it took 155 s on 8 cores and 313 s on 2 cores, and the whole run 340 s and 627 s. `make test` installs the Python packages into a virtual environment under build/, runs the unit tests (ctest and pytest, among them the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings it prints, and Magic's reading of every .mag), then `signoff run signoff/ixtrak_15t.toml` and `signoff run signoff/hd_reference.toml`, then prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
 
 benches/ holds the ngspice testbenches. Each logic cell has one (benches/inv_4.sp, buf_8.sp and clkbuf_16.sp), written apart from the characteriser, which `signoff run` simulates on the extracted cell at both corners. It measures the input capacitance, both delays and transitions at one table point and, for clkbuf_16, the balance of its edges into 100 fF, and benches/liberty_difference.py prints each figure's difference from the Liberty table for the spec rows of signoff/ixtrak_15t.toml. `sh benches/clkbuf_16_sizing.sh tt` (or `ss`) repeats the schematic sweep that chose clkbuf_16's nfet widths in about 30 s.
+
+doc/datasheets/ holds a one-page datasheet of each cell (CELL.rst, with the picture of its layout in CELL.svg). char/datasheet.py writes the pages from the Liberty files, the LEF, the schematic and the block's pin-access report, and the generator draws the pictures with the colours and stipples of the kit's KLayout layer properties. Both are committed and compared with each rebuild.
 
 doc/kit_comparison.rst sets inv_4, buf_8 and clkbuf_16 beside the kit's cells of the same names at both corners (area, capacitance, delays, transitions, energy, leakage, FO4 delay and energy-delay product, and pin-access tracks). `make kit-comparison`, part of `make`, writes it with study/kit_comparison.py from both characterised Liberty files and the pin-access reports, and doc/library.rst, section Comparison with the kit, gives the main differences.
 
 The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine and configured by signoff/ixtrak_15t.toml for the library and signoff/hd_reference.toml for the check of the characteriser against the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
-The proof block needs OpenROAD (openroad on the PATH) and OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with its sky130hd platform, and KLayout, as installed on the machine. The build uses cmake, g++, make, libboost-dev, libtomlplusplus-dev, libgtest-dev, python3-venv, python3-pip and rsync from Debian, the SKY130 kit under $PDK_ROOT (default /opt/pdk), ngspice and Magic with the kit's sky130A set-up as installed on the machine, and pytest, gdstk and klayout from PyPI, which `make test` installs into a virtual environment under build/. .ci/run installs the Debian packages and runs both commands with the time of each step.
+The proof block needs OpenROAD (openroad on the PATH) and OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with its sky130hd platform, and KLayout, as installed on the machine. The build uses cmake, g++, make, libboost-dev, libtomlplusplus-dev, libgtest-dev, python3-venv, python3-pip and rsync from Debian, the SKY130 kit under $PDK_ROOT (default /opt/pdk), ngspice and Magic with the kit's sky130A set-up as installed on the machine, and pytest, gdstk, klayout and docutils from PyPI, which `make test` installs into a virtual environment under build/. .ci/run installs the Debian packages and runs both commands with the time of each step.
