@@ -123,7 +123,7 @@ pin-access-count:
 
 # the central cells beside the kit's, both from the characteriser on extracted netlists;
 # doc/kit_comparison.rst is the committed copy
-comparison_cells := inv_4 buf_8 clkbuf_16
+comparison_cells := inv_4 inv_8 inv_16 clkinv_8 buf_8 clkbuf_16
 comparison_corners := tt_025C_1v80 ss_100C_1v60
 
 kit-comparison: block

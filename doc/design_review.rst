@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V4 and V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets, whose V1 to V3 stand with the cells that they concern), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, and T5 from sizing clkbuf_16.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V2 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets, whose V1 stands with buf_4), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, and T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - medium
      - In inv_16 one poly contact at the input column feeds eight fingers. About 36 fF of gate through 152 ohm of contact and about 70 ohm per finger of strip adds roughly 12 ps on average, which a capacitance-only extraction leaves out of both Liberty and its re-simulation. These figures are the review's estimate and have not been simulated here.
      - Stages above two fingers get gate contacts along the middle band and drain buses joined past the last finger; one delay is checked with wiring resistance.
-     - Not built yet. The rule stands in doc/library.rst and on roadmap:cells:inv_16.
+     - inv_16 is contacted in source columns 0, 2, 4 and 6, at most 0.56 of poly from its farthest gate, and the generator refuses a stage past 0.66 (cellgen tests Stages.GateContactReachAtTheTableLimit and FoldedMosfet.GateContactReach). At tt at the specify point (0.122 ns, 67.1 fF), inv_16's cell_rise is 90.92 ps and its cell_fall 64.74 ps with wiring resistance, against 78.80 and 53.40 ps in a second characterisation of the capacitance-only extraction of the same layout, 12.1 and 11.3 ps more, in the change that added inv_16.
    * - P1
      - high
      - ``signoff`` plants each fault in a copy of the project and its build, where the copied CMakeCache.txt still names the original tree, so ``cmake -S . -B build/cmake`` in the copy exits 1 and ``cmake --build`` builds the original sources. Every C++ fault either fails its build or is never planted.
@@ -117,6 +117,16 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - A contact every two fingers put the last contact under the output strap, and moved left, separate npc pieces came 0.17 apart against npc.2 (0.27).
      - Contacts in every source column short of the last drain column, under one npc band along the stage.
      - signoff drc on buf_8 and clkbuf_16 in the same run.
+   * - V2
+     - medium
+     - A bus widened to 0.17 from the last source contact comes 0.09 from that contact's li1, the W3 fault again.
+     - The widening stops 0.17 from the end of the source li1 (buf_8 and inv_16: nfet bus from 1.56, pfet bus to 3.13).
+     - signoff drc (Magic and the KLayout deck) and abutment on inv_8, inv_16, clkinv_8, buf_8 and clkbuf_16, and signoff routed on the tree128 block, in the ``make test`` run of the change that added inv_8, inv_16 and clkinv_8. The generator's extension check refuses a widening 0.165 from other li1 and draws one at 0.17 (cellgen test ExtensionCheck.WideningJustInsideAndPastTheSpacing).
+   * - V3
+     - medium
+     - A widened bus is no longer 0.17 wide and centred on a track, so the pin-centring test fails, and left out of the pin it becomes an obstruction on the output's own net touching its pin.
+     - The whole bus is in the output pin's port. The centring test judges every other rectangle of the pin, and each widening must lie against one of them over its whole length.
+     - cellgen tests Stages.BusesWidenToTheSourceLi1 and ExtensionCheck.WideningOffItsStripAndDetachedInputStrip, the checks that cellgen runs on every cell before it writes, and the block's pin-access report (11 distinct met1 tracks on every output) in the same run.
    * - V4
      - high
      - The plan's CI table gave characterisation 6 minutes. At 0.68 s per point on 2 cores, nine cells with arcs and three reference cells at 63 points, with 24 points per arc for the interpolation check, take about 24 minutes, and the table's sum reaches 61 to 63 minutes against the 45.
@@ -152,3 +162,13 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The plan sized clkbuf_16's output nfet at the kit's 6.72 or more. With pfet_01v8 pull-ups the schematic sweep gives output transitions of 58.3 and 50.4 ps into 100 fF at the typical corner, 15.6 % apart against the 10 % bound. The best width at that corner alone (5.40) reached 10.7 % at the slow corner after extraction.
      - Output nfet 5.76 and first nfet 1.44, from the sweeps at both locked corners (doc/library.rst, section Cells).
      - signoff spec clkbuf_16_balance on the extracted cell at both corners, and benches/clkbuf_16_sizing.sh.
+   * - T6
+     - low
+     - The bus of a six-finger stage (clkinv_8) has its centre on a drain column of the same pin, so the Magic writer gave the bus's label to the column and then found the bus unlabelled. A widening from y = 1.095 (clkinv_8 with an nfet of 4.29) has its centre off the 5 nm grid, so the generator put its label off the grid and the GDS writer refused it.
+     - Labels sit at the centre of their shape snapped down to the grid. A label goes to the pin shape centred on it within half a grid step, and failing that to a shape that holds it and has no label yet.
+     - geom tests MagWriter.LabelGoesToTheShapeCentredOnIt and MagWriter.LabelHalfAGridStepOffTheCentre, each with the two shapes in both orders, and tests/test_mag_writer.py on every cell.
+   * - T7
+     - medium
+     - The plan widened the drain buses to recover the delay that wiring resistance costs (W2). At tt at the specify point the widening shortens clkbuf_16's delays by 0.3 % and its transitions by 2.6 and 4.2 %, and inv_16's delays by 0.9 and 1.0 % and its transitions by 2.8 and 4.7 %. Against the capacitance-only extraction of the widened layouts, the delays are still 13 to 21 % longer and the transitions 15 to 34 % longer, so most of the resistance lies outside the buses.
+     - None yet. The widening stays, as it costs no area or contact. Shorting the resistors of one net at a time puts 40 to 57 % of the cost on the supply nets (Magic's branches from the rails to the source terminals), 31 to 47 % of the delay cost on the gate nets and 20 to 41 % of the transition cost on the output net (doc/library.rst, section Wiring resistance). No change of the layout has been tried against these.
+     - The characterisations and the study by net of doc/library.rst, section Wiring resistance, in the change that added inv_8, inv_16 and clkinv_8.

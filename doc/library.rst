@@ -10,6 +10,9 @@ Cells
 cell        function          stages, nfet and pfet W (fingers)          width     area um2  kit cell, area um2
 ==========  ================  =========================================  ========  ========  ==========================
 inv_4       Y = !A            2.6 and 4.0 (2)                            1.44      7.992     inv_4, 6.256
+inv_8       Y = !A            5.2 and 8.0 (4)                            2.40      13.32     inv_8, 11.261
+inv_16      Y = !A            10.4 and 16.0 (8)                          4.32      23.976    inv_16, 20.019
+clkinv_8    Y = !A            4.29 and 12.0 (6)                          3.36      18.648    clkinv_8, 16.266
 buf_8       X = A             1.95 and 3.0 (2), then 5.2 and 8.0 (4)     3.84      21.312    buf_8, 15.014
 clkbuf_16   X = A             1.44 and 4.0 (2), then 5.76 and 16.0 (8)   5.76      31.968    clkbuf_16, 25.024
 tie_1       HI = 1, LO = 0    0.55 and 0.55 (1)                          1.44      7.992     conb_1, 3.754
@@ -17,7 +20,7 @@ tap_1       well ties         none                                       0.48   
 fill_1      filler            none                                       0.48      2.664     fill_1, 1.251
 ==========  ================  =========================================  ========  ========  ==========================
 
-Every name carries the prefix ``ixtrak_15t__``. The areas are the figures of ``signoff run signoff/ixtrak_15t.toml`` on the committed sources, and the kit's are the SIZE of its sky130_fd_sc_hd LEF. The output stages of inv_4 and buf_8 have the total device widths of the kit's cells of the same name. The pull-ups are pfet_01v8, where the kit uses pfet_01v8_hvt.
+Every name carries the prefix ``ixtrak_15t__``. The areas are the figures of ``signoff run signoff/ixtrak_15t.toml`` on the committed sources, and the kit's are the SIZE of its sky130_fd_sc_hd LEF. The output stages of inv_4, inv_8, inv_16 and buf_8 have the total device widths of the kit's cells of the same name, and clkinv_8 has the kit clkinv_8's pfet width. The pull-ups are pfet_01v8, where the kit uses pfet_01v8_hvt.
 
 The nfets of clkbuf_16 balance its output edges. ``benches/clkbuf_16_sizing.sh tt`` (and ``ss``) sweeps the output nfet on the schematic in steps of 0.04, with the first nfet at a quarter of it (the ratio of the pfets), and prints the 20 to 80 % transitions of X into 100 fF from a 0.1 ns input ramp. Some rows of the two sweeps of this change follow, with the balance as the difference over the shorter edge.
 
@@ -40,9 +43,40 @@ tt_025C_1v80   C            64.2, 61.9           3.7 %
 ss_100C_1v60   C            86.8, 92.2           6.1 %
 tt_025C_1v80   RC           89.3, 85.4           4.6 %
 ss_100C_1v60   RC           112.5, 117.6         4.5 %
+tt_025C_1v80   RC, wide     86.3, 81.0           6.6 %
+ss_100C_1v60   RC, wide     109.8, 113.5         3.4 %
 =============  ===========  ===================  ===================
 
+The last two rows are from the ``make test`` run of the change that widened the drain buses (section Devices and pins). The widening shortens the fall more than the rise at tt, and the balance moves from 4.6 to 6.6 % there, inside the bound.
+
 The plan gave the output nfet as the kit's 6.72 or more, which is what the kit's weaker hvt pull-ups need. With pfet_01v8 pull-ups 6.72 gives 15.6 % at the typical corner, so the nfet is narrower than the kit's.
+
+The nfet of clkinv_8 balances its output edges into its largest table load (8 times 141 fF, 1.126 pF) from a 0.1 ns input ramp. ``benches/clkinv_8_sizing.sh tt`` (and ``ss``) sweeps it on the schematic from 3.30 to 7.20 in steps of 0.03, which keep each of the six fingers on the grid, with the pfet at 12.0. Some rows of the two sweeps of this change follow.
+
+==========  ===================  ===================
+nfet        tt rise, fall ps     ss rise, fall ps
+==========  ===================  ===================
+4.08        757, 754 (0.4 %)     957, 1121 (17.1 %)
+4.26        757, 717 (5.6 %)     957, 1065 (11.3 %)
+4.29        757, 711 (6.5 %)     957, 1057 (10.4 %)
+4.35        757, 700 (8.2 %)     957, 1040 (8.6 %)
+4.44        757, 683 (10.8 %)    957, 1015 (6.0 %)
+4.68        757, 643 (17.7 %)    958, 956 (0.2 %)
+==========  ===================  ===================
+
+The corners want different nfets (4.08 at tt and 4.68 at ss), because the fall slows more than the rise from tt to ss, so on the schematic no one width balances both better than 4.35 does, at 8.2 % and 8.6 %. The spec row clkinv_8_balance takes the balance at the same load and ramp from the cell's bench (benches/clkinv_8.sp) on the extracted cell at both corners and bounds it at 10 %. Extraction slows the rise by about 190 ps at tt and both edges by about 205 ps at ss, so 4.35 failed that row at tt (10.8 %). The balance section of the bench was therefore run on extractions of the cell drawn at several nfet widths, in a scratch copy of the change that added clkinv_8, with the results below.
+
+==========  ===================  ===================
+nfet        tt rise, fall ps     ss rise, fall ps
+==========  ===================  ===================
+4.23        950, 880 (7.9 %)     1163, 1282 (10.2 %)
+4.26        950, 875 (8.6 %)     1163, 1273 (9.4 %)
+4.29        950, 869 (9.4 %)     1163, 1263 (8.6 %)
+4.32        950, 863 (10.0 %)    1163, 1254 (7.8 %)
+4.35        950, 857 (10.8 %)    1163, 1245 (7.0 %)
+==========  ===================  ===================
+
+4.29 keeps both corners furthest inside the bound, and it is the nfet of the schematic, 1.28 times the kit clkinv_8's 3.36.
 
 Template
 --------
@@ -137,12 +171,24 @@ stage               drain wiring on li1
 two fingers         the drain column, tracks 1 to 13
 more fingers        the last drain column on tracks 1 to 13; each other drain column on tracks
                     1 to 5 (nfet) and 7 to 13 (pfet); a bus on track 5 and one on track 7 from
-                    the first drain column to the last
+                    the first drain column to the last, each widened away from the middle band
 ==================  ==============================================================================
 
-The source li1 under a bus ends 0.17 short of it, so those source columns lose contacts but keep their diffusion. The input stage is contacted in the input pin's column. Every later stage is contacted in each source column short of its last drain column, which leaves no gate more than 0.635 of poly from a contact, and one npc band runs along the contacts. The link from a stage's last drain column runs on li1 along the height of the poly contacts (y = 2.31 to 2.48) to the next stage's last gate contact, 0.23 short of that stage's last drain column. An input stage of more than two fingers is not drawn yet (inv_8 and inv_16 need one).
+The source li1 under a bus ends 0.17 short of it, so those source columns lose contacts but keep their diffusion. Each bus is then widened away from the middle band over its whole length, to 0.17 from the end of the source li1 that the fingers keep, so the widening costs no contact. The widened buses of the cells follow.
 
-Every signal pin is a set of li1 rectangles 0.17 wide. A rectangle along a vertical track has its ends half a pin width past a horizontal track and spans an odd number of tracks, at least three for an input. A rectangle along a horizontal track runs from one vertical track to another, and only outputs have such rectangles. The generator checks every pin before it writes. The input pin sits in the left column on tracks 5 to 7. The output pin of a stage of two fingers is its drain column, and the output pin of a wider stage is the whole of its drain wiring, buses included. A drain contact must lie within its pin, 0.08 inside track 1 and track 13, so an nfet finger narrower than 0.545 has no room for its drain contact and is refused. The kit's nfet_01v8 models have no bin for a finger under 0.42 at L = 0.15, so ngspice cannot simulate such a finger although the standard-cell rule allows 0.36. VPB and VNB are labelled on nwell and on the substrate, and are tied to the rails only by tap_1.
+==========  ============  ===============  ===============
+cell        nfet finger   nfet bus, y      pfet bus, y
+==========  ============  ===============  ===============
+inv_8       1.3           1.56 to 2.12     2.69 to 3.13
+inv_16      1.3           1.56 to 2.12     2.69 to 3.13
+clkinv_8    0.715         1.095 to 2.12    2.69 to 3.13
+buf_8       1.3           1.56 to 2.12     2.69 to 3.13
+clkbuf_16   0.72          1.10 to 2.12     2.69 to 3.13
+==========  ============  ===============  ===============
+
+Every stage is contacted in each source column short of its last drain column, and the input stage's first contact is in the input pin's column. The poly from a contact's edge to the near edge of the farthest gate is then 0.56, and the generator refuses a stage where it would exceed the table's gate_contact_reach of 0.66. One npc band runs along the contacts. On an input stage of more than two fingers, li1 runs from the input pin along the contacts at the height of the poly contacts (y = 2.31 to 2.48) and ends 0.23 short of the last drain column. The link from a stage's last drain column to the next stage runs the same way, along the height of the poly contacts to the next stage's last gate contact.
+
+Every signal pin is a set of li1 rectangles 0.17 wide. A rectangle along a vertical track has its ends half a pin width past a horizontal track and spans an odd number of tracks, at least three for an input. A rectangle along a horizontal track runs from one vertical track to another, and only outputs have such rectangles. The generator checks every pin before it writes. The input pin sits in the left column on tracks 5 to 7. The output pin of a stage of two fingers is its drain column, and the output pin of a wider stage is the whole of its drain wiring, buses and their widenings included. A widening and an input's li1 along its gate contacts are in the pin's port but are neither 0.17 wide nor centred on a track, so the centring test judges the other rectangles of the pin, which carry the access points. The generator's extension check requires each widening of an output to lie against one such rectangle over its whole length, the li1 of an input to join one, and both to keep li.3 (0.17) from li1 of every other net. A drain contact must lie within its pin, 0.08 inside track 1 and track 13, so an nfet finger narrower than 0.545 has no room for its drain contact and is refused. The kit's nfet_01v8 models have no bin for a finger under 0.42 at L = 0.15, so ngspice cannot simulate such a finger although the standard-cell rule allows 0.36. VPB and VNB are labelled on nwell and on the substrate, and are tied to the rails only by tap_1.
 
 tie_1 drives HI from a pfet whose gate is LO and LO from an nfet whose gate is HI, each of one finger of 0.55, so that no gate is tied straight to a rail. The pfet lies between columns 0 and 1 and the nfet between columns 1 and 2, and each gate is contacted in the middle band on the side away from the other gate. LO is column 0 on tracks 1 to 7 (the pfet's gate contact), a turn along track 1 and column 1 on tracks 1 to 3 (the nfet's drain). HI is column 2 on tracks 5 to 13 (the nfet's gate contact), a turn along track 13 and column 1 on tracks 11 to 13 (the pfet's drain). The drains sit at the inner ends of their diffusions, where nothing else is near, so those columns stay on their tracks and only the sources at the cell's side edges move inward.
 
@@ -180,7 +226,7 @@ The Magic layout is written for Magic's sky130A technology. Magic keeps one type
 Characterisation
 ----------------
 
-The characteriser (char/, the program ixtrak_char) writes one Liberty file per corner, lib/ixtrak_15t__tt_025C_1v80.lib and lib/ixtrak_15t__ss_100C_1v60.lib, and the Verilog models. It simulates the netlists that ``signoff extract`` writes (build/extracted/CELL.spice) with the kit's combined models (libs.tech/combined/sky130.lib.spice), so that its tables and the re-simulation of sign-off see one circuit. Every cell is extracted with wiring resistance (parasitics = "rc"), because the drain buses of buf_8 and clkbuf_16 carry the whole output current through li1. The cells, their pins and functions come from the schematics through the generator, and the corners from the locked limits file.
+The characteriser (char/, the program ixtrak_char) writes one Liberty file per corner, lib/ixtrak_15t__tt_025C_1v80.lib and lib/ixtrak_15t__ss_100C_1v60.lib, and the Verilog models. It simulates the netlists that ``signoff extract`` writes (build/extracted/CELL.spice) with the kit's combined models (libs.tech/combined/sky130.lib.spice), so that its tables and the re-simulation of sign-off see one circuit. Every cell is extracted with wiring resistance (parasitics = "rc"), because the drain buses of every stage of more than two fingers carry the whole output current through li1. The cells, their pins and functions come from the schematics through the generator, and the corners from the locked limits file.
 
 =================  ===========================================================================
 item               value
@@ -212,38 +258,78 @@ Between the slews
 
 A static timer reads a delay between table points by bilinear interpolation, so a table is only as good as its interpolation. The kit's seven slews leave a gap from 0.65 to 1.5 ns across which an inverter's delay bends away from a straight line, and the library's index has 0.4286 and 0.988 ns added to close it.
 
-The characteriser checks its tables there. For every arc of the library's cells at each corner it also simulates the middle of each of the eight slew intervals at the middle load of the index (the fourth of seven, 4.19 fF times the drive), in the same ngspice process as the table points, and compares each delay and transition with the bilinear interpolation of its table at that point. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A point that misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification, stops the characteriser with the cell, arc, corner and point, and no Liberty file is written. The kit's cells of the reference check skip it, because ``signoff`` compares their tables with the kit's own. reports/interpolation.txt gives the worst point of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a point past 1 fails). It is committed and compared with each rebuild, and tests/test_interpolation_report.py works inv_4's cell_fall row at tt by hand from the two table entries and the middle point's value. The worst point of each cell and corner in the ``make`` run of this change follows.
+The characteriser checks its tables there. For every arc of the library's cells at each corner it also simulates the middle of each of the eight slew intervals at the middle load of the index (the fourth of seven, 4.19 fF times the drive), in the same ngspice process as the table points, and compares each delay and transition with the bilinear interpolation of its table at that point. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A point that misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification, stops the characteriser with the cell, arc, corner and point, and no Liberty file is written. The kit's cells of the reference check skip it, because ``signoff`` compares their tables with the kit's own. reports/interpolation.txt gives the worst point of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a point past 1 fails). It is committed and compared with each rebuild, and tests/test_interpolation_report.py works inv_4's cell_fall row at tt by hand from the two table entries and the middle point's value. The worst point of each cell and corner in the ``make`` run of the change that added inv_8, inv_16 and clkinv_8 follows.
 
 ==========  =============  ===============  =========  ==========  ========  ==========  =========
 cell        corner         table            slew ns    ngspice ps  table ps  difference  tolerance
 ==========  =============  ===============  =========  ==========  ========  ==========  =========
 inv_4       tt_025C_1v80   cell_fall        0.2024     71.05       69.28     -2.49 %     0.499
 inv_4       ss_100C_1v60   fall_transition  0.0878     41.75       42.76     2.44 %      0.488
-buf_8       tt_025C_1v80   cell_rise        0.2024     147.77      145.57    -1.49 %     0.298
-buf_8       ss_100C_1v60   fall_transition  0.2024     55.65       56.56     1.63 %      0.327
-clkbuf_16   tt_025C_1v80   fall_transition  0.2024     66.57       67.32     1.13 %      0.227
-clkbuf_16   ss_100C_1v60   cell_fall        1.2440     507.48      504.48    -0.59 %     0.118
+inv_8       tt_025C_1v80   cell_fall        0.2024     73.19       71.36     -2.50 %     0.501
+inv_8       ss_100C_1v60   fall_transition  0.0878     42.72       43.97     2.93 %      0.585
+inv_16      tt_025C_1v80   cell_fall        0.2024     76.82       74.96     -2.43 %     0.485
+inv_16      ss_100C_1v60   fall_transition  0.0878     45.36       46.48     2.48 %      0.497
+clkinv_8    tt_025C_1v80   cell_fall        0.2024     87.77       85.78     -2.27 %     0.455
+clkinv_8    ss_100C_1v60   fall_transition  0.0878     51.67       53.12     2.80 %      0.561
+buf_8       tt_025C_1v80   cell_rise        0.2024     147.71      145.50    -1.49 %     0.299
+buf_8       ss_100C_1v60   fall_transition  0.2024     55.28       56.21     1.67 %      0.334
+clkbuf_16   tt_025C_1v80   fall_transition  0.2024     63.67       64.52     1.34 %      0.268
+clkbuf_16   ss_100C_1v60   cell_fall        1.2440     507.78      504.78    -0.59 %     0.118
 ==========  =============  ===============  =========  ==========  ========  ==========  =========
 
-Run on the seven slews, the same check passes as well, with inv_4's cell_fall at tt at 1.075 ns the worst point (-3.63 %, -3.62 ps, 0.726 of the tolerance). The gap shows at the other loads. A probe of this change simulated 20 random points per cell and corner in ngspice (a fixed seed, slews from 0.023 to 1.5 ns and loads from the second to the last of each index, drawn evenly on a log scale), apart from the characteriser. With the seven slews, 6 of the 120 points were past both 5 % and 2 ps, every one a delay of inv_4, and at 0.92 ns and 0.30 pF inv_4's cell_fall read 6.05 % (35.9 ps) low. With the nine slews one point is left, inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.35 % (16.7 ps) low, and the point at 0.92 ns and 0.30 pF reads 4.67 % low. Nearly all of what is left comes from the load direction. Interpolated in load alone between simulations at the two loads of the index either side, the same point is 4.85 % low, because inv_4's loads step by a factor of 3.2. More slews can't mend it, and the check at the middle load does not see it, so it stands on signoff/pending. The buffers stay within 3.6 % at every point of the probe with either index.
+In the change that added the nine slews, the same check run on the seven slews passed as well, with inv_4's cell_fall at tt at 1.075 ns the worst point (-3.63 %, -3.62 ps, 0.726 of the tolerance). The gap shows at the other loads. A probe of that change simulated 20 random points per cell and corner in ngspice (a fixed seed, slews from 0.023 to 1.5 ns and loads from the second to the last of each index, drawn evenly on a log scale), apart from the characteriser. With the seven slews, 6 of the 120 points were past both 5 % and 2 ps, every one a delay of inv_4, and at 0.92 ns and 0.30 pF inv_4's cell_fall read 6.05 % (35.9 ps) low. With the nine slews one point is left, inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.35 % (16.7 ps) low, and the point at 0.92 ns and 0.30 pF reads 4.67 % low. Nearly all of what is left comes from the load direction. Interpolated in load alone between simulations at the two loads of the index either side, the same point is 4.85 % low, because inv_4's loads step by a factor of 3.2. More slews can't mend it, and the check at the middle load does not see it, so it stands on signoff/pending. The buffers stay within 3.6 % at every point of the probe with either index.
 
-The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
+The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
 
-The medians of the reference check in the ``make test`` run of this change follow, each over every delay and slew entry of the three cells at that corner.
+The medians of the reference check in the ``make test`` run of the change that added inv_8, inv_16 and clkinv_8 follow, each over the delay and slew entries of the six cells at that corner that the check compares.
 
 =============  ======================  ==============================
 corner         median error (max 10)   furthest cell, its median
 =============  ======================  ==============================
-tt_025C_1v80   7.59 %                  inv_4, 10.3 %
-ss_100C_1v60   9.93 %                  clkbuf_16, 11.0 %
+tt_025C_1v80   6.10 %                  inv_4, 10.3 %
+ss_100C_1v60   9.53 %                  inv_16, 14.4 %
 =============  ======================  ==============================
 
-In one ``signoff run signoff/hd_reference.toml`` of the same change with the kit's cells extracted with capacitance only, the medians were 5.84 % at tt and 18.8 % at ss. The kit's typical tables lie closest to capacitance-only netlists (inv_4 within 1 to 4 % per table), and its slow tables lie about 20 % above what the combined models give on them. Wiring resistance slows the kit's cells by about 10 %, so at ss the two offsets partly cancel, and the typical corner is the sharper check of the characteriser. A corner that misses the 10 % bar can't stand on the pending list in kind models, so it would be left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present with its medians.
+With inv_4, buf_8 and clkbuf_16 alone, in the change that added the nine slews, the medians were 7.59 % at tt and 9.93 % at ss. In one ``signoff run signoff/hd_reference.toml`` of that change with the kit's cells extracted with capacitance only, the medians were 5.84 % at tt and 18.8 % at ss. The kit's typical tables lie closest to capacitance-only netlists (inv_4 within 1 to 4 % per table), and its slow tables lie about 20 % above what the combined models give on them. Wiring resistance slows the kit's cells by about 10 %, so at ss the two offsets partly cancel, and the typical corner is the sharper check of the characteriser. A corner that misses the 10 % bar can't stand on the pending list in kind models, so it would be left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present with its medians.
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+The change that added inv_8, inv_16 and clkinv_8 widened the drain buses of every stage of more than two fingers. Its effect was measured by characterising clkbuf_16 and inv_16 once more from a scratch copy of that change with the widening taken out of the generator. That copy's clkbuf_16 tables equal those committed before the change, entry for entry. The same layouts with the widening were also extracted with capacitance only and characterised in the same way. The figures below are the tables' entries at tt at the specify point (an input slew of 0.122 ns and 67.1 fF, which is 4.19 fF times the drive), in ps.
+
+=========  ===============  ===========  ==========  ==========  ==============
+cell       table            RC, narrow   RC, wide    C, wide     RC wide over C
+=========  ===============  ===========  ==========  ==========  ==============
+inv_16     cell_rise        91.71        90.92       78.80       +15.4 %
+inv_16     cell_fall        65.42        64.74       53.40       +21.2 %
+inv_16     rise_transition  70.23        68.24       59.26       +15.2 %
+inv_16     fall_transition  48.95        46.66       40.23       +16.0 %
+clkbuf_16  cell_rise        173.15       172.58      152.13      +13.4 %
+clkbuf_16  cell_fall        187.90       187.39      161.17      +16.3 %
+clkbuf_16  rise_transition  68.54        66.76       49.88       +33.8 %
+clkbuf_16  fall_transition  65.81        63.05       48.32       +30.5 %
+=========  ===============  ===========  ==========  ==========  ==============
+
+The widening shortens the delays by 0.3 to 1.0 % and the transitions by 2.6 to 4.7 %. The resistance still costs 13 to 21 % of the delays and 15 to 34 % of the transitions, so most of it lies outside the buses. The widening is kept, because it costs no area and no contact.
+
+A second study of the same change looked for the rest. It took the RC netlists of the widened cells and set the resistors of one net at a time to 1 milliohm, and ngspice ran each copy at the same point (a 0.122 ns ramp into 67.1 fF at tt) beside the full RC and the capacitance-only netlists. With every resistor shorted, the copy gave the capacitance-only figures within 0.01 ps. The share of the resistance's cost that each net carries follows, as cell_rise, cell_fall, rise_transition and fall_transition. The shares of the nets add up to 97 to 103 %.
+
+==========================  ====================  ====================
+nets shorted                inv_16                clkbuf_16
+==========================  ====================  ====================
+VGND and VPWR               47, 40, 57, 47 %      47, 52, 42, 41 %
+the output (Y or X)         10, 13, 41, 40 %      7, 7, 20, 25 %
+A                           42, 47, 3, 4 %        11, 11, 0, 1 %
+A_N                         none                  39, 31, 32, 25 %
+VPB and VNB                 -2, -1, 2, 11 %       -3, 0, 6, 10 %
+==========================  ====================  ====================
+
+The supply nets carry the largest share, almost all of it in Magic's branches of 124 to 329 ohm from each rail node to the source terminals, which lump the source contacts and straps, while the rails themselves add well under 1 ohm. The gate nets come next and cost delay, not transition, except A_N, which drives clkbuf_16's output stage. The output net costs little delay but a third of the transitions' penalty, split about evenly between its branches to the drain terminals and its li1.
 
 Independent benches
 ~~~~~~~~~~~~~~~~~~~
 
-Each logic cell has a testbench of its own in benches/ (inv_4.sp, buf_8.sp and clkbuf_16.sp), written apart from the characteriser and sharing no code or deck with it. ``signoff run`` simulates each at both corners on the extracted netlist through a [[bench]] entry of signoff/ixtrak_15t.toml. One copy of the cell, with its output open, takes a 2 ns rail-to-rail ramp up and down on A, and the charge that the source delivers over each ramp, divided by the supply, is the rise and fall capacitance. A second copy takes a straight ramp whose 20 to 80 % time is the fourth slew of the tables (0.122 ns) and drives the fifth load (13.5 fF times the drive, so 54.1 fF on inv_4), which gives both delays (50 % to 50 %) and both transitions (20 to 80 %). clkbuf_16's bench also drives 100 fF from a 0.1 ns ramp for the balance row.
+Each logic cell has a testbench of its own in benches/ (CELL.sp), written apart from the characteriser and sharing no code or deck with it. ``signoff run`` simulates each at both corners on the extracted netlist through a [[bench]] entry of signoff/ixtrak_15t.toml. One copy of the cell, with its output open, takes a 2 ns rail-to-rail ramp up and down on A, and the charge that the source delivers over each ramp, divided by the supply, is the rise and fall capacitance. A second copy takes a straight ramp whose 20 to 80 % time is the fourth slew of the tables (0.122 ns) and drives the fifth load (13.5 fF times the drive, so 54.1 fF on inv_4), which gives both delays (50 % to 50 %) and both transitions (20 to 80 %). clkbuf_16's bench also drives 100 fF from a 0.1 ns ramp for the balance row, and clkinv_8's drives its largest table load, 1.126 pF, from the same ramp.
 
 The post script benches/liberty_difference.py reads the bench's log and the Liberty file of the corner, checks that the file's thresholds are those the bench measures at, takes the table entry at the bench's slew and load (which must be a point of the index), and prints each difference. The spec rows follow.
 
@@ -257,16 +343,21 @@ CELL_rise_transition,                   difference, is at least 0
 CELL_fall_transition
 clkbuf_16_balance                       rise and fall transitions into 100 fF differ by at most
                                         10 % of the shorter
+clkinv_8_balance                        rise and fall transitions into 1.126 pF differ by at most
+                                        10 % of the shorter
 ======================================  ==========================================================
 
-The largest differences in the ``signoff run`` of the change that added the benches follow. Every row passes at both corners.
+The largest differences in the ``signoff run`` of the ``make test`` run of the change that added inv_8, inv_16 and clkinv_8 follow. Every row passes at both corners. The balance rows gave 6.60 % at tt and 3.41 % at ss for clkbuf_16, and 9.35 % and 8.60 % for clkinv_8.
 
 ==========  ===================  ===================================  ==================
 cell        capacitance          delay or transition                  least margin
 ==========  ===================  ===================================  ==================
 inv_4       0.027 % (ss, rise)   -0.60 % (tt, fall_transition)        3.41 ps
-buf_8       -0.036 % (tt, fall)  -0.58 % (tt, fall_transition)        3.80 ps
-clkbuf_16   -0.051 % (ss, fall)  -0.10 % (tt, fall_transition)        7.65 ps
+inv_8       -0.031 % (tt, fall)  -0.53 % (tt, fall_transition)        3.59 ps
+inv_16      -0.042 % (ss, fall)  -0.41 % (tt, fall_transition)        4.02 ps
+clkinv_8    -0.049 % (ss, fall)  -0.46 % (tt, fall_transition)        4.33 ps
+buf_8       -0.036 % (tt, fall)  -0.45 % (tt, fall_transition)        3.83 ps
+clkbuf_16   -0.050 % (ss, fall)  -0.12 % (tt, rise_transition)        7.15 ps
 ==========  ===================  ===================================  ==================
 
 Tests run each deck on a stand-in cell (a capacitor on A and an output of known edges, with unequal rise and fall in both orders) and the post script on hand-made logs, among them a missing, a garbled and an off-grid figure, each of which must fail.
@@ -295,32 +386,41 @@ initialize_floorplan snaps the core to whole sites and rows, so a requested util
 
 ``signoff run`` checks the routed block (section [routed] of signoff/ixtrak_15t.toml): every row cell as now drawn, DRC in Magic and in the kit's KLayout deck, and LVS of the GDS against the database. ``signoff`` does not check antennas, so ``make block`` runs check_antennas on the routed database (scripts/antennas.py) and stops when it finds a violation that is not listed as antenna:tree128 in signoff/pending. The router reads the antenna areas of the LEF views (section Views).
 
-The figures of the ``make block`` run of the change that added the block follow, with those of signoff routed from the ``make test`` run of the same change.
+The figures of the ``make block`` run of the change that added inv_8, inv_16 and clkinv_8 follow, with those of signoff routed from the ``make test`` run of the same change.
 
 ==============================================  ============================================
 figure                                          value
 ==============================================  ============================================
-logic cells, taps, fillers                      171, 18, 335 (524 instances)
-core, die                                       53.28 by 55.5 um, 72.48 by 77.7 um
-utilisation after placement and at the finish   69.8 %
-detailed-route violations                       0 after the first iteration (the last)
-wire length                                     2759 um (met1 828, met2 1386, met3 543)
+logic cells, taps, fillers                      171, 21, 324 (516 instances)
+core, die                                       42.72 by 66.6 um, 61.92 by 88.8 um
+utilisation after placement and at the finish   69.7 %
+detailed-route violations                       6 after the first iteration, 0 after the third
+                                                (the last)
+wire length                                     2738 um (met1 534, met2 1517, met3 686)
 antenna violations                              0
-signoff routed                                  DRC clean in Magic and KLayout, 406 devices match
+signoff routed                                  DRC clean in Magic and KLayout, 374 devices match
 ==============================================  ============================================
+
+With the block's first cells only (inv_4, buf_8, clkbuf_16 and tie_1), in the change that added the block, the core was 53.28 by 55.5 um, the router left no violation after its first iteration, and 406 devices matched.
 
 Pin access
 ~~~~~~~~~~
 
-The library gives the router at least two access points on distinct met1 tracks for every pin, and scripts/pin_access.py counts them in the block. The router keeps access points for each unique instance (master and orientation), but dbBlock.getAccessPoints() names a point only by its master pin and gives it in the master's frame, and no Python or Tcl call joins a point to its orientation. For each orientation that the block uses, ``make`` therefore writes a copy of the placed block that keeps only the instances in that orientation and runs the router's pin access on it (build/block/pin_access_ORIENT.odb). The count reads these databases. For each instance pin it takes the access points that lie, once placed, on a crossing of a vertical met2 track and a horizontal met1 track (x = 0.24 + 0.48 i and y = 0.185 + 0.37 j on this platform) and counts the distinct met1 tracks among them. Each master pin is judged at its worst orientation, and a pin with fewer than two distinct tracks is a shortfall. The count writes reports/pin_access.txt, prints each shortfall and exits non-zero on a shortfall that is not listed in signoff/pending as pin_access:CELL/PIN. ``make pin-access`` writes the databases again from the placed block (build/block/placed.def) with the LEF of the current build, and ``make pin-access-count`` runs the count. The same tree of the kit's cells (inv_4, buf_8, clkbuf_16 and conb_1 for tie_1) is placed on the sky130hd platform and taken through placement and pin access only, and its count is written to reports/pin_access_hd.txt without failing. On sky130hd the vertical tracks are met2's (0.46 from 0.23), which is the kit's site pitch.
+The library gives the router at least two access points on distinct met1 tracks for every pin, and scripts/pin_access.py counts them in the block. The router keeps access points for each unique instance (master and orientation), but dbBlock.getAccessPoints() names a point only by its master pin and gives it in the master's frame, and no Python or Tcl call joins a point to its orientation. For each orientation that the block uses, ``make`` therefore writes a copy of the placed block that keeps only the instances in that orientation and runs the router's pin access on it (build/block/pin_access_ORIENT.odb). The count reads these databases. For each instance pin it takes the access points that lie, once placed, on a crossing of a vertical met2 track and a horizontal met1 track (x = 0.24 + 0.48 i and y = 0.185 + 0.37 j on this platform) and counts the distinct met1 tracks among them. Each master pin is judged at its worst orientation, and a pin with fewer than two distinct tracks is a shortfall. The count writes reports/pin_access.txt, prints each shortfall and exits non-zero on a shortfall that is not listed in signoff/pending as pin_access:CELL/PIN. ``make pin-access`` writes the databases again from the placed block (build/block/placed.def) with the LEF of the current build, and ``make pin-access-count`` runs the count. The same tree of the kit's cells (the cells of the same names, and conb_1 for tie_1) is placed on the sky130hd platform and taken through placement and pin access only, and its count is written to reports/pin_access_hd.txt without failing. On sky130hd the vertical tracks are met2's (0.46 from 0.23), which is the kit's site pitch.
 
-The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make block`` run of the change that added the block, follow.
+The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make`` run of the change that added inv_8, inv_16 and clkinv_8, follow.
 
 =========  =====  ================  =========
 cell       pin    Ixtrak            kit hd
 =========  =====  ================  =========
 inv_4      A      3                 1
 inv_4      Y      11                6
+inv_8      A      3                 1
+inv_8      Y      11                6
+inv_16     A      3                 1
+inv_16     Y      11                6
+clkinv_8   A      3                 1
+clkinv_8   Y      11                5
 buf_8      A      3                 1
 buf_8      X      11                3
 clkbuf_16  A      3                 2
@@ -329,30 +429,35 @@ tie_1      HI     8                 4 (conb_1)
 tie_1      LO     6                 4 (conb_1)
 =========  =====  ================  =========
 
-No pin of the library falls short. The kit's inv_4 and buf_8 offer their inputs on one met1 track only.
+No pin of the library falls short. Every input of the kit's cells but clkbuf_16's is offered on one met1 track only. The router also places access points on the li1 along the gate contacts of a wide input stage (inv_8, inv_16 and clkinv_8 have 5 to 9 points on A), all on track 6, so they add no track to the count.
 
 A pin moved half a pitch in y (0.185) still spans two tracks, so the count passes it. That case is a test of the count listed as a known miss, and the generator's pin-centring test is what catches such a pin. The fault pin_off_track (tests/faults/pin_off_track.patch) shifts every signal pin of the LEF views 0.24 in x, between two vertical tracks. Its build rebuilds the views and the pin-access databases in the fault copy, and the count must report the shortfalls.
 
 Comparison with the kit
 -----------------------
 
-doc/kit_comparison.rst sets inv_4, buf_8 and clkbuf_16 beside sky130_fd_sc_hd__inv_4, buf_8 and clkbuf_16 at both corners. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
+doc/kit_comparison.rst sets every logic cell beside the kit's cell of the same name (sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_8 and clkbuf_16) at both corners. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
 
-Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (88.5 ps and 70.3 fJ). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that added the study, as ratios of Ixtrak over the kit.
+Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (88.5 ps and 70.3 fJ). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that added inv_8, inv_16 and clkinv_8, as ratios of Ixtrak over the kit.
 
 ==========  ======  ==================  ==================  ==================  ==========================
 cell        area    FO4 delay tt, ss    energy tt, ss       EDP tt, ss          leakage at tt, worst state
 ==========  ======  ==================  ==================  ==================  ==========================
 inv_4       1.28    0.80, 0.75          0.98, 0.98          0.78, 0.74          56 (A = 1)
-buf_8       1.42    0.83, 0.78          1.00, 1.00          0.83, 0.78          46 (A = 0)
-clkbuf_16   1.28    0.87, 0.79          0.94, 0.94          0.82, 0.75          50 (A = 0)
+inv_8       1.18    0.82, 0.77          0.98, 0.99          0.80, 0.75          56 (A = 1)
+inv_16      1.20    0.81, 0.76          1.00, 1.00          0.81, 0.77          56 (A = 1)
+clkinv_8    1.15    0.80, 0.73          1.06, 1.06          0.85, 0.77          56 (A = 1)
+buf_8       1.42    0.83, 0.78          1.00, 1.01          0.83, 0.78          46 (A = 0)
+clkbuf_16   1.28    0.87, 0.79          0.95, 0.95          0.82, 0.75          50 (A = 0)
 ==========  ======  ==================  ==================  ==================  ==========================
 
-The tall cells are 13 to 25 % faster at FO4 for the same output device widths and the same energy, and nearly all of the gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
+clkinv_8's nfet is 1.28 times the kit's, which raises its input capacitance to 1.06 to 1.07 times the kit's and with it the FO4 load and energy (1.06).
 
-The tall template loses in area. At equal drive the cells are 1.28 to 1.42 times the kit's, because every stage takes a contact column per finger plus one and a multi-stage cell spends a whole site on the column between its stages (buf_8 loses most). Input capacitance is within 4 % of the kit's. The template gains in pin access. Every pin of the three cells reaches at least 3 distinct met1 tracks for A and 11 for the output in the proof block, against 1 or 2 for the kit's inputs and 3 to 6 for its outputs.
+The tall cells are 13 to 28 % faster at FO4 for the same output device widths and nearly the same energy, and nearly all of the gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
+
+The tall template loses in area. At equal drive the cells are 1.15 to 1.42 times the kit's, because every stage takes a contact column per finger plus one and a multi-stage cell spends a whole site on the column between its stages (buf_8 loses most). The single-stage cells lose least, and less the more fingers they have (inv_4 1.28, inv_8 1.18, inv_16 1.20). Input capacitance is within 4 % of the kit's, and up to 7 % above it on clkinv_8. The template gains in pin access. Every pin of the six cells reaches at least 3 distinct met1 tracks for A and 11 for the output in the proof block, against 1 or 2 for the kit's inputs and 3 to 6 for its outputs.
 
 Planned parts
 -------------
 
-An input stage of more than two fingers (inv_8, inv_16) must contact its gate strip at several points along the middle band rather than at the input column alone.
+The rest of the core (buf_4, buf_16, clkbuf_8 and fill_2, fill_4 and fill_8) comes next, drawn with neighbouring stages that share their source column, and buf_8 and clkbuf_16 will be redrawn that way. signoff/pending lists every cell, corner and view that is not built yet.

@@ -59,8 +59,11 @@ def run_bench(tmp_path, deck_name, cell, output, inverting, rise_ps, fall_ps, ri
 
 @pytest.mark.parametrize("deck_name, cell, output, inverting", [
     ("inv_4.sp", "ixtrak_15t__inv_4", "Y", True),
+    ("inv_8.sp", "ixtrak_15t__inv_8", "Y", True),
+    ("inv_16.sp", "ixtrak_15t__inv_16", "Y", True),
     ("buf_8.sp", "ixtrak_15t__buf_8", "X", False),
     ("clkbuf_16.sp", "ixtrak_15t__clkbuf_16", "X", False),
+    ("clkinv_8.sp", "ixtrak_15t__clkinv_8", "Y", True),
 ])
 @pytest.mark.parametrize("rise, fall", [((30.0, 100.0), (50.0, 60.0)), ((50.0, 60.0), (30.0, 100.0))])
 def test_cell_bench_edges_and_charge(tmp_path, deck_name, cell, output, inverting, rise, fall):
@@ -77,40 +80,62 @@ def test_cell_bench_edges_and_charge(tmp_path, deck_name, cell, output, invertin
     assert figures["slew_ps"] == pytest.approx(122.4745, rel=1e-5)
 
 
+BALANCED = [
+    ("clkbuf_16.sp", "ixtrak_15t__clkbuf_16", "X", False),
+    ("clkinv_8.sp", "ixtrak_15t__clkinv_8", "Y", True),
+]
+
+
+@pytest.mark.parametrize("deck_name, cell, output, inverting", BALANCED)
 @pytest.mark.parametrize("rise_ps, fall_ps", [(100.0, 100.0 * 5 / 6), (100.0 * 5 / 6, 100.0)])
-def test_balance_over_the_shorter_edge_in_both_orders(tmp_path, rise_ps, fall_ps):
+def test_balance_over_the_shorter_edge_in_both_orders(tmp_path, deck_name, cell, output, inverting, rise_ps,
+                                                      fall_ps):
     # 20 to 80 % of a straight ramp is 0.6 of it: 60 ps against 50 ps is 20 %
-    result, figures = run_bench(tmp_path, "clkbuf_16.sp", "ixtrak_15t__clkbuf_16", "X", False, rise_ps, fall_ps)
+    result, figures = run_bench(tmp_path, deck_name, cell, output, inverting, rise_ps, fall_ps)
     assert result.returncode == 0, result.stderr
     assert figures["balance_rise_ps"] == pytest.approx(0.6 * rise_ps, abs=0.5)
     assert figures["balance_fall_ps"] == pytest.approx(0.6 * fall_ps, abs=0.5)
     assert figures["balance_pct"] == pytest.approx(20.0, abs=1.0)
 
 
-def test_balance_without_a_fall_edge_gives_no_figure(tmp_path):
-    result, figures = run_bench(tmp_path, "clkbuf_16.sp", "ixtrak_15t__clkbuf_16", "X", False, 100.0, 5000.0,
-                                fall_delay_ps=9000.0)
+@pytest.mark.parametrize("deck_name, cell, output, inverting", BALANCED)
+def test_balance_without_its_second_edge_gives_no_figure(tmp_path, deck_name, cell, output, inverting):
+    # the stand-in's second output edge (a fall for a buffer, a rise for an inverter) is made to
+    # end at 22.6 ns, after the transient stops at 21 ns
+    missing = "rise" if inverting else "fall"
+    if inverting:
+        result, figures = run_bench(tmp_path, deck_name, cell, output, inverting, 5000.0, 100.0,
+                                    rise_delay_ps=9000.0)
+    else:
+        result, figures = run_bench(tmp_path, deck_name, cell, output, inverting, 100.0, 5000.0,
+                                    fall_delay_ps=9000.0)
     assert "balance_pct" not in figures
-    assert "balance_fall_ps" not in figures
-    assert re.search(r"balance_fall.*fail|fail.*balance_fall", result.stdout + result.stderr, re.IGNORECASE)
+    assert f"balance_{missing}_ps" not in figures
+    assert re.search(rf"balance_{missing}.*fail|fail.*balance_{missing}", result.stdout + result.stderr,
+                     re.IGNORECASE)
 
 
-def sizing(tmp_path, *arguments, pdk_root=None):
+SIZING = ["clkbuf_16_sizing.sh", "clkinv_8_sizing.sh"]
+
+
+def sizing(tmp_path, script, *arguments, pdk_root=None):
     env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
     if pdk_root is not None:
         env["PDK_ROOT"] = pdk_root
-    return subprocess.run(["sh", str(BENCHES / "clkbuf_16_sizing.sh"), *arguments], capture_output=True, text=True,
+    return subprocess.run(["sh", str(BENCHES / script), *arguments], capture_output=True, text=True,
                           env=env, cwd=tmp_path)
 
 
-def test_sizing_refuses_an_unknown_corner(tmp_path):
-    result = sizing(tmp_path, "nokit", str(tmp_path), pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"))
+@pytest.mark.parametrize("script", SIZING)
+def test_sizing_refuses_an_unknown_corner(tmp_path, script):
+    result = sizing(tmp_path, script, "nokit", str(tmp_path), pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"))
     assert result.returncode == 2
     assert "unknown corner" in result.stderr
 
 
-def test_sizing_needs_the_kit(tmp_path):
-    assert sizing(tmp_path, "tt", str(tmp_path)).returncode != 0
-    missing = sizing(tmp_path, "tt", str(tmp_path), pdk_root=str(tmp_path / "nokit"))
+@pytest.mark.parametrize("script", SIZING)
+def test_sizing_needs_the_kit(tmp_path, script):
+    assert sizing(tmp_path, script, "tt", str(tmp_path)).returncode != 0
+    missing = sizing(tmp_path, script, "tt", str(tmp_path), pdk_root=str(tmp_path / "nokit"))
     assert missing.returncode == 1
     assert "no model library" in missing.stderr

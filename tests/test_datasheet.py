@@ -12,8 +12,8 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 TABLE = ROOT / "cells" / "ixtrak_15t.toml"
 COMMITTED = ROOT / "doc" / "datasheets" / "ixtrak_15t__inv_4.rst"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-CELLS = ("inv_4", "buf_8", "clkbuf_16", "tie_1", "tap_1", "fill_1")
-WITH_DEVICES = ("inv_4", "buf_8", "clkbuf_16", "tie_1")
+CELLS = ("inv_4", "inv_8", "inv_16", "clkinv_8", "buf_8", "clkbuf_16", "tie_1", "tap_1", "fill_1")
+WITH_DEVICES = ("inv_4", "inv_8", "inv_16", "clkinv_8", "buf_8", "clkbuf_16", "tie_1")
 
 # inv_4's cell_fall at the fourth slew of the index and the fourth load (position 3)
 HAND_SLEW = 0.1224745

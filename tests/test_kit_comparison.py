@@ -148,7 +148,7 @@ def test_real_run_is_repeatable(tmp_path):
     written = []
     for attempt in ("first", "second"):
         out = tmp_path / attempt / "kit_comparison.rst"
-        result = run(out, ["inv_4", "buf_8", "clkbuf_16"], CORNERS, REAL)
+        result = run(out, ["inv_4", "inv_8", "inv_16", "clkinv_8", "buf_8", "clkbuf_16"], CORNERS, REAL)
         assert result.returncode == 0, result.stderr
         written.append(out.read_bytes())
     assert written[0] == written[1]
@@ -156,7 +156,7 @@ def test_real_run_is_repeatable(tmp_path):
     text = written[0].decode()
     assert text.startswith("Comparison with the kit\n")
     assert str(ROOT) not in text and "build/lib/ixtrak_15t__ss_100C_1v60.lib" in text
-    for cell in ("inv_4", "buf_8", "clkbuf_16"):
+    for cell in ("inv_4", "inv_8", "inv_16", "clkinv_8", "buf_8", "clkbuf_16"):
         assert f"\n{cell}\n{'-' * len(cell)}\n" in text
 
 
@@ -212,7 +212,7 @@ def test_inv_4_fo4_delay_and_energy_by_hand():
     assert 1e3 * study["energy"] == pytest.approx(energy_fj, rel=0.05)
 
     document = (ROOT / "doc" / "kit_comparison.rst").read_text()
-    section = document[document.index("\ninv_4\n"):document.index("\nbuf_8\n")]
+    section = document[document.index("\ninv_4\n"):document.index("\ninv_8\n")]
     rows = {line.split("  ")[0]: line.split() for line in section.splitlines() if line.startswith("FO4 ")}
     assert float(rows["FO4 delay"][3]) == pytest.approx(delay_ps, rel=0.05)
     assert float(rows["FO4 energy per transition"][5]) == pytest.approx(energy_fj, rel=0.05)

@@ -76,6 +76,51 @@ std::vector<std::string> pin_problems(const Table& table, const geom::RuleSet& r
     return problems;
 }
 
+std::vector<std::string> extension_problems(const geom::RuleSet& rules, const CellView& view)
+{
+    const Coord space = rules.at("li.3");
+    std::vector<std::string> problems;
+    for (const auto& pin : view.pins) {
+        for (const auto& extension : pin.extensions) {
+            const std::string name = where(view.layout.name(), pin.name, extension);
+
+            // against a strip: one whole side of the extension lies on a side of the strip
+            const auto against = [&](const Rect& strip) {
+                const bool below_or_above = extension.y1 == strip.y0 || extension.y0 == strip.y1;
+                const bool beside = extension.x1 == strip.x0 || extension.x0 == strip.x1;
+                return (below_or_above && strip.x0 <= extension.x0 && extension.x1 <= strip.x1) ||
+                       (beside && strip.y0 <= extension.y0 && extension.y1 <= strip.y1);
+            };
+            const auto joins = [&](const Rect& strip) {
+                return extension.x0 <= strip.x1 && strip.x0 <= extension.x1 && extension.y0 <= strip.y1 &&
+                       strip.y0 <= extension.y1;
+            };
+            if (pin.direction == "INPUT") {
+                if (std::none_of(pin.rects.begin(), pin.rects.end(), joins))
+                    problems.push_back(name + ": joins none of the pin's strips");
+            } else if (std::none_of(pin.rects.begin(), pin.rects.end(), against)) {
+                problems.push_back(name + ": lies against no strip of the pin over its whole length");
+            }
+
+            // other nets
+            std::vector<Rect> foreign = view.li_obstructions;
+            for (const auto& other : view.pins) {
+                if (other.name == pin.name || other.lef_layer != "li1")
+                    continue;
+                foreign.insert(foreign.end(), other.rects.begin(), other.rects.end());
+                foreign.insert(foreign.end(), other.extensions.begin(), other.extensions.end());
+            }
+            for (const auto& rect : foreign) {
+                const double gap = distance(extension, rect);
+                if (gap < static_cast<double>(space))
+                    problems.push_back(name + ": " + geom::format_um(static_cast<Coord>(std::floor(gap))) +
+                                       " from li1 " + where("", "of another net", rect).substr(1));
+            }
+        }
+    }
+    return problems;
+}
+
 std::vector<std::string> implant_problems(const Table& table, const geom::RuleSet& rules, const CellView& view)
 {
     const auto& layout = view.layout;

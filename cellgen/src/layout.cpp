@@ -36,12 +36,16 @@ public:
         view_.layout.add(table_.layer(role), Label{text, x, y});
     }
 
-    // every pin rectangle carries its own label, at its centre
+    // every pin rectangle carries its own label, at its centre snapped down to the grid
     void li_pin(const std::string& name, const Rect& pin)
     {
+        const auto middle = [](Coord low, Coord high) {
+            const Coord centre = (low + high) / 2;
+            return centre - ((centre % geom::grid_nm) + geom::grid_nm) % geom::grid_nm;
+        };
         rect("li", pin.x0, pin.y0, pin.x1, pin.y1);
         rect("li_pin", pin.x0, pin.y0, pin.x1, pin.y1);
-        label("li_label", name, (pin.x0 + pin.x1) / 2, (pin.y0 + pin.y1) / 2);
+        label("li_label", name, middle(pin.x0, pin.x1), middle(pin.y0, pin.y1));
     }
 
     // diffusion, gates and s/d contacts of a folded device
@@ -314,9 +318,6 @@ std::vector<Stage> find_stages(const Table& table, const Subckt& schematic)
         stage.first = column;
         column += stage.fingers + 1;
     }
-    if (stages.front().fingers != 2)
-        throw Error::at_line(schematic.path, stages.front().nfet->line,
-                             "an input stage of more than two fingers is not drawn yet");
     return stages;
 }
 
@@ -353,18 +354,25 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
     const std::string& output = stages.back().nfet->drain;
     const Rect input_pin = on_column(t, half, 0, t.input_track_low, t.input_track_high);
     std::vector<Rect> output_pin;
+    std::vector<Rect> output_extensions;
     Coord output_diffusion = 0;
 
-    // gate contacts: the input pin's column, or every source column short of the last drain
+    // gate contacts: every source column short of the last drain, the input pin's column first
     std::vector<std::vector<int>> contacted(stages.size());
-    contacted[0].push_back(0);
-    for (std::size_t k = 1; k < stages.size(); ++k)
+    for (std::size_t k = 0; k < stages.size(); ++k)
         for (int j = 0; j < stages[k].fingers - 1; j += 2)
             contacted[k].push_back(j);
 
-    // li1 of signal nets across the middle band: the input pin, the drain buses, and the
-    // links from each stage's last drain along the next stage's gate contacts
+    // li1 of signal nets across the middle band: the input pin and a wide input stage's gate
+    // strip, the drain buses, and the links from each stage's last drain along the next
+    // stage's gate contacts
     std::vector<Rect> middle{input_pin};
+    std::vector<Rect> input_strip;
+    if (contacted[0].size() > 1) {
+        input_strip.push_back(Rect::make(input_pin.x0, gate_contact.low,
+                                         t.column_x(contacted[0].back()) + half + li_end, gate_contact.high));
+        middle.push_back(input_strip.back());
+    }
     std::vector<std::vector<Rect>> buses(stages.size());
     std::vector<std::optional<Rect>> links(stages.size());
     for (std::size_t k = 0; k < stages.size(); ++k) {
@@ -419,14 +427,15 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
         }
 
         const auto fold = [&](const Device& device, Coord outer_edge, Coord poly_end, std::vector<int> columns,
-                              std::vector<Span> limits) {
+                              std::vector<Span> limits, std::optional<Coord> reach) {
             return fold_device(schematic, device,
                                {fingers, device.width, device.length, t.column_x(stage.first), t.site_width,
-                                outer_edge, poly_end, gate_contact, std::move(columns), std::move(limits), {}},
+                                outer_edge, poly_end, gate_contact, std::move(columns), std::move(limits), {},
+                                reach},
                                rules);
         };
-        const auto nfet = fold(*stage.nfet, t.ndiff_bottom, poly_margin, contacted[k], nlimits);
-        const auto pfet = fold(*stage.pfet, t.pdiff_top, t.height - poly_margin, {}, plimits);
+        const auto nfet = fold(*stage.nfet, t.ndiff_bottom, poly_margin, contacted[k], nlimits, t.gate_contact_reach);
+        const auto pfet = fold(*stage.pfet, t.pdiff_top, t.height - poly_margin, {}, plimits, std::nullopt);
         if (nfet.diffusion.y1 > t.ndiff_top)
             throw Error::at_line(schematic.path, stage.nfet->line, "nfet finger is wider than the n diffusion band");
         if (pfet.diffusion.y0 < t.pdiff_bottom)
@@ -449,11 +458,40 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
             npc_right = width;
         drawing.rect("npc", npc_left, gate_contact.low - npc_enclosure, npc_right, gate_contact.high + npc_enclosure);
 
+        // each bus widens away from the middle band over the whole stage, up to the li1 spacing
+        // from the source li1 that the fingers keep
+        std::vector<Rect> widened;
+        if (!buses[k].empty()) {
+            const Rect& nbus = buses[k][0];
+            const Rect& pbus = buses[k][1];
+            Coord bottom = t.track_y(low) - half;
+            Coord top = t.track_y(high) + half;
+            for (int j = 0; j <= fingers; j += 2) {
+                const Coord x = nfet.columns[j];
+                if (x + half + li_space <= nbus.x0 || x - half - li_space >= nbus.x1)
+                    continue;
+                bottom = std::max(bottom, nfet.contacts[j].back().y1 + li_end + li_space);
+                top = std::min(top, pfet.contacts[j].front().y0 - li_end - li_space);
+            }
+            if (bottom < nbus.y0)
+                widened.push_back(Rect::make(nbus.x0, bottom, nbus.x1, nbus.y0));
+            if (top > pbus.y1)
+                widened.push_back(Rect::make(pbus.x0, pbus.y1, pbus.x1, top));
+        }
+
         // drain wiring: the output pin, or an inner net
         for (const Rect& rect : drains) {
             if (k + 1 == stages.size()) {
                 drawing.li_pin(output, rect);
                 output_pin.push_back(rect);
+            } else {
+                drawing.li_obstruction(rect.x0, rect.y0, rect.x1, rect.y1);
+            }
+        }
+        for (const Rect& rect : widened) {
+            if (k + 1 == stages.size()) {
+                drawing.li_pin(output, rect);
+                output_extensions.push_back(rect);
             } else {
                 drawing.li_obstruction(rect.x0, rect.y0, rect.x1, rect.y1);
             }
@@ -472,12 +510,14 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
 
     // pins
     drawing.li_pin(input, input_pin);
+    for (const Rect& rect : input_strip)
+        drawing.li_pin(input, rect);
 
     auto& view = drawing.view();
     const Stage& first = stages.front();
     const Coord input_gate = first.nfet->width * first.nfet->length + first.pfet->width * first.pfet->length;
-    view.pins.push_back({input, "INPUT", "SIGNAL", "li1", {input_pin}, input_gate, 0});
-    view.pins.push_back({output, "OUTPUT", "SIGNAL", "li1", output_pin, 0, output_diffusion});
+    view.pins.push_back({input, "INPUT", "SIGNAL", "li1", {input_pin}, input_gate, 0, input_strip});
+    view.pins.push_back({output, "OUTPUT", "SIGNAL", "li1", output_pin, 0, output_diffusion, output_extensions});
     view.logic.push_back({output, (stages.size() % 2 ? "~" : "") + input});
     return view;
 }

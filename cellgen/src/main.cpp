@@ -94,6 +94,8 @@ int run(const std::vector<std::string>& arguments)
             throw geom::Error::at_line(schematic.path, schematic.line, "the subcircuit is not named " + name);
         auto view = cellgen::draw_cell(table, rules, schematic, entry.kind);
         auto problems = cellgen::pin_problems(table, rules, view);
+        const auto extensions = cellgen::extension_problems(rules, view);
+        problems.insert(problems.end(), extensions.begin(), extensions.end());
         const auto implants = cellgen::implant_problems(table, rules, view);
         problems.insert(problems.end(), implants.begin(), implants.end());
         if (!problems.empty()) {

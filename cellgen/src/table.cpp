@@ -168,6 +168,7 @@ Table read_table(const std::string& path)
     t.poly_contact_bottom = length("poly_contact_bottom");
     t.gate_length = length("gate_length");
     t.tap_length = length("tap_length");
+    t.gate_contact_reach = length("gate_contact_reach");
     std::tie(t.input_track_low, t.input_track_high) = reader.tracks(shape, "template", "input_tracks");
     std::tie(t.output_track_low, t.output_track_high) = reader.tracks(shape, "template", "output_tracks");
     if (t.height % t.track_pitch != 0 || t.track_offset * 2 != t.track_pitch)

@@ -75,6 +75,8 @@ std::string cell_lef(const Table& table, const Subckt& schematic, const CellView
             << "      LAYER " << pin.lef_layer << " ;\n";
         for (const auto& rect : pin.rects)
             out << rect_line(rect, "        ");
+        for (const auto& rect : pin.extensions)
+            out << rect_line(rect, "        ");
         out << "    END\n"
             << "  END " << pin.name << "\n";
     }

@@ -133,9 +133,116 @@ TEST(Stages, FingerCountAtTheBandLimits)
     EXPECT_NE(logic_error(cell({stage("A", "X", 1200, 1500, 1)})).find("nf=1"), std::string::npos);
 }
 
-TEST(Stages, WideInputStageIsRefused)
+TEST(Stages, WideInputStagesAreContactedAlongTheBand)
 {
-    EXPECT_NE(logic_error(cell({stage("A", "X", 2000, 8000, 4)})).find("input stage"), std::string::npos);
+    for (const auto& [name, fingers] : std::vector<std::pair<std::string, int>>{
+             {"ixtrak_15t__inv_8", 4}, {"ixtrak_15t__clkinv_8", 6}, {"ixtrak_15t__inv_16", 8}}) {
+        SCOPED_TRACE(name);
+        auto view = draw(name);
+        EXPECT_EQ(view.width, (fingers + 1) * 480);
+
+        // the pin in column 0 on tracks 5 to 7, and li1 along the gate contacts to the last
+        // source column before the strap
+        const auto& input = pin_named(view, "A");
+        ASSERT_EQ(input.rects.size(), 1u);
+        EXPECT_EQ(input.rects[0], Rect::make(155, 1950, 325, 2860));
+        ASSERT_EQ(input.extensions.size(), 1u);
+        EXPECT_EQ(input.extensions[0], Rect::make(155, 2310, 240 + (fingers - 2) * 480 + 165, 2480));
+
+        std::vector<Coord> contacts;
+        for (const Rect& licon : view.layout.rects(table().layer("licon")))
+            if (licon.y0 == 2310)
+                contacts.push_back((licon.x0 + licon.x1) / 2);
+        std::sort(contacts.begin(), contacts.end());
+        std::vector<Coord> columns;
+        for (int j = 0; j < fingers - 1; j += 2)
+            columns.push_back(240 + j * 480);
+        EXPECT_EQ(contacts, columns);
+
+        EXPECT_TRUE(pin_problems(table(), kit_rules(), view).empty());
+        EXPECT_TRUE(extension_problems(kit_rules(), view).empty());
+    }
+}
+
+TEST(Stages, GateContactReachAtTheTableLimit)
+{
+    // inv_16's last finger lies 0.56 of poly from the contact two columns before it
+    Table narrow = table();
+    narrow.shape.gate_contact_reach = 560;
+    const auto schematic = read_cdl(table().schematic_path("ixtrak_15t__inv_16"));
+    EXPECT_NO_THROW(draw_cell(narrow, kit_rules(), schematic, "logic"));
+    narrow.shape.gate_contact_reach = 555;
+    try {
+        draw_cell(narrow, kit_rules(), schematic, "logic");
+        ADD_FAILURE() << "a reach of 0.555 was drawn";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("finger 7 lies 0.56 of poly from a gate contact, past 0.555"),
+                  std::string::npos)
+            << error.what();
+    }
+}
+
+TEST(Stages, BusesWidenToTheSourceLi1)
+{
+    // buf_8: source contacts of 1.3 fingers up to 1.31, li1 to 1.39, bus from 1.56; pfet
+    // contacts from 3.38, li1 from 3.30, bus to 3.13. clkbuf_16: 0.72 fingers, li1 to 0.93
+    auto buffer = draw("ixtrak_15t__buf_8");
+    EXPECT_EQ(pin_named(buffer, "X").extensions,
+              (std::vector<Rect>{Rect::make(2075, 1560, 3205, 1950), Rect::make(2075, 2860, 3205, 3130)}));
+    auto clock = draw("ixtrak_15t__clkbuf_16");
+    EXPECT_EQ(pin_named(clock, "X").extensions,
+              (std::vector<Rect>{Rect::make(2075, 1100, 5125, 1950), Rect::make(2075, 2860, 5125, 3130)}));
+
+    const auto schematic = read_cdl(table().schematic_path("ixtrak_15t__buf_8"));
+    EXPECT_NE(cell_lef(table(), schematic, buffer).find("RECT 2.075 1.56 3.205 1.95 ;"), std::string::npos);
+
+    // clkinv_8's fingers of 0.715 keep li1 to 0.925, so its widening's centre is off the grid
+    // and the label is snapped down
+    auto inverter = draw("ixtrak_15t__clkinv_8");
+    const auto& widening = pin_named(inverter, "Y").extensions.at(0);
+    EXPECT_EQ(widening, Rect::make(635, 1095, 2725, 1950));
+    bool snapped = false;
+    for (const auto& label : inverter.layout.labels(table().layer("li_label"))) {
+        EXPECT_EQ(label.x % 5, 0);
+        EXPECT_EQ(label.y % 5, 0);
+        snapped = snapped || (label.x == 1680 && label.y == 1520);
+    }
+    EXPECT_TRUE(snapped);
+}
+
+TEST(ExtensionCheck, WideningJustInsideAndPastTheSpacing)
+{
+    auto view = draw("ixtrak_15t__inv_8");
+    auto& widening = pin_named(view, "Y").extensions.at(0);
+    ASSERT_EQ(widening.y1, 1950);
+    EXPECT_TRUE(extension_problems(kit_rules(), view).empty());
+
+    widening.y0 -= 5;
+    const auto problems = extension_problems(kit_rules(), view);
+    ASSERT_FALSE(problems.empty());
+    EXPECT_NE(problems.front().find("0.165 from li1"), std::string::npos) << problems.front();
+}
+
+TEST(ExtensionCheck, WideningOffItsStripAndDetachedInputStrip)
+{
+    auto view = draw("ixtrak_15t__inv_8");
+    auto& output = pin_named(view, "Y");
+    const Rect bus = Rect::make(635, 1950, 1765, 2120);
+    const auto strip = std::find(output.rects.begin(), output.rects.end(), bus);
+    ASSERT_NE(strip, output.rects.end());
+
+    // the bus's strip stops one column short of the widening
+    *strip = Rect::make(bus.x0, bus.y0, bus.x1 - 480, bus.y1);
+    auto problems = extension_problems(kit_rules(), view);
+    ASSERT_EQ(problems.size(), 1u);
+    EXPECT_NE(problems.front().find("lies against no strip"), std::string::npos);
+    *strip = bus;
+
+    auto& gate = pin_named(view, "A").extensions.at(0);
+    gate.x0 += 480;
+    problems = extension_problems(kit_rules(), view);
+    ASSERT_EQ(problems.size(), 1u);
+    EXPECT_NE(problems.front().find("joins none"), std::string::npos);
 }
 
 TEST(Stages, ChainFaultsAreNamed)

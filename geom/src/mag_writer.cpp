@@ -1,6 +1,7 @@
 #include "ixtrak/geom/mag_writer.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <set>
 #include <sstream>
 
@@ -156,15 +157,46 @@ std::string mag_text(const Cell& cell, const std::vector<MagPort>& ports,
     std::ostringstream labels;
     for (const LabelLayer& entry : label_layers) {
         const auto& pins = cell.rects(entry.pin);
+        const auto& texts = cell.labels(entry.label);
+
+        // a label goes to the shape centred on it (within half a grid step), else to a shape
+        // that holds it and has no label yet, because a bus's centre can lie on a drain
+        // column of the same pin
+        const auto holds = [](const Rect& rect, const Label& label) {
+            return rect.x0 <= label.x && label.x <= rect.x1 && rect.y0 <= label.y && label.y <= rect.y1;
+        };
+        const auto centred = [](const Rect& rect, const Label& label) {
+            return std::abs(2 * label.x - rect.x0 - rect.x1) <= grid_nm &&
+                   std::abs(2 * label.y - rect.y0 - rect.y1) <= grid_nm;
+        };
         std::vector<bool> labelled(pins.size(), false);
-        for (const Label& label : cell.labels(entry.label)) {
-            const auto pin = std::find_if(pins.begin(), pins.end(), [&](const Rect& rect) {
-                return rect.x0 <= label.x && label.x <= rect.x1 && rect.y0 <= label.y && label.y <= rect.y1;
-            });
-            if (pin == pins.end())
+        std::vector<std::size_t> owner(texts.size(), pins.size());
+        for (std::size_t index = 0; index < texts.size(); ++index)
+            for (std::size_t shape = 0; shape < pins.size(); ++shape)
+                if (!labelled[shape] && centred(pins[shape], texts[index])) {
+                    owner[index] = shape;
+                    labelled[shape] = true;
+                    break;
+                }
+        for (std::size_t index = 0; index < texts.size(); ++index) {
+            if (owner[index] != pins.size())
+                continue;
+            for (std::size_t shape = 0; shape < pins.size() && owner[index] == pins.size(); ++shape)
+                if (!labelled[shape] && holds(pins[shape], texts[index]))
+                    owner[index] = shape;
+            for (std::size_t shape = 0; shape < pins.size() && owner[index] == pins.size(); ++shape)
+                if (holds(pins[shape], texts[index]))
+                    owner[index] = shape;
+            if (owner[index] != pins.size())
+                labelled[owner[index]] = true;
+        }
+
+        for (std::size_t index = 0; index < texts.size(); ++index) {
+            const Label& label = texts[index];
+            if (owner[index] == pins.size())
                 throw Error("cell '" + cell.name() + "': label " + label.text + " on " + entry.label
                             + " lies on no " + entry.pin + " shape");
-            labelled[pin - pins.begin()] = true;
+            const auto pin = pins.begin() + static_cast<std::ptrdiff_t>(owner[index]);
             labels << "flabel " << entry.type << " s " << units(*pin) << " 0 FreeSans 160 0 0 0 " << label.text
                    << "\n";
             const auto port = std::find_if(ports.begin(), ports.end(),

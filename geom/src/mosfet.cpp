@@ -142,6 +142,24 @@ FoldedMosfetShapes fold(const FoldedMosfet& device, const RuleSet& rules)
     }
     shapes.strip = Rect::make(strip_left, strip.low, strip_right, strip.high);
 
+    // poly along the strip from the nearest gate contact to each gate
+    if (device.contact_reach) {
+        if (shapes.gate_contacts.empty())
+            throw Error("folded mosfet: no gate contact to measure the reach from");
+        for (int gate = 0; gate < fingers; ++gate) {
+            const Rect& poly = shapes.gates[gate];
+            Coord nearest = -1;
+            for (const Rect& licon : shapes.gate_contacts) {
+                const Coord run = std::max<Coord>({0, poly.x0 - licon.x1, licon.x0 - poly.x1});
+                if (nearest < 0 || run < nearest)
+                    nearest = run;
+            }
+            if (nearest > *device.contact_reach)
+                throw Error("folded mosfet: finger " + std::to_string(gate) + " lies " + format_um(nearest)
+                            + " of poly from a gate contact, past " + format_um(*device.contact_reach));
+        }
+    }
+
     // source and drain contacts
     const Coord low = std::min(device.outer_edge, inner_edge) + end_enclosure;
     const Coord high = std::max(device.outer_edge, inner_edge) - end_enclosure;

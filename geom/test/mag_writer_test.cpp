@@ -106,6 +106,46 @@ TEST(MagWriter, LabelsBecomeNumberedPorts)
               "flabel metal1 s 0 120 200 180 0 FreeSans 160 0 0 0 VGND\nport 1 nsew ground bidirectional\n");
 }
 
+TEST(MagWriter, LabelGoesToTheShapeCentredOnIt)
+{
+    // a bus whose centre lies on a column of the same pin, drawn in both orders
+    const Rect column = Rect::make(100, 20, 270, 700);
+    const Rect bus = Rect::make(-400, 500, 770, 670);
+    for (const bool column_first : {true, false}) {
+        Cell cell = nfet_cell(false);
+        cell.add("li1.drawing", bus);
+        cell.add("li1.pin", column_first ? column : bus);
+        cell.add("li1.pin", column_first ? bus : column);
+        cell.add("li1.label", Label{"S", 185, 585});
+        cell.add("li1.label", Label{"S", 185, 360});
+        const std::string text = mag_text(cell, {{"S", "signal", "output"}});
+        EXPECT_NE(section(text, "labels").find("flabel locali s -80 100 154 134 0 FreeSans 160 0 0 0 S"),
+                  std::string::npos);
+        EXPECT_NE(section(text, "labels").find("flabel locali s 20 4 54 140 0 FreeSans 160 0 0 0 S"),
+                  std::string::npos);
+    }
+}
+
+TEST(MagWriter, LabelHalfAGridStepOffTheCentre)
+{
+    // a widening from 1.095 to 1.95 has its centre at 1.5225, so its label sits at 1.52,
+    // which also lies on a drain column of the same pin
+    const Rect column = Rect::make(100, 20, 270, 2120);
+    const Rect widening = Rect::make(-400, 1095, 770, 1950);
+    for (const bool column_first : {true, false}) {
+        Cell cell = nfet_cell(false);
+        cell.add("li1.drawing", widening);
+        cell.add("li1.drawing", column);
+        cell.add("li1.pin", column_first ? column : widening);
+        cell.add("li1.pin", column_first ? widening : column);
+        cell.add("li1.label", Label{"S", 185, 1520});
+        cell.add("li1.label", Label{"S", 185, 1070});
+        const std::string labels = section(mag_text(cell, {{"S", "signal", "output"}}), "labels");
+        EXPECT_NE(labels.find("flabel locali s -80 219 154 390 0 FreeSans 160 0 0 0 S"), std::string::npos) << labels;
+        EXPECT_NE(labels.find("flabel locali s 20 4 54 424 0 FreeSans 160 0 0 0 S"), std::string::npos) << labels;
+    }
+}
+
 TEST(MagWriter, LabelWithoutPinAndPinWithoutLabelFail)
 {
     Cell stray = nfet_cell(false);

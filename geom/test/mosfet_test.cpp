@@ -148,6 +148,26 @@ TEST(FoldedMosfet, EndcapAtPolyEight)
     EXPECT_NE(fold_error(inverter_nfet(), rules_with({{"poly.8", "0.135"}})).find("(poly.8)"), std::string::npos);
 }
 
+TEST(FoldedMosfet, GateContactReach)
+{
+    // on a 0.55 pitch the second gate's near edge lies 0.825 - L/2 - 0.085 from the contact
+    FoldedMosfet device{2, 2600, 150, 275, 550, 235, 105, {2310, 2480}, {0}, {}, {}, 660};
+    EXPECT_NE(fold_error(device, rules_with({})).find("finger 1 lies 0.665 of poly from a gate contact, past 0.66"),
+              std::string::npos);
+    device.length = 160;
+    EXPECT_NO_THROW(fold(device, rules_with({})));
+
+    // the nearest contact counts: a second one beside the far gate brings it to 0.08
+    device.length = 150;
+    device.contacted_columns = {0, 2};
+    EXPECT_NO_THROW(fold(device, rules_with({})));
+    device.contacted_columns = {2, 0};
+    EXPECT_NO_THROW(fold(device, rules_with({})));
+
+    device.contacted_columns = {};
+    EXPECT_NE(fold_error(device, rules_with({})).find("no gate contact"), std::string::npos);
+}
+
 TEST(FoldedMosfet, AbsentRuleIsNamed)
 {
     EXPECT_NE(fold_error(inverter_nfet(), rules_with({}, "licon.11")).find("licon.11"), std::string::npos);

@@ -18,6 +18,7 @@ struct Pin {
     std::vector<geom::Rect> rects;
     Coord gate_area = 0;  // nm2 of gate that the pin drives
     Coord diff_area = 0;  // nm2 of drain diffusion on the pin
+    std::vector<geom::Rect> extensions = {};  // in the port but off the tracks: widened buses, a wide input's gate strip
 };
 
 struct Assignment {

@@ -29,6 +29,7 @@ struct Template {
     Coord poly_contact_bottom;
     Coord gate_length;
     Coord tap_length;
+    Coord gate_contact_reach;
     int input_track_low;
     int input_track_high;
     int output_track_low;

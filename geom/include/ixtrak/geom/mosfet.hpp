@@ -30,6 +30,7 @@ struct FoldedMosfet {
     std::vector<int> contacted_columns;  // columns where the strip is contacted
     std::vector<Span> contact_limits;    // per column: y range open to S/D contacts (empty: all)
     std::optional<Span> edges;           // x of the stage's ends (unset: half a pitch outside the end columns)
+    std::optional<Coord> contact_reach = std::nullopt;  // most poly from a gate contact to a gate's near edge (unset: unchecked)
 };
 
 struct FoldedMosfetShapes {
