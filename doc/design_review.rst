@@ -161,7 +161,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - medium
      - The plan sized clkbuf_16's output nfet at the kit's 6.72 or more. With pfet_01v8 pull-ups the schematic sweep gives output transitions of 58.3 and 50.4 ps into 100 fF at the typical corner, 15.6 % apart against the 10 % bound. The best width at that corner alone (5.40) reached 10.7 % at the slow corner after extraction.
      - Output nfet 5.76 and first nfet 1.44, from the sweeps at both locked corners (doc/library.rst, section Cells).
-     - signoff spec clkbuf_16_balance on the extracted cell at both corners, and benches/clkbuf_16_sizing.sh.
+     - signoff spec clkbuf_16_balance on the extracted cell at both corners, and benches/clkbuf_16_sizing.sp.
    * - T6
      - low
      - The bus of a six-finger stage (clkinv_8) has its centre on a drain column of the same pin, so the Magic writer gave the bus's label to the column and then found the bus unlabelled. A widening from y = 1.095 (clkinv_8 with an nfet of 4.29) has its centre off the 5 nm grid, so the generator put its label off the grid and the GDS writer refused it.

@@ -22,7 +22,7 @@ fill_1      filler            none                                       0.48   
 
 Every name carries the prefix ``ixtrak_15t__``. The areas are the figures of ``signoff run signoff/ixtrak_15t.toml`` on the committed sources, and the kit's are the SIZE of its sky130_fd_sc_hd LEF. The output stages of inv_4, inv_8, inv_16 and buf_8 have the total device widths of the kit's cells of the same name, and clkinv_8 has the kit clkinv_8's pfet width. The pull-ups are pfet_01v8, where the kit uses pfet_01v8_hvt.
 
-The nfets of clkbuf_16 balance its output edges. ``benches/clkbuf_16_sizing.sh tt`` (and ``ss``) sweeps the output nfet on the schematic in steps of 0.04, with the first nfet at a quarter of it (the ratio of the pfets), and prints the 20 to 80 % transitions of X into 100 fF from a 0.1 ns input ramp. Some rows of the two sweeps of this change follow, with the balance as the difference over the shorter edge.
+The nfets of clkbuf_16 balance its output edges. ``sh benches/sizing.sh clkbuf_16 tt`` (and ``ss``) runs benches/clkbuf_16_sizing.sp, which sweeps the output nfet on the schematic in steps of 0.04, with the first nfet at a quarter of it (the ratio of the pfets), and prints the 20 to 80 % transitions of X into 100 fF from a 0.1 ns input ramp. Some rows of the two sweeps of this change follow, with the balance as the difference over the shorter edge.
 
 ==========  =========  ===================  ===================
 output n    first n    tt rise, fall ps     ss rise, fall ps
@@ -51,7 +51,7 @@ The last two rows are from the ``make test`` run of the change that widened the 
 
 The plan gave the output nfet as the kit's 6.72 or more, which is what the kit's weaker hvt pull-ups need. With pfet_01v8 pull-ups 6.72 gives 15.6 % at the typical corner, so the nfet is narrower than the kit's.
 
-The nfet of clkinv_8 balances its output edges into its largest table load (8 times 141 fF, 1.126 pF) from a 0.1 ns input ramp. ``benches/clkinv_8_sizing.sh tt`` (and ``ss``) sweeps it on the schematic from 3.30 to 7.20 in steps of 0.03, which keep each of the six fingers on the grid, with the pfet at 12.0. Some rows of the two sweeps of this change follow.
+The nfet of clkinv_8 balances its output edges into its largest table load (8 times 141 fF, 1.126 pF) from a 0.1 ns input ramp. ``sh benches/sizing.sh clkinv_8 tt`` (and ``ss``) sweeps it on the schematic from 3.30 to 7.20 in steps of 0.03, which keep each of the six fingers on the grid, with the pfet at 12.0. Some rows of the two sweeps of this change follow.
 
 ==========  ===================  ===================
 nfet        tt rise, fall ps     ss rise, fall ps

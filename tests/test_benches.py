@@ -115,27 +115,34 @@ def test_balance_without_its_second_edge_gives_no_figure(tmp_path, deck_name, ce
                      re.IGNORECASE)
 
 
-SIZING = ["clkbuf_16_sizing.sh", "clkinv_8_sizing.sh"]
+SIZED = ["clkbuf_16", "clkinv_8"]
 
 
-def sizing(tmp_path, script, *arguments, pdk_root=None):
+def sizing(tmp_path, *arguments, pdk_root=None):
     env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
     if pdk_root is not None:
         env["PDK_ROOT"] = pdk_root
-    return subprocess.run(["sh", str(BENCHES / script), *arguments], capture_output=True, text=True,
+    return subprocess.run(["sh", str(BENCHES / "sizing.sh"), *arguments], capture_output=True, text=True,
                           env=env, cwd=tmp_path)
 
 
-@pytest.mark.parametrize("script", SIZING)
-def test_sizing_refuses_an_unknown_corner(tmp_path, script):
-    result = sizing(tmp_path, script, "nokit", str(tmp_path), pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"))
+@pytest.mark.parametrize("cell", SIZED)
+def test_sizing_refuses_an_unknown_corner(tmp_path, cell):
+    result = sizing(tmp_path, cell, "nokit", str(tmp_path), pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"))
     assert result.returncode == 2
     assert "unknown corner" in result.stderr
 
 
-@pytest.mark.parametrize("script", SIZING)
-def test_sizing_needs_the_kit(tmp_path, script):
-    assert sizing(tmp_path, script, "tt", str(tmp_path)).returncode != 0
-    missing = sizing(tmp_path, script, "tt", str(tmp_path), pdk_root=str(tmp_path / "nokit"))
+@pytest.mark.parametrize("cell", SIZED)
+def test_sizing_needs_the_kit(tmp_path, cell):
+    assert sizing(tmp_path, cell, "tt", str(tmp_path)).returncode != 0
+    missing = sizing(tmp_path, cell, "tt", str(tmp_path), pdk_root=str(tmp_path / "nokit"))
     assert missing.returncode == 1
     assert "no model library" in missing.stderr
+
+
+def test_sizing_needs_a_cell_with_a_sweep(tmp_path):
+    assert sizing(tmp_path).returncode == 2
+    result = sizing(tmp_path, "inv_4", "tt", str(tmp_path), pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    assert result.returncode == 2
+    assert "no sweep for inv_4" in result.stderr

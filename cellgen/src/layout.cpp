@@ -480,22 +480,18 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
         }
 
         // drain wiring: the output pin, or an inner net
-        for (const Rect& rect : drains) {
-            if (k + 1 == stages.size()) {
-                drawing.li_pin(output, rect);
-                output_pin.push_back(rect);
-            } else {
-                drawing.li_obstruction(rect.x0, rect.y0, rect.x1, rect.y1);
+        const auto wire = [&](const std::vector<Rect>& rects, std::vector<Rect>& pin) {
+            for (const Rect& rect : rects) {
+                if (k + 1 == stages.size()) {
+                    drawing.li_pin(output, rect);
+                    pin.push_back(rect);
+                } else {
+                    drawing.li_obstruction(rect.x0, rect.y0, rect.x1, rect.y1);
+                }
             }
-        }
-        for (const Rect& rect : widened) {
-            if (k + 1 == stages.size()) {
-                drawing.li_pin(output, rect);
-                output_extensions.push_back(rect);
-            } else {
-                drawing.li_obstruction(rect.x0, rect.y0, rect.x1, rect.y1);
-            }
-        }
+        };
+        wire(drains, output_pin);
+        wire(widened, output_extensions);
         if (const auto& link = links[k])
             drawing.li_obstruction(link->x0, link->y0, link->x1, link->y1);
 
