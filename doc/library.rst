@@ -279,6 +279,8 @@ clkbuf_16   ss_100C_1v60   cell_fall        1.2440     507.78      504.78    -0.
 
 In the change that added the nine slews, the same check run on the seven slews passed as well, with inv_4's cell_fall at tt at 1.075 ns the worst point (-3.63 %, -3.62 ps, 0.726 of the tolerance). The gap shows at the other loads. A probe of that change simulated 20 random points per cell and corner in ngspice (a fixed seed, slews from 0.023 to 1.5 ns and loads from the second to the last of each index, drawn evenly on a log scale), apart from the characteriser. With the seven slews, 6 of the 120 points were past both 5 % and 2 ps, every one a delay of inv_4, and at 0.92 ns and 0.30 pF inv_4's cell_fall read 6.05 % (35.9 ps) low. With the nine slews one point is left, inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.35 % (16.7 ps) low, and the point at 0.92 ns and 0.30 pF reads 4.67 % low. Nearly all of what is left comes from the load direction. Interpolated in load alone between simulations at the two loads of the index either side, the same point is 4.85 % low, because inv_4's loads step by a factor of 3.2. More slews can't mend it, and the check at the middle load does not see it, so it stands on signoff/pending. The buffers stay within 3.6 % at every point of the probe with either index.
 
+A probe of the change that added inv_8, inv_16 and clkinv_8 ran the four inverters at 21 points per cell and corner, 20 drawn with a fixed seed as before and the point of 0.896 ns and 99.5 fF times the drive over 4. At two table points per cell and corner its ngspice figures agreed with the tables within 0.1 % in delay and 0.7 % in transition. It found the same miss on each new inverter at that point: inv_8's cell_fall at tt 5.32 % (17.0 ps) low, inv_16's 5.21 % (17.1 ps) and clkinv_8's cell_rise at ss 5.13 % (23.5 ps), and it gave inv_4's row again to the hundredth. Simulated at that load on the two slews of the index either side, the tables read 3.5 to 4.9 % low, and at that slew on the two loads either side 0.13 to 0.55 %, so the load direction carries the error here too. Each cell stands on signoff/pending.
+
 The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
 
 The medians of the reference check in the ``make test`` run of the change that added inv_8, inv_16 and clkinv_8 follow, each over the delay and slew entries of the six cells at that corner that the check compares.
@@ -455,7 +457,7 @@ clkinv_8's nfet is 1.28 times the kit's, which raises its input capacitance to 1
 
 The tall cells are 13 to 28 % faster at FO4 for the same output device widths and nearly the same energy, and nearly all of the gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
 
-The tall template loses in area. At equal drive the cells are 1.15 to 1.42 times the kit's, because every stage takes a contact column per finger plus one and a multi-stage cell spends a whole site on the column between its stages (buf_8 loses most). The single-stage cells lose least, and less the more fingers they have (inv_4 1.28, inv_8 1.18, inv_16 1.20). Input capacitance is within 4 % of the kit's, and up to 7 % above it on clkinv_8. The template gains in pin access. Every pin of the six cells reaches at least 3 distinct met1 tracks for A and 11 for the output in the proof block, against 1 or 2 for the kit's inputs and 3 to 6 for its outputs.
+The tall template loses in area. At equal drive the cells are 1.15 to 1.42 times the kit's, because every stage takes a contact column per finger plus one and a multi-stage cell spends a whole site on the column between its stages (buf_8 loses most). The inverters of four fingers or more lose least (inv_8 1.18, inv_16 1.20 and clkinv_8 1.15, against inv_4's 1.28), because their one extra column is shared among more fingers. Input capacitance is within 4 % of the kit's, and up to 7 % above it on clkinv_8. The template gains in pin access. Every pin of the six cells reaches at least 3 distinct met1 tracks for A and 11 for the output in the proof block, against 1 or 2 for the kit's inputs and 3 to 6 for its outputs.
 
 Planned parts
 -------------
