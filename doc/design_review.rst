@@ -131,7 +131,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - The plan's CI table gave characterisation 6 minutes. At 0.68 s per point on 2 cores, nine cells with arcs and three reference cells at 63 points, with 24 points per arc for the interpolation check, take about 24 minutes, and the table's sum reaches 61 to 63 minutes against the 45.
      - The interpolation check simulates the middle load only (eight points per arc) and the library's cells only, and the CI time is measured on 2 cores with each change rather than planned.
-     - The characterisation step of .ci/run on 2 cores (taskset -c 0,1) in each clean-clone run. With the nine slews and the check on the three central cells it took 443 s, and the whole run 1126 s, in the run of the change that added them, against 300 s and 729 s in that of the change before. The block step, which that change did not touch, took 131 s against 98 s, so the host ran about a third slower.
+     - The characterisation step of .ci/run on 2 cores (taskset -c 0,1) in each clean-clone run. With the nine slews and the check on the three central cells it took 443 s, and the whole run 1126 s, in the run of the change that added them, against 300 s and 729 s in that of the change before. The block step, which that change did not touch, took 131 s against 98 s, so the host ran about a third slower. With inv_8, inv_16 and clkinv_8 and the kit's three cells of the same names added, the characterisation took 376 s and the whole run 780 s on 2 cores in the run of the change that added them, with the block step at 80 s on a faster host.
    * - V5
      - low
      - The datasheet heading named the kit cell of the same name, but the kit has no tie_1 or tap_1 and gives no area of its fill and tap cells in Liberty. reports/interpolation.txt was to be rebuilt but stood in no [[rebuilt]] pair.
