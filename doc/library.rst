@@ -51,7 +51,7 @@ The last two rows are from the ``make test`` run of the change that widened the 
 
 The plan gave the output nfet as the kit's 6.72 or more, which is what the kit's weaker hvt pull-ups need. With pfet_01v8 pull-ups 6.72 gives 15.6 % at the typical corner, so the nfet is narrower than the kit's.
 
-The nfet of clkinv_8 balances its output edges into its largest table load (8 times 141 fF, 1.126 pF) from a 0.1 ns input ramp. ``sh benches/sizing.sh clkinv_8 tt`` (and ``ss``) sweeps it on the schematic from 3.30 to 7.20 in steps of 0.03, which keep each of the six fingers on the grid, with the pfet at 12.0. Some rows of the two sweeps of this change follow.
+The nfet of clkinv_8 balances its output edges into its largest table load (8 times 141 fF, 1.126 pF) from a 0.1 ns input ramp. ``sh benches/sizing.sh clkinv_8 tt`` (and ``ss``) sweeps it on the schematic from 3.30 to 7.20 in steps of 0.03, which keep each of the six fingers on the grid, with the pfet at 12.0. Some rows of the two sweeps of the change that added clkinv_8 follow.
 
 ==========  ===================  ===================
 nfet        tt rise, fall ps     ss rise, fall ps
