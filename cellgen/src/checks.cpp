@@ -81,6 +81,15 @@ std::vector<std::string> extension_problems(const geom::RuleSet& rules, const Ce
     const Coord space = rules.at("li.3");
     std::vector<std::string> problems;
     for (const auto& pin : view.pins) {
+        // li1 of the other nets
+        std::vector<Rect> foreign = view.li_obstructions;
+        for (const auto& other : view.pins) {
+            if (other.name == pin.name || other.lef_layer != "li1")
+                continue;
+            foreign.insert(foreign.end(), other.rects.begin(), other.rects.end());
+            foreign.insert(foreign.end(), other.extensions.begin(), other.extensions.end());
+        }
+
         for (const auto& extension : pin.extensions) {
             const std::string name = where(view.layout.name(), pin.name, extension);
 
@@ -102,14 +111,6 @@ std::vector<std::string> extension_problems(const geom::RuleSet& rules, const Ce
                 problems.push_back(name + ": lies against no strip of the pin over its whole length");
             }
 
-            // other nets
-            std::vector<Rect> foreign = view.li_obstructions;
-            for (const auto& other : view.pins) {
-                if (other.name == pin.name || other.lef_layer != "li1")
-                    continue;
-                foreign.insert(foreign.end(), other.rects.begin(), other.rects.end());
-                foreign.insert(foreign.end(), other.extensions.begin(), other.extensions.end());
-            }
             for (const auto& rect : foreign) {
                 const double gap = distance(extension, rect);
                 if (gap < static_cast<double>(space))
