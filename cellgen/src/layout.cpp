@@ -223,7 +223,8 @@ struct Stage {
     const Device* nfet;
     const Device* pfet;
     int fingers;
-    int first;  // first contact column of the cell
+    int first;            // first contact column of the cell
+    bool shared = false;  // the first column is the previous stage's last
 
     int last() const { return first + fingers; }
     int last_drain() const { return first + fingers - 1; }
@@ -307,16 +308,18 @@ std::vector<Stage> find_stages(const Table& table, const Subckt& schematic)
     if (stages.size() != groups.size())
         throw Error::at_line(schematic.path, schematic.line, "a stage lies off the chain from input to output");
 
-    int column = 0;
-    for (auto& stage : stages) {
+    // a later stage of two fingers keeps a column of its own, because its gate contact could
+    // lie neither beside a shared column nor beyond its one drain strap
+    for (std::size_t k = 0; k < stages.size(); ++k) {
+        Stage& stage = stages[k];
         stage.fingers = fold_count(table, stage);
         for (const Device* device : {stage.nfet, stage.pfet})
             if (device->fingers != stage.fingers)
                 throw Error::at_line(schematic.path, device->line,
                                      "nf=" + std::to_string(device->fingers) + ", where the stage folds to " +
                                          std::to_string(stage.fingers) + " fingers");
-        stage.first = column;
-        column += stage.fingers + 1;
+        stage.shared = k > 0 && stage.fingers >= 4;
+        stage.first = k == 0 ? 0 : stages[k - 1].last() + (stage.shared ? 0 : 1);
     }
     return stages;
 }
@@ -357,10 +360,11 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
     std::vector<Rect> output_extensions;
     Coord output_diffusion = 0;
 
-    // gate contacts: every source column short of the last drain, the input pin's column first
+    // gate contacts: every source column short of the last drain, the input pin's column first;
+    // a shared column lies too near the previous stage's last gate for one
     std::vector<std::vector<int>> contacted(stages.size());
     for (std::size_t k = 0; k < stages.size(); ++k)
-        for (int j = 0; j < stages[k].fingers - 1; j += 2)
+        for (int j = stages[k].shared ? 2 : 0; j < stages[k].fingers - 1; j += 2)
             contacted[k].push_back(j);
 
     // li1 of signal nets across the middle band: the input pin and a wide input stage's gate
@@ -388,21 +392,30 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
         }
     }
 
+    // the contacts of a shared column lie within the narrower of its two diffusions
+    const Coord end_enclosure = rules.at("licon.5c");
+    const auto finger = [](const Device* device, int fingers) { return device->width / fingers; };
+    std::vector<Coord> shared_ntop(stages.size() + 1, t.height);
+    std::vector<Coord> shared_pbottom(stages.size() + 1, 0);
+    for (std::size_t k = 1; k < stages.size(); ++k) {
+        if (!stages[k].shared)
+            continue;
+        const Stage& before = stages[k - 1];
+        const Stage& after = stages[k];
+        shared_ntop[k] = t.ndiff_bottom +
+                         std::min(finger(before.nfet, before.fingers), finger(after.nfet, after.fingers)) -
+                         end_enclosure;
+        shared_pbottom[k] = t.pdiff_top -
+                            std::min(finger(before.pfet, before.fingers), finger(after.pfet, after.fingers)) +
+                            end_enclosure;
+    }
+
+    std::vector<geom::FoldedMosfetShapes> nfets;
+    std::vector<geom::FoldedMosfetShapes> pfets;
     for (std::size_t k = 0; k < stages.size(); ++k) {
         const Stage& stage = stages[k];
         const int fingers = stage.fingers;
-
-        // drains: every column reaches the buses, the last one runs the full height
-        std::vector<Rect> drains;
-        for (int j = 1; j < fingers; j += 2) {
-            if (j == fingers - 1) {
-                drains.insert(drains.begin(), on_column(t, half, stage.first + j, low, high));
-            } else {
-                drains.push_back(on_column(t, half, stage.first + j, low, bus_low));
-                drains.push_back(on_column(t, half, stage.first + j, bus_high, high));
-            }
-        }
-        drains.insert(drains.end(), buses[k].begin(), buses[k].end());
+        const bool shares_last = k + 1 < stages.size() && stages[k + 1].shared;
 
         // s/d contacts stay inside their drain's li1, and source li1 stays clear of the middle band's nets
         std::vector<Span> nlimits(fingers + 1, Span{0, t.height});
@@ -426,27 +439,96 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
             }
         }
 
+        if (stage.shared) {
+            nlimits.front().high = std::min(nlimits.front().high, shared_ntop[k]);
+            plimits.front().low = std::max(plimits.front().low, shared_pbottom[k]);
+        }
+        if (shares_last) {
+            nlimits.back().high = std::min(nlimits.back().high, shared_ntop[k + 1]);
+            plimits.back().low = std::max(plimits.back().low, shared_pbottom[k + 1]);
+        }
+
+        // a shared column keeps its place, where an end column moves inward
+        const Coord first_x = t.column_x(stage.first);
+        const Coord last_x = t.column_x(stage.last());
+        const Span edges{first_x - (stage.shared ? t.site_width : t.site_width / 2),
+                         last_x + (shares_last ? t.site_width : t.site_width / 2)};
         const auto fold = [&](const Device& device, Coord outer_edge, Coord poly_end, std::vector<int> columns,
                               std::vector<Span> limits, std::optional<Coord> reach) {
             return fold_device(schematic, device,
-                               {fingers, device.width, device.length, t.column_x(stage.first), t.site_width,
-                                outer_edge, poly_end, gate_contact, std::move(columns), std::move(limits), {},
-                                reach},
+                               {fingers, device.width, device.length, first_x, t.site_width, outer_edge, poly_end,
+                                gate_contact, std::move(columns), std::move(limits), edges, reach},
                                rules);
         };
-        const auto nfet = fold(*stage.nfet, t.ndiff_bottom, poly_margin, contacted[k], nlimits, t.gate_contact_reach);
-        const auto pfet = fold(*stage.pfet, t.pdiff_top, t.height - poly_margin, {}, plimits, std::nullopt);
-        if (nfet.diffusion.y1 > t.ndiff_top)
+        nfets.push_back(fold(*stage.nfet, t.ndiff_bottom, poly_margin, contacted[k], nlimits, t.gate_contact_reach));
+        pfets.push_back(fold(*stage.pfet, t.pdiff_top, t.height - poly_margin, {}, plimits, std::nullopt));
+        if (nfets.back().diffusion.y1 > t.ndiff_top)
             throw Error::at_line(schematic.path, stage.nfet->line, "nfet finger is wider than the n diffusion band");
-        if (pfet.diffusion.y0 < t.pdiff_bottom)
+        if (pfets.back().diffusion.y0 < t.pdiff_bottom)
             throw Error::at_line(schematic.path, stage.pfet->line, "pfet finger is wider than the p diffusion band");
+    }
+
+    // where a shared column joins diffusions of two widths, the wider one stops poly.7 past its
+    // own gate, and that step must keep poly.4 from the narrower stage's poly
+    const Coord past_gate = rules.at("poly.7");
+    const Coord poly_space = rules.at("poly.4");
+    for (std::size_t k = 1; k < stages.size(); ++k) {
+        if (!stages[k].shared)
+            continue;
+        for (auto* shapes : {&nfets, &pfets}) {
+            auto& before = (*shapes)[k - 1];
+            auto& after = (*shapes)[k];
+            const Coord before_width = before.diffusion.height();
+            const Coord after_width = after.diffusion.height();
+            if (before_width == after_width)
+                continue;
+            Coord room = 0;
+            if (after_width > before_width) {
+                after.diffusion.x0 = after.gates.front().x0 - past_gate;
+                room = after.diffusion.x0 - before.gates.back().x1;
+            } else {
+                before.diffusion.x1 = before.gates.back().x1 + past_gate;
+                room = after.gates.front().x0 - before.diffusion.x1;
+            }
+            if (room < poly_space) {
+                const Device* device = shapes == &nfets ? stages[k].nfet : stages[k].pfet;
+                throw Error::at_line(schematic.path, device->line,
+                                     "the step of the diffusion shared with the stage before lies " +
+                                         geom::format_um(room) + " from the narrower stage's poly, below " +
+                                         geom::format_um(poly_space) + " (poly.4), when " +
+                                         geom::format_um(past_gate) + " past the wider stage's gate (poly.7)");
+            }
+        }
+    }
+
+    for (std::size_t k = 0; k < stages.size(); ++k) {
+        const Stage& stage = stages[k];
+        const int fingers = stage.fingers;
+        const auto& nfet = nfets[k];
+        const auto& pfet = pfets[k];
+
+        // drains: every column reaches the buses, the last one runs the full height
+        std::vector<Rect> drains;
+        for (int j = 1; j < fingers; j += 2) {
+            if (j == fingers - 1) {
+                drains.insert(drains.begin(), on_column(t, half, stage.first + j, low, high));
+            } else {
+                drains.push_back(on_column(t, half, stage.first + j, low, bus_low));
+                drains.push_back(on_column(t, half, stage.first + j, bus_high, high));
+            }
+        }
+        drains.insert(drains.end(), buses[k].begin(), buses[k].end());
+
         if (k + 1 == stages.size())
             for (int j = 1; j < fingers; j += 2)
                 output_diffusion += drain_area(nfet, j) + drain_area(pfet, j);
 
-        // devices, with the strip drawn once for both
-        drawing.device(nfet);
-        drawing.device(pfet);
+        // devices, with the strip drawn once for both and a shared column's contacts once
+        for (auto device : {nfet, pfet}) {
+            if (stage.shared)
+                device.contacts.front().clear();
+            drawing.device(device);
+        }
         drawing.gate_strip(nfet);
 
         // one npc band along the stage's contacts, reaching a side edge that it comes near
@@ -497,7 +579,7 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
 
         // source straps to the rails
         const Coord top = t.track_y(t.track_count() - 1);
-        for (int j = 0; j <= fingers; j += 2) {
+        for (int j = stage.shared ? 2 : 0; j <= fingers; j += 2) {
             const Coord x = nfet.columns[j];
             drawing.strap(x, nfet.contacts[j].back().y1 + li_end, li_margin, t.track_y(0), half, mcon_half);
             drawing.strap(x, pfet.contacts[j].front().y0 - li_end, t.height - li_margin, top, half, mcon_half);
@@ -656,7 +738,8 @@ CellView draw_tie(const Table& table, const RuleSet& rules, const Subckt& schema
 
 CellView draw_fill(const Table& table, const RuleSet& rules, const Subckt& schematic)
 {
-    Drawing drawing = start_cell(table, rules, schematic.name, table.shape.site_width);
+    const int sites = table.cell(schematic.name).sites;
+    Drawing drawing = start_cell(table, rules, schematic.name, sites * table.shape.site_width);
     drawing.view().lef_class = "CORE SPACER";
     return drawing.view();
 }

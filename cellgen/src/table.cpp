@@ -244,7 +244,20 @@ Table read_table(const std::string& path)
         for (const auto& other : table.cells)
             if (other.name == name)
                 throw Error::at_line(path, entry->source().begin.line, "cell " + name + " is listed twice");
-        table.cells.push_back({name, kind, entry->source().begin.line});
+        int sites = 0;
+        if (const auto* value = entry->get("sites")) {
+            const auto* count = value->as_integer();
+            if (kind != "fill")
+                throw Error::at_line(path, value->source().begin.line,
+                                     "cell " + name + ": only a fill cell is given its sites");
+            if (!count || count->get() < 1)
+                throw Error::at_line(path, value->source().begin.line,
+                                     "cell " + name + ": sites must be a whole number of at least 1");
+            sites = static_cast<int>(count->get());
+        } else if (kind == "fill") {
+            throw Error::at_line(path, entry->source().begin.line, "fill cell " + name + " needs sites");
+        }
+        table.cells.push_back({name, kind, entry->source().begin.line, sites});
     }
     return table;
 }

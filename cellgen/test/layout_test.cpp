@@ -224,6 +224,32 @@ TEST(Table, RuleAbsentFromTheKitFileFails)
     EXPECT_NE(table_error(alias, R"("m1.4" = "klayout_drc")").find("no value"), std::string::npos);
 }
 
+TEST(Fill, WidthInSites)
+{
+    const auto table = read_table(table_path);
+    for (const auto& [name, sites] : std::vector<std::pair<std::string, int>>{
+             {"ixtrak_15t__fill_1", 1}, {"ixtrak_15t__fill_2", 2}, {"ixtrak_15t__fill_4", 4}, {"ixtrak_15t__fill_8", 8}}) {
+        const auto view = draw(table, name);
+        EXPECT_EQ(view.width, sites * 480) << name;
+        EXPECT_EQ(view.lef_class, "CORE SPACER");
+    }
+}
+
+TEST(Table, FillSitesAreChecked)
+{
+    const std::string fill = "kit = \"sky130_fd_sc_hd__fill_2\"\nsites = 2";
+    EXPECT_EQ(table_error(fill, "kit = \"sky130_fd_sc_hd__fill_2\"\nsites = 1"), "no error");
+    EXPECT_NE(table_error(fill, "kit = \"sky130_fd_sc_hd__fill_2\"\nsites = 0").find("at least 1"),
+              std::string::npos);
+    EXPECT_NE(table_error(fill, "kit = \"sky130_fd_sc_hd__fill_2\"\nsites = \"two\"").find("whole number"),
+              std::string::npos);
+    EXPECT_NE(table_error(fill, "kit = \"sky130_fd_sc_hd__fill_2\"").find("fill cell ixtrak_15t__fill_2 needs sites"),
+              std::string::npos);
+    EXPECT_NE(table_error("kit = \"sky130_fd_sc_hd__inv_4\"", "kit = \"sky130_fd_sc_hd__inv_4\"\nsites = 3")
+                  .find("only a fill cell"),
+              std::string::npos);
+}
+
 TEST(Table, MissingKeyFails)
 {
     const auto folder = std::filesystem::temp_directory_path() / "ixtrak_table_missing";

@@ -67,21 +67,21 @@ bool holds(const std::vector<Rect>& rects, const Rect& rect)
 TEST(Stages, BufferColumnsAndOutputPin)
 {
     auto view = draw("ixtrak_15t__buf_8");
-    EXPECT_EQ(view.width, 3840);
+    EXPECT_EQ(view.width, 7 * 480);
     ASSERT_EQ(view.logic.size(), 1u);
     EXPECT_EQ(view.logic[0].expression, "A");
 
     // the last drain column runs the full height; the other drain reaches both buses
     const auto& output = pin_named(view, "X").rects;
     ASSERT_EQ(output.size(), 5u);
-    EXPECT_EQ(output[0], Rect::make(3035, 470, 3205, 5080));
-    EXPECT_TRUE(holds(output, Rect::make(2075, 470, 2245, 2120)));
-    EXPECT_TRUE(holds(output, Rect::make(2075, 2690, 2245, 5080)));
-    EXPECT_TRUE(holds(output, Rect::make(2075, 1950, 3205, 2120)));
-    EXPECT_TRUE(holds(output, Rect::make(2075, 2690, 3205, 2860)));
+    EXPECT_EQ(output[0], Rect::make(2555, 470, 2725, 5080));
+    EXPECT_TRUE(holds(output, Rect::make(1595, 470, 1765, 2120)));
+    EXPECT_TRUE(holds(output, Rect::make(1595, 2690, 1765, 5080)));
+    EXPECT_TRUE(holds(output, Rect::make(1595, 1950, 2725, 2120)));
+    EXPECT_TRUE(holds(output, Rect::make(1595, 2690, 2725, 2860)));
 
     // the link from the first stage's drain to the last gate contact before the strap
-    EXPECT_TRUE(holds(view.li_obstructions, Rect::make(635, 2310, 2805, 2480)));
+    EXPECT_TRUE(holds(view.li_obstructions, Rect::make(635, 2310, 2325, 2480)));
     EXPECT_TRUE(pin_problems(table(), kit_rules(), view).empty());
 }
 
@@ -107,8 +107,134 @@ TEST(Stages, AntennaAreasByHand)
 TEST(Stages, ClockBufferWidth)
 {
     auto view = draw("ixtrak_15t__clkbuf_16");
-    EXPECT_EQ(view.width, 12 * 480);
+    EXPECT_EQ(view.width, 11 * 480);
     EXPECT_EQ(pin_named(view, "X").rects.size(), 2u + 3u * 2u + 1u);
+}
+
+// diffusion rectangles that reach into column x, left to right
+std::vector<Rect> diffusions_at(const CellView& view, Coord x, bool n)
+{
+    std::vector<Rect> found;
+    for (const Rect& rect : view.layout.rects(table().layer("diff")))
+        if (rect.x0 <= x && rect.x1 >= x && (rect.y0 < 2590) == n)
+            found.push_back(rect);
+    std::sort(found.begin(), found.end(), [](const Rect& a, const Rect& b) { return a.x0 < b.x0; });
+    return found;
+}
+
+std::vector<Rect> contacts_at(const CellView& view, Coord x)
+{
+    std::vector<Rect> found;
+    for (const Rect& licon : view.layout.rects(table().layer("licon")))
+        if (licon.x0 + licon.x1 == 2 * x && licon.y0 != 2310)
+            found.push_back(licon);
+    return found;
+}
+
+TEST(SharedColumn, WiderStageAfter)
+{
+    // buf_8: the output stage's 1.3 nfet and 2.0 pfet fingers share column 2 (x = 1.2) with the
+    // first stage's 0.975 and 1.5; each wider diffusion steps 0.25 before its first gate
+    // (x = 1.365) and so 0.08 after the first stage's last gate (x = 1.035)
+    auto view = draw("ixtrak_15t__buf_8");
+    for (const bool n : {true, false}) {
+        SCOPED_TRACE(n ? "nfet" : "pfet");
+        const auto diffusions = diffusions_at(view, 1200, n);
+        ASSERT_EQ(diffusions.size(), 2u);
+        EXPECT_EQ(diffusions[0].x1, 1325);
+        EXPECT_EQ(diffusions[1].x0, 1115);
+        EXPECT_EQ(diffusions[0].height(), n ? 975 : 1500);
+        EXPECT_EQ(diffusions[1].height(), n ? 1300 : 2000);
+    }
+
+    // contacts drawn once, each within the narrower diffusion by licon.5c
+    const auto contacts = contacts_at(view, 1200);
+    ASSERT_FALSE(contacts.empty());
+    for (const Rect& licon : contacts)
+        EXPECT_TRUE(licon.y1 <= 235 + 975 - 60 || licon.y0 >= 5315 - 1500 + 60) << licon.y0;
+    for (std::size_t i = 0; i < contacts.size(); ++i)
+        for (std::size_t j = i + 1; j < contacts.size(); ++j)
+            EXPECT_NE(contacts[i], contacts[j]);
+}
+
+TEST(SharedColumn, WiderStageBefore)
+{
+    // first stage 1.8 and 2.5 fingers, output stage 1.0 and 1.3: the steps lie after x = 1.2
+    const auto view = draw_cell(table(), kit_rules(),
+                                cell({stage("A", "N1", 3600, 5000, 2), stage("N1", "X", 4000, 5200, 4)}), "logic");
+    EXPECT_EQ(view.width, 7 * 480);
+    for (const bool n : {true, false}) {
+        SCOPED_TRACE(n ? "nfet" : "pfet");
+        const auto diffusions = diffusions_at(view, 1200, n);
+        ASSERT_EQ(diffusions.size(), 2u);
+        EXPECT_EQ(diffusions[0].x1, 1285);
+        EXPECT_EQ(diffusions[1].x0, 1075);
+        EXPECT_GT(diffusions[0].height(), diffusions[1].height());
+    }
+    for (const Rect& licon : contacts_at(view, 1200))
+        EXPECT_TRUE(licon.y1 <= 235 + 1000 - 60 || licon.y0 >= 5315 - 1300 + 60) << licon.y0;
+    EXPECT_TRUE(pin_problems(table(), kit_rules(), view).empty());
+}
+
+TEST(SharedColumn, EqualWidthsMergeIntoOneRectangle)
+{
+    // clkbuf_16's stages both have 0.72 nfet and 2.0 pfet fingers
+    auto view = draw("ixtrak_15t__clkbuf_16");
+    for (const bool n : {true, false}) {
+        const auto diffusions = diffusions_at(view, 1200, n);
+        ASSERT_EQ(diffusions.size(), 2u);
+        EXPECT_EQ(diffusions[0].x1, 1325);
+        EXPECT_EQ(diffusions[1].x0, 1075);
+        EXPECT_EQ(diffusions[0].y0, diffusions[1].y0);
+        EXPECT_EQ(diffusions[0].y1, diffusions[1].y1);
+    }
+
+    // the shared column has no gate contact; the output stage's contacts start two columns on
+    std::vector<Coord> gate_contacts;
+    for (const Rect& licon : view.layout.rects(table().layer("licon")))
+        if (licon.y0 == 2310)
+            gate_contacts.push_back((licon.x0 + licon.x1) / 2);
+    std::sort(gate_contacts.begin(), gate_contacts.end());
+    EXPECT_EQ(gate_contacts, (std::vector<Coord>{240, 2160, 3120, 4080}));
+}
+
+TEST(SharedColumn, StepTooNearTheNarrowerPolyIsRefused)
+{
+    // at L = 0.16 a step 0.25 before the wider gate lies 0.07 from the narrower poly
+    Table longer = table();
+    longer.shape.gate_length = 160;
+    auto unequal = cell({stage("A", "N1", 1950, 3000, 2), stage("N1", "X", 5200, 8000, 4)});
+    for (auto& device : unequal.devices)
+        device.length = 160;
+    try {
+        draw_cell(longer, kit_rules(), unequal, "logic");
+        ADD_FAILURE() << "a step 0.07 from the poly was drawn";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("lies 0.07 from the narrower stage's poly, below 0.075 (poly.4)"),
+                  std::string::npos)
+            << error.what();
+    }
+
+    // with equal widths there is no step to refuse
+    auto equal = cell({stage("A", "N1", 2600, 4000, 2), stage("N1", "X", 5200, 8000, 4)});
+    for (auto& device : equal.devices)
+        device.length = 160;
+    EXPECT_NO_THROW(draw_cell(longer, kit_rules(), equal, "logic"));
+}
+
+TEST(SharedColumn, TwoFingerLaterStageKeepsItsColumn)
+{
+    // buf_4 and a chain of two-finger stages take a column between stages; a four-finger
+    // stage after them shares
+    EXPECT_EQ(draw("ixtrak_15t__buf_4").width, 6 * 480);
+    const auto chain = draw_cell(
+        table(), kit_rules(),
+        cell({stage("A", "N1", 1200, 1500, 2), stage("N1", "N2", 1200, 1500, 2), stage("N2", "X", 5200, 8000, 4)}),
+        "logic");
+    EXPECT_EQ(chain.width, (3 + 3 + 4) * 480);
+    EXPECT_TRUE(diffusions_at(chain, 240 + 3 * 480, true).size() == 1u);
+    EXPECT_TRUE(diffusions_at(chain, 240 + 2 * 480, true).size() == 1u);
+    EXPECT_TRUE(diffusions_at(chain, 240 + 5 * 480, true).size() == 2u);
 }
 
 TEST(Stages, InverterChainAlternatesSense)
@@ -188,13 +314,13 @@ TEST(Stages, BusesWidenToTheSourceLi1)
     // contacts from 3.38, li1 from 3.30, bus to 3.13. clkbuf_16: 0.72 fingers, li1 to 0.93
     auto buffer = draw("ixtrak_15t__buf_8");
     EXPECT_EQ(pin_named(buffer, "X").extensions,
-              (std::vector<Rect>{Rect::make(2075, 1560, 3205, 1950), Rect::make(2075, 2860, 3205, 3130)}));
+              (std::vector<Rect>{Rect::make(1595, 1560, 2725, 1950), Rect::make(1595, 2860, 2725, 3130)}));
     auto clock = draw("ixtrak_15t__clkbuf_16");
     EXPECT_EQ(pin_named(clock, "X").extensions,
-              (std::vector<Rect>{Rect::make(2075, 1100, 5125, 1950), Rect::make(2075, 2860, 5125, 3130)}));
+              (std::vector<Rect>{Rect::make(1595, 1100, 4645, 1950), Rect::make(1595, 2860, 4645, 3130)}));
 
     const auto schematic = read_cdl(table().schematic_path("ixtrak_15t__buf_8"));
-    EXPECT_NE(cell_lef(table(), schematic, buffer).find("RECT 2.075 1.56 3.205 1.95 ;"), std::string::npos);
+    EXPECT_NE(cell_lef(table(), schematic, buffer).find("RECT 1.595 1.56 2.725 1.95 ;"), std::string::npos);
 
     // clkinv_8's fingers of 0.715 keep li1 to 0.925, so its widening's centre is off the grid
     // and the label is snapped down
@@ -306,7 +432,7 @@ TEST(PinCheck, HorizontalRectangleOnAndOffTrack)
 {
     auto view = draw("ixtrak_15t__buf_8");
     auto& rects = pin_named(view, "X").rects;
-    const auto bus = std::find(rects.begin(), rects.end(), Rect::make(2075, 1950, 3205, 2120));
+    const auto bus = std::find(rects.begin(), rects.end(), Rect::make(1595, 1950, 2725, 2120));
     ASSERT_NE(bus, rects.end());
     const Rect original = *bus;
 
