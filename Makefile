@@ -121,9 +121,9 @@ pin-access-count:
 	$(openroad_python) scripts/pin_access.py count --pending signoff/pending \
 	    --report $(build)/reports/pin_access.txt $(block_build)/pin_access_*.odb
 
-# the central cells beside the kit's, both from the characteriser on extracted netlists;
+# the logic cells beside the kit's, both from the characteriser on extracted netlists;
 # doc/kit_comparison.rst is the committed copy
-comparison_cells := inv_4 inv_8 inv_16 clkinv_8 buf_8 clkbuf_16
+comparison_cells := inv_4 inv_8 inv_16 clkinv_8 buf_4 buf_8 buf_16 clkbuf_8 clkbuf_16
 comparison_corners := tt_025C_1v80 ss_100C_1v60
 
 kit-comparison: block

@@ -14,8 +14,11 @@ inv_4      1.28   0.80          0.75          0.98          0.98          0.78  
 inv_8      1.18   0.82          0.77          0.98          0.99          0.80          0.75          3, 11           1, 6
 inv_16     1.20   0.81          0.76          1.00          1.00          0.81          0.77          3, 11           1, 6
 clkinv_8   1.15   0.80          0.73          1.06          1.06          0.85          0.77          3, 11           1, 5
-buf_8      1.42   0.83          0.78          1.00          1.01          0.83          0.78          3, 11           1, 3
-clkbuf_16  1.28   0.87          0.79          0.95          0.95          0.82          0.75          3, 11           2, 6
+buf_4      2.13   0.90          0.86          1.31          1.31          1.18          1.12          3, 11           1, 3
+buf_8      1.24   0.83          0.78          1.00          1.01          0.84          0.79          3, 11           1, 3
+buf_16     1.06   0.89          0.84          0.80          0.80          0.71          0.68          3, 11           1, 6
+clkbuf_8   1.35   0.87          0.79          1.08          1.09          0.94          0.86          3, 11           2, 3
+clkbuf_16  1.17   0.87          0.79          0.95          0.95          0.82          0.75          3, 11           2, 6
 =========  =====  ============  ============  ============  ============  ============  ============  ==============  ==============
 
 Delay, energy and EDP are the FO4 figures below, and the area ratio is taken at tt_025C_1v80. The tracks are the fewest distinct met1 tracks that reach the pin at its worst orientation in the pin-access report, for A and then the output, and they do not depend on the corner.
@@ -255,6 +258,63 @@ access tracks, A                   tracks  3             1             3.00   3 
 access tracks, Y                   tracks  11            5             2.20   11            5             2.20
 =================================  ======  ============  ============  =====  ============  ============  ======
 
+buf_4
+-----
+
+=================================  ======  ============  ============  =====  ============  ============  ======
+figure                             unit    tt_025C_1v80  tt_025C_1v80  ratio  ss_100C_1v60  ss_100C_1v60  ratio
+                                           Ixtrak        kit                  Ixtrak        kit
+=================================  ======  ============  ============  =====  ============  ============  ======
+area                               um2     16.0          7.51          2.13   16.0          7.51          2.13
+capacitance of A                   fF      4.41          2.58          1.71   4.33          2.53          1.71
+cell_rise, 53.1 ps, 1.61 fF        ps      74.5          98.0          0.76   100           140           0.71
+cell_rise, 53.1 ps, 16.8 fF        ps      105           137           0.77   139           194           0.72
+cell_rise, 53.1 ps, 175 fF         ps      362           467           0.78   459           643           0.71
+cell_rise, 282 ps, 1.61 fF         ps      128           166           0.77   181           232           0.78
+cell_rise, 282 ps, 16.8 fF         ps      161           206           0.78   221           286           0.77
+cell_rise, 282 ps, 175 fF          ps      420           538           0.78   544           737           0.74
+cell_fall, 53.1 ps, 1.61 fF        ps      117           145           0.81   159           202           0.79
+cell_fall, 53.1 ps, 16.8 fF        ps      146           176           0.83   198           246           0.81
+cell_fall, 53.1 ps, 175 fF         ps      298           339           0.88   411           482           0.85
+cell_fall, 282 ps, 1.61 fF         ps      203           250           0.81   253           314           0.80
+cell_fall, 282 ps, 16.8 fF         ps      233           281           0.83   291           357           0.82
+cell_fall, 282 ps, 175 fF          ps      388           446           0.87   507           596           0.85
+rise_transition, 53.1 ps, 1.61 fF  ps      19.9          26.0          0.76   26.8          37.2          0.72
+rise_transition, 53.1 ps, 16.8 fF  ps      55.1          69.4          0.79   70.1          95.1          0.74
+rise_transition, 53.1 ps, 175 fF   ps      440           542           0.81   542           724           0.75
+rise_transition, 282 ps, 1.61 fF   ps      26.6          31.2          0.85   32.3          39.7          0.81
+rise_transition, 282 ps, 16.8 fF   ps      59.1          72.3          0.82   73.4          96.1          0.76
+rise_transition, 282 ps, 175 fF    ps      440           542           0.81   542           724           0.75
+fall_transition, 53.1 ps, 1.61 fF  ps      22.7          28.7          0.79   31.5          39.3          0.80
+fall_transition, 53.1 ps, 16.8 fF  ps      44.2          49.8          0.89   60.6          69.8          0.87
+fall_transition, 53.1 ps, 175 fF   ps      222           239           0.93   313           349           0.90
+fall_transition, 282 ps, 1.61 fF   ps      26.7          29.9          0.89   32.7          39.5          0.83
+fall_transition, 282 ps, 16.8 fF   ps      47.6          50.6          0.94   61.4          70.0          0.88
+fall_transition, 282 ps, 175 fF    ps      223           239           0.93   313           349           0.90
+rise energy, 53.1 ps, 1.61 fF      fJ      20.3          21.7          0.94   17.0          17.7          0.96
+rise energy, 53.1 ps, 16.8 fF      fJ      21.6          22.8          0.95   17.8          18.7          0.95
+rise energy, 53.1 ps, 175 fF       fJ      20.2          24.4          0.83   19.8          18.8          1.05
+rise energy, 282 ps, 1.61 fF       fJ      20.8          21.1          0.98   16.4          17.2          0.96
+rise energy, 282 ps, 16.8 fF       fJ      21.0          21.8          0.96   16.9          17.9          0.95
+rise energy, 282 ps, 175 fF        fJ      22.6          23.2          0.97   18.2          19.0          0.96
+fall energy, 53.1 ps, 1.61 fF      fJ      33.1          29.8          1.11   26.2          23.6          1.11
+fall energy, 53.1 ps, 16.8 fF      fJ      34.2          31.1          1.10   27.2          24.7          1.10
+fall energy, 53.1 ps, 175 fF       fJ      35.1          33.0          1.06   28.6          26.1          1.10
+fall energy, 282 ps, 1.61 fF       fJ      33.6          29.4          1.14   25.9          23.2          1.12
+fall energy, 282 ps, 16.8 fF       fJ      33.9          30.2          1.12   26.6          24.1          1.10
+fall energy, 282 ps, 175 fF        fJ      36.0          32.0          1.12   28.2          25.3          1.11
+leakage, !A                        nW      1.35          0.0272        49.45  6.30          0.0256        245.55
+leakage, A                         nW      0.229         0.0197        11.59  1.89          0.0374        50.43
+FO4 load                           fF      17.6          10.3          1.71   17.3          10.1          1.71
+FO4 input slew, rise               ps      57.2          51.0          1.12   71.7          69.8          1.03
+FO4 input slew, fall               ps      45.1          41.2          1.09   61.5          56.9          1.08
+FO4 delay                          ps      126           140           0.90   175           204           0.86
+FO4 energy per transition          fJ      56.5          43.2          1.31   44.6          34.2          1.31
+FO4 EDP                            fJ ps   7100          6030          1.18   7810          6980          1.12
+access tracks, A                   tracks  3             1             3.00   3             1             3.00
+access tracks, X                   tracks  11            3             3.67   11            3             3.67
+=================================  ======  ============  ============  =====  ============  ============  ======
+
 buf_8
 -----
 
@@ -262,53 +322,167 @@ buf_8
 figure                             unit    tt_025C_1v80  tt_025C_1v80  ratio  ss_100C_1v60  ss_100C_1v60  ratio
                                            Ixtrak        kit                  Ixtrak        kit
 =================================  ======  ============  ============  =====  ============  ============  ======
-area                               um2     21.3          15.0          1.42   21.3          15.0          1.42
-capacitance of A                   fF      7.60          7.34          1.03   7.47          7.19          1.04
-cell_rise, 53.1 ps, 3.23 fF        ps      75.4          85.4          0.88   99.9          120           0.84
-cell_rise, 53.1 ps, 33.6 fF        ps      106           125           0.85   139           173           0.80
-cell_rise, 53.1 ps, 349 fF         ps      366           469           0.78   462           636           0.73
-cell_rise, 282 ps, 3.23 fF         ps      129           144           0.90   181           205           0.88
-cell_rise, 282 ps, 33.6 fF         ps      162           184           0.88   221           259           0.86
-cell_rise, 282 ps, 349 fF          ps      424           530           0.80   547           724           0.76
-cell_fall, 53.1 ps, 3.23 fF        ps      97.5          120           0.82   126           164           0.76
-cell_fall, 53.1 ps, 33.6 fF        ps      123           147           0.84   160           203           0.79
-cell_fall, 53.1 ps, 349 fF         ps      273           310           0.88   370           438           0.84
-cell_fall, 282 ps, 3.23 fF         ps      173           222           0.78   211           276           0.77
-cell_fall, 282 ps, 33.6 fF         ps      201           250           0.80   247           314           0.79
-cell_fall, 282 ps, 349 fF          ps      355           415           0.86   460           552           0.83
-rise_transition, 53.1 ps, 3.23 fF  ps      20.3          25.0          0.81   27.1          35.4          0.76
-rise_transition, 53.1 ps, 33.6 fF  ps      56.0          72.0          0.78   70.9          96.9          0.73
-rise_transition, 53.1 ps, 349 fF   ps      444           574           0.77   546           756           0.72
-rise_transition, 282 ps, 3.23 fF   ps      27.1          30.2          0.90   32.6          38.8          0.84
-rise_transition, 282 ps, 33.6 fF   ps      59.7          74.6          0.80   73.9          98.4          0.75
-rise_transition, 282 ps, 349 fF    ps      444           574           0.77   546           756           0.72
+area                               um2     18.6          15.0          1.24   18.6          15.0          1.24
+capacitance of A                   fF      7.67          7.34          1.04   7.55          7.19          1.05
+cell_rise, 53.1 ps, 3.23 fF        ps      76.1          85.4          0.89   101           120           0.84
+cell_rise, 53.1 ps, 33.6 fF        ps      107           125           0.86   140           173           0.81
+cell_rise, 53.1 ps, 349 fF         ps      366           469           0.78   461           636           0.73
+cell_rise, 282 ps, 3.23 fF         ps      130           144           0.90   181           205           0.88
+cell_rise, 282 ps, 33.6 fF         ps      162           184           0.88   222           259           0.86
+cell_rise, 282 ps, 349 fF          ps      422           530           0.80   545           724           0.75
+cell_fall, 53.1 ps, 3.23 fF        ps      97.2          120           0.81   125           164           0.76
+cell_fall, 53.1 ps, 33.6 fF        ps      123           147           0.83   159           203           0.78
+cell_fall, 53.1 ps, 349 fF         ps      273           310           0.88   369           438           0.84
+cell_fall, 282 ps, 3.23 fF         ps      172           222           0.78   210           276           0.76
+cell_fall, 282 ps, 33.6 fF         ps      200           250           0.80   246           314           0.78
+cell_fall, 282 ps, 349 fF          ps      355           415           0.85   459           552           0.83
+rise_transition, 53.1 ps, 3.23 fF  ps      20.6          25.0          0.82   27.4          35.4          0.78
+rise_transition, 53.1 ps, 33.6 fF  ps      56.3          72.0          0.78   71.0          96.9          0.73
+rise_transition, 53.1 ps, 349 fF   ps      442           574           0.77   544           756           0.72
+rise_transition, 282 ps, 3.23 fF   ps      27.2          30.2          0.90   32.8          38.8          0.85
+rise_transition, 282 ps, 33.6 fF   ps      59.9          74.6          0.80   74.1          98.4          0.75
+rise_transition, 282 ps, 349 fF    ps      442           574           0.77   544           756           0.72
 fall_transition, 53.1 ps, 3.23 fF  ps      20.0          25.1          0.80   26.7          34.3          0.78
-fall_transition, 53.1 ps, 33.6 fF  ps      40.3          45.7          0.88   54.5          64.4          0.85
-fall_transition, 53.1 ps, 349 fF   ps      228           252           0.90   319           363           0.88
+fall_transition, 53.1 ps, 33.6 fF  ps      40.4          45.7          0.88   54.6          64.4          0.85
+fall_transition, 53.1 ps, 349 fF   ps      227           252           0.90   319           363           0.88
 fall_transition, 282 ps, 3.23 fF   ps      25.9          28.7          0.90   30.7          34.5          0.89
-fall_transition, 282 ps, 33.6 fF   ps      45.5          48.1          0.95   57.7          64.6          0.89
-fall_transition, 282 ps, 349 fF    ps      229           253           0.91   320           363           0.88
-rise energy, 53.1 ps, 3.23 fF      fJ      41.1          42.3          0.97   33.9          34.7          0.98
-rise energy, 53.1 ps, 33.6 fF      fJ      43.7          45.3          0.96   36.0          37.3          0.96
-rise energy, 53.1 ps, 349 fF       fJ      46.5          46.9          0.99   36.9          38.5          0.96
-rise energy, 282 ps, 3.23 fF       fJ      42.0          40.8          1.03   33.3          33.2          1.00
-rise energy, 282 ps, 33.6 fF       fJ      42.5          42.5          1.00   34.3          34.9          0.98
-rise energy, 282 ps, 349 fF        fJ      46.0          46.1          1.00   37.1          37.7          0.99
-fall energy, 53.1 ps, 3.23 fF      fJ      64.5          65.9          0.98   50.9          52.2          0.98
-fall energy, 53.1 ps, 33.6 fF      fJ      67.2          68.9          0.98   53.8          55.1          0.98
-fall energy, 53.1 ps, 349 fF       fJ      74.2          71.0          1.05   57.4          57.3          1.00
-fall energy, 282 ps, 3.23 fF       fJ      66.5          64.8          1.03   50.8          51.0          1.00
-fall energy, 282 ps, 33.6 fF       fJ      67.3          66.9          1.01   52.3          53.1          0.99
-fall energy, 282 ps, 349 fF        fJ      71.8          70.8          1.01   56.0          56.2          1.00
+fall_transition, 282 ps, 33.6 fF   ps      45.5          48.1          0.95   57.8          64.6          0.89
+fall_transition, 282 ps, 349 fF    ps      228           253           0.90   319           363           0.88
+rise energy, 53.1 ps, 3.23 fF      fJ      41.0          42.3          0.97   33.8          34.7          0.97
+rise energy, 53.1 ps, 33.6 fF      fJ      43.2          45.3          0.95   35.7          37.3          0.96
+rise energy, 53.1 ps, 349 fF       fJ      45.1          46.9          0.96   36.2          38.5          0.94
+rise energy, 282 ps, 3.23 fF       fJ      41.8          40.8          1.02   33.1          33.2          1.00
+rise energy, 282 ps, 33.6 fF       fJ      42.1          42.5          0.99   34.1          34.9          0.98
+rise energy, 282 ps, 349 fF        fJ      45.0          46.1          0.98   36.6          37.7          0.97
+fall energy, 53.1 ps, 3.23 fF      fJ      64.1          65.9          0.97   50.9          52.2          0.97
+fall energy, 53.1 ps, 33.6 fF      fJ      66.8          68.9          0.97   53.4          55.1          0.97
+fall energy, 53.1 ps, 349 fF       fJ      71.8          71.0          1.01   57.0          57.3          0.99
+fall energy, 282 ps, 3.23 fF       fJ      66.3          64.8          1.02   50.7          51.0          0.99
+fall energy, 282 ps, 33.6 fF       fJ      67.0          66.9          1.00   52.1          53.1          0.98
+fall energy, 282 ps, 349 fF        fJ      70.9          70.8          1.00   55.5          56.2          0.99
 leakage, !A                        nW      2.69          0.0579        46.40  12.6          0.0577        217.88
 leakage, A                         nW      1.19          0.0454        26.12  5.87          0.0768        76.39
-FO4 load                           fF      30.4          29.4          1.03   29.9          28.8          1.04
-FO4 input slew, rise               ps      52.3          65.5          0.80   65.6          87.2          0.75
-FO4 input slew, fall               ps      38.2          42.9          0.89   51.3          59.7          0.86
-FO4 delay                          ps      109           132           0.83   148           190           0.78
-FO4 energy per transition          fJ      105           104           1.00   82.8          82.3          1.01
-FO4 EDP                            fJ ps   11400         13700         0.83   12200         15600         0.78
+FO4 load                           fF      30.7          29.4          1.04   30.2          28.8          1.05
+FO4 input slew, rise               ps      52.9          65.5          0.81   66.2          87.2          0.76
+FO4 input slew, fall               ps      38.5          42.9          0.90   51.6          59.7          0.86
+FO4 delay                          ps      110           132           0.83   148           190           0.78
+FO4 energy per transition          fJ      105           104           1.00   82.9          82.3          1.01
+FO4 EDP                            fJ ps   11500         13700         0.84   12300         15600         0.79
 access tracks, A                   tracks  3             1             3.00   3             1             3.00
+access tracks, X                   tracks  11            3             3.67   11            3             3.67
+=================================  ======  ============  ============  =====  ============  ============  ======
+
+buf_16
+------
+
+=================================  ======  ============  ============  =====  ============  ============  ======
+figure                             unit    tt_025C_1v80  tt_025C_1v80  ratio  ss_100C_1v60  ss_100C_1v60  ratio
+                                           Ixtrak        kit                  Ixtrak        kit
+=================================  ======  ============  ============  =====  ============  ============  ======
+area                               um2     29.3          27.5          1.06   29.3          27.5          1.06
+capacitance of A                   fF      9.62          14.4          0.67   9.46          14.1          0.67
+cell_rise, 53.1 ps, 6.45 fF        ps      89.4          86.4          1.04   118           119           0.99
+cell_rise, 53.1 ps, 67.1 fF        ps      124           127           0.97   162           175           0.93
+cell_rise, 53.1 ps, 698 fF         ps      390           484           0.81   491           649           0.76
+cell_rise, 282 ps, 6.45 fF         ps      151           144           1.05   204           204           1.00
+cell_rise, 282 ps, 67.1 fF         ps      187           186           1.00   249           260           0.96
+cell_rise, 282 ps, 698 fF          ps      454           545           0.83   579           738           0.79
+cell_fall, 53.1 ps, 6.45 fF        ps      121           119           1.01   156           163           0.96
+cell_fall, 53.1 ps, 67.1 fF        ps      151           149           1.02   196           203           0.97
+cell_fall, 53.1 ps, 698 fF         ps      315           323           0.98   422           447           0.94
+cell_fall, 282 ps, 6.45 fF         ps      205           221           0.93   249           275           0.91
+cell_fall, 282 ps, 67.1 fF         ps      237           251           0.94   288           314           0.92
+cell_fall, 282 ps, 698 fF          ps      403           428           0.94   516           562           0.92
+rise_transition, 53.1 ps, 6.45 fF  ps      25.0          26.1          0.96   33.0          36.6          0.90
+rise_transition, 53.1 ps, 67.1 fF  ps      62.2          76.5          0.81   78.4          102           0.77
+rise_transition, 53.1 ps, 698 fF   ps      458           620           0.74   561           800           0.70
+rise_transition, 282 ps, 6.45 fF   ps      31.4          31.7          0.99   37.7          40.6          0.93
+rise_transition, 282 ps, 67.1 fF   ps      66.0          79.7          0.83   80.9          104           0.78
+rise_transition, 282 ps, 698 fF    ps      458           620           0.74   561           801           0.70
+fall_transition, 53.1 ps, 6.45 fF  ps      26.8          27.5          0.98   35.4          37.2          0.95
+fall_transition, 53.1 ps, 67.1 fF  ps      49.8          51.3          0.97   66.2          70.3          0.94
+fall_transition, 53.1 ps, 698 fF   ps      257           305           0.84   349           414           0.84
+fall_transition, 282 ps, 6.45 fF   ps      31.3          31.6          0.99   37.0          37.6          0.99
+fall_transition, 282 ps, 67.1 fF   ps      53.3          54.1          0.99   67.2          70.8          0.95
+fall_transition, 282 ps, 698 fF    ps      257           306           0.84   349           415           0.84
+rise energy, 53.1 ps, 6.45 fF      fJ      86.9          84.8          1.03   70.9          69.6          1.02
+rise energy, 53.1 ps, 67.1 fF      fJ      90.8          91.8          0.99   74.5          75.5          0.99
+rise energy, 53.1 ps, 698 fF       fJ      95.9          93.9          1.02   77.0          76.7          1.00
+rise energy, 282 ps, 6.45 fF       fJ      90.1          82.1          1.10   70.9          66.6          1.07
+rise energy, 282 ps, 67.1 fF       fJ      89.7          85.9          1.04   72.3          70.4          1.03
+rise energy, 282 ps, 698 fF        fJ      95.2          93.4          1.02   77.1          76.0          1.01
+fall energy, 53.1 ps, 6.45 fF      fJ      116           132           0.88   91.1          104           0.87
+fall energy, 53.1 ps, 67.1 fF      fJ      119           138           0.86   95.0          110           0.86
+fall energy, 53.1 ps, 698 fF       fJ      126           145           0.87   101           114           0.88
+fall energy, 282 ps, 6.45 fF       fJ      120           130           0.92   90.9          102           0.89
+fall energy, 282 ps, 67.1 fF       fJ      119           134           0.89   92.9          107           0.87
+fall energy, 282 ps, 698 fF        fJ      127           142           0.89   99.5          113           0.88
+leakage, !A                        nW      5.37          0.116         46.35  25.1          0.113         222.99
+leakage, A                         nW      1.37          0.0908        15.11  6.37          0.149         42.72
+FO4 load                           fF      38.5          57.6          0.67   37.8          56.3          0.67
+FO4 input slew, rise               ps      44.9          68.7          0.65   56.8          90.5          0.63
+FO4 input slew, fall               ps      39.4          47.6          0.83   51.9          64.5          0.81
+FO4 delay                          ps      119           134           0.89   161           191           0.84
+FO4 energy per transition          fJ      166           207           0.80   131           163           0.80
+FO4 EDP                            fJ ps   19800         27800         0.71   21100         31300         0.68
+access tracks, A                   tracks  3             1             3.00   3             1             3.00
+access tracks, X                   tracks  11            6             1.83   11            6             1.83
+=================================  ======  ============  ============  =====  ============  ============  ======
+
+clkbuf_8
+--------
+
+=================================  ======  ============  ============  =====  ============  ============  ======
+figure                             unit    tt_025C_1v80  tt_025C_1v80  ratio  ss_100C_1v60  ss_100C_1v60  ratio
+                                           Ixtrak        kit                  Ixtrak        kit
+=================================  ======  ============  ============  =====  ============  ============  ======
+area                               um2     18.6          13.8          1.35   18.6          13.8          1.35
+capacitance of A                   fF      5.48          4.25          1.29   5.41          4.16          1.30
+cell_rise, 53.1 ps, 3.23 fF        ps      89.8          112           0.80   123           171           0.72
+cell_rise, 53.1 ps, 33.6 fF        ps      125           157           0.79   169           235           0.72
+cell_rise, 53.1 ps, 349 fF         ps      386           525           0.73   494           729           0.68
+cell_rise, 282 ps, 3.23 fF         ps      155           186           0.83   213           270           0.79
+cell_rise, 282 ps, 33.6 fF         ps      193           233           0.83   260           333           0.78
+cell_rise, 282 ps, 349 fF          ps      456           602           0.76   587           829           0.71
+cell_fall, 53.1 ps, 3.23 fF        ps      118           140           0.84   155           198           0.78
+cell_fall, 53.1 ps, 33.6 fF        ps      157           177           0.88   208           254           0.82
+cell_fall, 53.1 ps, 349 fF         ps      415           414           1.00   583           631           0.92
+cell_fall, 282 ps, 3.23 fF         ps      197           245           0.81   243           311           0.78
+cell_fall, 282 ps, 33.6 fF         ps      238           282           0.85   297           366           0.81
+cell_fall, 282 ps, 349 fF          ps      499           520           0.96   674           746           0.90
+rise_transition, 53.1 ps, 3.23 fF  ps      23.3          30.9          0.75   32.0          45.4          0.70
+rise_transition, 53.1 ps, 33.6 fF  ps      59.2          79.3          0.75   76.2          109           0.70
+rise_transition, 53.1 ps, 349 fF   ps      442           602           0.73   545           793           0.69
+rise_transition, 282 ps, 3.23 fF   ps      30.5          35.9          0.85   36.7          46.1          0.80
+rise_transition, 282 ps, 33.6 fF   ps      63.7          81.7          0.78   78.7          109           0.72
+rise_transition, 282 ps, 349 fF    ps      442           602           0.73   545           793           0.69
+fall_transition, 53.1 ps, 3.23 fF  ps      25.7          30.6          0.84   35.1          44.4          0.79
+fall_transition, 53.1 ps, 33.6 fF  ps      59.7          59.8          1.00   83.3          91.1          0.92
+fall_transition, 53.1 ps, 349 fF   ps      397           361           1.10   577           577           1.00
+fall_transition, 282 ps, 3.23 fF   ps      30.1          32.2          0.93   37.3          44.5          0.84
+fall_transition, 282 ps, 33.6 fF   ps      63.2          60.6          1.04   84.6          91.3          0.93
+fall_transition, 282 ps, 349 fF    ps      397           360           1.10   577           577           1.00
+rise energy, 53.1 ps, 3.23 fF      fJ      36.9          39.2          0.94   30.1          31.8          0.94
+rise energy, 53.1 ps, 33.6 fF      fJ      38.7          41.6          0.93   31.6          33.7          0.94
+rise energy, 53.1 ps, 349 fF       fJ      38.7          42.4          0.91   31.6          34.5          0.92
+rise energy, 282 ps, 3.23 fF       fJ      37.8          38.4          0.98   29.7          31.0          0.96
+rise energy, 282 ps, 33.6 fF       fJ      37.8          39.8          0.95   30.4          32.4          0.94
+rise energy, 282 ps, 349 fF        fJ      39.5          42.8          0.92   31.8          34.4          0.92
+fall energy, 53.1 ps, 3.23 fF      fJ      48.6          49.9          0.97   38.7          39.2          0.99
+fall energy, 53.1 ps, 33.6 fF      fJ      51.2          52.7          0.97   41.2          42.4          0.97
+fall energy, 53.1 ps, 349 fF       fJ      55.2          56.4          0.98   43.2          45.0          0.96
+fall energy, 282 ps, 3.23 fF       fJ      49.3          49.2          1.00   38.3          39.0          0.98
+fall energy, 282 ps, 33.6 fF       fJ      50.4          51.3          0.98   39.8          41.3          0.96
+fall energy, 282 ps, 349 fF        fJ      54.2          55.5          0.98   43.3          44.0          0.99
+leakage, !A                        nW      2.69          0.0542        49.61  12.6          0.0398        316.14
+leakage, A                         nW      1.03          0.0382        26.91  5.68          0.0346        164.03
+FO4 load                           fF      21.9          17.0          1.29   21.6          16.7          1.30
+FO4 input slew, rise               ps      45.6          53.0          0.86   59.1          73.9          0.80
+FO4 input slew, fall               ps      47.1          44.2          1.07   64.9          65.5          0.99
+FO4 delay                          ps      125           144           0.87   174           221           0.79
+FO4 energy per transition          fJ      79.7          73.6          1.08   63.3          58.0          1.09
+FO4 EDP                            fJ ps   9990          10600         0.94   11000         12800         0.86
+access tracks, A                   tracks  3             2             1.50   3             2             1.50
 access tracks, X                   tracks  11            3             3.67   11            3             3.67
 =================================  ======  ============  ============  =====  ============  ============  ======
 
@@ -319,51 +493,51 @@ clkbuf_16
 figure                             unit    tt_025C_1v80  tt_025C_1v80  ratio  ss_100C_1v60  ss_100C_1v60  ratio
                                            Ixtrak        kit                  Ixtrak        kit
 =================================  ======  ============  ============  =====  ============  ============  ======
-area                               um2     32.0          25.0          1.28   32.0          25.0          1.28
-capacitance of A                   fF      7.91          8.17          0.97   7.81          8.00          0.98
+area                               um2     29.3          25.0          1.17   29.3          25.0          1.17
+capacitance of A                   fF      8.01          8.17          0.98   7.91          8.00          0.99
 cell_rise, 53.1 ps, 6.45 fF        ps      107           114           0.94   147           173           0.85
 cell_rise, 53.1 ps, 67.1 fF        ps      147           162           0.91   199           239           0.83
-cell_rise, 53.1 ps, 698 fF         ps      418           543           0.77   536           748           0.72
+cell_rise, 53.1 ps, 698 fF         ps      416           543           0.77   534           748           0.71
 cell_rise, 282 ps, 6.45 fF         ps      181           189           0.96   241           272           0.89
-cell_rise, 282 ps, 67.1 fF         ps      223           238           0.94   293           338           0.87
-cell_rise, 282 ps, 698 fF          ps      495           620           0.80   631           848           0.74
-cell_fall, 53.1 ps, 6.45 fF        ps      120           144           0.84   156           202           0.77
-cell_fall, 53.1 ps, 67.1 fF        ps      161           182           0.88   212           259           0.82
-cell_fall, 53.1 ps, 698 fF         ps      429           428           1.00   600           646           0.93
-cell_fall, 282 ps, 6.45 fF         ps      201           248           0.81   247           314           0.79
-cell_fall, 282 ps, 67.1 fF         ps      243           287           0.85   302           371           0.81
-cell_fall, 282 ps, 698 fF          ps      513           534           0.96   692           761           0.91
-rise_transition, 53.1 ps, 6.45 fF  ps      28.7          32.2          0.89   39.5          47.8          0.83
-rise_transition, 53.1 ps, 67.1 fF  ps      66.6          83.7          0.80   85.8          115           0.75
-rise_transition, 53.1 ps, 698 fF   ps      461           636           0.72   564           828           0.68
-rise_transition, 282 ps, 6.45 fF   ps      34.8          37.5          0.93   42.1          48.3          0.87
-rise_transition, 282 ps, 67.1 fF   ps      70.4          86.3          0.82   87.0          115           0.76
-rise_transition, 282 ps, 698 fF    ps      461           636           0.72   564           828           0.68
-fall_transition, 53.1 ps, 6.45 fF  ps      27.5          33.6          0.82   37.3          48.7          0.77
-fall_transition, 53.1 ps, 67.1 fF  ps      63.0          64.8          0.97   87.5          97.5          0.90
-fall_transition, 53.1 ps, 698 fF   ps      422           396           1.07   608           612           0.99
-fall_transition, 282 ps, 6.45 fF   ps      31.8          35.1          0.91   39.1          48.7          0.80
-fall_transition, 282 ps, 67.1 fF   ps      66.0          65.6          1.01   88.5          97.7          0.91
-fall_transition, 282 ps, 698 fF    ps      422           396           1.07   608           613           0.99
-rise energy, 53.1 ps, 6.45 fF      fJ      76.7          78.0          0.98   61.9          63.3          0.98
-rise energy, 53.1 ps, 67.1 fF      fJ      79.5          83.3          0.95   64.5          67.6          0.95
-rise energy, 53.1 ps, 698 fF       fJ      81.9          87.5          0.94   66.4          70.0          0.95
-rise energy, 282 ps, 6.45 fF       fJ      78.8          76.9          1.03   61.5          61.9          0.99
-rise energy, 282 ps, 67.1 fF       fJ      78.2          79.7          0.98   62.7          64.9          0.97
-rise energy, 282 ps, 698 fF        fJ      82.4          85.9          0.96   66.0          69.2          0.95
-fall energy, 53.1 ps, 6.45 fF      fJ      90.6          99.6          0.91   71.8          78.3          0.92
-fall energy, 53.1 ps, 67.1 fF      fJ      95.9          106           0.90   76.9          84.1          0.91
-fall energy, 53.1 ps, 698 fF       fJ      104           112           0.93   82.6          89.7          0.92
-fall energy, 282 ps, 6.45 fF       fJ      91.9          98.3          0.94   71.3          77.2          0.92
-fall energy, 282 ps, 67.1 fF       fJ      94.0          103           0.92   74.5          81.8          0.91
-fall energy, 282 ps, 698 fF        fJ      103           111           0.93   81.7          88.1          0.93
+cell_rise, 282 ps, 67.1 fF         ps      222           238           0.94   293           338           0.87
+cell_rise, 282 ps, 698 fF          ps      493           620           0.80   630           848           0.74
+cell_fall, 53.1 ps, 6.45 fF        ps      119           144           0.83   155           202           0.77
+cell_fall, 53.1 ps, 67.1 fF        ps      159           182           0.87   210           259           0.81
+cell_fall, 53.1 ps, 698 fF         ps      426           428           1.00   597           646           0.92
+cell_fall, 282 ps, 6.45 fF         ps      199           248           0.80   245           314           0.78
+cell_fall, 282 ps, 67.1 fF         ps      241           287           0.84   300           371           0.81
+cell_fall, 282 ps, 698 fF          ps      511           534           0.96   690           761           0.91
+rise_transition, 53.1 ps, 6.45 fF  ps      28.7          32.2          0.89   39.4          47.8          0.82
+rise_transition, 53.1 ps, 67.1 fF  ps      66.6          83.7          0.80   85.7          115           0.75
+rise_transition, 53.1 ps, 698 fF   ps      458           636           0.72   562           828           0.68
+rise_transition, 282 ps, 6.45 fF   ps      34.8          37.5          0.93   42.0          48.3          0.87
+rise_transition, 282 ps, 67.1 fF   ps      70.3          86.3          0.82   86.9          115           0.75
+rise_transition, 282 ps, 698 fF    ps      459           636           0.72   562           828           0.68
+fall_transition, 53.1 ps, 6.45 fF  ps      27.2          33.6          0.81   36.9          48.7          0.76
+fall_transition, 53.1 ps, 67.1 fF  ps      62.6          64.8          0.97   87.1          97.5          0.89
+fall_transition, 53.1 ps, 698 fF   ps      422           396           1.07   607           612           0.99
+fall_transition, 282 ps, 6.45 fF   ps      31.5          35.1          0.90   39.0          48.7          0.80
+fall_transition, 282 ps, 67.1 fF   ps      65.9          65.6          1.00   88.1          97.7          0.90
+fall_transition, 282 ps, 698 fF    ps      422           396           1.06   607           613           0.99
+rise energy, 53.1 ps, 6.45 fF      fJ      76.4          78.0          0.98   61.7          63.3          0.97
+rise energy, 53.1 ps, 67.1 fF      fJ      79.0          83.3          0.95   64.2          67.6          0.95
+rise energy, 53.1 ps, 698 fF       fJ      80.5          87.5          0.92   65.6          70.0          0.94
+rise energy, 282 ps, 6.45 fF       fJ      78.5          76.9          1.02   61.3          61.9          0.99
+rise energy, 282 ps, 67.1 fF       fJ      77.8          79.7          0.98   62.4          64.9          0.96
+rise energy, 282 ps, 698 fF        fJ      81.3          85.9          0.95   65.4          69.2          0.95
+fall energy, 53.1 ps, 6.45 fF      fJ      90.5          99.6          0.91   71.7          78.3          0.92
+fall energy, 53.1 ps, 67.1 fF      fJ      95.6          106           0.90   76.7          84.1          0.91
+fall energy, 53.1 ps, 698 fF       fJ      103           112           0.92   82.0          89.7          0.91
+fall energy, 282 ps, 6.45 fF       fJ      91.7          98.3          0.93   71.3          77.2          0.92
+fall energy, 282 ps, 67.1 fF       fJ      93.8          103           0.92   74.3          81.8          0.91
+fall energy, 282 ps, 698 fF        fJ      102           111           0.92   81.0          88.1          0.92
 leakage, !A                        nW      5.37          0.108         49.54  25.1          0.0796        315.95
 leakage, A                         nW      1.37          0.0765        17.88  6.34          0.0692        91.61
-FO4 load                           fF      31.6          32.7          0.97   31.2          32.0          0.98
-FO4 input slew, rise               ps      44.9          54.6          0.82   59.0          76.4          0.77
-FO4 input slew, fall               ps      42.8          47.4          0.90   58.5          69.6          0.84
-FO4 delay                          ps      129           148           0.87   178           225           0.79
-FO4 energy per transition          fJ      137           145           0.95   108           114           0.95
+FO4 load                           fF      32.1          32.7          0.98   31.6          32.0          0.99
+FO4 input slew, rise               ps      45.2          54.6          0.83   59.2          76.4          0.78
+FO4 input slew, fall               ps      42.7          47.4          0.90   58.4          69.6          0.84
+FO4 delay                          ps      128           148           0.87   178           225           0.79
+FO4 energy per transition          fJ      137           145           0.95   109           114           0.95
 FO4 EDP                            fJ ps   17600         21400         0.82   19400         25700         0.75
 access tracks, A                   tracks  3             2             1.50   3             2             1.50
 access tracks, X                   tracks  11            6             1.83   11            6             1.83

@@ -61,7 +61,10 @@ def run_bench(tmp_path, deck_name, cell, output, inverting, rise_ps, fall_ps, ri
     ("inv_4.sp", "ixtrak_15t__inv_4", "Y", True),
     ("inv_8.sp", "ixtrak_15t__inv_8", "Y", True),
     ("inv_16.sp", "ixtrak_15t__inv_16", "Y", True),
+    ("buf_4.sp", "ixtrak_15t__buf_4", "X", False),
     ("buf_8.sp", "ixtrak_15t__buf_8", "X", False),
+    ("buf_16.sp", "ixtrak_15t__buf_16", "X", False),
+    ("clkbuf_8.sp", "ixtrak_15t__clkbuf_8", "X", False),
     ("clkbuf_16.sp", "ixtrak_15t__clkbuf_16", "X", False),
     ("clkinv_8.sp", "ixtrak_15t__clkinv_8", "Y", True),
 ])
@@ -81,6 +84,7 @@ def test_cell_bench_edges_and_charge(tmp_path, deck_name, cell, output, invertin
 
 
 BALANCED = [
+    ("clkbuf_8.sp", "ixtrak_15t__clkbuf_8", "X", False),
     ("clkbuf_16.sp", "ixtrak_15t__clkbuf_16", "X", False),
     ("clkinv_8.sp", "ixtrak_15t__clkinv_8", "Y", True),
 ]
@@ -115,7 +119,7 @@ def test_balance_without_its_second_edge_gives_no_figure(tmp_path, deck_name, ce
                      re.IGNORECASE)
 
 
-SIZED = ["clkbuf_16", "clkinv_8"]
+SIZED = ["clkbuf_8", "clkbuf_16", "clkinv_8"]
 
 
 def sizing(tmp_path, *arguments, pdk_root=None):

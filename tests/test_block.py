@@ -181,6 +181,43 @@ def test_netlist_has_128_leaves_and_two_tie_outputs(fresh):
     assert len([port for port in outputs if port.startswith("tie")]) == 2
 
 
+# fillers
+
+PLATFORM_CONFIG = ROOT / "platform" / "ixtrak_15t" / "config.mk"
+ROUTED_DEF = ROUTED.with_suffix(".def")
+
+
+def fill_cells():
+    table = tomllib.loads((ROOT / TABLE).read_text())
+    fills = [cell for cell in table["cell"] if cell["kind"] == "fill"]
+    return [cell["name"] for cell in sorted(fills, key=lambda cell: -cell["sites"])]
+
+
+def placed_masters(def_text):
+    section = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", def_text, re.M | re.S)
+    assert section, "the DEF has no COMPONENTS section"
+    return re.findall(r"^\s*- \S+ (\S+)", section.group(1), re.M)
+
+
+def test_flow_fills_with_every_fill_cell_widest_first():
+    found = re.findall(r"^export FILL_CELLS = (.*)$", PLATFORM_CONFIG.read_text(), re.M)
+    assert len(found) == 1, f"{PLATFORM_CONFIG} sets FILL_CELLS {len(found)} times"
+    assert found[0].split() == fill_cells()
+    assert len(fill_cells()) == 4
+
+
+def test_routed_block_holds_every_fill_cell():
+    assert ROUTED_DEF.exists(), f"{ROUTED_DEF} is not built"
+    masters = placed_masters(ROUTED_DEF.read_text())
+    missing = [cell for cell in fill_cells() if cell not in masters]
+    assert not missing, f"fill cells missing from the routed block: {missing}"
+
+
+def test_def_without_components_fails():
+    with pytest.raises(AssertionError, match="no COMPONENTS"):
+        placed_masters("VERSION 5.8 ;\nEND DESIGN\n")
+
+
 # floorplan grid
 
 def test_floorplan_on_whole_sites_and_rows(fresh):

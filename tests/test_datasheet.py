@@ -12,8 +12,8 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 TABLE = ROOT / "cells" / "ixtrak_15t.toml"
 COMMITTED = ROOT / "doc" / "datasheets" / "ixtrak_15t__inv_4.rst"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-CELLS = ("inv_4", "inv_8", "inv_16", "clkinv_8", "buf_8", "clkbuf_16", "tie_1", "tap_1", "fill_1")
-WITH_DEVICES = ("inv_4", "inv_8", "inv_16", "clkinv_8", "buf_8", "clkbuf_16", "tie_1")
+WITH_DEVICES = ("inv_4", "inv_8", "inv_16", "clkinv_8", "buf_4", "buf_8", "buf_16", "clkbuf_8", "clkbuf_16", "tie_1")
+CELLS = WITH_DEVICES + ("tap_1", "fill_1", "fill_2", "fill_4", "fill_8")
 
 # inv_4's cell_fall at the fourth slew of the index and the fourth load (position 3)
 HAND_SLEW = 0.1224745
@@ -191,7 +191,7 @@ def test_widths_are_those_of_the_schematic(pages, cell):
     check_widths(pages[cell].read_text(), ROOT / "cells" / "cdl" / f"ixtrak_15t__{cell}.cdl")
 
 
-@pytest.mark.parametrize("cell", ("tap_1", "fill_1"))
+@pytest.mark.parametrize("cell", ("tap_1", "fill_1", "fill_2", "fill_4", "fill_8"))
 def test_tap_and_fill_have_no_timing_or_power(pages, cell):
     text = pages[cell].read_text()
     assert "The cell contains no transistors." in text

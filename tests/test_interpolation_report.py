@@ -24,7 +24,8 @@ def rows():
 def test_every_cell_corner_and_table_within_the_tolerance():
     found = {(row["cell"], row["corner"], row["table"]) for row in rows()}
     cells = ["ixtrak_15t__inv_4", "ixtrak_15t__inv_8", "ixtrak_15t__inv_16", "ixtrak_15t__clkinv_8",
-             "ixtrak_15t__buf_8", "ixtrak_15t__clkbuf_16"]
+             "ixtrak_15t__buf_4", "ixtrak_15t__buf_8", "ixtrak_15t__buf_16", "ixtrak_15t__clkbuf_8",
+             "ixtrak_15t__clkbuf_16"]
     corners = ["tt_025C_1v80", "ss_100C_1v60"]
     tables = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
     assert found == {(cell, corner, table) for cell in cells for corner in corners for table in tables}

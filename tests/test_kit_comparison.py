@@ -6,6 +6,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+LOGIC_CELLS = ["inv_4", "inv_8", "inv_16", "clkinv_8", "buf_4", "buf_8", "buf_16", "clkbuf_8", "clkbuf_16"]
 SCRIPT = ROOT / "study" / "kit_comparison.py"
 CASES = ROOT / "tests" / "cases" / "kit_comparison"
 CHAIN = CASES / "chain.lib"
@@ -148,7 +149,7 @@ def test_real_run_is_repeatable(tmp_path):
     written = []
     for attempt in ("first", "second"):
         out = tmp_path / attempt / "kit_comparison.rst"
-        result = run(out, ["inv_4", "inv_8", "inv_16", "clkinv_8", "buf_8", "clkbuf_16"], CORNERS, REAL)
+        result = run(out, LOGIC_CELLS, CORNERS, REAL)
         assert result.returncode == 0, result.stderr
         written.append(out.read_bytes())
     assert written[0] == written[1]
@@ -156,7 +157,7 @@ def test_real_run_is_repeatable(tmp_path):
     text = written[0].decode()
     assert text.startswith("Comparison with the kit\n")
     assert str(ROOT) not in text and "build/lib/ixtrak_15t__ss_100C_1v60.lib" in text
-    for cell in ("inv_4", "inv_8", "inv_16", "clkinv_8", "buf_8", "clkbuf_16"):
+    for cell in LOGIC_CELLS:
         assert f"\n{cell}\n{'-' * len(cell)}\n" in text
 
 

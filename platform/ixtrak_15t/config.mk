@@ -9,7 +9,7 @@ export LIB_FILES = $(IXTRAK_BUILD)/lib/ixtrak_15t__tt_025C_1v80.lib
 export GDS_FILES = $(wildcard $(IXTRAK_BUILD)/gds/ixtrak_15t__*.gds)
 
 export DONT_USE_CELLS =
-export FILL_CELLS = ixtrak_15t__fill_1
+export FILL_CELLS = ixtrak_15t__fill_8 ixtrak_15t__fill_4 ixtrak_15t__fill_2 ixtrak_15t__fill_1
 
 export TIEHI_CELL_AND_PORT = ixtrak_15t__tie_1 HI
 export TIELO_CELL_AND_PORT = ixtrak_15t__tie_1 LO
