@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V2 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets, whose V1 stands with buf_4), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, and T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, and T8 from sizing buf_4 and clkbuf_8.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,11 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - A contact every two fingers put the last contact under the output strap, and moved left, separate npc pieces came 0.17 apart against npc.2 (0.27).
      - Contacts in every source column short of the last drain column, under one npc band along the stage.
      - signoff drc on buf_8 and clkbuf_16 in the same run.
+   * - V1
+     - high
+     - buf_4 drawn 2 + 2 in 5 sites, with the output stage sharing its source column. Its one drain column at x = 1.68 carries the strap (li1 1.595 to 1.765). A gate contact beside the shared column ends at 1.465, 0.13 from the strap against li.3 (0.17), or its poly comes 0.17 from the first stage's last gate against poly.2 (0.21). A contact beyond the strap needs the link from the first stage to cross it.
+     - A later stage of two fingers keeps a column of its own, and only a later stage of four fingers or more shares. Such a stage takes no gate contact in the shared column. buf_4 takes 6 sites (15.98 um2, 2.13 times the kit's).
+     - signoff drc and lvs of buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 in the ``make test`` run of the change that added buf_4, buf_16 and clkbuf_8, and the generator's tests of shared columns (cellgen tests SharedColumn.*: a wider stage after and before the shared column, equal widths, a step 0.07 from the narrower poly refused at L = 0.16, and a chain whose two-finger later stage keeps its column).
    * - V2
      - medium
      - A bus widened to 0.17 from the last source contact comes 0.09 from that contact's li1, the W3 fault again.
@@ -172,3 +177,8 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The plan widened the drain buses to recover the delay that wiring resistance costs (W2). At tt at the specify point the widening shortens clkbuf_16's delays by 0.3 % and its transitions by 2.6 and 4.2 %, and inv_16's delays by 0.9 and 1.0 % and its transitions by 2.8 and 4.7 %. Against the capacitance-only extraction of the widened layouts, the delays are still 13 to 21 % longer and the transitions 15 to 34 % longer, so most of the resistance lies outside the buses.
      - None yet. The widening stays, as it costs no area or contact. Shorting the resistors of one net at a time puts 40 to 57 % of the cost on the supply nets (Magic's branches from the rails to the source terminals), 31 to 47 % of the delay cost on the gate nets and 20 to 41 % of the transition cost on the output net (doc/library.rst, section Wiring resistance). No change of the layout has been tried against these.
      - The characterisations and the study by net of doc/library.rst, section Wiring resistance, in the change that added inv_8, inv_16 and clkinv_8.
+   * - T8
+     - medium
+     - The clkbuf_16 sizing bench keeps the first nfet at a quarter of the output nfet. For clkbuf_8 that is 0.72 to 0.80, two fingers of 0.36 to 0.40, where a drain contact needs a finger of 0.545 inside the drain li1 (section Devices and pins of the library manual), so the generator refuses the cell. The same bound makes buf_4's least first stage 1.1 of nfet and 1.1 of pfet, whose input takes 1.71 times the kit buf_4's capacitance.
+     - clkbuf_8's first nfet is held at 1.1 in its sweep (benches/clkbuf_8_sizing.sp) and only the output nfet is swept. buf_4 keeps the least stage. Its FO4 energy is 1.31 and its FO4 EDP 1.12 to 1.18 times the kit's, the one cell above the kit's EDP. A first stage of one finger would need a drain at a diffusion's end, which the template does not allow.
+     - The sweeps and the extracted balance runs of doc/library.rst, section Cells, the spec row clkbuf_8_balance (7.03 % at tt and 7.12 % at ss in the ``make test`` run of the change that added buf_4, buf_16 and clkbuf_8), and doc/kit_comparison.rst of the same change.

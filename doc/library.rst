@@ -13,14 +13,20 @@ inv_4       Y = !A            2.6 and 4.0 (2)                            1.44   
 inv_8       Y = !A            5.2 and 8.0 (4)                            2.40      13.32     inv_8, 11.261
 inv_16      Y = !A            10.4 and 16.0 (8)                          4.32      23.976    inv_16, 20.019
 clkinv_8    Y = !A            4.29 and 12.0 (6)                          3.36      18.648    clkinv_8, 16.266
-buf_8       X = A             1.95 and 3.0 (2), then 5.2 and 8.0 (4)     3.84      21.312    buf_8, 15.014
-clkbuf_16   X = A             1.44 and 4.0 (2), then 5.76 and 16.0 (8)   5.76      31.968    clkbuf_16, 25.024
+buf_4       X = A             1.1 and 1.1 (2), then 2.6 and 4.0 (2)      2.88      15.984    buf_4, 7.507
+buf_8       X = A             1.95 and 3.0 (2), then 5.2 and 8.0 (4)     3.36      18.648    buf_8, 15.014
+buf_16      X = A             2.6 and 4.0 (2), then 10.4 and 16.0 (8)    5.28      29.304    buf_16, 27.526
+clkbuf_8    X = A             1.1 and 2.0 (2), then 2.96 and 8.0 (4)     3.36      18.648    clkbuf_8, 13.763
+clkbuf_16   X = A             1.44 and 4.0 (2), then 5.76 and 16.0 (8)   5.28      29.304    clkbuf_16, 25.024
 tie_1       HI = 1, LO = 0    0.55 and 0.55 (1)                          1.44      7.992     conb_1, 3.754
 tap_1       well ties         none                                       0.48      2.664     tapvpwrvgnd_1, 1.251
 fill_1      filler            none                                       0.48      2.664     fill_1, 1.251
+fill_2      filler            none                                       0.96      5.328     fill_2, 2.502
+fill_4      filler            none                                       1.92      10.656    fill_4, 5.005
+fill_8      filler            none                                       3.84      21.312    fill_8, 10.010
 ==========  ================  =========================================  ========  ========  ==========================
 
-Every name carries the prefix ``ixtrak_15t__``. The areas are the figures of ``signoff run signoff/ixtrak_15t.toml`` on the committed sources, and the kit's are the SIZE of its sky130_fd_sc_hd LEF. The output stages of inv_4, inv_8, inv_16 and buf_8 have the total device widths of the kit's cells of the same name, and clkinv_8 has the kit clkinv_8's pfet width. The pull-ups are pfet_01v8, where the kit uses pfet_01v8_hvt.
+Every name carries the prefix ``ixtrak_15t__``. The areas are the figures of ``signoff run signoff/ixtrak_15t.toml`` on the committed sources, and the kit's are the SIZE of its sky130_fd_sc_hd LEF. The output stages of inv_4, inv_8, inv_16, buf_4, buf_8 and buf_16 have the total device widths of the kit's cells of the same name, and clkinv_8 and clkbuf_8 have the pfet widths of the kit's clkinv_8 and clkbuf_8. The pull-ups are pfet_01v8, where the kit uses pfet_01v8_hvt. The first stage of buf_4 is the least that two fingers allow (0.55 of nfet and of pfet per finger, where a drain contact still fits inside the drain li1, section Devices and pins), which gives it 2.2 um of gate against the kit buf_4's 1.65. The first stage of buf_16 has a quarter of the output stage's 26.4 um of gate (nfet 2.6 and pfet 4.0), so its stage effort is near 4, where the kit buf_16's first stage has 9.9 um and an effort of 2.7. Both fit in two fingers, so buf_16 takes 11 sites and not the 13 of the plan's estimate.
 
 The nfets of clkbuf_16 balance its output edges. ``sh benches/sizing.sh clkbuf_16 tt`` (and ``ss``) runs benches/clkbuf_16_sizing.sp, which sweeps the output nfet on the schematic in steps of 0.04, with the first nfet at a quarter of it (the ratio of the pfets), and prints the 20 to 80 % transitions of X into 100 fF from a 0.1 ns input ramp. Some rows of the two sweeps of this change follow, with the balance as the difference over the shorter edge.
 
@@ -77,6 +83,31 @@ nfet        tt rise, fall ps     ss rise, fall ps
 ==========  ===================  ===================
 
 4.29 keeps both corners furthest inside the bound, and it is the nfet of the schematic, 1.28 times the kit clkinv_8's 3.36.
+
+clkbuf_8 has the kit clkbuf_8's pfets (2.0 in its first stage and 8.0 in its output stage), and its output nfet balances the edges as clkbuf_16's does, into 100 fF from a 0.1 ns input ramp. ``sh benches/sizing.sh clkbuf_8 tt`` (and ``ss``) sweeps it on the schematic from 2.20 to 4.60 in steps of 0.02, which keep each of the four fingers on the grid. The first nfet stays at 1.1, the least that two fingers allow, because a quarter of the output nfet (the ratio of the pfets, which clkbuf_16 keeps) would be narrower. Some rows of the two sweeps of the change that added clkbuf_8 follow.
+
+==========  ======================  ======================
+output n    tt rise, fall ps        ss rise, fall ps
+==========  ======================  ======================
+2.78        105.6, 105.4 (0.2 %)    135.2, 155.7 (15.2 %)
+2.88        105.7, 101.6 (4.0 %)    135.3, 150.0 (10.8 %)
+2.96        105.7, 98.8 (7.0 %)     135.4, 145.8 (7.6 %)
+3.04        105.8, 96.3 (9.9 %)     135.5, 141.9 (4.7 %)
+3.18        105.9, 92.2 (14.9 %)    135.7, 135.6 (0.1 %)
+==========  ======================  ======================
+
+As with clkinv_8 the corners want different nfets (2.78 at tt and 3.18 at ss), and 2.96 balances both best on the schematic. The balance section of benches/clkbuf_8.sp, run through ``signoff sim`` on extractions of the cell drawn at four widths in scratch copies of the change, gave the figures below, and the spec row clkbuf_8_balance bounds it at 10 %.
+
+==========  ======================  ======================
+output n    tt rise, fall ps        ss rise, fall ps
+==========  ======================  ======================
+2.88        137.4, 131.2 (4.7 %)    171.5, 188.3 (9.8 %)
+2.96        137.5, 128.5 (7.0 %)    171.7, 183.9 (7.1 %)
+3.04        137.6, 125.9 (9.3 %)    171.8, 179.7 (4.6 %)
+3.12        137.7, 123.6 (11.5 %)   172.0, 175.9 (2.3 %)
+==========  ======================  ======================
+
+Extraction slows both edges by about 30 ps at tt and 36 to 38 ps at ss, and 2.96 stays the width of the schematic, 0.88 times the kit clkbuf_8's 3.36.
 
 Template
 --------
@@ -161,7 +192,18 @@ Devices and pins
 
 A stage is an nfet and a pfet that share gate and drain, and the generator groups a schematic's transistors into stages by gate net. The stages form one chain, from the stage whose gate is the input port to the stage whose drain is the output port, and each inner net is the drain of one stage and the gate of the next. A cell of N stages has output A when N is even and !A when N is odd. The generator refuses two devices of one type on a gate net, a stage off the chain, a loop and a schematic whose nf differs from the fold.
 
-A stage is folded into the least even number of fingers at which both devices fit their diffusion bands (1.885 of nfet and 2.545 of pfet per finger), so both ends of each diffusion are sources. A stage with F fingers takes F + 1 contact columns, stages never share a column, and the cell is as many sites wide as it has columns. Every transistor is drawn by the folded MOSFET of the geometry core (geom/src/mosfet.cpp), which takes the finger count, W, L and the column grid and gives the diffusion, the gates, the S/D contacts, the gate strip and its contacts. Contact columns stand on the vertical tracks. An end column is moved inward until the diffusion keeps half the diffusion spacing (0.135) from the edge of the stage, which is 0.02 on this template and leaves the contact 0.06 from the gate. The primitive refuses a device that would break poly.7, poly.8, poly.4, licon.11, licon.14 or the least finger width. The nfet and pfet of a stage share their gates, so both reach across the gate strip and the strip is drawn once. Source straps run on li1 to an mcon under their rail.
+A stage is folded into the least even number of fingers at which both devices fit their diffusion bands (1.885 of nfet and 2.545 of pfet per finger), so both ends of each diffusion are sources. A stage with F fingers takes F + 1 contact columns, and the cell is as many sites wide as it has columns. A later stage of four fingers or more shares its first column with the last source column of the stage before, so a cell of such stages with F fingers in all takes F + 1 sites (buf_8 7, clkbuf_16 and buf_16 11). A later stage of two fingers keeps a column of its own (review finding V1), so buf_4 takes 6. Every transistor is drawn by the folded MOSFET of the geometry core (geom/src/mosfet.cpp), which takes the finger count, W, L and the column grid and gives the diffusion, the gates, the S/D contacts, the gate strip and its contacts. Contact columns stand on the vertical tracks. An end column is moved inward until the diffusion keeps half the diffusion spacing (0.135) from the edge of the stage, which is 0.02 on this template and leaves the contact 0.06 from the gate. The primitive refuses a device that would break poly.7, poly.8, poly.4, licon.11, licon.14 or the least finger width. The nfet and pfet of a stage share their gates, so both reach across the gate strip and the strip is drawn once. Source straps run on li1 to an mcon under their rail.
+
+In a shared column the diffusions of the two stages merge, and the column's source contacts, li1 and mcon are drawn once and tie both stages to the rail. Where the two stages' fingers differ in width, the wider diffusion stops poly.7 (0.25) before its own first or last gate, which on this template leaves 0.08 to the narrower stage's poly, above poly.4 (0.075). The generator refuses a shared column where that step would come nearer than poly.4, naming both rules. The column's contacts lie within the narrower diffusion, 0.06 inside its end (licon.5c), so each keeps its enclosure. The shared column lies too near the previous stage's last gate for a gate contact (poly.2), so the later stage's first gate contact is two columns on. The steps of the cells follow.
+
+==========  =================  =================  =========================
+cell        nfet fingers       pfet fingers       step
+==========  =================  =================  =========================
+buf_8       0.975, then 1.3    1.5, then 2.0      x = 1.115 in both bands
+buf_16      1.3, then 1.3      2.0, then 2.0      none
+clkbuf_8    0.55, then 0.74    1.0, then 2.0      x = 1.115 in both bands
+clkbuf_16   0.72, then 0.72    2.0, then 2.0      none
+==========  =================  =================  =========================
 
 The drain wiring depends on the finger count.
 
@@ -183,6 +225,8 @@ inv_8       1.3           1.56 to 2.12     2.69 to 3.13
 inv_16      1.3           1.56 to 2.12     2.69 to 3.13
 clkinv_8    0.715         1.095 to 2.12    2.69 to 3.13
 buf_8       1.3           1.56 to 2.12     2.69 to 3.13
+buf_16      1.3           1.56 to 2.12     2.69 to 3.13
+clkbuf_8    0.74          1.11 to 2.12     2.69 to 3.13
 clkbuf_16   0.72          1.10 to 2.12     2.69 to 3.13
 ==========  ============  ===============  ===============
 
@@ -258,7 +302,7 @@ Between the slews
 
 A static timer reads a delay between table points by bilinear interpolation, so a table is only as good as its interpolation. The kit's seven slews leave a gap from 0.65 to 1.5 ns across which an inverter's delay bends away from a straight line, and the library's index has 0.4286 and 0.988 ns added to close it.
 
-The characteriser checks its tables there. For every arc of the library's cells at each corner it also simulates the middle of each of the eight slew intervals at the middle load of the index (the fourth of seven, 4.19 fF times the drive), in the same ngspice process as the table points, and compares each delay and transition with the bilinear interpolation of its table at that point. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A point that misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification, stops the characteriser with the cell, arc, corner and point, and no Liberty file is written. The kit's cells of the reference check skip it, because ``signoff`` compares their tables with the kit's own. reports/interpolation.txt gives the worst point of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a point past 1 fails). It is committed and compared with each rebuild, and tests/test_interpolation_report.py works inv_4's cell_fall row at tt by hand from the two table entries and the middle point's value. The worst point of each cell and corner in the ``make`` run of the change that added inv_8, inv_16 and clkinv_8 follows.
+The characteriser checks its tables there. For every arc of the library's cells at each corner it also simulates the middle of each of the eight slew intervals at the middle load of the index (the fourth of seven, 4.19 fF times the drive), in the same ngspice process as the table points, and compares each delay and transition with the bilinear interpolation of its table at that point. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A point that misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification, stops the characteriser with the cell, arc, corner and point, and no Liberty file is written. The kit's cells of the reference check skip it, because ``signoff`` compares their tables with the kit's own. reports/interpolation.txt gives the worst point of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a point past 1 fails). It is committed and compared with each rebuild, and tests/test_interpolation_report.py works inv_4's cell_fall row at tt by hand from the two table entries and the middle point's value. The worst point of each cell and corner in the ``make`` run of the change that added buf_4, buf_16 and clkbuf_8 follows.
 
 ==========  =============  ===============  =========  ==========  ========  ==========  =========
 cell        corner         table            slew ns    ngspice ps  table ps  difference  tolerance
@@ -271,28 +315,34 @@ inv_16      tt_025C_1v80   cell_fall        0.2024     76.82       74.96     -2.
 inv_16      ss_100C_1v60   fall_transition  0.0878     45.36       46.48     2.48 %      0.497
 clkinv_8    tt_025C_1v80   cell_fall        0.2024     87.77       85.78     -2.27 %     0.455
 clkinv_8    ss_100C_1v60   fall_transition  0.0878     51.67       53.12     2.80 %      0.561
-buf_8       tt_025C_1v80   cell_rise        0.2024     147.71      145.50    -1.49 %     0.299
-buf_8       ss_100C_1v60   fall_transition  0.2024     55.28       56.21     1.67 %      0.334
-clkbuf_16   tt_025C_1v80   fall_transition  0.2024     63.67       64.52     1.34 %      0.268
-clkbuf_16   ss_100C_1v60   cell_fall        1.2440     507.78      504.78    -0.59 %     0.118
+buf_4       tt_025C_1v80   fall_transition  0.2024     44.96       45.85     1.98 %      0.397
+buf_4       ss_100C_1v60   cell_rise        0.2024     197.00      194.50    -1.27 %     0.254
+buf_8       tt_025C_1v80   cell_fall        0.2024     177.39      174.77    -1.48 %     0.296
+buf_8       ss_100C_1v60   fall_transition  0.2024     55.34       56.29     1.72 %      0.343
+buf_16      tt_025C_1v80   fall_transition  0.2024     50.62       51.63     1.98 %      0.396
+buf_16      ss_100C_1v60   cell_rise        0.2024     221.45      219.46    -0.90 %     0.179
+clkbuf_8    tt_025C_1v80   fall_transition  0.2024     60.57       61.50     1.54 %      0.307
+clkbuf_8    ss_100C_1v60   rise_transition  0.2024     76.86       77.50     0.83 %      0.167
+clkbuf_16   tt_025C_1v80   fall_transition  0.2024     63.49       64.28     1.25 %      0.251
+clkbuf_16   ss_100C_1v60   cell_fall        1.2440     504.10      501.07    -0.60 %     0.120
 ==========  =============  ===============  =========  ==========  ========  ==========  =========
 
 In the change that added the nine slews, the same check run on the seven slews passed as well, with inv_4's cell_fall at tt at 1.075 ns the worst point (-3.63 %, -3.62 ps, 0.726 of the tolerance). The gap shows at the other loads. A probe of that change simulated 20 random points per cell and corner in ngspice (a fixed seed, slews from 0.023 to 1.5 ns and loads from the second to the last of each index, drawn evenly on a log scale), apart from the characteriser. With the seven slews, 6 of the 120 points were past both 5 % and 2 ps, every one a delay of inv_4, and at 0.92 ns and 0.30 pF inv_4's cell_fall read 6.05 % (35.9 ps) low. With the nine slews one point is left, inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.35 % (16.7 ps) low, and the point at 0.92 ns and 0.30 pF reads 4.67 % low. Nearly all of what is left comes from the load direction. Interpolated in load alone between simulations at the two loads of the index either side, the same point is 4.85 % low, because inv_4's loads step by a factor of 3.2. More slews can't mend it, and the check at the middle load does not see it, so it stands on signoff/pending. The buffers stay within 3.6 % at every point of the probe with either index.
 
 A probe of the change that added inv_8, inv_16 and clkinv_8 ran the four inverters at 21 points per cell and corner, 20 drawn with a fixed seed as before and the point of 0.896 ns and 99.5 fF times the drive over 4. At two table points per cell and corner its ngspice figures agreed with the tables within 0.1 % in delay and 0.7 % in transition. It found the same miss on each new inverter at that point: inv_8's cell_fall at tt 5.32 % (17.0 ps) low, inv_16's 5.21 % (17.1 ps) and clkinv_8's cell_rise at ss 5.13 % (23.5 ps), and it gave inv_4's row again to the hundredth. Simulated at that load on the two slews of the index either side, the tables read 3.5 to 4.9 % low, and at that slew on the two loads either side 0.13 to 0.55 %, so the load direction carries the error here too. Each cell stands on signoff/pending.
 
-The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
+The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
 
-The medians of the reference check in the ``make test`` run of the change that added inv_8, inv_16 and clkinv_8 follow, each over the delay and slew entries of the six cells at that corner that the check compares.
+The medians of the reference check in the ``make test`` run of the change that added buf_4, buf_16 and clkbuf_8 follow, each over the delay and slew entries of the nine cells at that corner that the check compares.
 
 =============  ======================  ==============================
 corner         median error (max 10)   furthest cell, its median
 =============  ======================  ==============================
-tt_025C_1v80   6.10 %                  inv_4, 10.3 %
-ss_100C_1v60   9.53 %                  inv_16, 14.4 %
+tt_025C_1v80   7.23 %                  buf_4, 13.2 %
+ss_100C_1v60   9.13 %                  buf_16, 20.1 %
 =============  ======================  ==============================
 
-With inv_4, buf_8 and clkbuf_16 alone, in the change that added the nine slews, the medians were 7.59 % at tt and 9.93 % at ss. In one ``signoff run signoff/hd_reference.toml`` of that change with the kit's cells extracted with capacitance only, the medians were 5.84 % at tt and 18.8 % at ss. The kit's typical tables lie closest to capacitance-only netlists (inv_4 within 1 to 4 % per table), and its slow tables lie about 20 % above what the combined models give on them. Wiring resistance slows the kit's cells by about 10 %, so at ss the two offsets partly cancel, and the typical corner is the sharper check of the characteriser. A corner that misses the 10 % bar can't stand on the pending list in kind models, so it would be left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present with its medians.
+With the six cells before buf_4, buf_16 and clkbuf_8, in the change that added inv_8, inv_16 and clkinv_8, the medians were 6.10 % at tt and 9.53 % at ss, and with inv_4, buf_8 and clkbuf_16 alone, in the change that added the nine slews, 7.59 % and 9.93 %. In one ``signoff run signoff/hd_reference.toml`` of that change with the kit's cells extracted with capacitance only, the medians were 5.84 % at tt and 18.8 % at ss. The kit's typical tables lie closest to capacitance-only netlists (inv_4 within 1 to 4 % per table), and its slow tables lie about 20 % above what the combined models give on them. Wiring resistance slows the kit's cells by about 10 %, so at ss the two offsets partly cancel, and the typical corner is the sharper check of the characteriser. A corner that misses the 10 % bar can't stand on the pending list in kind models, so it would be left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present with its medians.
 
 Wiring resistance
 ~~~~~~~~~~~~~~~~~
@@ -331,7 +381,7 @@ The supply nets carry the largest share, almost all of it in Magic's branches of
 Independent benches
 ~~~~~~~~~~~~~~~~~~~
 
-Each logic cell has a testbench of its own in benches/ (CELL.sp), written apart from the characteriser and sharing no code or deck with it. ``signoff run`` simulates each at both corners on the extracted netlist through a [[bench]] entry of signoff/ixtrak_15t.toml. One copy of the cell, with its output open, takes a 2 ns rail-to-rail ramp up and down on A, and the charge that the source delivers over each ramp, divided by the supply, is the rise and fall capacitance. A second copy takes a straight ramp whose 20 to 80 % time is the fourth slew of the tables (0.122 ns) and drives the fifth load (13.5 fF times the drive, so 54.1 fF on inv_4), which gives both delays (50 % to 50 %) and both transitions (20 to 80 %). clkbuf_16's bench also drives 100 fF from a 0.1 ns ramp for the balance row, and clkinv_8's drives its largest table load, 1.126 pF, from the same ramp.
+Each logic cell has a testbench of its own in benches/ (CELL.sp), written apart from the characteriser and sharing no code or deck with it. ``signoff run`` simulates each at both corners on the extracted netlist through a [[bench]] entry of signoff/ixtrak_15t.toml. One copy of the cell, with its output open, takes a 2 ns rail-to-rail ramp up and down on A, and the charge that the source delivers over each ramp, divided by the supply, is the rise and fall capacitance. A second copy takes a straight ramp whose 20 to 80 % time is the fourth slew of the tables (0.122 ns) and drives the fifth load (13.5 fF times the drive, so 54.1 fF on inv_4), which gives both delays (50 % to 50 %) and both transitions (20 to 80 %). The benches of clkbuf_8 and clkbuf_16 also drive 100 fF from a 0.1 ns ramp for the balance rows, and clkinv_8's drives its largest table load, 1.126 pF, from the same ramp.
 
 The post script benches/liberty_difference.py reads the bench's log and the Liberty file of the corner, checks that the file's thresholds are those the bench measures at, takes the table entry at the bench's slew and load (which must be a point of the index), and prints each difference. The spec rows follow.
 
@@ -343,13 +393,13 @@ CELL_cap_rise, CELL_cap_fall            charge over swing within 5 % of rise_cap
 CELL_cell_rise, CELL_cell_fall,         the larger of 5 % and 2 ps of the table entry, less the
 CELL_rise_transition,                   difference, is at least 0
 CELL_fall_transition
-clkbuf_16_balance                       rise and fall transitions into 100 fF differ by at most
+clkbuf_8_balance, clkbuf_16_balance     rise and fall transitions into 100 fF differ by at most
                                         10 % of the shorter
 clkinv_8_balance                        rise and fall transitions into 1.126 pF differ by at most
                                         10 % of the shorter
 ======================================  ==========================================================
 
-The largest differences in the ``signoff run`` of the ``make test`` run of the change that added inv_8, inv_16 and clkinv_8 follow. Every row passes at both corners. The balance rows gave 6.60 % at tt and 3.41 % at ss for clkbuf_16, and 9.35 % and 8.60 % for clkinv_8.
+The largest differences in the ``signoff run`` of the ``make test`` run of the change that added buf_4, buf_16 and clkbuf_8 follow. Every row passes at both corners. The balance rows gave 6.78 % at tt and 3.26 % at ss for clkbuf_16, 7.03 % and 7.12 % for clkbuf_8, and 9.35 % and 8.60 % for clkinv_8.
 
 ==========  ===================  ===================================  ==================
 cell        capacitance          delay or transition                  least margin
@@ -358,8 +408,11 @@ inv_4       0.027 % (ss, rise)   -0.60 % (tt, fall_transition)        3.41 ps
 inv_8       -0.031 % (tt, fall)  -0.53 % (tt, fall_transition)        3.59 ps
 inv_16      -0.042 % (ss, fall)  -0.41 % (tt, fall_transition)        4.02 ps
 clkinv_8    -0.049 % (ss, fall)  -0.46 % (tt, fall_transition)        4.33 ps
-buf_8       -0.036 % (tt, fall)  -0.45 % (tt, fall_transition)        3.83 ps
-clkbuf_16   -0.050 % (ss, fall)  -0.12 % (tt, rise_transition)        7.15 ps
+buf_4       -0.019 % (tt, fall)  -0.67 % (tt, fall_transition)        3.77 ps
+buf_8       -0.035 % (tt, fall)  -0.44 % (tt, fall_transition)        3.85 ps
+buf_16      -0.034 % (tt, fall)  -0.39 % (tt, fall_transition)        4.56 ps
+clkbuf_8    -0.033 % (tt, fall)  -0.12 % (tt, fall_transition)        6.69 ps
+clkbuf_16   -0.049 % (ss, fall)  -0.14 % (tt, fall_transition)        7.08 ps
 ==========  ===================  ===================================  ==================
 
 Tests run each deck on a stand-in cell (a capacitor on A and an output of known edges, with unequal rise and fall in both orders) and the post script on hand-made logs, among them a missing, a garbled and an off-grid figure, each of which must fail.
@@ -380,37 +433,39 @@ Liberty                build/lib/ixtrak_15t__tt_025C_1v80.lib
 tracks                 li1, met1 and met2 at 0.48 in x from 0.24 and 0.37 in y from 0.185,
                        met3 to met5 as on the sky130hd platform
 power grid             met1 rails 0.74 wide along the rows, met4 and met5 stripes
-taps and fillers       ``tapcell -distance 14`` with tap_1, fill_1 as filler
+taps and fillers       ``tapcell -distance 14`` with tap_1, then fill_8, fill_4, fill_2 and fill_1
+                       as fillers, widest first
 routing layers         met1 to met5
 =====================  ==========================================================================
 
-initialize_floorplan snaps the core to whole sites and rows, so a requested utilisation of 70 % would place a block this small near 80 %. The generator therefore writes DIE_AREA and CORE_AREA itself, on multiples of 0.48 in x and 5.55 in y, and sizes the core for 70 % with the taps counted. The rules for resistance, capacitance and the GDS layer map are those of the sky130hd platform, because the metal stack is the kit's.
+The filler step fills each gap with the widest fill cells first (FILL_CELLS of the platform), and a test of the block (tests/test_block.py) requires the platform to list every fill cell of the table in that order and the routed block to hold each of them. initialize_floorplan snaps the core to whole sites and rows, so a requested utilisation of 70 % would place a block this small near 80 %. The generator therefore writes DIE_AREA and CORE_AREA itself, on multiples of 0.48 in x and 5.55 in y, and sizes the core for 70 % with the taps counted. The rules for resistance, capacitance and the GDS layer map are those of the sky130hd platform, because the metal stack is the kit's.
 
 ``signoff run`` checks the routed block (section [routed] of signoff/ixtrak_15t.toml): every row cell as now drawn, DRC in Magic and in the kit's KLayout deck, and LVS of the GDS against the database. ``signoff`` does not check antennas, so ``make block`` runs check_antennas on the routed database (scripts/antennas.py) and stops when it finds a violation that is not listed as antenna:tree128 in signoff/pending. The router reads the antenna areas of the LEF views (section Views).
 
-The figures of the ``make block`` run of the change that added inv_8, inv_16 and clkinv_8 follow, with those of signoff routed from the ``make test`` run of the same change.
+The figures of the ``make block`` run of the change that added buf_4, buf_16, clkbuf_8 and the wider fillers follow, with those of signoff routed from the ``make test`` run of the same change.
 
 ==============================================  ============================================
 figure                                          value
 ==============================================  ============================================
-logic cells, taps, fillers                      171, 21, 324 (516 instances)
-core, die                                       42.72 by 66.6 um, 61.92 by 88.8 um
+logic cells, taps, fillers                      171, 16, 86 (273 instances); the fillers are
+                                                25 fill_8, 10 fill_4, 25 fill_2 and 26 fill_1
+core, die                                       55.68 by 49.95 um, 74.88 by 72.15 um
 utilisation after placement and at the finish   69.7 %
-detailed-route violations                       6 after the first iteration, 0 after the third
+detailed-route violations                       7 after the first iteration, 0 after the fourth
                                                 (the last)
-wire length                                     2738 um (met1 534, met2 1517, met3 686)
+wire length                                     2626 um (met1 856, met2 1024, met3 745)
 antenna violations                              0
-signoff routed                                  DRC clean in Magic and KLayout, 374 devices match
+signoff routed                                  DRC clean in Magic and KLayout, 392 devices match
 ==============================================  ============================================
 
-With the block's first cells only (inv_4, buf_8, clkbuf_16 and tie_1), in the change that added the block, the core was 53.28 by 55.5 um, the router left no violation after its first iteration, and 406 devices matched.
+With fill_1 as the only filler and six kinds of logic cell, in the change that added inv_8, inv_16 and clkinv_8, the block took 324 fillers (516 instances) in a core of 42.72 by 66.6 um. With the block's first cells only (inv_4, buf_8, clkbuf_16 and tie_1), in the change that added the block, the core was 53.28 by 55.5 um, the router left no violation after its first iteration, and 406 devices matched.
 
 Pin access
 ~~~~~~~~~~
 
 The library gives the router at least two access points on distinct met1 tracks for every pin, and scripts/pin_access.py counts them in the block. The router keeps access points for each unique instance (master and orientation), but dbBlock.getAccessPoints() names a point only by its master pin and gives it in the master's frame, and no Python or Tcl call joins a point to its orientation. For each orientation that the block uses, ``make`` therefore writes a copy of the placed block that keeps only the instances in that orientation and runs the router's pin access on it (build/block/pin_access_ORIENT.odb). The count reads these databases. For each instance pin it takes the access points that lie, once placed, on a crossing of a vertical met2 track and a horizontal met1 track (x = 0.24 + 0.48 i and y = 0.185 + 0.37 j on this platform) and counts the distinct met1 tracks among them. Each master pin is judged at its worst orientation, and a pin with fewer than two distinct tracks is a shortfall. The count writes reports/pin_access.txt, prints each shortfall and exits non-zero on a shortfall that is not listed in signoff/pending as pin_access:CELL/PIN. ``make pin-access`` writes the databases again from the placed block (build/block/placed.def) with the LEF of the current build, and ``make pin-access-count`` runs the count. The same tree of the kit's cells (the cells of the same names, and conb_1 for tie_1) is placed on the sky130hd platform and taken through placement and pin access only, and its count is written to reports/pin_access_hd.txt without failing. On sky130hd the vertical tracks are met2's (0.46 from 0.23), which is the kit's site pitch.
 
-The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make`` run of the change that added inv_8, inv_16 and clkinv_8, follow.
+The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make`` run of the change that added buf_4, buf_16 and clkbuf_8, follow.
 
 =========  =====  ================  =========
 cell       pin    Ixtrak            kit hd
@@ -423,24 +478,30 @@ inv_16     A      3                 1
 inv_16     Y      11                6
 clkinv_8   A      3                 1
 clkinv_8   Y      11                5
+buf_4      A      3                 1
+buf_4      X      11                3
 buf_8      A      3                 1
 buf_8      X      11                3
+buf_16     A      3                 1
+buf_16     X      11                6
+clkbuf_8   A      3                 2
+clkbuf_8   X      11                3
 clkbuf_16  A      3                 2
 clkbuf_16  X      11                6
 tie_1      HI     8                 4 (conb_1)
 tie_1      LO     6                 4 (conb_1)
 =========  =====  ================  =========
 
-No pin of the library falls short. Every input of the kit's cells but clkbuf_16's is offered on one met1 track only. The router also places access points on the li1 along the gate contacts of a wide input stage (inv_8, inv_16 and clkinv_8 have 5 to 9 points on A), all on track 6, so they add no track to the count.
+No pin of the library falls short. Every input of the kit's cells but those of clkbuf_8 and clkbuf_16 is offered on one met1 track only. The router also places access points on the li1 along the gate contacts of a wide input stage (inv_8, inv_16 and clkinv_8 have 5 to 9 points on A), all on track 6, so they add no track to the count.
 
 A pin moved half a pitch in y (0.185) still spans two tracks, so the count passes it. That case is a test of the count listed as a known miss, and the generator's pin-centring test is what catches such a pin. The fault pin_off_track (tests/faults/pin_off_track.patch) shifts every signal pin of the LEF views 0.24 in x, between two vertical tracks. Its build rebuilds the views and the pin-access databases in the fault copy, and the count must report the shortfalls.
 
 Comparison with the kit
 -----------------------
 
-doc/kit_comparison.rst sets every logic cell beside the kit's cell of the same name (sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_8 and clkbuf_16) at both corners. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
+doc/kit_comparison.rst sets every logic cell beside the kit's cell of the same name (sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16) at both corners. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
 
-Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (88.5 ps and 70.3 fJ). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that added inv_8, inv_16 and clkinv_8, as ratios of Ixtrak over the kit.
+Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (88.5 ps and 70.3 fJ). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that added buf_4, buf_16 and clkbuf_8, as ratios of Ixtrak over the kit.
 
 ==========  ======  ==================  ==================  ==================  ==========================
 cell        area    FO4 delay tt, ss    energy tt, ss       EDP tt, ss          leakage at tt, worst state
@@ -449,17 +510,22 @@ inv_4       1.28    0.80, 0.75          0.98, 0.98          0.78, 0.74          
 inv_8       1.18    0.82, 0.77          0.98, 0.99          0.80, 0.75          56 (A = 1)
 inv_16      1.20    0.81, 0.76          1.00, 1.00          0.81, 0.77          56 (A = 1)
 clkinv_8    1.15    0.80, 0.73          1.06, 1.06          0.85, 0.77          56 (A = 1)
-buf_8       1.42    0.83, 0.78          1.00, 1.01          0.83, 0.78          46 (A = 0)
-clkbuf_16   1.28    0.87, 0.79          0.95, 0.95          0.82, 0.75          50 (A = 0)
+buf_4       2.13    0.90, 0.86          1.31, 1.31          1.18, 1.12          49 (A = 0)
+buf_8       1.24    0.83, 0.78          1.00, 1.01          0.84, 0.79          46 (A = 0)
+buf_16      1.06    0.89, 0.84          0.80, 0.80          0.71, 0.68          46 (A = 0)
+clkbuf_8    1.35    0.87, 0.79          1.08, 1.09          0.94, 0.86          50 (A = 0)
+clkbuf_16   1.17    0.87, 0.79          0.95, 0.95          0.82, 0.75          50 (A = 0)
 ==========  ======  ==================  ==================  ==================  ==========================
 
 clkinv_8's nfet is 1.28 times the kit's, which raises its input capacitance to 1.06 to 1.07 times the kit's and with it the FO4 load and energy (1.06).
 
-The tall cells are 13 to 28 % faster at FO4 for the same output device widths and nearly the same energy, and nearly all of the gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
+The tall cells are 10 to 20 % faster at FO4 at tt and 14 to 27 % at ss for the same output device widths, and the inverters and buf_8 and clkbuf_16 take nearly the same energy. Nearly all of the inverters' gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for inv_16, buf_16 and clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
 
-The tall template loses in area. At equal drive the cells are 1.15 to 1.42 times the kit's, because every stage takes a contact column per finger plus one and a multi-stage cell spends a whole site on the column between its stages (buf_8 loses most). The inverters of four fingers or more lose least (inv_8 1.18, inv_16 1.20 and clkinv_8 1.15, against inv_4's 1.28), because their one extra column is shared among more fingers. Input capacitance is within 4 % of the kit's, and up to 7 % above it on clkinv_8. The template gains in pin access. Every pin of the six cells reaches at least 3 distinct met1 tracks for A and 11 for the output in the proof block, against 1 or 2 for the kit's inputs and 3 to 6 for its outputs.
+The tall template loses in area. At equal drive the cells are 1.06 to 1.35 times the kit's, because every stage takes a contact column per finger plus one. A later stage of four fingers or more shares its column with the stage before, so buf_8 and clkbuf_16 lost a site each in the change that added the shared columns (buf_8 from 1.42 to 1.24 times the kit's, clkbuf_16 from 1.28 to 1.17). The cells of many fingers lose least (buf_16 1.06, clkinv_8 1.15, clkbuf_16 1.17), because their extra column is shared among more fingers. buf_4 loses most (2.13), because both its stages have two fingers, each with a column of its own, where the kit's buf_4 folds into 2.76 um.
+
+The first stages set the input capacitance. It is within 4 % of the kit's on inv_4, inv_8, inv_16, buf_8 and clkbuf_16, and 6 to 7 % above it on clkinv_8. buf_16's first stage has 6.6 um of gate against the kit's 9.9 (a stage effort near 4 against 2.7), so its input takes 0.67 times the kit's capacitance, and its FO4 energy and EDP are 0.80 and 0.68 to 0.71 of the kit's. buf_4's and clkbuf_8's first nfets cannot be narrower than two fingers of 0.55 (section Devices and pins), so they take 1.71 and 1.29 times the kit's capacitance, and the FO4 load, which is four times that capacitance, raises their FO4 energy to 1.31 and 1.08 to 1.09. buf_4 is the one cell whose FO4 EDP is above the kit's (1.18 at tt and 1.12 at ss). The template gains in pin access. Every pin of the nine cells reaches at least 3 distinct met1 tracks for A and 11 for the output in the proof block, against 1 or 2 for the kit's inputs and 3 to 6 for its outputs.
 
 Planned parts
 -------------
 
-The rest of the core (buf_4, buf_16, clkbuf_8 and fill_2, fill_4 and fill_8) comes next, drawn with neighbouring stages that share their source column, and buf_8 and clkbuf_16 will be redrawn that way. signoff/pending lists every cell, corner and view that is not built yet.
+The next release adds decap_8, inv_32 on a double-height site and the hvt twins of every logic cell, and later work adds thick-oxide drivers and the fast corner. signoff/pending lists every cell, corner and view that is not built yet.
