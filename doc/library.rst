@@ -329,7 +329,7 @@ clkbuf_16   ss_100C_1v60   cell_fall        1.2440     504.10      501.07    -0.
 
 In the change that added the nine slews, the same check run on the seven slews passed as well, with inv_4's cell_fall at tt at 1.075 ns the worst point (-3.63 %, -3.62 ps, 0.726 of the tolerance). The gap shows at the other loads. A probe of that change simulated 20 random points per cell and corner in ngspice (a fixed seed, slews from 0.023 to 1.5 ns and loads from the second to the last of each index, drawn evenly on a log scale), apart from the characteriser. With the seven slews, 6 of the 120 points were past both 5 % and 2 ps, every one a delay of inv_4, and at 0.92 ns and 0.30 pF inv_4's cell_fall read 6.05 % (35.9 ps) low. With the nine slews one point is left, inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.35 % (16.7 ps) low, and the point at 0.92 ns and 0.30 pF reads 4.67 % low. Nearly all of what is left comes from the load direction. Interpolated in load alone between simulations at the two loads of the index either side, the same point is 4.85 % low, because inv_4's loads step by a factor of 3.2. More slews can't mend it, and the check at the middle load does not see it, so it stands on signoff/pending. The buffers stay within 3.6 % at every point of the probe with either index.
 
-A probe of the change that added inv_8, inv_16 and clkinv_8 ran the four inverters at 21 points per cell and corner, 20 drawn with a fixed seed as before and the point of 0.896 ns and 99.5 fF times the drive over 4. At two table points per cell and corner its ngspice figures agreed with the tables within 0.1 % in delay and 0.7 % in transition. It found the same miss on each new inverter at that point: inv_8's cell_fall at tt 5.32 % (17.0 ps) low, inv_16's 5.21 % (17.1 ps) and clkinv_8's cell_rise at ss 5.13 % (23.5 ps), and it gave inv_4's row again to the hundredth. Simulated at that load on the two slews of the index either side, the tables read 3.5 to 4.9 % low, and at that slew on the two loads either side 0.13 to 0.55 %, so the load direction carries the error here too. Each cell stands on signoff/pending.
+A probe of the change that added inv_8, inv_16 and clkinv_8 ran the four inverters at 21 points per cell and corner, 20 drawn with a fixed seed as before and the point of 0.896 ns and 99.5 fF times the drive over 4. At two table points per cell and corner its ngspice figures agreed with the tables within 0.1 % in delay and 0.7 % in transition. It found the same miss on each new inverter at that point: inv_8's cell_fall at tt 5.32 % (17.0 ps) low, inv_16's 5.21 % (17.1 ps) and clkinv_8's cell_rise at ss 5.13 % (23.5 ps), and it gave inv_4's row again to the hundredth. Simulated at that load on the two slews of the index either side, the tables read 3.5 to 4.9 % low, and at that slew on the two loads either side 0.13 to 0.55 %, so the load direction carries the error here too. Each cell stands on signoff/pending. A probe of the change that added buf_4, buf_16 and clkbuf_8 ran the five buffers in the same way (21 points per cell and corner, on that change's extractions and tables, a one-off script outside the repository). No point was past both 5 % and 2 ps. The furthest was clkbuf_8's rise_transition at ss at 0.197 ns and 5.04 fF, 4.03 % (1.43 ps) high, and at 0.896 ns and 99.5 fF times the drive over 4 every buffer's table lay within 1.91 %. At two table points per cell and corner the probe's figures agreed with the tables within 0.9 %.
 
 The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
 
