@@ -230,7 +230,7 @@ clkbuf_8    0.74          1.11 to 2.12     2.69 to 3.13
 clkbuf_16   0.72          1.10 to 2.12     2.69 to 3.13
 ==========  ============  ===============  ===============
 
-Every stage is contacted in each source column short of its last drain column, and the input stage's first contact is in the input pin's column. The poly from a contact's edge to the near edge of the farthest gate is then 0.56, and the generator refuses a stage where it would exceed the table's gate_contact_reach of 0.66. One npc band runs along the contacts. On an input stage of more than two fingers, li1 runs from the input pin along the contacts at the height of the poly contacts (y = 2.31 to 2.48) and ends 0.23 short of the last drain column. The link from a stage's last drain column to the next stage runs the same way, along the height of the poly contacts to the next stage's last gate contact.
+Every stage is contacted in each source column short of its last drain column, other than a column that it shares with the stage before, and the input stage's first contact is in the input pin's column. The poly from a contact's edge to the near edge of the farthest gate is then 0.56, and the generator refuses a stage where it would exceed the table's gate_contact_reach of 0.66. One npc band runs along the contacts. On an input stage of more than two fingers, li1 runs from the input pin along the contacts at the height of the poly contacts (y = 2.31 to 2.48) and ends 0.23 short of the last drain column. The link from a stage's last drain column to the next stage runs the same way, along the height of the poly contacts to the next stage's last gate contact.
 
 Every signal pin is a set of li1 rectangles 0.17 wide. A rectangle along a vertical track has its ends half a pin width past a horizontal track and spans an odd number of tracks, at least three for an input. A rectangle along a horizontal track runs from one vertical track to another, and only outputs have such rectangles. The generator checks every pin before it writes. The input pin sits in the left column on tracks 5 to 7. The output pin of a stage of two fingers is its drain column, and the output pin of a wider stage is the whole of its drain wiring, buses and their widenings included. A widening and an input's li1 along its gate contacts are in the pin's port but are neither 0.17 wide nor centred on a track, so the centring test judges the other rectangles of the pin, which carry the access points. The generator's extension check requires each widening of an output to lie against one such rectangle over its whole length, the li1 of an input to join one, and both to keep li.3 (0.17) from li1 of every other net. A drain contact must lie within its pin, 0.08 inside track 1 and track 13, so an nfet finger narrower than 0.545 has no room for its drain contact and is refused. The kit's nfet_01v8 models have no bin for a finger under 0.42 at L = 0.15, so ngspice cannot simulate such a finger although the standard-cell rule allows 0.36. VPB and VNB are labelled on nwell and on the substrate, and are tied to the rails only by tap_1.
 
@@ -521,7 +521,7 @@ clkinv_8's nfet is 1.28 times the kit's, which raises its input capacitance to 1
 
 The tall cells are 10 to 20 % faster at FO4 at tt and 14 to 27 % at ss for the same output device widths, and the inverters and buf_8 and clkbuf_16 take nearly the same energy. Nearly all of the inverters' gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for inv_16, buf_16 and clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
 
-The tall template loses in area. At equal drive the cells are 1.06 to 1.35 times the kit's, because every stage takes a contact column per finger plus one. A later stage of four fingers or more shares its column with the stage before, so buf_8 and clkbuf_16 lost a site each in the change that added the shared columns (buf_8 from 1.42 to 1.24 times the kit's, clkbuf_16 from 1.28 to 1.17). The cells of many fingers lose least (buf_16 1.06, clkinv_8 1.15, clkbuf_16 1.17), because their extra column is shared among more fingers. buf_4 loses most (2.13), because both its stages have two fingers, each with a column of its own, where the kit's buf_4 folds into 2.76 um.
+The tall template loses in area. At equal drive the cells other than buf_4 are 1.06 to 1.35 times the kit's, because every stage takes a contact column per finger plus one. A later stage of four fingers or more shares its column with the stage before, so buf_8 and clkbuf_16 lost a site each in the change that added the shared columns (buf_8 from 1.42 to 1.24 times the kit's, clkbuf_16 from 1.28 to 1.17). The cells of many fingers lose least (buf_16 1.06, clkinv_8 1.15, clkbuf_16 1.17), because their extra column is shared among more fingers. buf_4 loses most (2.13), because both its stages have two fingers, each with a column of its own, where the kit's buf_4 folds into 2.76 um.
 
 The first stages set the input capacitance. It is within 4 % of the kit's on inv_4, inv_8, inv_16, buf_8 and clkbuf_16, and 6 to 7 % above it on clkinv_8. buf_16's first stage has 6.6 um of gate against the kit's 9.9 (a stage effort near 4 against 2.7), so its input takes 0.67 times the kit's capacitance, and its FO4 energy and EDP are 0.80 and 0.68 to 0.71 of the kit's. buf_4's and clkbuf_8's first nfets cannot be narrower than two fingers of 0.55 (section Devices and pins), so they take 1.71 and 1.29 times the kit's capacitance, and the FO4 load, which is four times that capacitance, raises their FO4 energy to 1.31 and 1.08 to 1.09. buf_4 is the one cell whose FO4 EDP is above the kit's (1.18 at tt and 1.12 at ss). The template gains in pin access. Every pin of the nine cells reaches at least 3 distinct met1 tracks for A and 11 for the output in the proof block, against 1 or 2 for the kit's inputs and 3 to 6 for its outputs.
 

@@ -395,8 +395,8 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
     // the contacts of a shared column lie within the narrower of its two diffusions
     const Coord end_enclosure = rules.at("licon.5c");
     const auto finger = [](const Device* device, int fingers) { return device->width / fingers; };
-    std::vector<Coord> shared_ntop(stages.size() + 1, t.height);
-    std::vector<Coord> shared_pbottom(stages.size() + 1, 0);
+    std::vector<Coord> shared_ntop(stages.size(), t.height);
+    std::vector<Coord> shared_pbottom(stages.size(), 0);
     for (std::size_t k = 1; k < stages.size(); ++k) {
         if (!stages[k].shared)
             continue;
