@@ -49,10 +49,10 @@ Subckt cell(const std::vector<std::vector<Device>>& stages, std::vector<std::str
     return subckt;
 }
 
-std::string logic_error(const Subckt& schematic, const std::string& kind = "logic")
+std::string logic_error(const Subckt& schematic, const std::string& kind = "logic", const Table& with = table())
 {
     try {
-        draw_cell(table(), kit_rules(), schematic, kind);
+        draw_cell(with, kit_rules(), schematic, kind);
     } catch (const Error& error) {
         return error.what();
     }
@@ -206,20 +206,15 @@ TEST(SharedColumn, StepTooNearTheNarrowerPolyIsRefused)
     auto unequal = cell({stage("A", "N1", 1950, 3000, 2), stage("N1", "X", 5200, 8000, 4)});
     for (auto& device : unequal.devices)
         device.length = 160;
-    try {
-        draw_cell(longer, kit_rules(), unequal, "logic");
-        ADD_FAILURE() << "a step 0.07 from the poly was drawn";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find("lies 0.07 from the narrower stage's poly, below 0.075 (poly.4)"),
-                  std::string::npos)
-            << error.what();
-    }
+    const auto refused = logic_error(unequal, "logic", longer);
+    EXPECT_NE(refused.find("lies 0.07 from the narrower stage's poly, below 0.075 (poly.4)"), std::string::npos)
+        << refused;
 
     // with equal widths there is no step to refuse
     auto equal = cell({stage("A", "N1", 2600, 4000, 2), stage("N1", "X", 5200, 8000, 4)});
     for (auto& device : equal.devices)
         device.length = 160;
-    EXPECT_NO_THROW(draw_cell(longer, kit_rules(), equal, "logic"));
+    EXPECT_EQ(logic_error(equal, "logic", longer), "no error");
 }
 
 TEST(SharedColumn, TwoFingerLaterStageKeepsItsColumn)
@@ -296,16 +291,11 @@ TEST(Stages, GateContactReachAtTheTableLimit)
     Table narrow = table();
     narrow.shape.gate_contact_reach = 560;
     const auto schematic = read_cdl(table().schematic_path("ixtrak_15t__inv_16"));
-    EXPECT_NO_THROW(draw_cell(narrow, kit_rules(), schematic, "logic"));
+    EXPECT_EQ(logic_error(schematic, "logic", narrow), "no error");
     narrow.shape.gate_contact_reach = 555;
-    try {
-        draw_cell(narrow, kit_rules(), schematic, "logic");
-        ADD_FAILURE() << "a reach of 0.555 was drawn";
-    } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find("finger 7 lies 0.56 of poly from a gate contact, past 0.555"),
-                  std::string::npos)
-            << error.what();
-    }
+    const auto refused = logic_error(schematic, "logic", narrow);
+    EXPECT_NE(refused.find("finger 7 lies 0.56 of poly from a gate contact, past 0.555"), std::string::npos)
+        << refused;
 }
 
 TEST(Stages, BusesWidenToTheSourceLi1)
