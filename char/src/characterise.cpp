@@ -1,5 +1,6 @@
 #include "ixtrak/char/characterise.hpp"
 
+#include <algorithm>
 #include <atomic>
 #include <cmath>
 #include <cstdlib>
@@ -10,6 +11,7 @@
 
 #include <unistd.h>
 
+#include "ixtrak/char/models.hpp"
 #include "ixtrak/geom/error.hpp"
 
 namespace ixtrak::characteriser {
@@ -21,15 +23,18 @@ namespace {
 using geom::Error;
 
 constexpr double settled_share = 0.01;
+// of the settling time, before the next input edge
+constexpr double settled_guard_share = 0.01;
 
 struct Job {
     const Cell* cell = nullptr;
     const Corner* corner = nullptr;
     std::string label;
     std::string folder;
-    std::string deck;
+    Models models;
     bool is_static = false;
     Arc arc;
+    std::vector<TablePoint> table;
     std::vector<PointFigures> points;
     std::vector<PointFigures> middles;
     std::vector<double> leakage;
@@ -61,89 +66,93 @@ std::string shell_quoted(const std::string& text)
     return result + "'";
 }
 
-void run_job(Job& job, const Config& config, const std::string& ngspice)
+void run_ngspice(const std::string& folder, const std::string& deck, const std::string& ngspice)
 {
-    const fs::path folder = job.folder;
-    const fs::path log = folder / "run.log";
-    const std::string command = "cd " + shell_quoted(job.folder) + " && OMP_NUM_THREADS=1 " + shell_quoted(ngspice) +
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    write_file(fs::path(folder) / "deck.sp", deck);
+    write_file(fs::path(folder) / ".spiceinit", spiceinit());
+    const fs::path log = fs::path(folder) / "run.log";
+    const std::string command = "cd " + shell_quoted(folder) + " && OMP_NUM_THREADS=1 " + shell_quoted(ngspice) +
                                 " -b deck.sp > run.log 2>&1";
     const int status = std::system(command.c_str());
     if (status != 0)
         throw Error::in_file(log.string(), "ngspice stopped with status " + std::to_string(status));
     check_log(log.string());
-    const double vdd = job.corner->vdd;
-    const Cell& cell = *job.cell;
+}
 
-    if (job.is_static) {
-        const auto leakage = log_records(log.string(), "leakage");
-        const auto states = input_states(cell);
-        if (leakage.size() != states.size())
-            throw Error::in_file(log.string(), "holds " + std::to_string(leakage.size()) + " leakage records for " +
-                                                   std::to_string(states.size()) + " input states");
-        for (std::size_t k = 0; k < leakage.size(); ++k) {
-            if (leakage[k].size() != 2 || leakage[k][0] != static_cast<double>(k))
-                throw Error::in_file(log.string(), "leakage record " + std::to_string(k) + " is out of order");
-            job.leakage.push_back(leakage[k][1]);
-        }
-        const auto charges = log_records(log.string(), "charge");
-        if (charges.size() != cell.inputs.size())
-            throw Error::in_file(log.string(), "lacks a charge record");
-        for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
-            const auto window = charge_window(cell);
-            const auto trace = read_wrdata((folder / ("charge_" + std::to_string(k) + ".txt")).string());
-            job.charges.push_back(measure_charge(trace, cell.inputs[k], window, vdd));
-        }
+void run_job(Job& job, const Config& config, const std::string& ngspice)
+{
+    const Cell& cell = *job.cell;
+    if (!job.is_static) {
+        const auto figures = run_arc(config, cell, *job.corner, job.arc, job.models, job.table, job.folder, ngspice);
+        const std::size_t grid = config.slews_ns.size() * cell.loads_pf.size();
+        job.points.assign(figures.begin(), figures.begin() + grid);
+        job.middles.assign(figures.begin() + grid, figures.end());
         return;
     }
 
-    const auto records = log_records(log.string(), "point");
-    const std::size_t loads = cell.loads_pf.size();
-    if (records.size() != config.slews_ns.size() * loads)
-        throw Error::in_file(log.string(), "holds " + std::to_string(records.size()) + " of " +
-                                               std::to_string(config.slews_ns.size() * loads) + " points");
-    for (std::size_t i = 0; i < config.slews_ns.size(); ++i)
-        for (std::size_t j = 0; j < loads; ++j) {
-            const auto& record = records[i * loads + j];
-            if (record.size() != 2 || record[0] != static_cast<double>(i) || record[1] != static_cast<double>(j))
-                throw Error::in_file(log.string(), "point records are out of order at slew " + std::to_string(i) +
-                                                       ", load " + std::to_string(j));
-            const auto path = folder / ("point_" + std::to_string(i) + "_" + std::to_string(j) + ".txt");
-            const auto trace = read_wrdata(path.string());
-            try {
-                job.points.push_back(measure_point(trace, job.arc.input, job.arc.output, config.power,
-                                                   config.nwell_body, job.arc.output_rises_with_input,
-                                                   point_window(config, cell, i, j), vdd,
-                                                   cell.loads_pf[j] * 1e-12));
-            } catch (const Error& error) {
-                throw Error::in_file(path.string(), error.what());
-            }
-        }
-
-    if (!config.check_interpolation)
-        return;
-    const std::size_t intervals = middle_records(log.string(), config.slews_ns.size() - 1);
-    for (std::size_t k = 0; k < intervals; ++k) {
-        const auto path = folder / ("middle_" + std::to_string(k) + ".txt");
-        const auto trace = read_wrdata(path.string());
-        try {
-            job.middles.push_back(measure_point(trace, job.arc.input, job.arc.output, config.power,
-                                                config.nwell_body, job.arc.output_rises_with_input,
-                                                middle_window(config, cell, k), vdd,
-                                                cell.loads_pf[middle_load(cell)] * 1e-12));
-        } catch (const Error& error) {
-            throw Error::in_file(path.string(), error.what());
-        }
+    const auto ports = netlist_ports(cell.netlist, cell.name);
+    run_ngspice(job.folder, static_deck(config, cell, *job.corner, ports, job.models), ngspice);
+    const fs::path folder = job.folder;
+    const fs::path log = folder / "run.log";
+    const double vdd = job.corner->vdd;
+    const auto leakage = log_records(log.string(), "leakage");
+    const auto states = input_states(cell);
+    if (leakage.size() != states.size())
+        throw Error::in_file(log.string(), "holds " + std::to_string(leakage.size()) + " leakage records for " +
+                                               std::to_string(states.size()) + " input states");
+    for (std::size_t k = 0; k < leakage.size(); ++k) {
+        if (leakage[k].size() != 2 || leakage[k][0] != static_cast<double>(k))
+            throw Error::in_file(log.string(), "leakage record " + std::to_string(k) + " is out of order");
+        job.leakage.push_back(leakage[k][1]);
+    }
+    const auto charges = log_records(log.string(), "charge");
+    if (charges.size() != cell.inputs.size())
+        throw Error::in_file(log.string(), "lacks a charge record");
+    for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
+        const auto window = charge_window(cell);
+        const auto trace = read_wrdata((folder / ("charge_" + std::to_string(k) + ".txt")).string());
+        job.charges.push_back(measure_charge(trace, cell.inputs[k], window, vdd));
     }
 }
 
-std::vector<Job> plan_jobs(const Config& config, const std::string& work)
+// the transistors of a netlist
+std::size_t device_count(const std::string& netlist)
+{
+    std::ifstream file(netlist);
+    if (!file)
+        throw Error::in_file(netlist, "cannot open the netlist");
+    std::size_t count = 0;
+    std::string line;
+    while (std::getline(file, line))
+        if (!line.empty() && (line[0] == 'X' || line[0] == 'x' || line[0] == 'M' || line[0] == 'm'))
+            ++count;
+    return count;
+}
+
+// the table's points, slew by slew, then for the interpolation check the middle of each slew
+// interval at the middle load
+std::vector<TablePoint> table_points(const Config& config, const Cell& cell)
+{
+    std::vector<TablePoint> points;
+    for (double slew : config.slews_ns)
+        for (double load : cell.loads_pf)
+            points.push_back({slew, load});
+    if (config.check_interpolation)
+        for (std::size_t k = 0; k + 1 < config.slews_ns.size(); ++k)
+            points.push_back({middle_slew_ns(config, k), cell.loads_pf.at(middle_load(cell))});
+    return points;
+}
+
+std::vector<Job> plan_jobs(const Config& config, const std::string& work,
+                           const std::map<std::string, Models>& models)
 {
     std::vector<Job> jobs;
     for (const auto& corner : config.corners)
         for (const auto& cell : config.cells) {
             if (cell.kind != "logic" && cell.kind != "tie")
                 continue;
-            const auto ports = netlist_ports(cell.netlist, cell.name);
             const std::string base = work + "/" + config.name + "/" + corner.name + "/" + cell.name + "/";
 
             Job fixed;
@@ -152,7 +161,7 @@ std::vector<Job> plan_jobs(const Config& config, const std::string& work)
             fixed.label = "static";
             fixed.folder = base + fixed.label;
             fixed.is_static = true;
-            fixed.deck = static_deck(config, cell, corner, ports);
+            fixed.models = models.at(corner.name);
             jobs.push_back(fixed);
 
             for (const auto& output : cell.outputs) {
@@ -172,7 +181,8 @@ std::vector<Job> plan_jobs(const Config& config, const std::string& work)
                         job.arc.output_rises_with_input = !function.evaluate(low) && function.evaluate(high);
                         job.label = input + "_" + output + state_label(side);
                         job.folder = base + job.label;
-                        job.deck = arc_deck(config, cell, corner, job.arc, ports);
+                        job.models = models.at(corner.name);
+                        job.table = table_points(config, cell);
                         jobs.push_back(job);
                     }
             }
@@ -187,16 +197,108 @@ Grid grid(std::size_t slews, std::size_t loads)
 
 }  // namespace
 
-std::size_t middle_records(const std::string& log, std::size_t intervals)
+double middle_slew_ns(const Config& config, std::size_t slew)
 {
-    const auto records = log_records(log, "middle");
-    if (records.size() != intervals)
-        throw Error::in_file(log, "holds " + std::to_string(records.size()) + " of " + std::to_string(intervals) +
-                                      " points between the slews");
-    for (std::size_t k = 0; k < intervals; ++k)
+    return 0.5 * (config.slews_ns.at(slew) + config.slews_ns.at(slew + 1));
+}
+
+std::size_t middle_load(const Cell& cell)
+{
+    if (cell.loads_pf.empty())
+        throw Error(cell.name + " has no load table");
+    return cell.loads_pf.size() / 2;
+}
+
+void point_records(const std::string& log, std::size_t count)
+{
+    const auto records = log_records(log, "point");
+    if (records.size() != count)
+        throw Error::in_file(log, "holds " + std::to_string(records.size()) + " of " + std::to_string(count) +
+                                      " points");
+    for (std::size_t k = 0; k < count; ++k)
         if (records[k].size() != 1 || records[k][0] != static_cast<double>(k))
-            throw Error::in_file(log, "points between the slews are out of order at interval " + std::to_string(k));
-    return intervals;
+            throw Error::in_file(log, "point records are out of order at point " + std::to_string(k));
+}
+
+std::vector<PointFigures> read_arc_run(const Config& config, const Cell& cell, const Corner& corner, const Arc& arc,
+                                       const std::vector<TablePoint>& points, const std::string& folder)
+{
+    const fs::path log = fs::path(folder) / "run.log";
+    point_records(log.string(), points.size());
+    std::vector<PointFigures> figures;
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const auto path = fs::path(folder) / ("point_" + std::to_string(k) + ".txt");
+        const auto trace = read_wrdata(path.string());
+        try {
+            figures.push_back(measure_point(trace, arc.input, arc.output, config.power, config.nwell_body,
+                                            arc.output_rises_with_input,
+                                            point_window(cell, points[k].slew_ns, points[k].load_pf), corner.vdd,
+                                            points[k].load_pf * 1e-12));
+        } catch (const Error& error) {
+            throw Error::in_file(path.string(), error.what());
+        }
+    }
+    return figures;
+}
+
+std::vector<PointFigures> run_arc(const Config& config, const Cell& cell, const Corner& corner, const Arc& arc,
+                                  const Models& models, const std::vector<TablePoint>& points,
+                                  const std::string& folder, const std::string& ngspice)
+{
+    const auto ports = netlist_ports(cell.netlist, cell.name);
+    run_ngspice(folder, arc_deck(config, cell, corner, arc, ports, models, points), ngspice);
+    return read_arc_run(config, cell, corner, arc, points, folder);
+}
+
+std::string convergence_misses(const PointFigures& production, const PointFigures& reference, double load_farad,
+                               double vdd)
+{
+    const double cycle =
+        std::fabs(reference.rise.energy + load_farad * vdd * vdd) + std::fabs(reference.fall.energy);
+    std::ostringstream misses;
+    const std::pair<const char*, std::pair<const EdgeFigures*, const EdgeFigures*>> edges[] = {
+        {"rise", {&production.rise, &reference.rise}}, {"fall", {&production.fall, &reference.fall}}};
+    for (const auto& [edge, pair] : edges) {
+        const auto& [ours, tight] = pair;
+        const std::pair<const char*, std::pair<double, double>> timings[] = {
+            {"delay", {ours->delay, tight->delay}}, {"transition", {ours->transition, tight->transition}}};
+        for (const auto& [name, values] : timings) {
+            const double difference = std::fabs(values.first - values.second);
+            if (!(difference <= convergence_timing_floor_s ||
+                  difference <= convergence_timing_share * std::fabs(values.second)))
+                misses << " " << edge << " " << name << " " << values.first * 1e12 << " ps against "
+                       << values.second * 1e12 << " ps;";
+        }
+        const double difference = std::fabs(ours->energy - tight->energy);
+        if (!(difference <= convergence_energy_share * cycle))
+            misses << " " << edge << " energy " << ours->energy * 1e15 << " fJ against " << tight->energy * 1e15
+                   << " fJ of " << cycle * 1e15 << " fJ per cycle;";
+    }
+    return misses.str();
+}
+
+std::map<std::string, std::string> config_devices(const Config& config)
+{
+    std::map<std::string, std::string> devices;
+    for (const auto& cell : config.cells)
+        if (cell.kind == "logic" || cell.kind == "tie")
+            for (const auto& device : netlist_devices(cell.netlist))
+                devices.emplace(device, cell.netlist);
+    return devices;
+}
+
+std::map<std::string, Models> write_model_files(const Config& config, const std::string& work)
+{
+    const auto devices = config_devices(config);
+    const fs::path folder = fs::path(work) / "models";
+    fs::create_directories(folder);
+    std::map<std::string, Models> written;
+    for (const auto& corner : config.corners) {
+        const auto path = fs::absolute(folder / (corner.name + ".spice"));
+        write_file(path, model_file(config.models, corner, devices));
+        written[corner.name] = {path.string(), ""};
+    }
+    return written;
 }
 
 std::string find_program(const std::string& name)
@@ -239,7 +341,9 @@ PointFigures measure_point(const Trace& trace, const std::string& input, const s
         const Edge in_edge = input_rises ? Edge::rise : Edge::fall;
         const Edge out_edge = output_rises ? Edge::rise : Edge::fall;
 
-        const double stop = std::min(end, time.back());
+        // ngspice reads the pulse's times through $& in six digits, so the next input edge can
+        // begin a few femtoseconds before END: the settled output and current are read earlier
+        const double stop = std::min(end - settled_guard_share * (window.half - window.ramp), time.back());
         const double settled = value_at(time, out, stop);
         if (std::fabs(settled - (output_rises ? vdd : 0.0)) > settled_share * vdd) {
             std::ostringstream message;
@@ -307,21 +411,28 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
         if ((cell.kind == "logic" || cell.kind == "tie") && !fs::is_regular_file(cell.netlist))
             throw Error::in_file(cell.netlist, "the extracted netlist of " + cell.name + " is missing");
 
-    auto planned = plan_jobs(config, work);
-    for (auto& job : planned) {
-        fs::remove_all(job.folder);
-        fs::create_directories(job.folder);
-        write_file(fs::path(job.folder) / "deck.sp", job.deck);
-        write_file(fs::path(job.folder) / ".spiceinit", spiceinit());
+    auto planned = plan_jobs(config, work, write_model_files(config, work));
+    // the costliest first, so that no core waits long on the last job
+    std::map<std::string, std::size_t> devices;
+    for (const auto& cell : config.cells)
+        if (cell.kind == "logic" || cell.kind == "tie")
+            devices[cell.name] = device_count(cell.netlist);
+    std::vector<std::pair<std::size_t, std::size_t>> order;
+    for (std::size_t k = 0; k < planned.size(); ++k) {
+        const auto& job = planned[k];
+        const std::size_t points = job.is_static ? 1 + job.cell->inputs.size() : job.table.size();
+        order.emplace_back(devices.at(job.cell->name) * points, k);
     }
+    std::stable_sort(order.begin(), order.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
 
     std::atomic<std::size_t> next{0};
     auto worker = [&]() {
-        for (std::size_t k = next++; k < planned.size(); k = next++) {
+        for (std::size_t n = next++; n < order.size(); n = next++) {
+            auto& job = planned[order[n].second];
             try {
-                run_job(planned[k], config, ngspice);
+                run_job(job, config, ngspice);
             } catch (const std::exception& error) {
-                planned[k].error = error.what();
+                job.error = error.what();
             }
         }
     };

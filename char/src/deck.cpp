@@ -20,8 +20,6 @@ constexpr double settle_base_s = 1e-9;
 // settling time per farad of load and unit of drive: 25 time constants of a 10 kohm unit pull-up
 constexpr double settle_s_per_farad = 2.5e5;
 constexpr double charge_slew_ns = 1.5;
-// steps of the longest window, as a ceiling on ngspice's time step
-constexpr double steps_per_window = 400;
 
 std::string lower(std::string text)
 {
@@ -53,13 +51,21 @@ std::string supplies(const Config& config, const Corner& corner)
     return out.str();
 }
 
-std::string header(const Config& config, const Cell& cell, const Corner& corner, const std::string& what)
+std::string header(const Config& config, const Cell& cell, const Corner& corner, const Models& models,
+                   const std::string& what)
 {
+    const Steps& steps = config.steps;
     std::ostringstream out;
-    out << "* " << cell.name << " " << what << ", " << corner.name << "\n"
-        << ".lib \"" << config.models << "\" " << corner.process << "\n"
-        << ".include \"" << cell.netlist << "\"\n"
+    out << "* " << cell.name << " " << what << ", " << corner.name << "\n";
+    if (models.section.empty())
+        out << ".include \"" << models.path << "\"\n";
+    else
+        out << ".lib \"" << models.path << "\" " << models.section << "\n";
+    out << ".include \"" << cell.netlist << "\"\n"
         << ".temp " << number(corner.temp) << "\n"
+        << ".options reltol=" << number(steps.reltol) << " trtol=" << number(steps.trtol)
+        << " abstol=" << number(steps.abstol) << " vntol=" << number(steps.vntol)
+        << " chgtol=" << number(steps.chgtol) << " klu\n"
         << supplies(config, corner);
     return out.str();
 }
@@ -105,7 +111,7 @@ std::string transient(const Config& config, const Arc& arc, const std::string& i
     out << indent << "let width = half - ramp\n"
         << indent << "let period = 4 * half\n"
         << indent << "let stop = start + 2 * half\n"
-        << indent << "let ceiling = half / " << number(steps_per_window) << "\n"
+        << indent << "let ceiling = half * " << number(config.steps.ceiling_share) << "\n"
         << indent << "alter cload = " << load << "\n"
         << indent << "alter @" << source_name(arc.input)
         << "[pulse] = [ 0 $&vdd $&start $&ramp $&ramp $&width $&period ]\n"
@@ -129,51 +135,22 @@ std::string spiceinit()
     return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n";
 }
 
-namespace {
-
-Window window_of(const Cell& cell, double slew_ns, std::size_t load)
+Window point_window(const Cell& cell, double slew_ns, double load_pf)
 {
+    if (cell.drive < 1)
+        throw Error(cell.name + " has no drive to settle its load with");
     Window window;
     window.start = start_s;
     window.ramp = slew_ramp(slew_ns);
-    const double settle = settle_base_s + settle_s_per_farad * cell.loads_pf.at(load) * 1e-12 / cell.drive;
-    window.half = window.ramp + settle;
+    window.half = window.ramp + settle_base_s + settle_s_per_farad * load_pf * 1e-12 / cell.drive;
     return window;
-}
-
-}  // namespace
-
-Window point_window(const Config& config, const Cell& cell, std::size_t slew, std::size_t load)
-{
-    return window_of(cell, config.slews_ns.at(slew), load);
-}
-
-double middle_slew_ns(const Config& config, std::size_t slew)
-{
-    return 0.5 * (config.slews_ns.at(slew) + config.slews_ns.at(slew + 1));
-}
-
-std::size_t middle_load(const Cell& cell)
-{
-    if (cell.loads_pf.empty())
-        throw Error(cell.name + " has no load table");
-    return cell.loads_pf.size() / 2;
-}
-
-Window middle_window(const Config& config, const Cell& cell, std::size_t slew)
-{
-    return window_of(cell, middle_slew_ns(config, slew), middle_load(cell));
 }
 
 Window charge_window(const Cell& cell)
 {
     if (cell.loads_pf.empty() || cell.drive < 1)
         throw Error(cell.name + " has no load table to measure its inputs with");
-    Window window;
-    window.start = start_s;
-    window.ramp = slew_ramp(charge_slew_ns);
-    window.half = window.ramp + settle_base_s + settle_s_per_farad * cell.loads_pf.front() * 1e-12 / cell.drive;
-    return window;
+    return point_window(cell, charge_slew_ns, cell.loads_pf.front());
 }
 
 std::vector<std::string> netlist_ports(const std::string& netlist, const std::string& cell)
@@ -225,10 +202,13 @@ std::vector<std::map<std::string, bool>> input_states(const Cell& cell)
 }
 
 std::string arc_deck(const Config& config, const Cell& cell, const Corner& corner, const Arc& arc,
-                     const std::vector<std::string>& ports)
+                     const std::vector<std::string>& ports, const Models& models,
+                     const std::vector<TablePoint>& points)
 {
+    if (points.empty())
+        throw Error(cell.name + ": an arc deck needs a point");
     std::ostringstream out;
-    out << header(config, cell, corner, arc.input + " to " + arc.output)
+    out << header(config, cell, corner, models, arc.input + " to " + arc.output)
         << source_name(arc.input) << " " << node(arc.input) << " 0 pulse(0 " << number(corner.vdd)
         << " 0 1n 1n 1n 1)\n";
     for (const auto& [pin, level] : arc.side)
@@ -237,60 +217,34 @@ std::string arc_deck(const Config& config, const Cell& cell, const Corner& corne
         << instance(cell, ports);
 
     std::vector<double> ramps;
-    std::vector<double> settles;
-    const std::size_t loads = cell.loads_pf.size();
-    for (std::size_t i = 0; i < config.slews_ns.size(); ++i)
-        ramps.push_back(point_window(config, cell, i, 0).ramp);
-    for (std::size_t j = 0; j < loads; ++j) {
-        const auto window = point_window(config, cell, 0, j);
-        settles.push_back(window.half - window.ramp);
-    }
+    std::vector<double> halves;
     std::vector<double> farads;
-    for (double load : cell.loads_pf)
-        farads.push_back(load * 1e-12);
-
-    out << control_start() << vector_lines("ramps", ramps) << vector_lines("settles", settles)
+    for (const auto& point : points) {
+        const auto window = point_window(cell, point.slew_ns, point.load_pf);
+        ramps.push_back(window.ramp);
+        halves.push_back(window.half);
+        farads.push_back(point.load_pf * 1e-12);
+    }
+    out << control_start() << vector_lines("ramps", ramps) << vector_lines("halves", halves)
         << vector_lines("loads", farads)
         << "let vdd = " << number(corner.vdd) << "\n"
         << "let start = " << number(start_s) << "\n"
-        << "let i = 0\n"
-        << "while i < " << ramps.size() << "\n"
-        << "  let j = 0\n"
-        << "  while j < " << loads << "\n"
-        << "    let ramp = ramps[i]\n"
-        << "    let half = ramps[i] + settles[j]\n"
-        << transient(config, arc, "    ", "loads[j]", "point_{$&i}_{$&j}.txt", "point $&i $&j")
-        << "    let j = j + 1\n"
-        << "  end\n"
-        << "  let i = i + 1\n"
-        << "end\n";
-
-    // between the table's slews at the middle load, for the interpolation check
-    if (config.check_interpolation) {
-        std::vector<double> middle_ramps;
-        for (std::size_t k = 0; k + 1 < config.slews_ns.size(); ++k)
-            middle_ramps.push_back(middle_window(config, cell, k).ramp);
-        const auto window = middle_window(config, cell, 0);
-        out << vector_lines("middle_ramps", middle_ramps)
-            << "let middle_settle = " << number(window.half - window.ramp) << "\n"
-            << "let middle_load = " << number(cell.loads_pf.at(middle_load(cell)) * 1e-12) << "\n"
-            << "let k = 0\n"
-            << "while k < " << middle_ramps.size() << "\n"
-            << "  let ramp = middle_ramps[k]\n"
-            << "  let half = ramp + middle_settle\n"
-            << transient(config, arc, "  ", "middle_load", "middle_{$&k}.txt", "middle $&k")
-            << "  let k = k + 1\n"
-            << "end\n";
-    }
-    out << ".endc\n.end\n";
+        << "let k = 0\n"
+        << "while k < " << points.size() << "\n"
+        << "  let ramp = ramps[k]\n"
+        << "  let half = halves[k]\n"
+        << transient(config, arc, "  ", "loads[k]", "point_{$&k}.txt", "point $&k")
+        << "  let k = k + 1\n"
+        << "end\n"
+        << ".endc\n.end\n";
     return out.str();
 }
 
 std::string static_deck(const Config& config, const Cell& cell, const Corner& corner,
-                        const std::vector<std::string>& ports)
+                        const std::vector<std::string>& ports, const Models& models)
 {
     std::ostringstream out;
-    out << header(config, cell, corner, "leakage and input charge");
+    out << header(config, cell, corner, models, "leakage and input charge");
     for (const auto& pin : cell.inputs)
         out << level_source(pin, 0);
     if (!cell.loads_pf.empty())
@@ -334,7 +288,7 @@ std::string static_deck(const Config& config, const Cell& cell, const Corner& co
         out << "alter @" << source_name(pin) << "[pulse] = [ 0 $&vdd " << number(window.start) << " "
             << number(window.ramp) << " " << number(window.ramp) << " " << number(window.half - window.ramp) << " "
             << number(4 * window.half) << " ]\n"
-            << "tran 1p " << number(window.stop()) << " 0 " << number(window.half / steps_per_window) << "\n"
+            << "tran 1p " << number(window.stop()) << " 0 " << number(window.half * config.steps.ceiling_share) << "\n"
             << "wrdata charge_" << k << ".txt v(" << node(pin) << ") i(" << source_name(pin) << ")\n"
             << "echo ixtrak charge " << k << "\n"
             << "destroy all\n";

@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <array>
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <limits>
@@ -30,15 +32,18 @@ fs::path scratch(const std::string& name)
     return folder;
 }
 
-// a library of one inverter around the stand-in netlist
-std::string write_config(const fs::path& folder, const std::string& models, const std::string& ngspice)
+const std::string kit = cases + "kit/library.spice";
+
+// a library of one inverter around a stand-in netlist
+std::string write_config(const fs::path& folder, const std::string& models, const std::string& ngspice,
+                         const std::string& netlist = "cell_1.spice", const std::string& corners = "corners.toml")
 {
     const auto path = folder / "char.toml";
     std::ofstream file(path);
     file << "[library]\n"
          << "name = \"case\"\n"
-         << "netlist = \"" << cases << "cell_1.spice\"\n"
-         << "corners = \"" << cases << "corners.toml\"\n"
+         << "netlist = \"" << cases << netlist << "\"\n"
+         << "corners = \"" << cases << corners << "\"\n"
          << "models = \"" << models << "\"\n"
          << "ngspice = \"" << ngspice << "\"\n"
          << "[tables]\n"
@@ -120,7 +125,7 @@ std::string config_failure(const std::string& text)
 TEST(Config, ReadsTheInverter)
 {
     const auto folder = scratch("read");
-    const auto config = read_config(write_config(folder, cases + "cell_1.spice", "ngspice"));
+    const auto config = read_config(write_config(folder, kit, "ngspice"));
     ASSERT_EQ(config.cells.size(), 1u);
     EXPECT_EQ(config.cells[0].drive, 1);
     EXPECT_EQ(config.cells[0].inputs, std::vector<std::string>{"A"});
@@ -133,7 +138,7 @@ TEST(Config, ReadsTheInverter)
 TEST(Config, GarbledTablesFail)
 {
     const auto folder = scratch("garbled_tables");
-    std::ifstream file(write_config(folder, cases + "cell_1.spice", "ngspice"));
+    std::ifstream file(write_config(folder, kit, "ngspice"));
     std::stringstream text;
     text << file.rdbuf();
     std::string falling = text.str();
@@ -210,6 +215,89 @@ TEST(Energy, Inv4LoadEnergyOnTheRisingEdge)
     EXPECT_NEAR(liberty_entry(lib, "ixtrak_15t__inv_4", "fall_power", 0, 6), 0.0, 0.1 * load_energy);
 }
 
+// An inverter's point with the next input edge beginning 1 fs before the window's end, as a
+// deck's six-digit pulse times can make it. Times in ns: the input rises from 0 to 0.1 and the
+// output falls from 0.1 to 0.2 while the supply draws a triangle of 1 mA over 0.1 ns, then the
+// input falls from 1.1 and the output rises from 1.2 to 1.3 under a triangle of 2 mA. The
+// leakage is 1 uA. Energies: 0.5 x 0.1 ns x 0.999 mA x 1 V = 49.95 fJ falling; rising,
+// 0.5 x 0.1 ns x 1.999 mA less C V^2 = 50 fJ, 49.95 fJ, and the 0.05 fJ of the spike at 1.1.
+TEST(MeasurePoint, SettledCurrentIsReadBeforeTheNextEdge)
+{
+    const std::vector<std::array<double, 4>> samples{
+        {0.0, 0, 1, 1e-6},      {0.1, 1, 1, 1e-6},           {0.15, 1, 0.5, 1e-3},   {0.2, 1, 0, 1e-6},
+        {1.099999, 1, 0, 1e-6}, {1.1, 0.99999, 0, 1e-3},     {1.1001, 0.999, 0, 1e-6},
+        {1.2, 0, 0, 1e-6},      {1.25, 0, 0.5, 2e-3},        {1.3, 0, 1, 1e-6},     {2.3, 0, 1, 1e-6}};
+    Trace trace;
+    trace.names = {"v(a)", "v(y)", "i(vvpwr)", "i(vvpb)"};
+    trace.columns.assign(4, {});
+    for (const auto& [t, in, out, current] : samples) {
+        trace.time.push_back(t * 1e-9);
+        trace.columns[0].push_back(in);
+        trace.columns[1].push_back(out);
+        trace.columns[2].push_back(-current);
+        trace.columns[3].push_back(0);
+    }
+    Window window;
+    window.start = 0;
+    window.ramp = 0.1e-9;
+    window.half = 1.1e-9;
+    const auto figures = measure_point(trace, "A", "Y", "VPWR", "VPB", false, window, 1.0, 50e-15);
+    EXPECT_NEAR(figures.fall.delay, 0.1e-9, 1e-15);
+    EXPECT_NEAR(figures.fall.transition, 0.06e-9, 1e-15);
+    EXPECT_NEAR(figures.fall.energy, 49.95e-15, 0.01e-15);
+    EXPECT_NEAR(figures.rise.delay, 0.1e-9, 1e-15);
+    EXPECT_NEAR(figures.rise.energy, 50.0e-15, 0.02e-15);
+}
+
+PointFigures figures(double delay_ps, double transition_ps, double rise_fj, double fall_fj)
+{
+    PointFigures point;
+    point.rise = {delay_ps * 1e-12, transition_ps * 1e-12, rise_fj * 1e-15};
+    point.fall = {delay_ps * 1e-12, transition_ps * 1e-12, fall_fj * 1e-15};
+    return point;
+}
+
+// a reference of 100 ps and 10 ps, 100 fJ on each edge and no load: 200 fJ per cycle
+TEST(Convergence, DelayAndTransitionJustPastTheBoundInEitherDirection)
+{
+    const auto reference = figures(100, 10, 100, 100);
+    EXPECT_EQ(convergence_misses(figures(100.49, 10.49, 100, 100), reference, 0, 1.8), "");
+    EXPECT_EQ(convergence_misses(figures(99.51, 9.51, 100, 100), reference, 0, 1.8), "");
+    for (double delay : {100.51, 99.49})
+        EXPECT_NE(convergence_misses(figures(delay, 10, 100, 100), reference, 0, 1.8).find("rise delay"),
+                  std::string::npos);
+    for (double transition : {10.51, 9.49})
+        EXPECT_NE(convergence_misses(figures(100, transition, 100, 100), reference, 0, 1.8).find("fall transition"),
+                  std::string::npos);
+}
+
+TEST(Convergence, LargeDelayPassesOnTheShareAlone)
+{
+    const auto reference = figures(1000, 1000, 100, 100);
+    EXPECT_EQ(convergence_misses(figures(1004.9, 995.1, 100, 100), reference, 0, 1.8), "");
+    EXPECT_NE(convergence_misses(figures(1005.1, 1000, 100, 100), reference, 0, 1.8), "");
+    EXPECT_NE(convergence_misses(figures(994.9, 1000, 100, 100), reference, 0, 1.8), "");
+}
+
+TEST(Convergence, EnergyJustPastOnePercentOfTheCycle)
+{
+    const auto reference = figures(100, 10, 100, 100);
+    EXPECT_EQ(convergence_misses(figures(100, 10, 101.9, 98.1), reference, 0, 1.8), "");
+    for (double energy : {102.1, 97.9})
+        EXPECT_NE(convergence_misses(figures(100, 10, energy, 100), reference, 0, 1.8).find("rise energy"),
+                  std::string::npos);
+    // the load's C V^2 joins the cycle: 10 fF at 1 V adds 10 fJ, so 2.1 fJ passes
+    EXPECT_EQ(convergence_misses(figures(100, 10, 102.09, 100), reference, 10e-15, 1.0), "");
+    EXPECT_NE(convergence_misses(figures(100, 10, 102.11, 100), reference, 10e-15, 1.0), "");
+}
+
+TEST(Convergence, FigureThatIsNotANumberMisses)
+{
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    EXPECT_NE(convergence_misses(figures(nan, 10, 100, 100), figures(100, 10, 100, 100), 0, 1.8), "");
+    EXPECT_NE(convergence_misses(figures(100, 10, 100, 100), figures(100, 10, nan, 100), 0, 1.8), "");
+}
+
 TEST(Runs, MissingModelsStop)
 {
     const auto folder = scratch("models");
@@ -217,17 +305,45 @@ TEST(Runs, MissingModelsStop)
     EXPECT_NE(message.find("absent_models.spice: the device models are missing"), std::string::npos) << message;
 }
 
+std::string kit_library()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root)
+        throw Error("PDK_ROOT is not set");
+    return std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+}
+
+TEST(Runs, CornerWithoutKitSectionStops)
+{
+    const auto folder = scratch("nokit_corner");
+    const auto message = failure(
+        write_config(folder, kit_library(), cases + "ngspice_silent.sh", "cell_1.spice", "corners_nokit.toml"), folder);
+    EXPECT_NE(message.find("has no section nokit for corner nokit_025C_1v80"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(folder / "case")) << "a deck ran";
+}
+
+TEST(Runs, UndefinedDeviceStopsNamingDeviceAndNetlist)
+{
+    const auto folder = scratch("nokit_device");
+    const auto message =
+        failure(write_config(folder, kit_library(), cases + "ngspice_silent.sh", "cell_nokit.spice"), folder);
+    EXPECT_NE(message.find("sky130_fd_pr__nfet_nokit, named by " + cases + "cell_nokit.spice"), std::string::npos)
+        << message;
+    EXPECT_EQ(message.find("sky130_fd_pr__pfet_01v8,"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(folder / "case")) << "a deck ran";
+}
+
 TEST(Runs, MissingNgspiceStops)
 {
     const auto folder = scratch("ngspice");
-    const auto message = failure(write_config(folder, cases + "cell_1.spice", "ngspice_absent"), folder);
+    const auto message = failure(write_config(folder, kit, "ngspice_absent"), folder);
     EXPECT_EQ(message, "ngspice_absent is not on PATH");
 }
 
 TEST(Runs, LogWithoutMeasurementsFailsNamingTheArc)
 {
     const auto folder = scratch("silent");
-    const auto message = failure(write_config(folder, cases + "cell_1.spice", cases + "ngspice_silent.sh"), folder);
+    const auto message = failure(write_config(folder, kit, cases + "ngspice_silent.sh"), folder);
     EXPECT_NE(message.find("no Liberty file is written"), std::string::npos) << message;
     EXPECT_NE(message.find("case__inv_1 A_Y at tt_025C_1v80"), std::string::npos) << message;
     EXPECT_NE(message.find("holds 0 of 4 points"), std::string::npos) << message;
@@ -237,7 +353,7 @@ TEST(Runs, LogWithoutMeasurementsFailsNamingTheArc)
 TEST(Runs, GarbledNumberFailsNamingTheLine)
 {
     const auto folder = scratch("garbled");
-    const auto message = failure(write_config(folder, cases + "cell_1.spice", cases + "ngspice_garbled.sh"), folder);
+    const auto message = failure(write_config(folder, kit, cases + "ngspice_garbled.sh"), folder);
     EXPECT_NE(message.find("case__inv_1 static at tt_025C_1v80"), std::string::npos) << message;
     EXPECT_NE(message.find("run.log:1:"), std::string::npos) << message;
 }

@@ -112,27 +112,26 @@ TEST(Interpolation, ReportGivesTheWorstOfEachTable)
     EXPECT_THROW(interpolation_report({}, "case.toml"), Error);
 }
 
-TEST(MiddleRecords, CompleteLog)
+TEST(PointRecords, CompleteLog)
 {
-    EXPECT_EQ(middle_records(cases + "middle_complete.log", 3), 3u);
+    EXPECT_NO_THROW(point_records(cases + "points_complete.log", 3));
 }
 
-TEST(MiddleRecords, MissingRecordFails)
+TEST(PointRecords, MissingRecordFails)
 {
     try {
-        middle_records(cases + "middle_missing.log", 3);
+        point_records(cases + "points_missing.log", 3);
         FAIL() << "a missing record passed";
     } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find("holds 2 of 3 points between the slews"), std::string::npos)
-            << error.what();
+        EXPECT_NE(std::string(error.what()).find("holds 2 of 3 points"), std::string::npos) << error.what();
     }
 }
 
-TEST(MiddleRecords, GarbledOrSwappedRecordFails)
+TEST(PointRecords, GarbledOrSwappedRecordFails)
 {
-    EXPECT_THROW(middle_records(cases + "middle_garbled.log", 3), Error);
-    EXPECT_THROW(middle_records(cases + "middle_swapped.log", 3), Error);
-    EXPECT_THROW(middle_records(cases + "absent.log", 3), Error);
+    EXPECT_THROW(point_records(cases + "points_garbled.log", 3), Error);
+    EXPECT_THROW(point_records(cases + "points_swapped.log", 3), Error);
+    EXPECT_THROW(point_records(cases + "absent.log", 3), Error);
 }
 
 }  // namespace

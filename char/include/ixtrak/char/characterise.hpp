@@ -75,10 +75,43 @@ std::pair<double, double> measure_charge(const Trace& trace, const std::string& 
 double max_capacitance(const std::vector<double>& loads, const std::vector<double>& rise_transition,
                        const std::vector<double>& fall_transition, double limit);
 
-// the number of middle records of an arc's log, checked to run 0, 1, ... INTERVALS - 1 in order
-std::size_t middle_records(const std::string& log, std::size_t intervals);
+// the middle of slew interval SLEW (between index entries SLEW and SLEW + 1), and the index of
+// the middle load, where the interpolation check simulates
+double middle_slew_ns(const Config& config, std::size_t slew);
+std::size_t middle_load(const Cell& cell);
 
-// every cell of the configuration at every corner; throws naming each failed run, after all have run
+// checks that an arc's log holds the records point 0, 1, ... COUNT - 1 in order
+void point_records(const std::string& log, std::size_t count);
+
+// the figures of the arc deck run in FOLDER, from its log and its point files
+std::vector<PointFigures> read_arc_run(const Config& config, const Cell& cell, const Corner& corner, const Arc& arc,
+                                       const std::vector<TablePoint>& points, const std::string& folder);
+
+// writes the deck of one arc's points into FOLDER, runs NGSPICE there and measures each point
+std::vector<PointFigures> run_arc(const Config& config, const Cell& cell, const Corner& corner, const Arc& arc,
+                                  const Models& models, const std::vector<TablePoint>& points,
+                                  const std::string& folder, const std::string& ngspice);
+
+// the devices that the netlists of the configuration's characterised cells name, each with
+// the first netlist that names it
+std::map<std::string, std::string> config_devices(const Config& config);
+
+// the model file of each corner, written to WORK/models/CORNER.spice
+std::map<std::string, Models> write_model_files(const Config& config, const std::string& work);
+
+// the bounds of the convergence check: delays and transitions within 0.5 % or 0.5 ps, energies
+// within 1 % of the point's energy per cycle
+constexpr double convergence_timing_share = 0.005;
+constexpr double convergence_timing_floor_s = 0.5e-12;
+constexpr double convergence_energy_share = 0.01;
+
+// what of one point's figures, run with the production steps, misses those of a run with
+// tighter steps; empty when all agree. The energy per cycle is the supply's energy over both
+// output edges of the reference, the table figures with the load's C V^2 on the rising edge.
+std::string convergence_misses(const PointFigures& production, const PointFigures& reference, double load_farad,
+                               double vdd);
+
+// every cell of the configuration; throws naming each failed run, after all have run
 std::vector<CornerFigures> characterise(const Config& config, const std::string& work, int jobs);
 
 // the path of an executable named on PATH, or the name itself when it holds a slash; throws if absent

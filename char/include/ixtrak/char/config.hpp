@@ -14,6 +14,24 @@ struct Corner {
     double temp = 0;
 };
 
+// the transient's step control: ngspice's tolerances and a ceiling on its time step, a share
+// of the half period
+struct Steps {
+    double ceiling_share = 1.0 / 20;
+    double reltol = 1e-5;
+    double trtol = 0.3;
+    double abstol = 1e-12;
+    double vntol = 1e-6;
+    double chgtol = 1e-14;
+
+    // every tolerance and the ceiling divided by FACTOR
+    Steps tighter(double factor) const
+    {
+        return {ceiling_share / factor, reltol / factor, trtol / factor,
+                abstol / factor, vntol / factor, chgtol / factor};
+    }
+};
+
 struct PortPin {
     std::string name;
     std::string direction;  // input, output or inout
@@ -49,6 +67,7 @@ struct Config {
     std::size_t specify_load = 0;
     bool check_interpolation = false;
     bool verilog = false;
+    Steps steps;
     std::vector<Cell> cells;
 
     const Corner& corner(const std::string& name) const;

@@ -16,6 +16,19 @@ struct Arc {
     bool output_rises_with_input = true;
 };
 
+// a point of an arc's table, or between its entries
+struct TablePoint {
+    double slew_ns = 0;
+    double load_pf = 0;
+};
+
+// where a deck takes its device models from: a section of the kit's library, or with no
+// section the written model file of its corner
+struct Models {
+    std::string path;
+    std::string section;
+};
+
 // the times of one table point's transient, in seconds
 struct Window {
     double start = 0;  // the input's first edge begins
@@ -24,13 +37,8 @@ struct Window {
     double stop() const { return start + 2 * half; }
 };
 
-Window point_window(const Config& config, const Cell& cell, std::size_t slew, std::size_t load);
-
-// the window of a point between the table's slews: the middle of slew interval SLEW (between
-// index entries SLEW and SLEW + 1) at the middle load of the index
-Window middle_window(const Config& config, const Cell& cell, std::size_t slew);
-double middle_slew_ns(const Config& config, std::size_t slew);
-std::size_t middle_load(const Cell& cell);
+// the window of one point: the ramp of its slew and a settling time that grows with its load
+Window point_window(const Cell& cell, double slew_ns, double load_pf);
 
 // the window of the slow ramp that measures an input's charge
 Window charge_window(const Cell& cell);
@@ -38,12 +46,14 @@ Window charge_window(const Cell& cell);
 // the ports of the subcircuit in the netlist, in order
 std::vector<std::string> netlist_ports(const std::string& netlist, const std::string& cell);
 
+// one transient per point, each written to point_K.txt and logged as "ixtrak point K"
 std::string arc_deck(const Config& config, const Cell& cell, const Corner& corner, const Arc& arc,
-                     const std::vector<std::string>& ports);
+                     const std::vector<std::string>& ports, const Models& models,
+                     const std::vector<TablePoint>& points);
 
 // leakage in every input state, then the charge of each input over a slow ramp both ways
 std::string static_deck(const Config& config, const Cell& cell, const Corner& corner,
-                        const std::vector<std::string>& ports);
+                        const std::vector<std::string>& ports, const Models& models);
 
 // input states of a cell, counted up in binary with the first input as the most significant bit
 std::vector<std::map<std::string, bool>> input_states(const Cell& cell);

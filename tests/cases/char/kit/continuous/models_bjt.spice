@@ -1,0 +1,2 @@
+* left out of every written model file
+.model case_npn npn

@@ -1,0 +1,2 @@
+* made-up corner parameters
+.param case_vth_shift = 0.01
