@@ -33,20 +33,20 @@ def test_every_cell_corner_and_table_within_the_tolerance():
 
 
 # inv_4's cell_fall at tt between the fourth and fifth slews (0.1224745 and 0.2823108 ns), at the
-# middle load 0.01677884 pF: the table entries are 59.87794 and 78.67835 ps, so the table reads
-# (59.87794 + 78.67835) / 2 = 69.278 ps at the middle slew 0.2024 ns. The report's ngspice value
-# is 71.05 ps, so the difference is 69.278 - 71.05 = -1.77 ps, or -2.49 % of it.
+# middle load 0.01677884 pF: the table entries are 59.91255 and 78.71503 ps, so the table reads
+# (59.91255 + 78.71503) / 2 = 69.314 ps at the middle slew 0.2024 ns. The report's ngspice value
+# is 71.07 ps, so the difference is 69.314 - 71.07 = -1.76 ps, or -2.47 % of it.
 def test_inv_4_cell_fall_by_hand():
     table = read(ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib").table("ixtrak_15t__inv_4", "Y", "A", "cell_fall")
     assert table.slews[3:5] == [0.1224745, 0.2823108]
     assert table.loads[3] == 0.01677884
-    assert [table.values[3][3], table.values[4][3]] == [0.05987794, 0.07867835]
+    assert [table.values[3][3], table.values[4][3]] == [0.05991255, 0.07871503]
 
     row = next(row for row in rows() if row["cell"] == "ixtrak_15t__inv_4" and row["corner"] == "tt_025C_1v80"
                and row["table"] == "cell_fall")
     assert float(row["slew_ns"]) == 0.2024
     assert float(row["load_pf"]) == 0.01678
-    assert float(row["sim_ps"]) == 71.05
-    assert float(row["table_ps"]) == 69.28
-    assert abs(float(row["diff_ps"]) - (69.278 - 71.05)) <= 0.006
-    assert abs(float(row["diff_%"]) - 100 * (69.278 - 71.05) / 71.05) <= 0.006
+    assert float(row["sim_ps"]) == 71.07
+    assert float(row["table_ps"]) == 69.31
+    assert abs(float(row["diff_ps"]) - (69.314 - 71.07)) <= 0.006
+    assert abs(float(row["diff_%"]) - 100 * (69.314 - 71.07) / 71.07) <= 0.006

@@ -12,13 +12,13 @@ LIBERTY = ROOT / "lib" / "ixtrak_15t__{corner}.lib"
 CORNER = "tt_025C_1v80"
 
 # inv_4 at the typical corner, fourth slew and fifth load, read from its committed tables
-TABLE_PS = {"cell_rise": 150.2764, "cell_fall": 101.8514, "rise_transition": 144.3197, "fall_transition": 77.57045}
-CAPACITANCE_FF = {"rise": 9.460331, "fall": 9.460161}
+TABLE_PS = {"cell_rise": 150.2706, "cell_fall": 101.8941, "rise_transition": 144.2033, "fall_transition": 77.14702}
+CAPACITANCE_FF = {"rise": 9.460328, "fall": 9.460217}
 
 
 def log_text(**changes):
     figures = {"cap_rise_ff": 9.9, "cap_fall_ff": 9.0, "slew_ps": 122.475, "load_ff": 54.1202,
-               "cell_rise_ps": 152.2764, "cell_fall_ps": 100.8514, "rise_transition_ps": 144.3197,
+               "cell_rise_ps": 152.2706, "cell_fall_ps": 100.8941, "rise_transition_ps": 144.2033,
                "fall_transition_ps": 80.0}
     figures.update(changes)
     lines = ["  Measurements for Transient Analysis", ""]
@@ -45,11 +45,11 @@ def test_differences_worked_by_hand(tmp_path, monkeypatch, capsys):
     assert figures["cap_rise_pct"] == pytest.approx(100 * (9.9 - CAPACITANCE_FF["rise"]) / CAPACITANCE_FF["rise"])
     assert figures["cap_fall_pct"] == pytest.approx(100 * (9.0 - CAPACITANCE_FF["fall"]) / CAPACITANCE_FF["fall"])
     assert figures["cell_rise_diff_ps"] == pytest.approx(2.0, abs=1e-4)
-    assert figures["cell_rise_diff_pct"] == pytest.approx(200 / 150.2764, rel=1e-4)
-    assert figures["cell_rise_margin_ps"] == pytest.approx(0.05 * 150.2764 - 2.0, abs=1e-4)
+    assert figures["cell_rise_diff_pct"] == pytest.approx(200 / 150.2706, rel=1e-4)
+    assert figures["cell_rise_margin_ps"] == pytest.approx(0.05 * 150.2706 - 2.0, abs=1e-4)
     assert figures["cell_fall_diff_ps"] == pytest.approx(-1.0, abs=1e-4)
-    assert figures["rise_transition_margin_ps"] == pytest.approx(0.05 * 144.3197, abs=1e-4)
-    assert figures["fall_transition_diff_ps"] == pytest.approx(80.0 - 77.57045, abs=1e-4)
+    assert figures["rise_transition_margin_ps"] == pytest.approx(0.05 * 144.2033, abs=1e-4)
+    assert figures["fall_transition_diff_ps"] == pytest.approx(80.0 - 77.14702, abs=1e-4)
 
 
 @pytest.mark.parametrize("table, bench, left", [
@@ -106,7 +106,7 @@ def test_other_thresholds_fail(tmp_path, monkeypatch, capsys):
 def test_a_garbled_liberty_fails(tmp_path, monkeypatch, capsys):
     shutil.copy(str(LIBERTY).format(corner=CORNER), tmp_path / f"cut_{CORNER}.lib")
     text = (tmp_path / f"cut_{CORNER}.lib").read_text()
-    (tmp_path / f"cut_{CORNER}.lib").write_text(text.replace("0.1502764", "0.15O2764"))
+    (tmp_path / f"cut_{CORNER}.lib").write_text(text.replace("0.1502706", "0.15O2706"))
     status, _, error = run(tmp_path, monkeypatch, capsys, log_text(), liberty=str(tmp_path / "cut_{corner}.lib"))
     assert status == 1
     assert "is not a number" in error

@@ -13,6 +13,6 @@ module ixtrak_15t__buf_4 (A, VGND, VNB, VPB, VPWR, X);
 
   // cell_rise and cell_fall at an input slew of 0.1224745 ns and a load of 0.01677884 pF
   specify
-    (A => X) = (0.128, 0.173);
+    (A => X) = (0.127, 0.173);
   endspecify
 endmodule

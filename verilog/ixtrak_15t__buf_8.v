@@ -13,6 +13,6 @@ module ixtrak_15t__buf_8 (A, VGND, VNB, VPB, VPWR, X);
 
   // cell_rise and cell_fall at an input slew of 0.1224745 ns and a load of 0.03355768 pF
   specify
-    (A => X) = (0.130, 0.150);
+    (A => X) = (0.129, 0.150);
   endspecify
 endmodule

@@ -13,6 +13,6 @@ module ixtrak_15t__clkbuf_16 (A, VGND, VNB, VPB, VPWR, X);
 
   // cell_rise and cell_fall at an input slew of 0.1224745 ns and a load of 0.06711536 pF
   specify
-    (A => X) = (0.173, 0.186);
+    (A => X) = (0.172, 0.186);
   endspecify
 endmodule
