@@ -270,7 +270,7 @@ The Magic layout is written for Magic's sky130A technology. Magic keeps one type
 Characterisation
 ----------------
 
-The characteriser (char/, the program ixtrak_char) writes one Liberty file per corner, lib/ixtrak_15t__tt_025C_1v80.lib and lib/ixtrak_15t__ss_100C_1v60.lib, and the Verilog models. It simulates the netlists that ``signoff extract`` writes (build/extracted/CELL.spice) with the kit's combined models (libs.tech/combined/sky130.lib.spice), so that its tables and the re-simulation of sign-off see one circuit. Every cell is extracted with wiring resistance (parasitics = "rc"), because the drain buses of every stage of more than two fingers carry the whole output current through li1. The cells, their pins and functions come from the schematics through the generator, and the corners from the locked limits file.
+The characteriser (char/, the program ixtrak_char) writes one Liberty file per corner, lib/ixtrak_15t__tt_025C_1v80.lib and lib/ixtrak_15t__ss_100C_1v60.lib, and the Verilog models. It simulates the netlists that ``signoff extract`` writes (build/extracted/CELL.spice) with the kit's combined models (libs.tech/combined/sky130.lib.spice), read through a model file of the devices that those netlists use (below), so that its tables and the re-simulation of sign-off see one circuit. Every cell is extracted with wiring resistance (parasitics = "rc"), because the drain buses of every stage of more than two fingers carry the whole output current through li1. The cells, their pins and functions come from the schematics through the generator, and the corners from the locked limits file.
 
 =================  ===========================================================================
 item               value
@@ -284,12 +284,12 @@ loads              0.125, 0.403, 1.30, 4.19, 13.5, 43.6 and 141 fF times the dri
 units              1 ns, 1 pF, 1 V, 1 mA, energy in pJ, leakage in nW
 =================  ===========================================================================
 
-The loads are the kit inv_4's over its drive, so inv_4 has the kit's loads and the larger cells scale with theirs. One ngspice process (``-b``, one thread) runs each arc of a cell at one corner. It loads the models once and sweeps the 63 table points in a control loop, altering the load and the input pulse, and then the eight points of the interpolation check. At each point the input rises, the output settles, and the input falls. Each half lasts the ramp plus 1 ns plus 25 time constants of a 10 kohm pull-up over the drive, and the output must have settled within 1 % of its rail by its end. A second process per cell and corner finds the leakage in every input state and the charge of each input. Up to JOBS processes (default ``nproc``) run at once, each in its own folder under build/char/. The characteriser reads the waveforms that ngspice writes and measures them itself. A missing point, a garbled number, an ngspice error or an output that has not settled stops it with the cell, arc and corner named, and no Liberty file is written. ``make characterise`` runs again only when a source of the netlists or of the characteriser has changed.
+The loads are the kit inv_4's over its drive, so inv_4 has the kit's loads and the larger cells scale with theirs. One ngspice process (``-b``, one thread) runs each arc of a cell at one corner. It loads the models once and sweeps a list of points in a control loop, altering the load and the input pulse: the 63 table points and then the eight points of the interpolation check. At each point the input rises, the output settles, and the input falls. Each half lasts the ramp plus 1 ns plus 25 time constants of a 10 kohm pull-up over the drive, and the output must have settled within 1 % of its rail a hundredth of the settling time before its end. A second process per cell and corner finds the leakage in every input state and the charge of each input. Up to JOBS processes (default ``nproc``) run at once, each in its own folder under build/char/, the costliest first (devices of the netlist times points). The characteriser reads the waveforms that ngspice writes and measures them itself. A missing point, a garbled number, an ngspice error or an output that has not settled stops it with the cell, arc and corner named, and no Liberty file is written. ``make characterise`` runs again only when a source of the netlists or of the characteriser has changed.
 
 The figures are defined as follows.
 
 * A delay runs from the 50 % crossing of the input to that of the output. Where other inputs can sensitise an arc, each such state is simulated and the slowest is taken at each table point.
-* rise_power is the energy drawn from VPWR and VPB from the start of the input edge to the next edge while the output rises, less the settled supply current over that time and less C V\ :sup:`2` of the load.
+* rise_power is the energy drawn from VPWR and VPB from the start of the input edge until a hundredth of the settling time before the next edge while the output rises, less the settled supply current at that time over the same span and less C V\ :sup:`2` of the load.
 * fall_power is the same while the output falls, with no load term, so rise_power plus fall_power is the energy of one output cycle beyond the load's C V\ :sup:`2`, which Liberty readers add as switching power.
 * Leakage is the power drawn from VPWR and VPB at rest in each input state, and cell_leakage_power is the mean over the states.
 * The rise and fall capacitance of an input is the charge that its source delivers over a ramp of 1.5 ns (20 to 80 %) in each direction divided by the supply, with the smallest table load on the output, and capacitance is their mean.
@@ -297,34 +297,104 @@ The figures are defined as follows.
 
 Each Verilog model carries a specify block with cell_rise and cell_fall of the typical corner's tables at an input slew of 0.122 ns and a load of 4.19 fF times the drive (16.8 fF on inv_4). ``signoff run`` re-simulates the delays, slews, capacitances, leakage and the sum of the two energies. Two figures that it does not re-simulate are compared with hand calculations in char's tests. inv_4's max_capacitance at the typical corner is 0.607 pF against 0.594 pF worked from the pull-up's current (MaxCapacitance.Inv4AgainstTheHandFigure), and at its largest load neither rise_power nor fall_power holds the load's 1.82 pJ (Energy.Inv4LoadEnergyOnTheRisingEdge).
 
+Model files
+~~~~~~~~~~~
+
+ngspice spends several seconds parsing the kit's combined library in every process, and with every device of the kit loaded each transient runs slower. For each corner the characteriser therefore writes build/char/models/CORNER.spice (build/reference/char/models/ for the kit's cells) from the kit's section of that corner in sky130.lib.spice: the section's .param lines, the parameter files and models_global.spice that it includes, whole, and of continuous/models_fet.spice only the subcircuits that the netlists name, with any that those call. The other files of the section (the bipolar, diode, resistor and capacitor models, the legacy corner files and the rescap files) are left out, and the file's head names them. Every deck of the library and of the reference cells includes the written file. A netlist device that the file does not define stops the characteriser with the device and the netlist named, and so does a corner whose section the kit's library lacks or a line of the section that it does not read (char tests ModelFile.*, NetlistDevices.* and Runs.CornerWithoutKitSectionStops and Runs.UndefinedDeviceStopsNamingDeviceAndNetlist, with the made-up corner nokit and the made-up device sky130_fd_pr__nfet_nokit). ``signoff`` and the benches keep loading the kit's library as it is.
+
+The written file gives the same waveforms as the kit's section: ModelFileRuns.Inv4WaveformsEqualTheKitsSection runs inv_4's arc at three table points at each locked corner both ways and requires equal wrdata text. One arc of inv_4 at tt (71 points) took the following on one core, the median of three runs each. The 71 waveforms of the first two runs were byte for byte equal.
+
+================================================  ======
+deck                                              time s
+================================================  ======
+the kit's section, the steps of the change before  7.48
+the written file, the steps of the change before   2.85
+the written file and the step control below        1.17
+================================================  ======
+
+Time steps
+~~~~~~~~~~
+
+Before this change each transient's step was capped at a 400th of its half period under ngspice's default tolerances (reltol 1e-3, trtol 7), so every point took about 850 steps wherever its edges lay. The step control was chosen by a study outside the repository. The arcs of inv_4, buf_8 and clkbuf_16 at both corners (the 63 table points each, with the written model file, on the extractions of the change before) were run with each setting and measured against a run with a ceiling of a 2000th of the half period, reltol 1e-6 and trtol 0.1, by a one-off script that measures as the characteriser does. The table gives the largest differences over the six arcs, the number of figures past the bounds of the convergence test below out of 2268 (63 points, two edges, delay, transition and energy, six arcs), and the time of clkbuf_16's arc at tt on one core, the mean of two runs (the two runs of a setting differed by up to 30 % on this machine).
+
+==============================  ===============  ===============  ==========  ========  ======
+ceiling, method, reltol, trtol  delay            transition       energy      past      time s
+==============================  ===============  ===============  ==========  ========  ======
+1/400, trap, 1e-3, 7            0.95 %, 6.57 ps  5.78 %, 4.99 ps  1.12 %      41        18.7
+1/20, trap, 1e-4, 1             14.9 %, 6.42 ps  7.71 %, 20.5 ps  2.80 %      457       6.3
+1/20, gear, 1e-4, 1             6.84 %, 3.81 ps  4.40 %, 13.1 ps  1.28 %      447       6.9
+1/20, trap, 1e-5, 1             0.97 %, 1.04 ps  1.06 %, 5.36 ps  0.78 %      16        9.2
+1/20, trap, 3e-5, 0.3           0.49 %, 0.93 ps  0.97 %, 4.10 ps  0.77 %      14        9.2
+1/20, gear, 1e-5, 1             2.78 %, 0.80 ps  0.92 %, 4.92 ps  0.28 %      11        11.9
+1/20, trap, 1e-5, 0.3           0.26 %, 0.42 ps  0.45 %, 2.22 ps  0.61 %      0         13.4
+1/20, trap, 1e-5, 0.3, KLU      the same figures                              0         9.3
+==============================  ===============  ===============  ==========  ========  ======
+
+The percentage and the ps of a column are each the largest over all points, not always at one point, and the energy is the difference over the energy of the point's cycle (both edges, with the load's C V\ :sup:`2`). The setting that the plan named (a 20th of the half period, reltol 1e-4, trtol 1) is three times faster than the old steps but moves inv_4's delay at 0.988 ns and the smallest load by 0.5 ps (14.9 %) and transitions by up to 20.5 ps (clkbuf_16 at ss). With reltol 1e-4 the trapezoidal rule also rings in the settled tail: clkbuf_16's supply current swung by 1.4 uA at tt where the leakage is 3 nA, and over a 36 ns window that moved one energy by 90 fJ. Gear integration damps the ringing but errs more in delay at the same tolerances. The library takes a ceiling of a 20th of the half period, the trapezoidal rule, reltol 1e-5 and trtol 0.3, with ngspice's default abstol (1e-12), vntol (1e-6) and chgtol (1e-14) written into each deck, and the KLU solver, which gave equal figures in less time. The settling time stays at 25 pull-up time constants: with a ceiling that is a share of the half period the settled tail costs few steps, and clkbuf_16's arc at tt took 9.2 s with the settling time scaled by 0.4 and 10.5 s scaled by 2, against 9.3 s as it is (means of two runs), while a shorter tail would leave less of the energy's decay inside the window.
+
+The convergence test (char test ConvergenceRuns.Inv4AndClkbuf16AgreeWithTenTimesTighterSteps) runs three points each of inv_4 and clkbuf_16 at both locked corners, the fastest slew at the smallest load, the fifth slew at the fourth load and the slowest slew at the largest load, with the production settings and with every tolerance and the ceiling ten times tighter (a 200th of the half period, reltol 1e-6, trtol 0.03, abstol 1e-13, vntol 1e-7, chgtol 1e-15). Delays and transitions must agree within 0.5 % or 0.5 ps, and energies within 1 % of the point's energy per cycle, the supply's energy over both output edges of the tighter run. In its run for this change the largest differences were 0.36 ps in delay and 2.24 ps (0.13 %) in transition, both on inv_4's rising output at ss at the slow point, and 0.07 fJ in energy. The bounds are tested on figures just past each of them in both directions (Convergence.*).
+
+Measured against the tighter runs, the settled current of the change before was read at the end of each half period, but ngspice reads the pulse's times through ``$&`` in six digits, so the next input edge could begin a few femtoseconds earlier, and the current of that edge, taken as leakage over the whole window, entered the energy. The output and the current are now read a hundredth of the settling time before the end (MeasurePoint.SettledCurrentIsReadBeforeTheNextEdge, which fails with the reading at the end). The largest changes of the tables against those of the change before follow, each the entry that moved most in its table kind over all cells (in ps or fJ where the entry is small).
+
+=================  =============================  =============================
+table              tt_025C_1v80                   ss_100C_1v60
+=================  =============================  =============================
+cell_rise          inv_4, +0.60 % (+0.64 ps)      inv_4, +0.56 % (+0.74 ps)
+cell_fall          inv_8, +0.94 % (+0.59 ps)      inv_4, +0.96 % (+0.81 ps)
+rise_transition    clkinv_8, -1.96 % (-0.22 ps)   buf_4, -0.92 % (-0.57 ps)
+fall_transition    inv_4, -5.39 % (-0.31 ps)      inv_4, -3.22 % (-0.28 ps)
+rise_power         buf_8, +33.4 fJ                buf_8, +56.8 fJ
+fall_power         inv_16, +208.5 fJ              clkinv_8, +119.1 fJ
+input capacitance  under 0.01 %                   under 0.01 %
+leakage            under 0.05 %                   under 0.05 %
+=================  =============================  =============================
+
+The energies that moved most lie at the fastest slew and the two largest loads, where the old reading took the next edge's current over the longest windows. inv_16's fall_power at tt there was -226.8 fJ and is -18.3 fJ, in line with its neighbours in the row.
+
+Budget
+~~~~~~
+
+The cost of one point per device of the cell with the production settings follows, from one arc of each cell at each corner on one core (three arcs at once on separate cores, in the run of this change). The devices are the transistors of the extracted netlist.
+
+==================  =======  =====================  ============================
+cell                devices  s per point, tt, ss    s per point and device
+==================  =======  =====================  ============================
+inv_4               4        0.021, 0.027           0.0060
+buf_8               12       0.063, 0.061           0.0052
+clkbuf_16           20       0.134, 0.109           0.0061
+kit's clkbuf_16     40       0.265, 0.257           0.0065
+==================  =======  =====================  ============================
+
+With the kit's whole library and the old steps a point cost about 0.021 s per device (review X5). The next release has 20 cells with arcs and 296 devices, at about 160 points per arc with the check at the centre of every table cell, and two corners, so 296 x 160 x 2 x 0.0065 s = 616 s of one core. The nine reference cells have 212 devices at 63 points and two corners, 174 s, and the static decks take 0.1 to 0.4 s per cell and corner. That is about 800 s of one core, 6.7 minutes on 2 cores, against the planned 9.
+
 Between the slews
 ~~~~~~~~~~~~~~~~~
 
 A static timer reads a delay between table points by bilinear interpolation, so a table is only as good as its interpolation. The kit's seven slews leave a gap from 0.65 to 1.5 ns across which an inverter's delay bends away from a straight line, and the library's index has 0.4286 and 0.988 ns added to close it.
 
-The characteriser checks its tables there. For every arc of the library's cells at each corner it also simulates the middle of each of the eight slew intervals at the middle load of the index (the fourth of seven, 4.19 fF times the drive), in the same ngspice process as the table points, and compares each delay and transition with the bilinear interpolation of its table at that point. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A point that misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification, stops the characteriser with the cell, arc, corner and point, and no Liberty file is written. The kit's cells of the reference check skip it, because ``signoff`` compares their tables with the kit's own. reports/interpolation.txt gives the worst point of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a point past 1 fails). It is committed and compared with each rebuild, and tests/test_interpolation_report.py works inv_4's cell_fall row at tt by hand from the two table entries and the middle point's value. The worst point of each cell and corner in the ``make`` run of the change that added buf_4, buf_16 and clkbuf_8 follows.
+The characteriser checks its tables there. For every arc of the library's cells at each corner it also simulates the middle of each of the eight slew intervals at the middle load of the index (the fourth of seven, 4.19 fF times the drive), in the same ngspice process as the table points, and compares each delay and transition with the bilinear interpolation of its table at that point. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A point that misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification, stops the characteriser with the cell, arc, corner and point, and no Liberty file is written. The kit's cells of the reference check skip it, because ``signoff`` compares their tables with the kit's own. reports/interpolation.txt gives the worst point of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a point past 1 fails). It is committed and compared with each rebuild, and tests/test_interpolation_report.py works inv_4's cell_fall row at tt by hand from the two table entries and the middle point's value. The worst point of each cell and corner in the ``make`` run of the change that wrote the model files and set the time steps by tolerance follows.
 
 ==========  =============  ===============  =========  ==========  ========  ==========  =========
 cell        corner         table            slew ns    ngspice ps  table ps  difference  tolerance
 ==========  =============  ===============  =========  ==========  ========  ==========  =========
-inv_4       tt_025C_1v80   cell_fall        0.2024     71.05       69.28     -2.49 %     0.499
-inv_4       ss_100C_1v60   fall_transition  0.0878     41.75       42.76     2.44 %      0.488
-inv_8       tt_025C_1v80   cell_fall        0.2024     73.19       71.36     -2.50 %     0.501
-inv_8       ss_100C_1v60   fall_transition  0.0878     42.72       43.97     2.93 %      0.585
-inv_16      tt_025C_1v80   cell_fall        0.2024     76.82       74.96     -2.43 %     0.485
-inv_16      ss_100C_1v60   fall_transition  0.0878     45.36       46.48     2.48 %      0.497
-clkinv_8    tt_025C_1v80   cell_fall        0.2024     87.77       85.78     -2.27 %     0.455
-clkinv_8    ss_100C_1v60   fall_transition  0.0878     51.67       53.12     2.80 %      0.561
-buf_4       tt_025C_1v80   fall_transition  0.2024     44.96       45.85     1.98 %      0.397
-buf_4       ss_100C_1v60   cell_rise        0.2024     197.00      194.50    -1.27 %     0.254
-buf_8       tt_025C_1v80   cell_fall        0.2024     177.39      174.77    -1.48 %     0.296
-buf_8       ss_100C_1v60   fall_transition  0.2024     55.34       56.29     1.72 %      0.343
-buf_16      tt_025C_1v80   fall_transition  0.2024     50.62       51.63     1.98 %      0.396
-buf_16      ss_100C_1v60   cell_rise        0.2024     221.45      219.46    -0.90 %     0.179
-clkbuf_8    tt_025C_1v80   fall_transition  0.2024     60.57       61.50     1.54 %      0.307
-clkbuf_8    ss_100C_1v60   rise_transition  0.2024     76.86       77.50     0.83 %      0.167
-clkbuf_16   tt_025C_1v80   fall_transition  0.2024     63.49       64.28     1.25 %      0.251
-clkbuf_16   ss_100C_1v60   cell_fall        1.2440     504.10      501.07    -0.60 %     0.120
+inv_4       tt_025C_1v80   cell_fall        0.2024     71.07       69.31     -2.47 %     0.495
+inv_4       ss_100C_1v60   fall_transition  0.0878     41.48       42.61     2.73 %      0.546
+inv_8       tt_025C_1v80   cell_fall        0.2024     73.20       71.39     -2.47 %     0.495
+inv_8       ss_100C_1v60   fall_transition  0.0878     42.61       43.80     2.78 %      0.556
+inv_16      tt_025C_1v80   cell_fall        0.2024     76.85       74.98     -2.44 %     0.487
+inv_16      ss_100C_1v60   fall_transition  0.0878     45.21       46.32     2.47 %      0.493
+clkinv_8    tt_025C_1v80   cell_fall        0.2024     87.80       85.81     -2.27 %     0.455
+clkinv_8    ss_100C_1v60   fall_transition  0.0878     51.48       53.00     2.95 %      0.591
+buf_4       tt_025C_1v80   fall_transition  0.2024     44.66       45.64     2.19 %      0.437
+buf_4       ss_100C_1v60   cell_rise        0.2024     196.92      194.43    -1.26 %     0.253
+buf_8       tt_025C_1v80   cell_fall        0.2024     177.37      174.75    -1.47 %     0.295
+buf_8       ss_100C_1v60   fall_transition  0.2024     55.11       56.05     1.71 %      0.341
+buf_16      tt_025C_1v80   fall_transition  0.2024     50.36       51.38     2.04 %      0.408
+buf_16      ss_100C_1v60   cell_rise        0.2024     221.38      219.42    -0.89 %     0.178
+clkbuf_8    tt_025C_1v80   cell_rise        0.2024     174.04      171.44    -1.49 %     0.298
+clkbuf_8    ss_100C_1v60   rise_transition  0.2024     76.82       77.44     0.81 %      0.161
+clkbuf_16   tt_025C_1v80   fall_transition  0.2024     63.35       64.18     1.31 %      0.262
+clkbuf_16   ss_100C_1v60   cell_fall        1.2440     504.05      501.05    -0.59 %     0.119
 ==========  =============  ===============  =========  ==========  ========  ==========  =========
 
 In the change that added the nine slews, the same check run on the seven slews passed as well, with inv_4's cell_fall at tt at 1.075 ns the worst point (-3.63 %, -3.62 ps, 0.726 of the tolerance). The gap shows at the other loads. A probe of that change simulated 20 random points per cell and corner in ngspice (a fixed seed, slews from 0.023 to 1.5 ns and loads from the second to the last of each index, drawn evenly on a log scale), apart from the characteriser. With the seven slews, 6 of the 120 points were past both 5 % and 2 ps, every one a delay of inv_4, and at 0.92 ns and 0.30 pF inv_4's cell_fall read 6.05 % (35.9 ps) low. With the nine slews one point is left, inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.35 % (16.7 ps) low, and the point at 0.92 ns and 0.30 pF reads 4.67 % low. Nearly all of what is left comes from the load direction. Interpolated in load alone between simulations at the two loads of the index either side, the same point is 4.85 % low, because inv_4's loads step by a factor of 3.2. More slews can't mend it, and the check at the middle load does not see it, so it stands on signoff/pending. The buffers stay within 3.6 % at every point of the probe with either index.
@@ -333,16 +403,16 @@ A probe of the change that added inv_8, inv_16 and clkinv_8 ran the four inverte
 
 The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
 
-The medians of the reference check in the ``make test`` run of the change that added buf_4, buf_16 and clkbuf_8 follow, each over the delay and slew entries of the nine cells at that corner that the check compares.
+The medians of the reference check in the ``signoff run`` of the change that wrote the model files and set the time steps by tolerance follow, each over the delay and slew entries of the nine cells at that corner that the check compares (2124 at tt and 2268 at ss).
 
 =============  ======================  ==============================
 corner         median error (max 10)   furthest cell, its median
 =============  ======================  ==============================
-tt_025C_1v80   7.23 %                  buf_4, 13.2 %
-ss_100C_1v60   9.13 %                  buf_16, 20.1 %
+tt_025C_1v80   7.19 %                  buf_4, 13 %
+ss_100C_1v60   9.13 %                  buf_16, 20.2 %
 =============  ======================  ==============================
 
-With the six cells before buf_4, buf_16 and clkbuf_8, in the change that added inv_8, inv_16 and clkinv_8, the medians were 6.10 % at tt and 9.53 % at ss, and with inv_4, buf_8 and clkbuf_16 alone, in the change that added the nine slews, 7.59 % and 9.93 %. In one ``signoff run signoff/hd_reference.toml`` of that change with the kit's cells extracted with capacitance only, the medians were 5.84 % at tt and 18.8 % at ss. The kit's typical tables lie closest to capacitance-only netlists (inv_4 within 1 to 4 % per table), and its slow tables lie about 20 % above what the combined models give on them. Wiring resistance slows the kit's cells by about 10 %, so at ss the two offsets partly cancel, and the typical corner is the sharper check of the characteriser. A corner that misses the 10 % bar can't stand on the pending list in kind models, so it would be left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present with its medians.
+In the change that added buf_4, buf_16 and clkbuf_8, with the kit's whole library and the old steps, they were 7.23 % and 9.13 %. With the six cells before buf_4, buf_16 and clkbuf_8, in the change that added inv_8, inv_16 and clkinv_8, the medians were 6.10 % at tt and 9.53 % at ss, and with inv_4, buf_8 and clkbuf_16 alone, in the change that added the nine slews, 7.59 % and 9.93 %. In one ``signoff run signoff/hd_reference.toml`` of that change with the kit's cells extracted with capacitance only, the medians were 5.84 % at tt and 18.8 % at ss. The kit's typical tables lie closest to capacitance-only netlists (inv_4 within 1 to 4 % per table), and its slow tables lie about 20 % above what the combined models give on them. Wiring resistance slows the kit's cells by about 10 %, so at ss the two offsets partly cancel, and the typical corner is the sharper check of the characteriser. A corner that misses the 10 % bar can't stand on the pending list in kind models, so it would be left out of signoff/hd_reference.toml and listed as hd_reference:liberty:CORNER/present with its medians.
 
 Wiring resistance
 ~~~~~~~~~~~~~~~~~
@@ -399,20 +469,20 @@ clkinv_8_balance                        rise and fall transitions into 1.126 pF 
                                         10 % of the shorter
 ======================================  ==========================================================
 
-The largest differences in the ``signoff run`` of the ``make test`` run of the change that added buf_4, buf_16 and clkbuf_8 follow. Every row passes at both corners. The balance rows gave 6.78 % at tt and 3.26 % at ss for clkbuf_16, 7.03 % and 7.12 % for clkbuf_8, and 9.35 % and 8.60 % for clkinv_8.
+The largest differences in the ``signoff run`` of the change that wrote the model files and set the time steps by tolerance follow. Every row passes at both corners. The balance rows gave 6.78 % at tt and 3.26 % at ss for clkbuf_16, 7.03 % and 7.12 % for clkbuf_8, and 9.35 % and 8.60 % for clkinv_8. With the steps of the change before, the delays and transitions of the tables lay up to 0.67 % (buf_4's fall_transition at tt) from the benches, and the least margin was 3.41 ps.
 
 ==========  ===================  ===================================  ==================
 cell        capacitance          delay or transition                  least margin
 ==========  ===================  ===================================  ==================
-inv_4       0.027 % (ss, rise)   -0.60 % (tt, fall_transition)        3.41 ps
-inv_8       -0.031 % (tt, fall)  -0.53 % (tt, fall_transition)        3.59 ps
-inv_16      -0.042 % (ss, fall)  -0.41 % (tt, fall_transition)        4.02 ps
-clkinv_8    -0.049 % (ss, fall)  -0.46 % (tt, fall_transition)        4.33 ps
-buf_4       -0.019 % (tt, fall)  -0.67 % (tt, fall_transition)        3.77 ps
-buf_8       -0.035 % (tt, fall)  -0.44 % (tt, fall_transition)        3.85 ps
-buf_16      -0.034 % (tt, fall)  -0.39 % (tt, fall_transition)        4.56 ps
-clkbuf_8    -0.033 % (tt, fall)  -0.12 % (tt, fall_transition)        6.69 ps
-clkbuf_16   -0.049 % (ss, fall)  -0.14 % (tt, fall_transition)        7.08 ps
+inv_4       0.027 % (ss, rise)   -0.22 % (ss, fall_transition)        3.81 ps
+inv_8       -0.033 % (tt, fall)  -0.19 % (ss, fall_transition)        3.92 ps
+inv_16      -0.044 % (ss, fall)  -0.15 % (ss, fall_transition)        4.27 ps
+clkinv_8    -0.052 % (ss, fall)  -0.18 % (tt, fall_transition)        4.58 ps
+buf_4       -0.018 % (ss, fall)  -0.10 % (ss, rise_transition)        4.25 ps
+buf_8       -0.036 % (ss, fall)  -0.10 % (tt, fall_transition)        4.12 ps
+buf_16      -0.033 % (tt, fall)  -0.10 % (ss, rise_transition)        4.88 ps
+clkbuf_8    -0.036 % (tt, fall)  -0.08 % (tt, rise_transition)        6.80 ps
+clkbuf_16   -0.048 % (ss, fall)  -0.10 % (ss, rise_transition)        7.20 ps
 ==========  ===================  ===================================  ==================
 
 Tests run each deck on a stand-in cell (a capacitor on A and an output of known edges, with unequal rise and fall in both orders) and the post script on hand-made logs, among them a missing, a garbled and an off-grid figure, each of which must fail.
@@ -501,7 +571,7 @@ Comparison with the kit
 
 doc/kit_comparison.rst sets every logic cell beside the kit's cell of the same name (sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16) at both corners. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
 
-Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (88.5 ps and 70.3 fJ). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that added buf_4, buf_16 and clkbuf_8, as ratios of Ixtrak over the kit.
+Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (88.5 ps and 70.3 fJ). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that wrote the model files and set the time steps by tolerance, as ratios of Ixtrak over the kit. Against the change that added buf_4, buf_16 and clkbuf_8 only clkinv_8's energy at tt moved, from 1.06 to 1.05.
 
 ==========  ======  ==================  ==================  ==================  ==========================
 cell        area    FO4 delay tt, ss    energy tt, ss       EDP tt, ss          leakage at tt, worst state
@@ -509,7 +579,7 @@ cell        area    FO4 delay tt, ss    energy tt, ss       EDP tt, ss          
 inv_4       1.28    0.80, 0.75          0.98, 0.98          0.78, 0.74          56 (A = 1)
 inv_8       1.18    0.82, 0.77          0.98, 0.99          0.80, 0.75          56 (A = 1)
 inv_16      1.20    0.81, 0.76          1.00, 1.00          0.81, 0.77          56 (A = 1)
-clkinv_8    1.15    0.80, 0.73          1.06, 1.06          0.85, 0.77          56 (A = 1)
+clkinv_8    1.15    0.80, 0.73          1.05, 1.06          0.85, 0.77          56 (A = 1)
 buf_4       2.13    0.90, 0.86          1.31, 1.31          1.18, 1.12          49 (A = 0)
 buf_8       1.24    0.83, 0.78          1.00, 1.01          0.84, 0.79          46 (A = 0)
 buf_16      1.06    0.89, 0.84          0.80, 0.80          0.71, 0.68          46 (A = 0)
@@ -517,7 +587,7 @@ clkbuf_8    1.35    0.87, 0.79          1.08, 1.09          0.94, 0.86          
 clkbuf_16   1.17    0.87, 0.79          0.95, 0.95          0.82, 0.75          50 (A = 0)
 ==========  ======  ==================  ==================  ==================  ==========================
 
-clkinv_8's nfet is 1.28 times the kit's, which raises its input capacitance to 1.06 to 1.07 times the kit's and with it the FO4 load and energy (1.06).
+clkinv_8's nfet is 1.28 times the kit's, which raises its input capacitance to 1.06 to 1.07 times the kit's and with it the FO4 load and energy (1.05 and 1.06).
 
 The tall cells are 10 to 20 % faster at FO4 at tt and 14 to 27 % at ss for the same output device widths, and the inverters and buf_8 and clkbuf_16 take nearly the same energy. Nearly all of the inverters' gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for inv_16, buf_16 and clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
 
