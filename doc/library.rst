@@ -304,13 +304,13 @@ ngspice spends several seconds parsing the kit's combined library in every proce
 
 The written file gives the same waveforms as the kit's section: ModelFileRuns.Inv4WaveformsEqualTheKitsSection runs inv_4's arc at three table points at each locked corner both ways and requires equal wrdata text. One arc of inv_4 at tt (71 points) took the following on one core, the median of three runs each. The 71 waveforms of the first two runs were byte for byte equal.
 
-================================================  ======
-deck                                              time s
-================================================  ======
-the kit's section, the steps of the change before  7.48
-the written file, the steps of the change before   2.85
-the written file and the step control below        1.17
-================================================  ======
+==================================================  ======
+deck                                                time s
+==================================================  ======
+the kit's section, the steps of the change before   7.48
+the written file, the steps of the change before    2.85
+the written file and the step control below         1.17
+==================================================  ======
 
 Time steps
 ~~~~~~~~~~
@@ -327,14 +327,14 @@ ceiling, method, reltol, trtol  delay            transition       energy      pa
 1/20, trap, 3e-5, 0.3           0.49 %, 0.93 ps  0.97 %, 4.10 ps  0.77 %      14        9.2
 1/20, gear, 1e-5, 1             2.78 %, 0.80 ps  0.92 %, 4.92 ps  0.28 %      11        11.9
 1/20, trap, 1e-5, 0.3           0.26 %, 0.42 ps  0.45 %, 2.22 ps  0.61 %      0         13.4
-1/20, trap, 1e-5, 0.3, KLU      the same figures                              0         9.3
+1/20, trap, 1e-5, 0.3, KLU      0.26 %, 0.42 ps  0.45 %, 2.22 ps  0.61 %      0         9.3
 ==============================  ===============  ===============  ==========  ========  ======
 
-The percentage and the ps of a column are each the largest over all points, not always at one point, and the energy is the difference over the energy of the point's cycle (both edges, with the load's C V\ :sup:`2`). The setting that the plan named (a 20th of the half period, reltol 1e-4, trtol 1) is three times faster than the old steps but moves inv_4's delay at 0.988 ns and the smallest load by 0.5 ps (14.9 %) and transitions by up to 20.5 ps (clkbuf_16 at ss). With reltol 1e-4 the trapezoidal rule also rings in the settled tail: clkbuf_16's supply current swung by 1.4 uA at tt where the leakage is 3 nA, and over a 36 ns window that moved one energy by 90 fJ. Gear integration damps the ringing but errs more in delay at the same tolerances. The library takes a ceiling of a 20th of the half period, the trapezoidal rule, reltol 1e-5 and trtol 0.3, with ngspice's default abstol (1e-12), vntol (1e-6) and chgtol (1e-14) written into each deck, and the KLU solver, which gave equal figures in less time. The settling time stays at 25 pull-up time constants: with a ceiling that is a share of the half period the settled tail costs few steps, and clkbuf_16's arc at tt took 9.2 s with the settling time scaled by 0.4 and 10.5 s scaled by 2, against 9.3 s as it is (means of two runs), while a shorter tail would leave less of the energy's decay inside the window.
+The percentage and the ps of a column are each the largest over all points, not always at one point, and the energy is the difference over the energy of the point's cycle (both edges, with the load's C V\ :sup:`2`). The setting that the plan named (a 20th of the half period, reltol 1e-4, trtol 1) is three times faster than the old steps but moves inv_4's delay at 0.988 ns and the smallest load by 0.5 ps (14.9 %) and transitions by up to 20.5 ps (clkbuf_16 at ss). With reltol 1e-4 the trapezoidal rule also rings in the settled tail: clkbuf_16's supply current swung by 1.4 uA at tt where the leakage is 3 nA, and over a 36 ns window that moved one energy by 90 fJ. Gear integration damps the ringing but errs more in delay at the same tolerances. The library takes a ceiling of a 20th of the half period, the trapezoidal rule, reltol 1e-5 and trtol 0.3, with ngspice's default abstol (1e-12), vntol (1e-6) and chgtol (1e-14) written into each deck, and the KLU solver, which gave the same figures in less time. The settling time stays at 25 pull-up time constants: with a ceiling that is a share of the half period the settled tail costs few steps, and clkbuf_16's arc at tt took 9.2 s with the settling time scaled by 0.4 and 10.5 s scaled by 2, against 9.3 s as it is (means of two runs), while a shorter tail would leave less of the energy's decay inside the window.
 
 The convergence test (char test ConvergenceRuns.Inv4AndClkbuf16AgreeWithTenTimesTighterSteps) runs three points each of inv_4 and clkbuf_16 at both locked corners, the fastest slew at the smallest load, the fifth slew at the fourth load and the slowest slew at the largest load, with the production settings and with every tolerance and the ceiling ten times tighter (a 200th of the half period, reltol 1e-6, trtol 0.03, abstol 1e-13, vntol 1e-7, chgtol 1e-15). Delays and transitions must agree within 0.5 % or 0.5 ps, and energies within 1 % of the point's energy per cycle, the supply's energy over both output edges of the tighter run. In its run for this change the largest differences were 0.36 ps in delay and 2.24 ps (0.13 %) in transition, both on inv_4's rising output at ss at the slow point, and 0.07 fJ in energy. The bounds are tested on figures just past each of them in both directions (Convergence.*).
 
-Measured against the tighter runs, the settled current of the change before was read at the end of each half period, but ngspice reads the pulse's times through ``$&`` in six digits, so the next input edge could begin a few femtoseconds earlier, and the current of that edge, taken as leakage over the whole window, entered the energy. The output and the current are now read a hundredth of the settling time before the end (MeasurePoint.SettledCurrentIsReadBeforeTheNextEdge, which fails with the reading at the end). The largest changes of the tables against those of the change before follow, each the entry that moved most in its table kind over all cells (in ps or fJ where the entry is small).
+The tighter runs also showed a fault in the measurement of the change before. It read the settled current at the end of each half period, but ngspice reads the pulse's times through ``$&`` in six digits, so the next input edge could begin a few femtoseconds earlier, and the current of that edge, taken as leakage over the whole window, entered the energy. The output and the current are now read a hundredth of the settling time before the end (MeasurePoint.SettledCurrentIsReadBeforeTheNextEdge, which fails with the reading at the end). The largest changes of the tables against those of the change before follow, each the entry that moved most in its table kind over all cells (in ps or fJ where the entry is small).
 
 =================  =============================  =============================
 table              tt_025C_1v80                   ss_100C_1v60
