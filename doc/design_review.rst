@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, and T8 from sizing buf_4 and clkbuf_8.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, T8 from sizing buf_4 and clkbuf_8, and X5 from the fifth round (the characterisation budget). X1 to X4 of that round concern the cells of the next release and enter here with them.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - high
      - Datasheets made from the report of ``signoff run`` cannot equal the committed copies, because that report comes later and is emptied at each run.
      - Datasheets use only what ``make`` produces.
-     - Not built yet (roadmap:views:datasheets). signoff rebuilt on doc/datasheets/ once they exist.
+     - signoff rebuilt on doc/datasheets/ (every page and picture, against the copies that ``make`` writes), and tests/test_datasheet.py.
    * - R6
      - medium
      - The pin-access count is not a check of ``signoff``, so ``fails = "pin_access"`` is refused, and a fault without a build changes nothing in build/.
@@ -182,3 +182,8 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The clkbuf_16 sizing bench keeps the first nfet at a quarter of the output nfet. For clkbuf_8 that is 0.72 to 0.80, two fingers of 0.36 to 0.40, where a drain contact needs a finger of 0.545 inside the drain li1 (section Devices and pins of the library manual), so the generator refuses the cell. The same bound makes buf_4's least first stage 1.1 of nfet and 1.1 of pfet, whose input takes 1.71 times the kit buf_4's capacitance.
      - clkbuf_8's first nfet is held at 1.1 in its sweep (benches/clkbuf_8_sizing.sp) and only the output nfet is swept. buf_4 keeps the least stage. Its FO4 energy is 1.31 and its FO4 EDP 1.12 to 1.18 times the kit's, the one cell above the kit's EDP. A first stage of one finger would need a drain at a diffusion's end, which the template does not allow.
      - The sweeps and the extracted balance runs of doc/library.rst, section Cells, the spec row clkbuf_8_balance (7.03 % at tt and 7.12 % at ss in the ``make test`` run of the change that added buf_4, buf_16 and clkbuf_8), and doc/kit_comparison.rst of the same change.
+   * - X5
+     - medium
+     - The plan's characterisation budget (0.07 s per point, doubled) predicted 3.3 minutes for six cells against 8.0 measured. With the kit's whole model library and a step ceiling of a 400th of the window, a point cost about 0.021 s of one core per device of the cell, so the next release (296 devices, about 160 points per arc, 2 corners, and the reference cells) would take about 17.5 minutes on 2 cores, and CI would pass its plan of 45 minutes.
+     - Each corner's model file holds only the kit's devices that the netlists use (build/char/models/), and the step is set by ngspice's tolerances (trapezoidal rule, reltol 1e-5, trtol 0.3, the KLU solver) under a ceiling of a 20th of the half period. The plan's first setting (reltol 1e-4, trtol 1) missed the convergence bounds by up to 0.5 ps in delay and 20 ps in transition and was not taken. A point now costs 0.0052 to 0.0065 s per device, and the next release comes to about 6.7 minutes of characterisation on 2 cores (doc/library.rst, section Budget).
+     - char tests ModelFileRuns.Inv4WaveformsEqualTheKitsSection and ConvergenceRuns.Inv4AndClkbuf16AgreeWithTenTimesTighterSteps, and the characterisation step of .ci/run on 2 cores, 169 s in the clean-clone run of the change that wrote the model files against 663 s in the run of the change before on the same day, both over 2412 points.

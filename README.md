@@ -31,7 +31,25 @@ On a fresh machine, from the repository root:
     make
     make test
 
-`make` first installs the Debian packages below that are missing (with apt-get when run as root, otherwise it stops and prints the one command to run). It then builds the C++ tools, writes every cell's views into build/, extracts the cells with `signoff extract`, and characterises them at both corners into build/lib/ and build/verilog/. The characteriser also simulates each arc between the table's slews and stops if the tables interpolate there past the Liberty tolerance (5 % and 2 ps), and it writes the worst point per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. Then it builds the proof block (`make block`): block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. Last it writes the comparison with the kit (`make kit-comparison`, build/doc/kit_comparison.rst) and the datasheets (`make datasheets`, build/doc/datasheets/). In the clean-clone runs of .ci/run for the change that added the block, `make block` took 130 s on 8 cores and 128 s on 2 cores (it runs one thread), the characterisation 216 s and 442 s, and the whole run 616 s and 946 s. The characterisation runs as many ngspice processes at once as there are cores (JOBS=N sets another number). In the clean-clone runs of .ci/run for the change that added it, it took 155 s on 8 cores and 313 s on 2 cores, and the whole run 340 s and 627 s. With the nine slews and the check between them it took 443 s on 2 cores, and the whole run 1126 s, in the run of the change that added them. With inv_8, inv_16 and clkinv_8 and the kit's three cells of the same names added, it took 376 s on 2 cores and 246 s on 8, and the whole run 780 s and 590 s. The block step took 80 s on 2 cores in that run against 131 s in the one before, so the host was faster, and times of different runs compare only loosely. With buf_4, buf_16 and clkbuf_8 and the kit's three cells of the same names added, it took 580 s on 2 cores and 215 s on 8, and the whole run 1226 s and 541 s. `make test` installs the Python packages into a virtual environment under build/, runs the unit tests (ctest and pytest, among them the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings it prints, and Magic's reading of every .mag), then `signoff run signoff/ixtrak_15t.toml` and `signoff run signoff/hd_reference.toml`, then prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
+`make` installs the Debian packages below that are missing (with apt-get when run as root, otherwise it stops and prints the one command to run), builds the C++ tools, writes every cell's views into build/, extracts the cells with `signoff extract`, characterises them at both corners into build/lib/ and build/verilog/, builds and routes the proof block, and writes the comparison with the kit and the datasheets. `make test` installs the Python packages into a virtual environment under build/, runs the unit tests (ctest and pytest), then `signoff run signoff/ixtrak_15t.toml` and `signoff run signoff/hd_reference.toml`, and prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
+
+The characteriser writes a model file per corner with only the kit's devices that the netlists use (build/char/models/), runs as many ngspice processes at once as there are cores (JOBS=N sets another number), also simulates each arc between the table's slews and stops if the tables interpolate there past the Liberty tolerance (5 % and 2 ps), and writes the worst point per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. For the proof block (`make block`), block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. `make kit-comparison` writes build/doc/kit_comparison.rst and `make datasheets` build/doc/datasheets/. The unit tests include the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings they print, and Magic's reading of every .mag.
+
+The step times of .ci/run on a clean clone of f733548 (the change that wrote the model files and set the time steps by tolerance, before its last document edits) with an empty HOME, on 2 cores (`taskset -c 0,1`), follow. The characterisation simulates 2412 table and middle points (1278 of the library's nine logic cells and 1134 of the nine reference cells) and took 663 s in a clean-clone run of the change before on the same day. Times of different runs on this machine compare only loosely.
+
+| step | s |
+|---|---|
+| packages | 4 |
+| Python packages | 10 |
+| tools and views | 94 |
+| extraction | 19 |
+| characterisation | 169 |
+| block | 115 |
+| kit comparison | 15 |
+| datasheets | 20 |
+| make | 17 |
+| make test (unit tests, both `signoff run`, faults included) | 398 |
+| total | 861 |
 
 benches/ holds the ngspice testbenches. Each logic cell has one (benches/CELL.sp), written apart from the characteriser, which `signoff run` simulates on the extracted cell at both corners. It measures the input capacitance, both delays and transitions at one table point and, for clkbuf_8, clkbuf_16 and clkinv_8, the balance of the output edges (into 100 fF, 100 fF and 1.126 pF), and benches/liberty_difference.py prints each figure's difference from the Liberty table for the spec rows of signoff/ixtrak_15t.toml. `sh benches/sizing.sh clkbuf_16 tt` (or `ss`) repeats the schematic sweep of benches/clkbuf_16_sizing.sp that chose clkbuf_16's nfet widths in about 30 s, `sh benches/sizing.sh clkinv_8 tt` the one for clkinv_8 in about 40 s, and `sh benches/sizing.sh clkbuf_8 tt` the one for clkbuf_8 in about 25 s.
 
