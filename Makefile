@@ -55,7 +55,7 @@ characterise: tools extract
 	$(MAKE) --no-print-directory $(build)/lib/characterised
 
 char_sources := $(characteriser) $(cellgen) $(wildcard char/*.toml) cells/ixtrak_15t.toml \
-	$(wildcard cells/cdl/*.cdl) signoff/ixtrak_15t.toml signoff/hd_reference.toml
+	$(wildcard cells/cdl/*.cdl) signoff/ixtrak_15t.toml signoff/hd_reference.toml signoff/pending
 
 $(build)/lib/characterised: $(char_sources)
 	$(characteriser) char/ixtrak_15t.toml $(build) --jobs $(JOBS)

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <set>
 #include <sstream>
 #include <thread>
 
@@ -26,17 +27,29 @@ constexpr double settled_share = 0.01;
 // of the settling time, before the next input edge
 constexpr double settled_guard_share = 0.01;
 
-struct Job {
+// one side state of a timing arc, with its figures at every point simulated so far
+struct SideState {
+    Arc arc;
+    std::string label;
+    std::map<std::pair<double, double>, PointFigures> figures;
+};
+
+struct TimingGroup {
+    std::string input;
+    std::string output;
+    std::vector<SideState> states;
+};
+
+// a cell at a corner: its static run, or its arcs with the refinement of their index
+struct Task {
     const Cell* cell = nullptr;
     const Corner* corner = nullptr;
-    std::string label;
     std::string folder;
     Models models;
     bool is_static = false;
-    Arc arc;
-    std::vector<TablePoint> table;
-    std::vector<PointFigures> points;
-    std::vector<PointFigures> middles;
+    std::vector<TimingGroup> groups;
+    Refined refined;
+    std::string running;  // the side state or deck that runs, named on a failure
     std::vector<double> leakage;
     std::vector<std::pair<double, double>> charges;
     std::string error;
@@ -81,22 +94,32 @@ void run_ngspice(const std::string& folder, const std::string& deck, const std::
     check_log(log.string());
 }
 
-void run_job(Job& job, const Config& config, const std::string& ngspice)
+std::pair<double, double> key_of(const TablePoint& point)
 {
-    const Cell& cell = *job.cell;
-    if (!job.is_static) {
-        const auto figures = run_arc(config, cell, *job.corner, job.arc, job.models, job.table, job.folder, ngspice);
-        const std::size_t grid = config.slews_ns.size() * cell.loads_pf.size();
-        job.points.assign(figures.begin(), figures.begin() + grid);
-        job.middles.assign(figures.begin() + grid, figures.end());
-        return;
-    }
+    return {point.slew_ns, point.load_pf};
+}
 
+// the side state with the slowest rise and the one with the slowest fall at a point
+std::pair<const PointFigures*, const PointFigures*> slowest_states(const TimingGroup& group,
+                                                                   const std::pair<double, double>& point)
+{
+    std::vector<double> rises;
+    std::vector<double> falls;
+    for (const auto& state : group.states) {
+        rises.push_back(state.figures.at(point).rise.delay);
+        falls.push_back(state.figures.at(point).fall.delay);
+    }
+    return {&group.states[slowest(rises)].figures.at(point), &group.states[slowest(falls)].figures.at(point)};
+}
+
+void run_static(Task& task, const Config& config, const std::string& ngspice)
+{
+    const Cell& cell = *task.cell;
     const auto ports = netlist_ports(cell.netlist, cell.name);
-    run_ngspice(job.folder, static_deck(config, cell, *job.corner, ports, job.models), ngspice);
-    const fs::path folder = job.folder;
+    run_ngspice(task.folder, static_deck(config, cell, *task.corner, ports, task.models), ngspice);
+    const fs::path folder = task.folder;
     const fs::path log = folder / "run.log";
-    const double vdd = job.corner->vdd;
+    const double vdd = task.corner->vdd;
     const auto leakage = log_records(log.string(), "leakage");
     const auto states = input_states(cell);
     if (leakage.size() != states.size())
@@ -105,7 +128,7 @@ void run_job(Job& job, const Config& config, const std::string& ngspice)
     for (std::size_t k = 0; k < leakage.size(); ++k) {
         if (leakage[k].size() != 2 || leakage[k][0] != static_cast<double>(k))
             throw Error::in_file(log.string(), "leakage record " + std::to_string(k) + " is out of order");
-        job.leakage.push_back(leakage[k][1]);
+        task.leakage.push_back(leakage[k][1]);
     }
     const auto charges = log_records(log.string(), "charge");
     if (charges.size() != cell.inputs.size())
@@ -113,8 +136,46 @@ void run_job(Job& job, const Config& config, const std::string& ngspice)
     for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
         const auto window = charge_window(cell);
         const auto trace = read_wrdata((folder / ("charge_" + std::to_string(k) + ".txt")).string());
-        job.charges.push_back(measure_charge(trace, cell.inputs[k], window, vdd));
+        task.charges.push_back(measure_charge(trace, cell.inputs[k], window, vdd));
     }
+}
+
+// each round runs every side state of every arc at the points that the refinement asks for, each
+// in a folder of its own
+void run_arcs(Task& task, const Config& config, const std::string& ngspice)
+{
+    const Cell& cell = *task.cell;
+    RefineSettings settings;
+    settings.cell = cell.name;
+    settings.corner = task.corner->name;
+    settings.check = config.check_interpolation;
+    settings.limit = config.index_limit;
+    for (const auto& group : task.groups)
+        settings.arcs.push_back(group.input + "->" + group.output);
+
+    std::size_t round = 0;
+    const Sampler sample = [&](const std::vector<TablePoint>& points) {
+        const std::string suffix = "/round_" + std::to_string(round++);
+        std::vector<std::vector<TimingValues>> values;
+        for (auto& group : task.groups) {
+            for (auto& state : group.states) {
+                task.running = state.label;
+                const auto figures = run_arc(config, cell, *task.corner, state.arc, task.models, points,
+                                             task.folder + "/" + state.label + suffix, ngspice);
+                for (std::size_t k = 0; k < points.size(); ++k)
+                    state.figures[key_of(points[k])] = figures[k];
+            }
+            std::vector<TimingValues> readings;
+            for (const auto& point : points) {
+                const auto [rise, fall] = slowest_states(group, key_of(point));
+                readings.push_back({rise->rise.delay * 1e9, fall->fall.delay * 1e9, rise->rise.transition * 1e9,
+                                    fall->fall.transition * 1e9});
+            }
+            values.push_back(readings);
+        }
+        return values;
+    };
+    task.refined = refine({config.slews_ns, cell.loads_pf}, settings, sample);
 }
 
 // the transistors of a netlist
@@ -131,63 +192,55 @@ std::size_t device_count(const std::string& netlist)
     return count;
 }
 
-// the table's points, slew by slew, then for the interpolation check the middle of each slew
-// interval at the middle load
-std::vector<TablePoint> table_points(const Config& config, const Cell& cell)
+std::vector<Task> plan_tasks(const Config& config, const std::string& work,
+                             const std::map<std::string, Models>& models)
 {
-    std::vector<TablePoint> points;
-    for (double slew : config.slews_ns)
-        for (double load : cell.loads_pf)
-            points.push_back({slew, load});
-    if (config.check_interpolation)
-        for (std::size_t k = 0; k + 1 < config.slews_ns.size(); ++k)
-            points.push_back({middle_slew_ns(config, k), cell.loads_pf.at(middle_load(cell))});
-    return points;
-}
-
-std::vector<Job> plan_jobs(const Config& config, const std::string& work,
-                           const std::map<std::string, Models>& models)
-{
-    std::vector<Job> jobs;
+    std::vector<Task> tasks;
     for (const auto& corner : config.corners)
         for (const auto& cell : config.cells) {
             if (cell.kind != "logic" && cell.kind != "tie")
                 continue;
-            const std::string base = work + "/" + config.name + "/" + corner.name + "/" + cell.name + "/";
+            const std::string base = work + "/" + config.name + "/" + corner.name + "/" + cell.name;
 
-            Job fixed;
+            Task fixed;
             fixed.cell = &cell;
             fixed.corner = &corner;
-            fixed.label = "static";
-            fixed.folder = base + fixed.label;
+            fixed.folder = base + "/static";
             fixed.is_static = true;
+            fixed.running = "static";
             fixed.models = models.at(corner.name);
-            jobs.push_back(fixed);
+            tasks.push_back(fixed);
 
+            Task arcs;
+            arcs.cell = &cell;
+            arcs.corner = &corner;
+            arcs.folder = base;
+            arcs.running = "arcs";
+            arcs.models = models.at(corner.name);
             for (const auto& output : cell.outputs) {
                 const auto function = Function::parse(cell.functions.at(output));
-                for (const auto& input : function.inputs())
+                for (const auto& input : function.inputs()) {
+                    TimingGroup group{input, output, {}};
                     for (const auto& side : side_states(function, input)) {
-                        Job job;
-                        job.cell = &cell;
-                        job.corner = &corner;
-                        job.arc.input = input;
-                        job.arc.output = output;
-                        job.arc.side = side;
+                        SideState state;
+                        state.arc.input = input;
+                        state.arc.output = output;
+                        state.arc.side = side;
                         auto low = side;
                         low[input] = false;
                         auto high = side;
                         high[input] = true;
-                        job.arc.output_rises_with_input = !function.evaluate(low) && function.evaluate(high);
-                        job.label = input + "_" + output + state_label(side);
-                        job.folder = base + job.label;
-                        job.models = models.at(corner.name);
-                        job.table = table_points(config, cell);
-                        jobs.push_back(job);
+                        state.arc.output_rises_with_input = !function.evaluate(low) && function.evaluate(high);
+                        state.label = input + "_" + output + state_label(side);
+                        group.states.push_back(state);
                     }
+                    arcs.groups.push_back(group);
+                }
             }
+            if (!arcs.groups.empty())
+                tasks.push_back(arcs);
         }
-    return jobs;
+    return tasks;
 }
 
 Grid grid(std::size_t slews, std::size_t loads)
@@ -197,34 +250,28 @@ Grid grid(std::size_t slews, std::size_t loads)
 
 }  // namespace
 
-double middle_slew_ns(const Config& config, std::size_t slew)
-{
-    return 0.5 * (config.slews_ns.at(slew) + config.slews_ns.at(slew + 1));
-}
-
-std::size_t middle_load(const Cell& cell)
-{
-    if (cell.loads_pf.empty())
-        throw Error(cell.name + " has no load table");
-    return cell.loads_pf.size() / 2;
-}
-
-void point_records(const std::string& log, std::size_t count)
+void point_records(const std::string& log, const std::vector<TablePoint>& points)
 {
     const auto records = log_records(log, "point");
-    if (records.size() != count)
-        throw Error::in_file(log, "holds " + std::to_string(records.size()) + " of " + std::to_string(count) +
+    if (records.size() != points.size())
+        throw Error::in_file(log, "holds " + std::to_string(records.size()) + " of " + std::to_string(points.size()) +
                                       " points");
-    for (std::size_t k = 0; k < count; ++k)
-        if (records[k].size() != 1 || records[k][0] != static_cast<double>(k))
-            throw Error::in_file(log, "point records are out of order at point " + std::to_string(k));
+    // ngspice's echo gives six digits
+    const auto near = [](double logged, double planned) {
+        return std::fabs(logged - planned) <= 1e-5 * std::fabs(planned);
+    };
+    for (std::size_t k = 0; k < points.size(); ++k)
+        if (records[k].size() != 3 || records[k][0] != static_cast<double>(k) ||
+            !near(records[k][1], points[k].slew_ns) || !near(records[k][2], points[k].load_pf))
+            throw Error::in_file(log, "point records are out of order at point " + std::to_string(k) + " (" +
+                                          point_text(points[k].slew_ns, points[k].load_pf) + ")");
 }
 
 std::vector<PointFigures> read_arc_run(const Config& config, const Cell& cell, const Corner& corner, const Arc& arc,
                                        const std::vector<TablePoint>& points, const std::string& folder)
 {
     const fs::path log = fs::path(folder) / "run.log";
-    point_records(log.string(), points.size());
+    point_records(log.string(), points);
     std::vector<PointFigures> figures;
     for (std::size_t k = 0; k < points.size(); ++k) {
         const auto path = fs::path(folder) / ("point_" + std::to_string(k) + ".txt");
@@ -402,6 +449,66 @@ double max_capacitance(const std::vector<double>& loads, const std::vector<doubl
     return loads[upper - 1] + (limit - slower[upper - 1]) / slope;
 }
 
+std::map<std::string, std::string> interpolation_rows(const std::string& pending)
+{
+    std::ifstream file(pending);
+    if (!file)
+        throw Error::in_file(pending, "cannot open the pending list");
+    const std::string prefix = "interpolation:";
+    std::map<std::string, std::string> rows;
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string key;
+        if (!(words >> key) || key.rfind(prefix, 0) != 0)
+            continue;
+        const std::string cell = key.substr(prefix.size());
+        // the older rows interpolation:loads:CELL name a probe point, not a centre
+        if (cell.empty() || cell.find(':') != std::string::npos)
+            continue;
+        std::string reason;
+        std::getline(words, reason);
+        rows[cell] += reason;
+    }
+    return rows;
+}
+
+void mark_listed(std::vector<CornerFigures>& corners, const std::map<std::string, std::string>& rows,
+                 std::size_t limit)
+{
+    std::ostringstream off;
+    std::set<std::string> used;
+    std::set<std::string> characterised;
+    for (auto& corner : corners)
+        for (auto& cell : corner.cells)
+            for (auto& point : cell.centres) {
+                characterised.insert(point.cell);
+                if (!point.off())
+                    continue;
+                const std::string named = point_text(point.slew_ns, point.load_pf);
+                const auto row = rows.find(point.cell);
+                if (row != rows.end() && row->second.find(named) != std::string::npos) {
+                    point.listed = true;
+                    used.insert(point.cell);
+                    continue;
+                }
+                off << "\n  " << point.cell << " " << point.arc << " " << point.table << " at " << point.corner
+                    << ", " << named << ": ngspice " << point.simulated_ns * 1e3 << " ps, table "
+                    << point.interpolated_ns * 1e3 << " ps (" << 100 * point.difference_ns() / point.simulated_ns
+                    << " %), on " << cell.index.slews_ns.size() << " slews by " << cell.index.loads_pf.size()
+                    << " loads";
+            }
+    for (const auto& [cell, reason] : rows)
+        if (characterised.count(cell) && !used.count(cell))
+            off << "\n  signoff/pending lists interpolation:" << cell << ", but none of its centres fails there";
+    if (!off.str().empty())
+        throw Error("a table centre misses by more than 5 % and 2 ps and its index would need more than " +
+                    std::to_string(limit) +
+                    " slews or loads; no Liberty file is written, and signoff/pending lists none of these as "
+                    "interpolation:CELL with its point:" +
+                    off.str());
+}
+
 std::vector<CornerFigures> characterise(const Config& config, const std::string& work, int jobs)
 {
     const std::string ngspice = find_program(config.ngspice);
@@ -410,29 +517,44 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
     for (const auto& cell : config.cells)
         if ((cell.kind == "logic" || cell.kind == "tie") && !fs::is_regular_file(cell.netlist))
             throw Error::in_file(cell.netlist, "the extracted netlist of " + cell.name + " is missing");
+    // read before the runs, so that a missing list stops at once
+    const auto rows = config.pending.empty() ? std::map<std::string, std::string>{}
+                                             : interpolation_rows(config.pending);
 
-    auto planned = plan_jobs(config, work, write_model_files(config, work));
-    // the costliest first, so that no core waits long on the last job
+    auto tasks = plan_tasks(config, work, write_model_files(config, work));
+    // the costliest first (devices times the starting points), so that no core waits long on the last
     std::map<std::string, std::size_t> devices;
     for (const auto& cell : config.cells)
         if (cell.kind == "logic" || cell.kind == "tie")
             devices[cell.name] = device_count(cell.netlist);
     std::vector<std::pair<std::size_t, std::size_t>> order;
-    for (std::size_t k = 0; k < planned.size(); ++k) {
-        const auto& job = planned[k];
-        const std::size_t points = job.is_static ? 1 + job.cell->inputs.size() : job.table.size();
-        order.emplace_back(devices.at(job.cell->name) * points, k);
+    for (std::size_t k = 0; k < tasks.size(); ++k) {
+        const auto& task = tasks[k];
+        std::size_t points = 1 + task.cell->inputs.size();
+        if (!task.is_static) {
+            const std::size_t slews = config.slews_ns.size();
+            const std::size_t loads = task.cell->loads_pf.size();
+            points = slews * loads + (config.check_interpolation ? (slews - 1) * (loads - 1) : 0);
+            std::size_t states = 0;
+            for (const auto& group : task.groups)
+                states += group.states.size();
+            points *= states;
+        }
+        order.emplace_back(devices.at(task.cell->name) * points, k);
     }
     std::stable_sort(order.begin(), order.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
 
     std::atomic<std::size_t> next{0};
     auto worker = [&]() {
         for (std::size_t n = next++; n < order.size(); n = next++) {
-            auto& job = planned[order[n].second];
+            auto& task = tasks[order[n].second];
             try {
-                run_job(job, config, ngspice);
+                if (task.is_static)
+                    run_static(task, config, ngspice);
+                else
+                    run_arcs(task, config, ngspice);
             } catch (const std::exception& error) {
-                job.error = error.what();
+                task.error = error.what();
             }
         }
     };
@@ -443,9 +565,9 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
         thread.join();
 
     std::string failures;
-    for (const auto& job : planned)
-        if (!job.error.empty())
-            failures += "\n  " + job.cell->name + " " + job.label + " at " + job.corner->name + ": " + job.error;
+    for (const auto& task : tasks)
+        if (!task.error.empty())
+            failures += "\n  " + task.cell->name + " " + task.running + " at " + task.corner->name + ": " + task.error;
     if (!failures.empty())
         throw Error("characterisation failed, no Liberty file is written:" + failures);
 
@@ -459,43 +581,45 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
                 figures.cells.push_back(result);
                 continue;
             }
-            const std::size_t slews = config.slews_ns.size();
-            const std::size_t loads = cell.loads_pf.size();
-            for (const auto& job : planned) {
-                if (job.cell != &cell || job.corner->name != corner.name || !job.is_static)
+            for (const auto& task : tasks) {
+                if (task.cell != &cell || task.corner->name != corner.name)
                     continue;
-                const auto states = input_states(cell);
-                for (std::size_t k = 0; k < states.size(); ++k)
-                    result.leakage.push_back({states[k], job.leakage[k] * 1e9});
-                for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
-                    result.rise_capacitance[cell.inputs[k]] = job.charges[k].first * 1e12;
-                    result.fall_capacitance[cell.inputs[k]] = job.charges[k].second * 1e12;
+                if (task.is_static) {
+                    const auto states = input_states(cell);
+                    for (std::size_t k = 0; k < states.size(); ++k)
+                        result.leakage.push_back({states[k], task.leakage[k] * 1e9});
+                    for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
+                        result.rise_capacitance[cell.inputs[k]] = task.charges[k].first * 1e12;
+                        result.fall_capacitance[cell.inputs[k]] = task.charges[k].second * 1e12;
+                    }
+                    continue;
                 }
-            }
-            for (const auto& output : cell.outputs) {
-                const auto function = Function::parse(cell.functions.at(output));
-                for (const auto& input : function.inputs()) {
-                    std::vector<const Job*> states;
-                    for (const auto& job : planned)
-                        if (job.cell == &cell && job.corner->name == corner.name && !job.is_static &&
-                            job.arc.input == input && job.arc.output == output)
-                            states.push_back(&job);
+
+                const auto& index = task.refined.index;
+                const std::size_t slews = index.slews_ns.size();
+                const std::size_t loads = index.loads_pf.size();
+                result.index = index;
+                result.centres = task.refined.centres;
+                result.summary = {cell.name, corner.name, slews, loads, task.refined.centres.size() / timing_table_count,
+                                  0};
+                for (const auto& group : task.groups)
+                    for (const auto& state : group.states)
+                        result.summary.simulated += state.figures.size();
+
+                for (const auto& group : task.groups) {
+                    const auto function = Function::parse(cell.functions.at(group.output));
                     TimingArc arc;
-                    arc.input = input;
-                    arc.output = output;
-                    arc.sense = sense(function, input);
+                    arc.input = group.input;
+                    arc.output = group.output;
+                    arc.sense = sense(function, group.input);
                     arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = arc.rise_energy =
                         arc.fall_energy = grid(slews, loads);
                     for (std::size_t i = 0; i < slews; ++i)
                         for (std::size_t j = 0; j < loads; ++j) {
-                            std::vector<double> rises;
-                            std::vector<double> falls;
-                            for (const auto* job : states) {
-                                rises.push_back(job->points[i * loads + j].rise.delay);
-                                falls.push_back(job->points[i * loads + j].fall.delay);
-                            }
-                            const auto& rise = states[slowest(rises)]->points[i * loads + j].rise;
-                            const auto& fall = states[slowest(falls)]->points[i * loads + j].fall;
+                            const auto [rise_state, fall_state] =
+                                slowest_states(group, {index.slews_ns[i], index.loads_pf[j]});
+                            const auto& rise = rise_state->rise;
+                            const auto& fall = fall_state->fall;
                             arc.cell_rise[i][j] = rise.delay * 1e9;
                             arc.rise_transition[i][j] = rise.transition * 1e9;
                             arc.rise_energy[i][j] = rise.energy * 1e12;
@@ -503,41 +627,10 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
                             arc.fall_transition[i][j] = fall.transition * 1e9;
                             arc.fall_energy[i][j] = fall.energy * 1e12;
                         }
-                    if (config.check_interpolation) {
-                        const std::size_t middle = middle_load(cell);
-                        for (std::size_t k = 0; k + 1 < slews; ++k) {
-                            std::vector<double> rises;
-                            std::vector<double> falls;
-                            for (const auto* job : states) {
-                                rises.push_back(job->middles.at(k).rise.delay);
-                                falls.push_back(job->middles.at(k).fall.delay);
-                            }
-                            const auto& rise = states[slowest(rises)]->middles[k].rise;
-                            const auto& fall = states[slowest(falls)]->middles[k].fall;
-                            const std::pair<const char*, std::pair<double, const Grid*>> tables[] = {
-                                {"cell_rise", {rise.delay, &arc.cell_rise}},
-                                {"cell_fall", {fall.delay, &arc.cell_fall}},
-                                {"rise_transition", {rise.transition, &arc.rise_transition}},
-                                {"fall_transition", {fall.transition, &arc.fall_transition}}};
-                            for (const auto& [name, figure] : tables) {
-                                MiddlePoint point;
-                                point.cell = cell.name;
-                                point.corner = corner.name;
-                                point.arc = input + "->" + output;
-                                point.table = name;
-                                point.slew_ns = middle_slew_ns(config, k);
-                                point.load_pf = cell.loads_pf[middle];
-                                point.simulated_ns = figure.first * 1e9;
-                                point.interpolated_ns = interpolate(config.slews_ns, cell.loads_pf, *figure.second,
-                                                                    point.slew_ns, point.load_pf);
-                                result.middle_points.push_back(point);
-                            }
-                        }
-                    }
-                    const double limit = max_capacitance(cell.loads_pf, arc.rise_transition.front(),
+                    const double limit = max_capacitance(index.loads_pf, arc.rise_transition.front(),
                                                          arc.fall_transition.front(), config.max_transition_ns);
-                    if (!result.max_capacitance.count(output) || limit < result.max_capacitance[output])
-                        result.max_capacitance[output] = limit;
+                    if (!result.max_capacitance.count(group.output) || limit < result.max_capacitance[group.output])
+                        result.max_capacitance[group.output] = limit;
                     result.arcs.push_back(arc);
                 }
             }
@@ -546,18 +639,7 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
         corners.push_back(figures);
     }
 
-    std::ostringstream off;
-    for (const auto& corner : corners)
-        for (const auto& cell : corner.cells)
-            for (const auto& point : cell.middle_points)
-                if (point.off())
-                    off << "\n  " << point.cell << " " << point.arc << " " << point.table << " at " << point.corner
-                        << ", slew " << point.slew_ns << " ns, load " << point.load_pf << " pF: ngspice "
-                        << point.simulated_ns * 1e3 << " ps, table " << point.interpolated_ns * 1e3 << " ps ("
-                        << 100 * point.difference_ns() / point.simulated_ns << " %)";
-    if (!off.str().empty())
-        throw Error("the tables interpolate past 5 % and 2 ps between slews, no Liberty file is written:" +
-                    off.str());
+    mark_listed(corners, rows, config.index_limit);
     return corners;
 }
 

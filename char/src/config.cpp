@@ -227,6 +227,16 @@ Config read_config(const std::string& path)
         if (config.check_interpolation && config.slews_ns.size() < 2)
             throw Error::at_line(path, line_of(node), "check_interpolation needs two slews or more");
     }
+    if (tables->contains("index_limit")) {
+        const auto& node = need(path, *tables, "index_limit");
+        if (!node.is_integer() || node.value<int64_t>().value() < 2)
+            throw Error::at_line(path, line_of(node), "index_limit must be a whole number of 2 or more");
+        config.index_limit = static_cast<std::size_t>(node.value<int64_t>().value());
+    }
+    if (config.slews_ns.size() > config.index_limit || loads_per_drive.size() > config.index_limit)
+        throw Error::at_line(path, line_of(*tables), "an index starts past index_limit");
+    if (library->contains("pending"))
+        config.pending = std::filesystem::absolute(text(path, *library, "pending")).string();
 
     if (library->contains("cells"))
         config.cells = table_cells(path, text(path, *library, "cells"));

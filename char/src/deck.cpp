@@ -216,24 +216,30 @@ std::string arc_deck(const Config& config, const Cell& cell, const Corner& corne
     out << "cload " << node(arc.output) << " 0 1f\n"
         << instance(cell, ports);
 
+    std::vector<double> slews;
+    std::vector<double> picofarads;
     std::vector<double> ramps;
     std::vector<double> halves;
     std::vector<double> farads;
     for (const auto& point : points) {
         const auto window = point_window(cell, point.slew_ns, point.load_pf);
+        slews.push_back(point.slew_ns);
+        picofarads.push_back(point.load_pf);
         ramps.push_back(window.ramp);
         halves.push_back(window.half);
         farads.push_back(point.load_pf * 1e-12);
     }
-    out << control_start() << vector_lines("ramps", ramps) << vector_lines("halves", halves)
-        << vector_lines("loads", farads)
+    out << control_start() << vector_lines("slews", slews) << vector_lines("picofarads", picofarads)
+        << vector_lines("ramps", ramps) << vector_lines("halves", halves) << vector_lines("loads", farads)
         << "let vdd = " << number(corner.vdd) << "\n"
         << "let start = " << number(start_s) << "\n"
         << "let k = 0\n"
         << "while k < " << points.size() << "\n"
         << "  let ramp = ramps[k]\n"
         << "  let half = halves[k]\n"
-        << transient(config, arc, "  ", "loads[k]", "point_{$&k}.txt", "point $&k")
+        << "  let slew = slews[k]\n"
+        << "  let picofarad = picofarads[k]\n"
+        << transient(config, arc, "  ", "loads[k]", "point_{$&k}.txt", "point $&k $&slew $&picofarad")
         << "  let k = k + 1\n"
         << "end\n"
         << ".endc\n.end\n";

@@ -36,7 +36,7 @@ std::string fixed(double value, int decimals)
 
 }  // namespace
 
-double MiddlePoint::of_tolerance() const
+double CentrePoint::of_tolerance() const
 {
     if (!std::isfinite(simulated_ns) || !std::isfinite(interpolated_ns))
         throw Error(cell + " " + arc + " " + table + " at " + corner + ": a figure is not a number");
@@ -47,7 +47,7 @@ double MiddlePoint::of_tolerance() const
     return std::min(by_floor, by_share);
 }
 
-bool MiddlePoint::off() const
+bool CentrePoint::off() const
 {
     return of_tolerance() > 1;
 }
@@ -69,10 +69,10 @@ double interpolate(const std::vector<double>& slews, const std::vector<double>& 
            u * v * table[i + 1][j + 1];
 }
 
-std::size_t worst_point(const std::vector<MiddlePoint>& points)
+std::size_t worst_point(const std::vector<CentrePoint>& points)
 {
     if (points.empty())
-        throw Error("no point between the table's slews was simulated");
+        throw Error("no centre of a table cell was simulated");
     std::size_t worst = 0;
     for (std::size_t k = 1; k < points.size(); ++k)
         if (points[k].of_tolerance() > points[worst].of_tolerance())
@@ -80,41 +80,70 @@ std::size_t worst_point(const std::vector<MiddlePoint>& points)
     return worst;
 }
 
-std::string interpolation_report(const std::vector<MiddlePoint>& points, const std::string& config_path)
+std::string point_text(double slew_ns, double load_pf)
 {
+    return fixed(slew_ns, 4) + " ns and " + fixed(load_pf, 5) + " pF";
+}
+
+std::string interpolation_report(const std::vector<IndexSummary>& indexes, const std::vector<CentrePoint>& points,
+                                 const std::string& config_path)
+{
+    if (indexes.empty())
+        throw Error("no cell's index was checked");
+
     // groups in order of first appearance
     std::vector<std::tuple<std::string, std::string, std::string>> keys;
-    std::map<std::tuple<std::string, std::string, std::string>, std::vector<MiddlePoint>> groups;
+    std::map<std::tuple<std::string, std::string, std::string>, std::vector<CentrePoint>> groups;
     for (const auto& point : points) {
         const auto key = std::make_tuple(point.cell, point.corner, point.table);
         if (!groups.count(key))
             keys.push_back(key);
         groups[key].push_back(point);
     }
+    for (const auto& index : indexes)
+        if (index.centres == 0)
+            throw Error(index.cell + " at " + index.corner + ": no centre was checked");
     if (keys.empty())
-        throw Error("no point between the table's slews was simulated");
+        throw Error("no centre of a table cell was simulated");
 
     std::ostringstream out;
-    out << "# interpolation of the Liberty tables between slews\n"
+    out << "# centre check of the Liberty tables\n"
         << "# written by ixtrak_char from " << config_path << "\n"
-        << "# each arc simulated at the middle of every slew interval at the middle load, against the\n"
-        << "# bilinear interpolation of its table; the worst point of each cell, corner and table\n"
-        << "# tolerance: the smaller of |difference| / 2 ps and |difference| / 5 % of the simulated value,\n"
-        << "# and a point past 1 stops the characteriser\n\n";
-    out << std::left << std::setw(24) << "cell" << std::setw(14) << "corner" << std::setw(17) << "table"
+        << "# every arc simulated at the centre of each cell of its tables (the middle of the slew interval\n"
+        << "# and the geometric middle of the load interval) against the bilinear interpolation of the\n"
+        << "# table; a centre that fails adds the middle of its slew or load interval to the cell's index\n"
+        << "# tolerance: the smaller of |difference| / 2 ps and |difference| / 5 % of the simulated value;\n"
+        << "# a centre past 1 stops the characteriser unless signoff/pending lists it (status listed)\n\n";
+    out << std::left << std::setw(24) << "cell" << std::setw(14) << "corner" << std::right << std::setw(7)
+        << "slews" << std::setw(7) << "loads" << std::setw(9) << "centres" << std::setw(11) << "simulated"
+        << "\n";
+    for (const auto& index : indexes)
+        out << std::left << std::setw(24) << index.cell << std::setw(14) << index.corner << std::right
+            << std::setw(7) << index.slews << std::setw(7) << index.loads << std::setw(9) << index.centres
+            << std::setw(11) << index.simulated << "\n";
+
+    out << "\n" << std::left << std::setw(24) << "cell" << std::setw(14) << "corner" << std::setw(17) << "table"
         << std::setw(7) << "arc" << std::right << std::setw(9) << "slew_ns" << std::setw(10) << "load_pf"
         << std::setw(11) << "sim_ps" << std::setw(11) << "table_ps" << std::setw(9) << "diff_ps" << std::setw(9)
-        << "diff_%" << std::setw(11) << "tolerance" << "\n";
-    for (const auto& key : keys) {
-        const auto& group = groups.at(key);
-        const auto& point = group[worst_point(group)];
+        << "diff_%" << std::setw(11) << "tolerance" << std::setw(8) << "status" << "\n";
+    const auto row = [&out](const CentrePoint& point) {
         const double percent = 100 * point.difference_ns() / point.simulated_ns;
+        const char* status = !point.off() ? "pass" : point.listed ? "listed" : "off";
         out << std::left << std::setw(24) << point.cell << std::setw(14) << point.corner << std::setw(17)
             << point.table << std::setw(7) << point.arc << std::right << std::setw(9) << fixed(point.slew_ns, 4)
             << std::setw(10) << fixed(point.load_pf, 5) << std::setw(11) << fixed(point.simulated_ns * 1e3, 2)
             << std::setw(11) << fixed(point.interpolated_ns * 1e3, 2) << std::setw(9)
             << fixed(point.difference_ns() * 1e3, 2) << std::setw(9) << fixed(percent, 2) << std::setw(11)
-            << fixed(point.of_tolerance(), 3) << "\n";
+            << fixed(point.of_tolerance(), 3) << std::setw(8) << status << "\n";
+    };
+    // the worst centre of each table, then any other that is off
+    for (const auto& key : keys) {
+        const auto& group = groups.at(key);
+        const std::size_t worst = worst_point(group);
+        row(group[worst]);
+        for (std::size_t k = 0; k < group.size(); ++k)
+            if (k != worst && group[k].off())
+                row(group[k]);
     }
     return out.str();
 }

@@ -57,12 +57,17 @@ int run(const std::vector<std::string>& arguments)
                    characteriser::liberty(config, corner, figures[k]));
     }
     if (config.check_interpolation) {
-        std::vector<characteriser::MiddlePoint> points;
+        std::vector<characteriser::IndexSummary> indexes;
+        std::vector<characteriser::CentrePoint> points;
         for (const auto& corner : figures)
             for (const auto& cell : corner.cells)
-                points.insert(points.end(), cell.middle_points.begin(), cell.middle_points.end());
+                if (!cell.arcs.empty()) {
+                    indexes.push_back(cell.summary);
+                    points.insert(points.end(), cell.centres.begin(), cell.centres.end());
+                }
         std::filesystem::create_directories(out + "/reports");
-        cellgen::write_text(out + "/reports/interpolation.txt", characteriser::interpolation_report(points, config.path));
+        cellgen::write_text(out + "/reports/interpolation.txt",
+                            characteriser::interpolation_report(indexes, points, config.path));
     }
     if (!config.verilog)
         return 0;

@@ -150,6 +150,42 @@ TEST(Config, GarbledTablesFail)
     EXPECT_NE(config_failure("[library\n").find("char.toml:1"), std::string::npos);
 }
 
+// two slews and two loads: a limit of 2 holds them, 1 does not
+TEST(Config, IndexLimitJustPastTheStartFails)
+{
+    const auto folder = scratch("index_limit");
+    std::ifstream file(write_config(folder, kit, "ngspice"));
+    std::stringstream text;
+    text << file.rdbuf();
+    EXPECT_EQ(config_failure(text.str()), "");
+    const auto with = [&](const std::string& line) {
+        std::string changed = text.str();
+        changed.replace(changed.find("[[cell]]"), 0, line + "\n");
+        return changed;
+    };
+    EXPECT_EQ(config_failure(with("index_limit = 2")), "");
+    EXPECT_NE(config_failure(with("index_limit = 1")).find("index_limit must be a whole number of 2 or more"),
+              std::string::npos);
+    EXPECT_NE(config_failure(with("index_limit = \"twelve\"")).find("index_limit must be a whole number"),
+              std::string::npos);
+    std::string three = with("index_limit = 2");
+    three.replace(three.find("[0.01, 0.1]"), 11, "[0.01, 0.1, 1.0]");
+    EXPECT_NE(config_failure(three).find("an index starts past index_limit"), std::string::npos);
+}
+
+TEST(Runs, MissingPendingListStops)
+{
+    const auto folder = scratch("pending");
+    const auto path = write_config(folder, kit, "ngspice");
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    std::string changed = text.str();
+    changed.replace(changed.find("[tables]"), 0, "pending = \"" + (folder / "absent_pending").string() + "\"\n");
+    std::ofstream(path) << changed;
+    EXPECT_NE(failure(path, folder).find("cannot open the pending list"), std::string::npos);
+}
+
 TEST(Config, MissingNetlistSubcircuitFails)
 {
     EXPECT_THROW(netlist_ports(cases + "cell_1.spice", "case__inv_2"), Error);

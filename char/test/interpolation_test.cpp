@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "ixtrak/char/characterise.hpp"
+#include "ixtrak/char/deck.hpp"
 #include "ixtrak/char/interpolation.hpp"
 #include "ixtrak/geom/error.hpp"
 
@@ -16,9 +17,9 @@ using ixtrak::geom::Error;
 
 const std::string cases = std::string(IXTRAK_SOURCE_DIR) + "/tests/cases/char/";
 
-MiddlePoint point(double simulated_ps, double interpolated_ps, const std::string& table = "cell_fall")
+CentrePoint point(double simulated_ps, double interpolated_ps, const std::string& table = "cell_fall")
 {
-    MiddlePoint middle;
+    CentrePoint middle;
     middle.cell = "case__inv_1";
     middle.corner = "tt_025C_1v80";
     middle.arc = "A->Y";
@@ -97,41 +98,92 @@ std::string single_spaced(const std::string& text)
     return result;
 }
 
-TEST(Interpolation, ReportGivesTheWorstOfEachTable)
+IndexSummary summary(std::size_t slews, std::size_t loads)
+{
+    return {"case__inv_1", "tt_025C_1v80", slews, loads, (slews - 1) * (loads - 1), slews * loads + 7};
+}
+
+TEST(Interpolation, ReportGivesTheIndexAndTheWorstOfEachTable)
 {
     const auto text = single_spaced(interpolation_report(
+        {summary(9, 11)},
         {point(100, 101), point(100, 97, "cell_rise"), point(50, 48), point(100, 100.5, "cell_rise")}, "case.toml"));
     EXPECT_NE(text.find("written by ixtrak_char from case.toml"), std::string::npos);
-    EXPECT_NE(text.find("case__inv_1 tt_025C_1v80 cell_fall A->Y 0.0500 0.01000 50.00 48.00 -2.00 -4.00 0.800"),
+    EXPECT_NE(text.find("case__inv_1 tt_025C_1v80 9 11 80 106\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("case__inv_1 tt_025C_1v80 cell_fall A->Y 0.0500 0.01000 50.00 48.00 -2.00 -4.00 0.800 pass"),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find("case__inv_1 tt_025C_1v80 cell_rise A->Y 0.0500 0.01000 100.00 97.00 -3.00 -3.00 0.600"),
+    EXPECT_NE(text.find("case__inv_1 tt_025C_1v80 cell_rise A->Y 0.0500 0.01000 100.00 97.00 -3.00 -3.00 0.600 pass"),
               std::string::npos)
         << text;
     EXPECT_EQ(text.find("101.00"), std::string::npos);
-    EXPECT_THROW(interpolation_report({}, "case.toml"), Error);
 }
+
+TEST(Interpolation, ReportMarksEveryListedMiss)
+{
+    auto worse = point(100, 90);
+    worse.listed = true;
+    auto listed = point(100, 93, "cell_fall");
+    listed.listed = true;
+    listed.load_pf = 0.02;
+    const auto text = single_spaced(
+        interpolation_report({summary(12, 12)}, {point(100, 101), listed, worse, point(100, 96)}, "case.toml"));
+    EXPECT_NE(text.find("cell_fall A->Y 0.0500 0.01000 100.00 90.00 -10.00 -10.00 2.000 listed"), std::string::npos)
+        << text;
+    EXPECT_NE(text.find("cell_fall A->Y 0.0500 0.02000 100.00 93.00 -7.00 -7.00 1.400 listed"), std::string::npos)
+        << text;
+    EXPECT_EQ(text.find("96.00"), std::string::npos) << text;
+}
+
+TEST(Interpolation, ReportWithoutIndexOrCentreFails)
+{
+    EXPECT_THROW(interpolation_report({}, {point(100, 101)}, "case.toml"), Error);
+    EXPECT_THROW(interpolation_report({summary(9, 7)}, {}, "case.toml"), Error);
+    auto empty = summary(9, 7);
+    empty.centres = 0;
+    EXPECT_THROW(interpolation_report({empty}, {point(100, 101)}, "case.toml"), Error);
+}
+
+TEST(Interpolation, PointText)
+{
+    EXPECT_EQ(point_text(0.8193714, 0.0972653), "0.8194 ns and 0.09727 pF");
+}
+
+// two slews by two loads, then the centre
+const std::vector<TablePoint> logged{{0.1, 0.01}, {0.1, 0.04}, {0.3, 0.01}, {0.3, 0.04}, {0.2, 0.02}};
 
 TEST(PointRecords, CompleteLog)
 {
-    EXPECT_NO_THROW(point_records(cases + "points_complete.log", 3));
+    EXPECT_NO_THROW(point_records(cases + "centres_complete.log", logged));
 }
 
-TEST(PointRecords, MissingRecordFails)
+TEST(PointRecords, MissingCentreFails)
 {
     try {
-        point_records(cases + "points_missing.log", 3);
+        point_records(cases + "centres_missing.log", logged);
         FAIL() << "a missing record passed";
     } catch (const Error& error) {
-        EXPECT_NE(std::string(error.what()).find("holds 2 of 3 points"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("holds 4 of 5 points"), std::string::npos) << error.what();
     }
 }
 
-TEST(PointRecords, GarbledOrSwappedRecordFails)
+TEST(PointRecords, GarbledOrSwappedCentreFails)
 {
-    EXPECT_THROW(point_records(cases + "points_garbled.log", 3), Error);
-    EXPECT_THROW(point_records(cases + "points_swapped.log", 3), Error);
-    EXPECT_THROW(point_records(cases + "absent.log", 3), Error);
+    EXPECT_THROW(point_records(cases + "centres_garbled.log", logged), Error);
+    EXPECT_THROW(point_records(cases + "centres_swapped.log", logged), Error);
+    EXPECT_THROW(point_records(cases + "centres_short_record.log", logged), Error);
+    EXPECT_THROW(point_records(cases + "absent.log", logged), Error);
+}
+
+TEST(PointRecords, RecordOfAnotherPointFails)
+{
+    try {
+        point_records(cases + "centres_other_point.log", logged);
+        FAIL() << "a record of another point passed";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("at point 4 (0.2000 ns and 0.02000 pF)"), std::string::npos)
+            << error.what();
+    }
 }
 
 }  // namespace

@@ -9,6 +9,7 @@
 #include "ixtrak/char/deck.hpp"
 #include "ixtrak/char/function.hpp"
 #include "ixtrak/char/interpolation.hpp"
+#include "ixtrak/char/refinement.hpp"
 #include "ixtrak/char/waveform.hpp"
 
 namespace ixtrak::characteriser {
@@ -51,7 +52,9 @@ struct CellFigures {
     std::map<std::string, double> fall_capacitance;
     std::vector<TimingArc> arcs;
     std::map<std::string, double> max_capacitance;  // pF
-    std::vector<MiddlePoint> middle_points;
+    Index index;                                     // of every table of the cell
+    std::vector<CentrePoint> centres;
+    IndexSummary summary;
 };
 
 struct CornerFigures {
@@ -75,13 +78,8 @@ std::pair<double, double> measure_charge(const Trace& trace, const std::string& 
 double max_capacitance(const std::vector<double>& loads, const std::vector<double>& rise_transition,
                        const std::vector<double>& fall_transition, double limit);
 
-// the middle of slew interval SLEW (between index entries SLEW and SLEW + 1), and the index of
-// the middle load, where the interpolation check simulates
-double middle_slew_ns(const Config& config, std::size_t slew);
-std::size_t middle_load(const Cell& cell);
-
-// checks that an arc's log holds the records point 0, 1, ... COUNT - 1 in order
-void point_records(const std::string& log, std::size_t count);
+// checks that an arc's log holds the records "point K SLEW LOAD" of POINTS, in order
+void point_records(const std::string& log, const std::vector<TablePoint>& points);
 
 // the figures of the arc deck run in FOLDER, from its log and its point files
 std::vector<PointFigures> read_arc_run(const Config& config, const Cell& cell, const Corner& corner, const Arc& arc,
@@ -110,6 +108,14 @@ constexpr double convergence_energy_share = 0.01;
 // output edges of the reference, the table figures with the load's C V^2 on the rising edge.
 std::string convergence_misses(const PointFigures& production, const PointFigures& reference, double load_farad,
                                double vdd);
+
+// the rows interpolation:CELL of a pending list, cell to reason; throws on a missing list
+std::map<std::string, std::string> interpolation_rows(const std::string& pending);
+
+// Marks each failing centre that a row of ROWS names by its cell and point as listed, and throws
+// naming every other failing centre with its cell, arc, corner and point.
+void mark_listed(std::vector<CornerFigures>& corners, const std::map<std::string, std::string>& rows,
+                 std::size_t limit);
 
 // every cell of the configuration; throws naming each failed run, after all have run
 std::vector<CornerFigures> characterise(const Config& config, const std::string& work, int jobs);

@@ -66,6 +66,8 @@ struct Config {
     std::size_t specify_slew = 0;
     std::size_t specify_load = 0;
     bool check_interpolation = false;
+    std::size_t index_limit = 12;  // slews or loads of a refined index at most
+    std::string pending;           // the list whose interpolation:CELL rows may hold a cell's misses
     bool verilog = false;
     Steps steps;
     std::vector<Cell> cells;

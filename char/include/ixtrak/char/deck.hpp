@@ -46,7 +46,7 @@ Window charge_window(const Cell& cell);
 // the ports of the subcircuit in the netlist, in order
 std::vector<std::string> netlist_ports(const std::string& netlist, const std::string& cell);
 
-// one transient per point, each written to point_K.txt and logged as "ixtrak point K"
+// one transient per point, each written to point_K.txt and logged as "ixtrak point K SLEW LOAD"
 std::string arc_deck(const Config& config, const Cell& cell, const Corner& corner, const Arc& arc,
                      const std::vector<std::string>& ports, const Models& models,
                      const std::vector<TablePoint>& points);
