@@ -19,6 +19,7 @@ from rst_text import fixed, shown_path, table  # noqa: E402
 SCRIPT = "char/datasheet.py"
 SLEWS = (0.0230506, 0.1224745, 0.6507428)
 LOAD_POSITIONS = (1, 3, 5)
+INDEX_TOLERANCE = 1e-4
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY = ("rise_power", "fall_power")
 SITE_TOLERANCE = 1e-6
@@ -86,6 +87,54 @@ def read_table(path, cell):
             raise DatasheetError(f"{path}: kit.{key} is missing or not a string")
     return {"counterpart": counterpart, "site_width": float(site_width), "kit_lef": kit["cell_lef"],
             "layer_properties": pathlib.PurePosixPath(kit["layer_properties"]).name}
+
+
+# starting index
+
+def drive_of(cell):
+    drive = cell.rsplit("_", 1)[-1]
+    if not re.fullmatch(r"[1-9][0-9]*", drive):
+        raise DatasheetError(f"cell {cell} does not end in its drive, by which the loads per drive are scaled")
+    return int(drive)
+
+
+def read_start(path, drive):
+    """Slews and loads of the index that the characteriser starts from, before it refines it."""
+    try:
+        with open(path, "rb") as handle:
+            tables = tomllib.load(handle).get("tables")
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such characteriser configuration")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}")
+    if not isinstance(tables, dict):
+        raise DatasheetError(f"{path}: no [tables] section")
+
+    start = {}
+    for key, name in (("slews_ns", "slews"), ("loads_pf_per_drive", "loads")):
+        values = tables.get(key)
+        if (not isinstance(values, list) or len(values) < 2
+                or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values)
+                or not all(math.isfinite(value) and value > 0 for value in values)
+                or any(b <= a for a, b in zip(values, values[1:]))):
+            raise DatasheetError(f"{path}: tables.{key} is missing or not a rising list of positive numbers")
+        start[name] = [float(value) for value in values]
+    if len(start["loads"]) <= max(LOAD_POSITIONS):
+        raise DatasheetError(f"{path}: tables.loads_pf_per_drive has {len(start['loads'])} loads, too few for "
+                             f"point {max(LOAD_POSITIONS)}")
+    start["loads"] = [drive * load for load in start["loads"]]
+    return start
+
+
+def entry(table, slew, load, names):
+    """The table's entry at a point that its index must contain, found by value."""
+    def position(index, value, name):
+        for k, point in enumerate(index):
+            if abs(point - value) <= INDEX_TOLERANCE * abs(point):
+                return k
+        raise DatasheetError(f"{table.where}: {name} {value:g} is not a point of the index")
+
+    return table.values[position(table.slews, slew, names[0])][position(table.loads, load, names[1])]
 
 
 # lef
@@ -299,36 +348,28 @@ def arcs(library, cell, kind):
     return found
 
 
-def timing_figures(library, cell, related, output):
-    tables = {name: library.table(cell, output, related, name) for name in TIMING}
-    loads = tables[TIMING[0]].loads
-    for name, table in tables.items():
-        if len(table.loads) <= max(LOAD_POSITIONS):
-            raise DatasheetError(f"{table.where}: {len(table.loads)} loads, too few for position "
-                                 f"{max(LOAD_POSITIONS)}")
-        if table.loads != loads:
-            raise DatasheetError(f"{table.where}: the load index differs from that of {TIMING[0]}")
-    points = [loads[position] for position in LOAD_POSITIONS]
-    rows = {name: [table.grid_point(slew, load) for slew in SLEWS for load in points]
-            for name, table in tables.items()}
-    return {"loads": points, "rows": rows,
+def timing_figures(library, cell, related, output, start):
+    loads = [start["loads"][position] for position in LOAD_POSITIONS]
+    rows = {}
+    for name in TIMING:
+        table = library.table(cell, output, related, name)
+        rows[name] = [entry(table, slew, load, ("slew", "starting load")) for slew in SLEWS for load in loads]
+    return {"loads": loads, "rows": rows,
             "max_capacitance": library.number("max_capacitance", library.pin(cell, output))}
 
 
-def energy_figures(library, cell, related, output):
-    figures = {}
-    point = None
-    for name in ENERGY:
-        table = library.table(cell, output, related, name, kind="internal_power")
-        middle = (table.slews[len(table.slews) // 2], table.loads[len(table.loads) // 2])
-        if point is not None and middle != point:
-            raise DatasheetError(f"{table.where}: the middle of the index differs from that of {ENERGY[0]}")
-        point = middle
-        figures[name] = table.values[len(table.slews) // 2][len(table.loads) // 2]
-    return point, figures
+def middle(start):
+    return start["slews"][len(start["slews"]) // 2], start["loads"][len(start["loads"]) // 2]
 
 
-def corner_figures(library, cell, pins):
+def energy_figures(library, cell, related, output, start):
+    slew, load = middle(start)
+    names = ("starting slew", "starting load")
+    return {name: entry(library.table(cell, output, related, name, kind="internal_power"), slew, load, names)
+            for name in ENERGY}
+
+
+def corner_figures(library, cell, pins, start):
     figures = {"pins": {}, "timing": {}, "energy": {}, "leakage": {}}
     group = library.cell(cell)
     for pin in group.children("pin"):
@@ -350,15 +391,9 @@ def corner_figures(library, cell, pins):
             raise DatasheetError(f"{library.path}: cell {cell} has no pin {name}")
 
     for related, output in arcs(library, cell, "timing"):
-        figures["timing"][(related, output)] = timing_figures(library, cell, related, output)
-    points = set()
+        figures["timing"][(related, output)] = timing_figures(library, cell, related, output, start)
     for related, output in arcs(library, cell, "internal_power"):
-        point, energy = energy_figures(library, cell, related, output)
-        points.add(point)
-        figures["energy"][(related, output)] = energy
-    if len(points) > 1:
-        raise DatasheetError(f"{library.path}: the power tables of {cell} have different middle points")
-    figures["energy_point"] = points.pop() if points else None
+        figures["energy"][(related, output)] = energy_figures(library, cell, related, output, start)
     if group.children("leakage_power"):
         figures["leakage"] = library.leakage(cell)
     elif "cell_leakage_power" in group.attributes:
@@ -457,9 +492,12 @@ def render(cell, facts):
     if first["timing"]:
         lines += section("Timing")
         lines += [f"Delays and transitions are entries of the Liberty tables, without interpolation, in ps. The "
-                  f"columns are the input slews of the first header row and the loads at points "
-                  f"{', '.join(map(str, LOAD_POSITIONS[:-1]))} and {LOAD_POSITIONS[-1]} of the cell's load index, "
-                  "counting from 0, in the second.", ""]
+                  f"columns are the input slews of the first header row and, in the second, the loads at points "
+                  f"{', '.join(map(str, LOAD_POSITIONS[:-1]))} and {LOAD_POSITIONS[-1]} of the starting load "
+                  f"index, counting from 0. The starting index is that of ``{facts['sources']['char']}``, whose "
+                  "loads are the kit's loads per unit drive scaled by the drive of the cell. The characteriser "
+                  "can refine the index of each corner with points in between, but the starting points stay in "
+                  "it, so the columns name the same loads at every corner.", ""]
         for corner in names:
             for (related, output), timing in corners[corner]["timing"].items():
                 header = [["input slew (ps)", "load (fF)"]]
@@ -492,7 +530,7 @@ def render(cell, facts):
             figures = corners[corner]
             row = [corner]
             if figures["energy"]:
-                slew, load = figures["energy_point"]
+                slew, load = middle(facts["start"])
                 row += [fixed(1e3 * slew), fixed(1e3 * load)]
             for energy in figures["energy"].values():
                 row += [fixed(1e3 * energy[name]) for name in ENERGY]
@@ -501,9 +539,11 @@ def render(cell, facts):
         lines += table(header, rows) + [""]
         text = []
         if first["energy"]:
-            text.append("Rise and fall energy are the internal energy of the Liberty tables at the middle entry of "
-                        "the slew index and of the load index. They exclude leakage and the C V^2 of the load, so "
-                        "an energy can be negative.")
+            slews, loads = facts["start"]["slews"], facts["start"]["loads"]
+            text.append("Rise and fall energy are the internal energy of the Liberty tables at the middle point of "
+                        f"the starting index, which is point {len(slews) // 2} of its {len(slews)} slews and point "
+                        f"{len(loads) // 2} of its {len(loads)} loads, counting from 0. They exclude leakage and the C V^2 of "
+                        "the load, so an energy can be negative.")
         if list(first["leakage"]) == ["cell"]:
             text.append("The cell has no input, and its leakage is the cell_leakage_power of the Liberty.")
         elif first["leakage"]:
@@ -513,7 +553,8 @@ def render(cell, facts):
     # sources
     lines += section("Sources")
     sources = facts["sources"]
-    files = [sources["table"], *sources["liberty"], sources["lef"], sources["schematic"], sources["access"]]
+    files = [sources["table"], sources["char"], *sources["liberty"], sources["lef"], sources["schematic"],
+             sources["access"]]
     lines += [f"This page is written by ``make`` with ``{SCRIPT}`` and must not be edited. Its figures were read "
               f"from {', '.join(f'``{name}``' for name in files)} and the kit's LEF ``{sources['kit_lef']}``. "
               "The Liberty files come from ``make characterise`` (the project's characteriser, "
@@ -524,12 +565,10 @@ def render(cell, facts):
 
 
 def gather(args):
+    drive = drive_of(args.cell)
+    start = read_start(args.char, drive)
     setup = read_table(args.table, args.cell)
     description, ports, devices = read_schematic(args.schematic, args.cell)
-
-    drive = args.cell.rsplit("_", 1)[-1]
-    if not drive.isdigit():
-        raise DatasheetError(f"{args.table}: cell {args.cell} does not end in its drive")
 
     lef = read_lef(args.lef, [args.cell])[args.cell]
     pins = lef["pins"]
@@ -554,17 +593,19 @@ def gather(args):
         corner = check_library(library)
         if corner in corners:
             raise DatasheetError(f"{path}: corner {corner} is also that of {corners[corner]['path']}")
-        corners[corner] = corner_figures(library, args.cell, pins)
+        corners[corner] = corner_figures(library, args.cell, pins, start)
         corners[corner]["path"] = path
     same_shape(corners, args.cell)
 
     signals = [name for name, pin in pins.items() if pin["USE"] == "signal"]
     tracks = read_access(args.access, args.cell, signals)
 
-    return {"description": description, "drive": drive, "size": lef["size"], "sites": round(sites),
-            "counterpart": setup["counterpart"], "kit_size": kit["size"], "lyp": setup["layer_properties"],
-            "pins": pins, "stages": stages(devices), "tracks": tracks, "corners": corners,
-            "sources": {"table": shown_path(args.table), "liberty": [shown_path(path) for path in args.liberty],
+    return {"description": description, "drive": str(drive), "start": start, "size": lef["size"],
+            "sites": round(sites), "counterpart": setup["counterpart"], "kit_size": kit["size"],
+            "lyp": setup["layer_properties"], "pins": pins, "stages": stages(devices), "tracks": tracks,
+            "corners": corners,
+            "sources": {"table": shown_path(args.table), "char": shown_path(args.char),
+                        "liberty": [shown_path(path) for path in args.liberty],
                         "lef": shown_path(args.lef), "schematic": shown_path(args.schematic),
                         "access": shown_path(args.access), "kit_lef": setup["kit_lef"]}}
 
@@ -573,6 +614,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet.py", description="Write the datasheet of one Ixtrak cell.")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--table", required=True, help="the library table, cells/ixtrak_15t.toml")
+    parser.add_argument("--char", required=True,
+                        help="the characteriser's configuration, char/ixtrak_15t.toml, for the starting index")
     parser.add_argument("--liberty", nargs="+", required=True, help="one Liberty file per corner")
     parser.add_argument("--lef", required=True, help="the cell's own LEF")
     parser.add_argument("--schematic", required=True)

@@ -2,8 +2,11 @@
 """Figures of the Ixtrak cells beside the kit's cells of the same name, as reStructuredText."""
 
 import argparse
+import math
 import pathlib
+import re
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -19,6 +22,7 @@ EDGES = ("rise", "fall")
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 SLEWS = (0.0531329, 0.2823108)
 LOAD_POINTS = (1, 3, 5)
+INDEX_TOLERANCE = 1e-4
 START_SLEW = 0.1
 MOST_ITERATIONS = 100
 SETTLED = 1e-7
@@ -41,6 +45,40 @@ def shown_ratio(ours, kit):
 
 def shown(value):
     return str(value) if isinstance(value, int) else fixed(value)
+
+
+# starting index
+
+def read_start_loads(path):
+    """Loads per drive of the index that the characteriser starts from, before it refines it (pF)."""
+    try:
+        with open(path, "rb") as handle:
+            tables = tomllib.load(handle).get("tables")
+    except FileNotFoundError:
+        raise ComparisonError(f"{path}: no such characteriser configuration")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ComparisonError(f"{path}: {error}")
+    if not isinstance(tables, dict):
+        raise ComparisonError(f"{path}: no [tables] section")
+
+    loads = tables.get("loads_pf_per_drive")
+    if (not isinstance(loads, list) or len(loads) < 2
+            or any(isinstance(load, bool) or not isinstance(load, (int, float)) for load in loads)
+            or not all(math.isfinite(load) and load > 0 for load in loads)
+            or any(b <= a for a, b in zip(loads, loads[1:]))):
+        raise ComparisonError(f"{path}: tables.loads_pf_per_drive is missing or not a rising list of positive "
+                              "numbers")
+    if len(loads) <= max(LOAD_POINTS):
+        raise ComparisonError(f"{path}: tables.loads_pf_per_drive has {len(loads)} loads, too few for "
+                              f"point {max(LOAD_POINTS)}")
+    return [float(load) for load in loads]
+
+
+def drive_of(cell):
+    drive = cell.rsplit("_", 1)[-1]
+    if not re.fullmatch(r"[1-9][0-9]*", drive):
+        raise ComparisonError(f"cell {cell} does not end in its drive, by which the loads per drive are scaled")
+    return int(drive)
 
 
 # pin-access reports
@@ -109,12 +147,18 @@ def fo4(library, cell, input, output):
             "iterations": iteration}
 
 
-def load_points(library, cell, output):
-    loads = library.table(cell, output, INPUT, "cell_rise").loads
-    if len(loads) <= max(LOAD_POINTS):
-        raise ComparisonError(f"{library.path}: cell {cell} has {len(loads)} loads, too few for "
-                              f"point {max(LOAD_POINTS)}")
-    return [loads[point] for point in LOAD_POINTS]
+def load_points(library, cell, output, start_loads):
+    """The loads of LOAD_POINTS of the starting index, as the cell's load index gives them."""
+    table = library.table(cell, output, INPUT, "cell_rise")
+    drive = drive_of(cell)
+    points = []
+    for point in LOAD_POINTS:
+        wanted = drive * start_loads[point]
+        found = [load for load in table.loads if abs(load - wanted) <= INDEX_TOLERANCE * abs(load)]
+        if not found:
+            raise ComparisonError(f"{table.where}: starting load {wanted:g} is not a point of the index")
+        points.append(found[0])
+    return points
 
 
 def cell_rows(library, cell, loads):
@@ -160,7 +204,7 @@ def same_rows(rows, reference, library, cell):
                               f"cell (missing {', '.join(missing)}, extra {', '.join(extra)})")
 
 
-def figures(cells, corners, ours_paths, kit_paths, access_path, kit_access_path):
+def figures(cells, corners, start_loads, ours_paths, kit_paths, access_path, kit_access_path):
     """cell -> rows and FO4 figures of both sides at each corner, and the access tracks of both sides."""
     libraries = {corner: (liberty.read(ours_paths[corner]), liberty.read(kit_paths[corner])) for corner in corners}
     for corner, pair in libraries.items():
@@ -170,8 +214,11 @@ def figures(cells, corners, ours_paths, kit_paths, access_path, kit_access_path)
     results = {}
     for cell in cells:
         names = {"ours": OURS + cell, "kit": KIT + cell}
-        first, _ = libraries[corners[0]]
-        loads = load_points(first, names["ours"], output_pin(first, names["ours"]))
+        points = {}
+        for corner in corners:
+            ours, _ = libraries[corner]
+            points[corner] = load_points(ours, names["ours"], output_pin(ours, names["ours"]), start_loads)
+        loads = points[corners[0]]
         reference = None
         results[cell] = {"names": names, "corners": {}}
         for corner in corners:
@@ -237,8 +284,11 @@ def render(results, cells, corners, sources):
     lines.append(
         f"Timing and energy are read from the tables by bilinear interpolation at input slews of "
         f"{' and '.join(fixed(1e3 * slew) for slew in SLEWS)} ps and at the loads of points "
-        f"{', '.join(map(str, LOAD_POINTS[:-1]))} and {LOAD_POINTS[-1]} of the Ixtrak load index "
-        f"at {first}, counting from 0. Rise and fall energy are the internal energies of the Liberty tables, "
+        f"{', '.join(map(str, LOAD_POINTS[:-1]))} and {LOAD_POINTS[-1]} of the starting load index, counting "
+        f"from 0. The starting index is that of {sources['char']}, whose loads are the kit's loads per unit drive "
+        "scaled by the drive of the cell. The characteriser can refine the index of each Ixtrak cell and corner "
+        "with points in between, but the starting points stay in it, so these loads are points of the Ixtrak "
+        "tables at every corner. Rise and fall energy are the internal energies of the Liberty tables, "
         "which exclude leakage and the C V^2 of the load, so the fall energy can be negative at small slews and "
         "then has no ratio. Leakage is given for each state of the input.")
     lines.append("")
@@ -282,6 +332,8 @@ def main(argv=None):
                                      description="Write the comparison of the Ixtrak cells with the kit's cells.")
     parser.add_argument("--cells", nargs="+", required=True, help="names without the library prefix")
     parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--char", required=True,
+                        help="the characteriser's configuration, char/ixtrak_15t.toml, for the starting index")
     parser.add_argument("--ours", required=True, help="Ixtrak Liberty, with {corner} in the name")
     parser.add_argument("--kit", required=True, help="the kit's Liberty, with {corner} in the name")
     parser.add_argument("--access", required=True, help="pin-access report of the Ixtrak cells")
@@ -295,8 +347,11 @@ def main(argv=None):
                 raise ComparisonError(f"{template}: {option} has no {{corner}}, so every corner would read it")
         ours_paths = {corner: args.ours.replace("{corner}", corner) for corner in args.corners}
         kit_paths = {corner: args.kit.replace("{corner}", corner) for corner in args.corners}
-        results = figures(args.cells, args.corners, ours_paths, kit_paths, args.access, args.kit_access)
-        sources = {"ours": [shown_path(ours_paths[corner]) for corner in args.corners],
+        start_loads = read_start_loads(args.char)
+        results = figures(args.cells, args.corners, start_loads, ours_paths, kit_paths, args.access,
+                          args.kit_access)
+        sources = {"char": shown_path(args.char),
+                   "ours": [shown_path(ours_paths[corner]) for corner in args.corners],
                    "kit": [shown_path(kit_paths[corner]) for corner in args.corners],
                    "access": shown_path(args.access), "kit_access": shown_path(args.kit_access)}
         text = render(results, args.cells, args.corners, sources)

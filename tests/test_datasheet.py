@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import re
@@ -10,21 +11,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "char" / "datasheet.py"
 CASES = ROOT / "tests" / "cases" / "datasheet"
 TABLE = ROOT / "cells" / "ixtrak_15t.toml"
+CHAR = ROOT / "char" / "ixtrak_15t.toml"
 COMMITTED = ROOT / "doc" / "datasheets" / "ixtrak_15t__inv_4.rst"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 WITH_DEVICES = ("inv_4", "inv_8", "inv_16", "clkinv_8", "buf_4", "buf_8", "buf_16", "clkbuf_8", "clkbuf_16", "tie_1")
 CELLS = WITH_DEVICES + ("tap_1", "fill_1", "fill_2", "fill_4", "fill_8")
 
-# inv_4's cell_fall at the fourth slew of the index and the fourth load (position 3)
+# inv_4's cell_fall at the fourth slew and the fourth load of the starting index (4.19 fF times the drive of 4),
+# which stay in the refined index
 HAND_SLEW = 0.1224745
-HAND_LOAD_POSITION = 3
+HAND_LOAD = 0.01677884
 # the kit's sky130_fd_sc_hd__inv_4 is SIZE 2.300 BY 2.720 in its LEF
 HAND_KIT_AREA = 6.256
 
 
 def inputs(cell):
     name = f"ixtrak_15t__{cell}"
-    return {"--cell": name, "--table": TABLE,
+    return {"--cell": name, "--table": TABLE, "--char": CHAR,
             "--liberty": [ROOT / "lib" / f"ixtrak_15t__{corner}.lib" for corner in CORNERS],
             "--lef": ROOT / "lef" / f"{name}.lef", "--schematic": ROOT / "cells" / "cdl" / f"{name}.cdl",
             "--access": ROOT / "reports" / "pin_access.txt"}
@@ -151,11 +154,11 @@ def schematic_stages(path):
 def check_delay(text, library):
     slews, loads, values = liberty_table(library, "ixtrak_15t__inv_4", "cell_fall")
     row = next(k for k, slew in enumerate(slews) if abs(slew - HAND_SLEW) <= 1e-4 * HAND_SLEW)
-    entry = values[row][HAND_LOAD_POSITION]
+    entry = values[row][loads.index(HAND_LOAD)]
 
     header, rows = table_with(text, title="A to Y at tt_025C_1v80")
     columns = [k for k, label in enumerate(header) if k and label.split()
-               == [f"{1e3 * HAND_SLEW:.3g}", f"{1e3 * loads[HAND_LOAD_POSITION]:.3g}"]]
+               == [f"{1e3 * HAND_SLEW:.3g}", f"{1e3 * HAND_LOAD:.3g}"]]
     assert len(columns) == 1, header
     figures = next(cells for cells in rows if cells[0] == "cell_fall")
     assert float(figures[columns[0]]) == shown(1e3 * entry)
@@ -170,6 +173,36 @@ def check_widths(text, schematic):
             shown_width = cells[header.index(f"{kind} W (um)")]
             width = 0.0 if shown_width == "\\-" else float(shown_width)
             assert width == pytest.approx(expected[cells[0]][kind], abs=1e-9), f"{cells[0]} {kind}"
+
+
+def refined(text, cell, slew_after, load_after):
+    """The Liberty text with a slew and a load inserted into every table of the cell, each after the given
+    position, at values interpolated from their neighbours."""
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("\n    cell (", start)
+    end = len(text) if end < 0 else end
+
+    def insert(found):
+        slews, loads = ([float(field) for field in found.group(k).split(",")] for k in (1, 2))
+        rows = [[float(field) for field in row.split(",")] for row in re.findall(r'"([^"]*)"', found.group(3))]
+        load = math.sqrt(loads[load_after] * loads[load_after + 1])
+        share = (load - loads[load_after]) / (loads[load_after + 1] - loads[load_after])
+        rows = [row[:load_after + 1] + [row[load_after] + share * (row[load_after + 1] - row[load_after])]
+                + row[load_after + 1:] for row in rows]
+        rows.insert(slew_after + 1, [(a + b) / 2 for a, b in zip(rows[slew_after], rows[slew_after + 1])])
+        slews.insert(slew_after + 1, (slews[slew_after] + slews[slew_after + 1]) / 2)
+        loads.insert(load_after + 1, load)
+
+        def listed(values):
+            return ", ".join(map(repr, values))
+
+        quoted = ", ".join('"' + listed(row) + '"' for row in rows)
+        return f'index_1("{listed(slews)}");\n index_2("{listed(loads)}");\n values({quoted});'
+
+    body, count = re.subn(r'index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(((?:\s|"[^"]*"|,|\\)*)\);',
+                          insert, text[start:end])
+    assert count == 6, f"{count} tables in {cell}"
+    return text[:start] + body + text[end:]
 
 
 # every cell
@@ -231,8 +264,9 @@ def test_missing_liberty_fails(tmp_path):
     failure(tmp_path, files, "nokit__ss_100C_1v60.lib: no such Liberty file")
 
 
-@pytest.mark.parametrize("option, what", [("--table", "library table"), ("--lef", "LEF"),
-                                          ("--schematic", "schematic"), ("--access", "pin-access report")])
+@pytest.mark.parametrize("option, what", [("--table", "library table"), ("--char", "characteriser configuration"),
+                                          ("--lef", "LEF"), ("--schematic", "schematic"),
+                                          ("--access", "pin-access report")])
 def test_missing_file_fails(tmp_path, option, what):
     files = inputs("inv_4")
     files[option] = CASES / "nokit.missing"
@@ -272,6 +306,53 @@ def test_slew_absent_from_index_fails(tmp_path):
     files = inputs("inv_4")
     files["--liberty"] = [library]
     failure(tmp_path, files, "ixtrak_15t__tt_025C_1v80.lib:", "slew 0.12247", "is not a point of the index")
+
+
+@pytest.mark.parametrize("name, complaint", [
+    ("char_garbled.toml", "char_garbled.toml: Unclosed array"),
+    ("char_loads_garbled.toml", "tables.loads_pf_per_drive is missing or not a rising list of positive numbers")])
+def test_garbled_char_fails(tmp_path, name, complaint):
+    files = inputs("inv_4")
+    files["--char"] = CASES / name
+    failure(tmp_path, files, complaint)
+
+
+def test_cell_without_drive_fails(tmp_path):
+    files = inputs("inv_4")
+    files["--cell"] = "ixtrak_15t__inv"
+    failure(tmp_path, files, "cell ixtrak_15t__inv does not end in its drive")
+
+
+def test_refined_index_gives_the_same_page(tmp_path):
+    # a slew after point 4 and a load after point 3 move the old middle and load points 5 and 6
+    committed = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
+    library = tmp_path / "refined" / committed.name
+    library.parent.mkdir()
+    library.write_text(refined(committed.read_text(), "ixtrak_15t__inv_4", 4, 3))
+    slews, loads, _ = liberty_table(committed, "ixtrak_15t__inv_4", "cell_fall")
+    more_slews, more_loads, _ = liberty_table(library, "ixtrak_15t__inv_4", "cell_fall")
+    assert (len(more_slews), len(more_loads)) == (len(slews) + 1, len(loads) + 1)
+
+    pages = []
+    for path in (committed, library):
+        files = inputs("inv_4")
+        files["--liberty"] = [path]
+        out = tmp_path / f"{path.parent.name}.rst"
+        result = run(out, files)
+        assert result.returncode == 0, result.stderr
+        pages.append(out.read_text())
+    assert pages[0].split("\nSources\n")[0] == pages[1].split("\nSources\n")[0]
+
+
+def test_starting_load_absent_from_index_fails(tmp_path):
+    library = tmp_path / "ixtrak_15t__tt_025C_1v80.lib"
+    text = (ROOT / "lib" / library.name).read_text()
+    changed = re.sub(r'index_2\("[^"]*"\)', lambda found: found.group(0).replace("0.1745649", "0.2"), text)
+    assert changed != text
+    library.write_text(changed)
+    files = inputs("inv_4")
+    files["--liberty"] = [library]
+    failure(tmp_path, files, "ixtrak_15t__tt_025C_1v80.lib:", "starting load 0.174565 is not a point of the index")
 
 
 def test_lef_without_size_fails(tmp_path):

@@ -1,5 +1,7 @@
 import importlib.util
+import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -10,6 +12,7 @@ LOGIC_CELLS = ["inv_4", "inv_8", "inv_16", "clkinv_8", "buf_4", "buf_8", "buf_16
 SCRIPT = ROOT / "study" / "kit_comparison.py"
 CASES = ROOT / "tests" / "cases" / "kit_comparison"
 CHAIN = CASES / "chain.lib"
+CHAR = ROOT / "char" / "ixtrak_15t.toml"
 
 spec = importlib.util.spec_from_file_location("kit_comparison", SCRIPT)
 kit_comparison = importlib.util.module_from_spec(spec)
@@ -17,6 +20,7 @@ spec.loader.exec_module(kit_comparison)
 liberty = kit_comparison.liberty
 
 REAL = {
+    "--char": "char/ixtrak_15t.toml",
     "--ours": "build/lib/ixtrak_15t__{corner}.lib",
     "--kit": "build/reference/lib/hd_reference__{corner}.lib",
     "--access": "build/reports/pin_access.txt",
@@ -34,7 +38,8 @@ def run(out, cells, corners, files):
 
 def failure(tmp_path, cells, ours):
     out = tmp_path / "kit_comparison.rst"
-    files = {"--ours": ours, "--kit": ours, "--access": CASES / "access.txt", "--kit-access": CASES / "access.txt"}
+    files = {"--char": CHAR, "--ours": ours, "--kit": ours, "--access": CASES / "access.txt",
+             "--kit-access": CASES / "access.txt"}
     result = run(out, cells, CORNERS[:1], files)
     assert result.returncode == 1, result.stderr
     assert not out.exists()
@@ -166,24 +171,118 @@ def test_cell_missing_from_the_kit_is_named(tmp_path):
     ours = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
     kit = tmp_path / "kit.lib"
     kit.write_text(ours.read_text().replace("ixtrak_15t__buf_8", "sky130_fd_sc_hd__buf_8"))
-    files = {"--ours": ours, "--kit": kit, "--access": ROOT / "reports" / "pin_access.txt",
+    files = {"--char": CHAR, "--ours": ours, "--kit": kit, "--access": ROOT / "reports" / "pin_access.txt",
              "--kit-access": ROOT / "reports" / "pin_access_hd.txt"}
     result = run(out, ["inv_4"], CORNERS[:1], files)
     assert result.returncode == 1 and not out.exists()
     assert "no cell sky130_fd_sc_hd__inv_4" in result.stderr
 
 
-# hand calculation for inv_4 at tt: the entries of lib/ixtrak_15t__tt_025C_1v80.lib at the fourth and fifth loads
-# (16.8 and 54.1 fF) and the third and fourth slews (53.1 and 122 ps), rows by slew
+# starting index
+
+def refined(text, cell, slew_after, load_after):
+    """The Liberty text with a slew and a load inserted into every table of the cell, each after the given
+    position, at values interpolated from their neighbours, so that bilinear interpolation gives what it did."""
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("\n    cell (", start)
+    end = len(text) if end < 0 else end
+
+    def insert(found):
+        slews, loads = ([float(field) for field in found.group(k).split(",")] for k in (1, 2))
+        rows = [[float(field) for field in row.split(",")] for row in re.findall(r'"([^"]*)"', found.group(3))]
+        load = math.sqrt(loads[load_after] * loads[load_after + 1])
+        share = (load - loads[load_after]) / (loads[load_after + 1] - loads[load_after])
+        rows = [row[:load_after + 1] + [row[load_after] + share * (row[load_after + 1] - row[load_after])]
+                + row[load_after + 1:] for row in rows]
+        rows.insert(slew_after + 1, [(a + b) / 2 for a, b in zip(rows[slew_after], rows[slew_after + 1])])
+        slews.insert(slew_after + 1, (slews[slew_after] + slews[slew_after + 1]) / 2)
+        loads.insert(load_after + 1, load)
+
+        def listed(values):
+            return ", ".join(map(repr, values))
+
+        quoted = ", ".join('"' + listed(row) + '"' for row in rows)
+        return f'index_1("{listed(slews)}");\n index_2("{listed(loads)}");\n values({quoted});'
+
+    body, count = re.subn(r'index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(((?:\s|"[^"]*"|,|\\)*)\);',
+                          insert, text[start:end])
+    assert count == 6, f"{count} tables in {cell}"
+    return text[:start] + body + text[end:]
+
+
+def inv_4_figures(tmp_path, ours):
+    kit = tmp_path / "kit.lib"
+    committed = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
+    kit.write_text(committed.read_text().replace("ixtrak_15t__inv_4", "sky130_fd_sc_hd__inv_4"))
+    corner = CORNERS[0]
+    results = kit_comparison.figures(["inv_4"], [corner], kit_comparison.read_start_loads(CHAR), {corner: ours},
+                                     {corner: kit}, ROOT / "reports" / "pin_access.txt",
+                                     ROOT / "reports" / "pin_access_hd.txt")
+    return results["inv_4"]["corners"][corner]
+
+
+def test_refined_index_gives_the_same_figures(tmp_path):
+    # a slew after point 4 and a load after point 3 move the loads at points 5 and 6 of the index
+    committed = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
+    ours = tmp_path / "refined.lib"
+    ours.write_text(refined(committed.read_text(), "ixtrak_15t__inv_4", 4, 3))
+    before_table = liberty.read(committed).table("ixtrak_15t__inv_4", "Y", "A", "cell_rise")
+    table = liberty.read(ours).table("ixtrak_15t__inv_4", "Y", "A", "cell_rise")
+    assert (len(table.slews), len(table.loads)) == (len(before_table.slews) + 1, len(before_table.loads) + 1)
+
+    before, after = inv_4_figures(tmp_path, committed), inv_4_figures(tmp_path, ours)
+    for side in ("ours", "kit"):
+        assert [row[:2] for row in after[side]["rows"]] == [row[:2] for row in before[side]["rows"]]
+        assert [row[2] for row in after[side]["rows"]] == pytest.approx([row[2] for row in before[side]["rows"]],
+                                                                         rel=1e-9)
+    assert "cell_rise, 53.1 ps, 175 fF" in [row[0] for row in after["ours"]["rows"]]
+
+
+def test_starting_load_absent_from_index_fails(tmp_path):
+    ours = tmp_path / "ixtrak_15t__tt_025C_1v80.lib"
+    text = (ROOT / "lib" / ours.name).read_text()
+    changed = re.sub(r'index_2\("[^"]*"\)', lambda found: found.group(0).replace("0.1745649", "0.2"), text)
+    assert changed != text
+    ours.write_text(changed)
+    with pytest.raises(kit_comparison.ComparisonError,
+                       match=r"ixtrak_15t__tt_025C_1v80\.lib:\d+ ixtrak_15t__inv_4 Y cell_rise: starting load "
+                             r"0\.174565 is not a point of the index"):
+        inv_4_figures(tmp_path, ours)
+
+
+@pytest.mark.parametrize("name, complaint", [
+    ("nokit.toml", "nokit.toml: no such characteriser configuration"),
+    ("char_garbled.toml", "char_garbled.toml: Unclosed array"),
+    ("char_loads_garbled.toml", "tables.loads_pf_per_drive is missing or not a rising list of positive numbers")])
+def test_missing_or_garbled_char_fails(tmp_path, name, complaint):
+    out = tmp_path / "kit_comparison.rst"
+    ours = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
+    files = {"--char": CASES / name, "--ours": ours, "--kit": ours, "--access": ROOT / "reports" / "pin_access.txt",
+             "--kit-access": ROOT / "reports" / "pin_access_hd.txt"}
+    result = run(out, ["inv_4"], CORNERS[:1], files)
+    assert result.returncode == 1 and not out.exists()
+    message = result.stderr.strip()
+    assert message.startswith("kit_comparison: ") and "\n" not in message
+    assert complaint in message
+
+
+def test_cell_without_drive_fails():
+    with pytest.raises(kit_comparison.ComparisonError, match="cell ixtrak_15t__inv does not end in its drive"):
+        kit_comparison.drive_of("ixtrak_15t__inv")
+
+
+# hand calculation for inv_4 at tt: the entries of lib/ixtrak_15t__tt_025C_1v80.lib at the loads either side of the
+# FO4 load (30.1 fF, which the characteriser added to the index at tt, and 54.1 fF) and the third and fourth slews
+# (53.1 and 122 ps), rows by slew
 HAND_SLEWS = (0.0531329, 0.1224745)
-HAND_LOADS = (0.01677884, 0.0541202)
+HAND_LOADS = (0.03013427, 0.0541202)
 HAND_TABLES = {
-    "rise_transition": ((0.05190821, 0.1425102), (0.06609411, 0.1442033)),
-    "fall_transition": ((0.02837702, 0.06851383), (0.04319272, 0.07714702)),
-    "cell_rise": ((0.06227351, 0.1235645), (0.08763854, 0.1502706)),
-    "cell_fall": ((0.04377102, 0.0762448), (0.05991255, 0.1018941)),
-    "rise_power": ((0.02400967, 0.02508147), (0.02415154, 0.02458018)),
-    "fall_power": ((-0.006656484, -0.005543809), (-0.007417317, -0.006228171)),
+    "rise_transition": ((0.08363848, 0.1425102), (0.09157063, 0.1442033)),
+    "fall_transition": ((0.04175642, 0.06851383), (0.05586903, 0.07714702)),
+    "cell_rise": ((0.08431427, 0.1235645), (0.1114161, 0.1502706)),
+    "cell_fall": ((0.05563873, 0.0762448), (0.07762964, 0.1018941)),
+    "rise_power": ((0.02452712, 0.02508147), (0.02426352, 0.02458018)),
+    "fall_power": ((-0.006032979, -0.005543809), (-0.006836154, -0.006228171)),
 }
 HAND_CAPACITANCE = 0.009460272
 
