@@ -10,10 +10,10 @@ Summary
 cell       area   delay ratio   delay ratio   energy ratio  energy ratio  EDP ratio     EDP ratio     tracks in, out  tracks in, out
            ratio  tt_025C_1v80  ss_100C_1v60  tt_025C_1v80  ss_100C_1v60  tt_025C_1v80  ss_100C_1v60  Ixtrak          kit
 =========  =====  ============  ============  ============  ============  ============  ============  ==============  ==============
-inv_4      1.28   0.80          0.75          0.98          0.98          0.78          0.74          3, 11           1, 6
-inv_8      1.18   0.82          0.77          0.98          0.99          0.80          0.75          3, 11           1, 6
-inv_16     1.20   0.81          0.76          1.00          1.00          0.81          0.77          3, 11           1, 6
-clkinv_8   1.15   0.80          0.73          1.05          1.06          0.85          0.77          3, 11           1, 5
+inv_4      1.28   0.81          0.75          0.98          0.98          0.79          0.74          3, 11           1, 6
+inv_8      1.18   0.82          0.77          0.98          0.99          0.81          0.75          3, 11           1, 6
+inv_16     1.20   0.81          0.76          1.00          1.00          0.82          0.77          3, 11           1, 6
+clkinv_8   1.15   0.81          0.73          1.06          1.06          0.85          0.77          3, 11           1, 5
 buf_4      2.13   0.90          0.86          1.31          1.31          1.18          1.12          3, 11           1, 3
 buf_8      1.24   0.83          0.78          1.00          1.01          0.84          0.79          3, 11           1, 3
 buf_16     1.06   0.89          0.84          0.80          0.80          0.71          0.68          3, 11           1, 6
@@ -26,7 +26,7 @@ Delay, energy and EDP are the FO4 figures below, and the area ratio is taken at 
 Figures
 -------
 
-Timing and energy are read from the tables by bilinear interpolation at input slews of 53.1 and 282 ps and at the loads of points 1, 3 and 5 of the Ixtrak load index at tt_025C_1v80, counting from 0. Rise and fall energy are the internal energies of the Liberty tables, which exclude leakage and the C V^2 of the load, so the fall energy can be negative at small slews and then has no ratio. Leakage is given for each state of the input.
+Timing and energy are read from the tables by bilinear interpolation at input slews of 53.1 and 282 ps and at the loads of points 1, 3 and 5 of the starting load index, counting from 0. The starting index is that of char/ixtrak_15t.toml, whose loads are the kit's loads per unit drive scaled by the drive of the cell. The characteriser can refine the index of each Ixtrak cell and corner with points in between, but the starting points stay in it, so these loads are points of the Ixtrak tables at every corner. Rise and fall energy are the internal energies of the Liberty tables, which exclude leakage and the C V^2 of the load, so the fall energy can be negative at small slews and then has no ratio. Leakage is given for each state of the input.
 
 The FO4 figures place the cell in a chain of copies of itself, in which every copy drives four copies. The load is four times the capacitance of A, and each input edge is the output edge of the previous copy in the same direction. The input slews of the rising and the falling edge are found by fixed-point iteration from 100 ps until both move by less than 0.0001 ps. The FO4 delay is the mean of the delays of the two input edges. The energy per transition is the mean over the two output edges of the internal energy plus C V^2 / 2 of the load at the nominal voltage of the library, which is the energy drawn from the supply per transition. EDP is the product of the FO4 delay and this energy.
 
@@ -78,11 +78,11 @@ fall energy, 282 ps, 175 fF        fJ      -5.69         -4.54         n/a    -3
 leakage, !A                        nW      0.00788       0.0138        0.57   0.0230        0.0311        0.74
 leakage, A                         nW      1.34          0.0238        56.31  6.28          0.0165        379.81
 FO4 load                           fF      37.8          38.4          0.99   37.2          37.6          0.99
-FO4 input slew, rise               ps      104           132           0.79   127           172           0.74
+FO4 input slew, rise               ps      103           132           0.78   127           172           0.74
 FO4 input slew, fall               ps      59.3          68.7          0.86   77.8          94.2          0.83
-FO4 delay                          ps      88.5          111           0.80   118           156           0.75
-FO4 energy per transition          fJ      70.3          72.0          0.98   55.1          56.3          0.98
-FO4 EDP                            fJ ps   6220          7960          0.78   6490          8800          0.74
+FO4 delay                          ps      89.1          111           0.81   118           156           0.75
+FO4 energy per transition          fJ      70.4          72.0          0.98   55.1          56.3          0.98
+FO4 EDP                            fJ ps   6280          7960          0.79   6490          8800          0.74
 access tracks, A                   tracks  3             1             3.00   3             1             3.00
 access tracks, Y                   tracks  11            6             1.83   11            6             1.83
 =================================  ======  ============  ============  =====  ============  ============  ======
@@ -136,10 +136,10 @@ leakage, !A                        nW      0.0158        0.0276        0.57   0.
 leakage, A                         nW      2.68          0.0476        56.33  12.6          0.0331        379.96
 FO4 load                           fF      75.9          76.6          0.99   74.6          75.0          0.99
 FO4 input slew, rise               ps      105           132           0.79   128           173           0.74
-FO4 input slew, fall               ps      61.7          70.0          0.88   80.6          95.7          0.84
-FO4 delay                          ps      91.0          111           0.82   121           158           0.77
-FO4 energy per transition          fJ      141           144           0.98   111           112           0.99
-FO4 EDP                            fJ ps   12900         16100         0.80   13300         17700         0.75
+FO4 input slew, fall               ps      61.6          70.0          0.88   80.6          95.7          0.84
+FO4 delay                          ps      91.6          111           0.82   121           158           0.77
+FO4 energy per transition          fJ      142           144           0.98   111           112           0.99
+FO4 EDP                            fJ ps   13000         16100         0.81   13300         17700         0.75
 access tracks, A                   tracks  3             1             3.00   3             1             3.00
 access tracks, Y                   tracks  11            6             1.83   11            6             1.83
 =================================  ======  ============  ============  =====  ============  ============  ======
@@ -192,11 +192,11 @@ fall energy, 282 ps, 698 fF        fJ      -22.8         -19.3         n/a    -1
 leakage, !A                        nW      0.0315        0.0551        0.57   0.0921        0.124         0.74
 leakage, A                         nW      5.36          0.0952        56.33  25.1          0.0661        379.96
 FO4 load                           fF      152           152           1.00   150           149           1.01
-FO4 input slew, rise               ps      110           142           0.77   133           182           0.73
-FO4 input slew, fall               ps      67.9          79.6          0.85   87.1          105           0.83
-FO4 delay                          ps      96.4          119           0.81   126           165           0.76
+FO4 input slew, rise               ps      109           142           0.77   133           182           0.73
+FO4 input slew, fall               ps      67.7          79.6          0.85   87.1          105           0.83
+FO4 delay                          ps      97.1          119           0.81   126           165           0.76
 FO4 energy per transition          fJ      284           284           1.00   222           221           1.00
-FO4 EDP                            fJ ps   27300         33800         0.81   28100         36600         0.77
+FO4 EDP                            fJ ps   27600         33800         0.82   28100         36600         0.77
 access tracks, A                   tracks  3             1             3.00   3             1             3.00
 access tracks, Y                   tracks  11            6             1.83   11            6             1.83
 =================================  ======  ============  ============  =====  ============  ============  ======
@@ -249,11 +249,11 @@ fall energy, 282 ps, 349 fF        fJ      -18.2         -14.9         n/a    -1
 leakage, !A                        nW      0.0209        0.0264        0.79   0.0470        0.0263        1.79
 leakage, A                         nW      4.02          0.0714        56.33  18.8          0.0496        379.95
 FO4 load                           fF      94.2          88.6          1.06   92.9          87.0          1.07
-FO4 input slew, rise               ps      91.6          108           0.85   111           142           0.78
-FO4 input slew, fall               ps      83.5          104           0.80   116           160           0.73
-FO4 delay                          ps      98.8          123           0.80   135           186           0.73
-FO4 energy per transition          fJ      176           166           1.05   138           130           1.06
-FO4 EDP                            fJ ps   17300         20500         0.85   18600         24200         0.77
+FO4 input slew, rise               ps      91.1          108           0.84   111           142           0.78
+FO4 input slew, fall               ps      83.2          104           0.80   116           160           0.72
+FO4 delay                          ps      99.1          123           0.81   135           186           0.73
+FO4 energy per transition          fJ      176           166           1.06   138           130           1.06
+FO4 EDP                            fJ ps   17400         20500         0.85   18600         24200         0.77
 access tracks, A                   tracks  3             1             3.00   3             1             3.00
 access tracks, Y                   tracks  11            5             2.20   11            5             2.20
 =================================  ======  ============  ============  =====  ============  ============  ======
