@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, T8 from sizing buf_4 and clkbuf_8, and X5 from the fifth round (the characterisation budget). X1 to X4 of that round concern the cells of the next release and enter here with them.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, T8 from sizing buf_4 and clkbuf_8, and X2 and X5 from the fifth round (the index of the tables and the characterisation budget). X1, X3 and X4 of that round concern the cells of the next release and enter here with them.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
    * - V4
      - high
      - The plan's CI table gave characterisation 6 minutes. At 0.68 s per point on 2 cores, nine cells with arcs and three reference cells at 63 points, with 24 points per arc for the interpolation check, take about 24 minutes, and the table's sum reaches 61 to 63 minutes against the 45.
-     - The interpolation check simulates the middle load only (eight points per arc) and the library's cells only, and the CI time is measured on 2 cores with each change rather than planned.
+     - The interpolation check simulates the middle load only (eight points per arc) and the library's cells only, and the CI time is measured on 2 cores with each change rather than planned. Since X2 the check simulates the centre of every table cell, which the model files and the step control of X5 pay for.
      - The characterisation step of .ci/run on 2 cores (taskset -c 0,1) in each clean-clone run. With the nine slews and the check on the three central cells it took 443 s, and the whole run 1126 s, in the run of the change that added them, against 300 s and 729 s in that of the change before. The block step, which that change did not touch, took 131 s against 98 s, so the host ran about a third slower. With inv_8, inv_16 and clkinv_8 and the kit's three cells of the same names added, the characterisation took 376 s and the whole run 780 s on 2 cores in the run of the change that added them, with the block step at 80 s on a faster host.
    * - V5
      - low
@@ -182,6 +182,11 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The clkbuf_16 sizing bench keeps the first nfet at a quarter of the output nfet. For clkbuf_8 that is 0.72 to 0.80, two fingers of 0.36 to 0.40, where a drain contact needs a finger of 0.545 inside the drain li1 (section Devices and pins of the library manual), so the generator refuses the cell. The same bound makes buf_4's least first stage 1.1 of nfet and 1.1 of pfet, whose input takes 1.71 times the kit buf_4's capacitance.
      - clkbuf_8's first nfet is held at 1.1 in its sweep (benches/clkbuf_8_sizing.sp) and only the output nfet is swept. buf_4 keeps the least stage. Its FO4 energy is 1.31 and its FO4 EDP 1.12 to 1.18 times the kit's, the one cell above the kit's EDP. A first stage of one finger would need a drain at a diffusion's end, which the template does not allow.
      - The sweeps and the extracted balance runs of doc/library.rst, section Cells, the spec row clkbuf_8_balance (7.03 % at tt and 7.12 % at ss in the ``make test`` run of the change that added buf_4, buf_16 and clkbuf_8), and doc/kit_comparison.rst of the same change.
+   * - X2
+     - high
+     - inv_4 with hvt pull-ups (the project's extraction with the pfets renamed) on 9 slews by 9 loads fails three table centres at tt, up to -9.1 % (-3.76 ps) at 1.244 ns and 10.8 fF, so a characteriser that stops on a failing centre would stop on the next release's twins, and CI would fail on every landing. 10 slews by 9 loads and 9 by 12 still fail, and 10 by 12 passes all 99 centres.
+     - Each cell gets its own index at each corner. The characteriser simulates the centre of every cell of each table and, where one fails, the middles of that cell's four edges, adds the middle of its slew or load interval in the direction whose single-direction reading errs more, and checks again, up to 12 slews and 12 loads. The starting nine slews and seven loads stay in every index. A cell that would need a thirteenth stops the characteriser, unless signoff/pending lists it as interpolation:CELL with the point.
+     - char tests Refinement.* and Listing.*, tests/test_interpolation_report.py and reports/interpolation.txt. In the run of this change on inv_4 with pfet_01v8_hvt pull-ups (a scratch copy) the characteriser ended without a stop on 10 slews by 11 loads at tt and 9 by 9 at ss, every centre within the tolerance (worst 0.974 of it), and an ngspice probe of 378 points drawn off the grid found none of the library's refined tables past both 5 % and 2 ps (doc/library.rst, section Table centres).
    * - X5
      - medium
      - The plan's characterisation budget (0.07 s per point, doubled) predicted 3.3 minutes for six cells against 8.0 measured. With the kit's whole model library and a step ceiling of a 400th of the window, a point cost about 0.021 s of one core per device of the cell, so the next release (296 devices, about 160 points per arc, 2 corners, and the reference cells) would take about 17.5 minutes on 2 cores, and CI would pass its plan of 45 minutes.

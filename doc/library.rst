@@ -263,7 +263,7 @@ Each input pin of the LEF carries ANTENNAGATEAREA, the gate area that it drives 
 
 The generator builds every view of a cell in memory before it writes any file. A missing or garbled schematic, a missing kit file, a layer name that the kit's layer properties lack, a missing or garbled design rule or a cell that breaks the template stops it with a message that names the file and line, and no view is written.
 
-Each cell has a one-page datasheet in doc/datasheets/. It gives the function, drive, size and area beside the kit's counterpart (named by the key kit of the cell in cells/ixtrak_15t.toml, with its SIZE read from the kit's sky130_fd_sc_hd.lef), the picture of the layout, each pin's direction, capacitance at both corners, antenna areas and distinct met1 tracks in the proof block, each stage's devices from the schematic, the delays and transitions at input slews of 23.1, 122 and 651 ps by the second, fourth and sixth loads of the cell's index at both corners, max_capacitance, the energy of each edge at the middle of the tables, and the leakage in each input state. Every figure is a table entry or a figure of a file that ``make`` writes (the Liberty files, the LEF, the schematic and build/reports/pin_access.txt), never of the report of ``signoff run``, and the page names its sources. The generator draws the picture through the geometry core's SVG writer. It takes each layer's fill colour, frame colour and dither pattern from the kit's sky130A.lyp, where a layer's pattern C\ *n* is the custom pattern of order *n* + 1, and draws the layers in the file's order on a black canvas, as KLayout does. The boundary and areaid.standardc are drawn as outlines only, and the pin labels go on top with a light halo. All numbers are written in hundredths of a pixel at 100 pixels per um, so a rebuild gives equal bytes. tests/test_datasheet.py compares inv_4's cell_fall at 122 ps and the fourth load with its Liberty entry and every cell's widths with its schematic.
+Each cell has a one-page datasheet in doc/datasheets/. It gives the function, drive, size and area beside the kit's counterpart (named by the key kit of the cell in cells/ixtrak_15t.toml, with its SIZE read from the kit's sky130_fd_sc_hd.lef), the picture of the layout, each pin's direction, capacitance at both corners, antenna areas and distinct met1 tracks in the proof block, each stage's devices from the schematic, the delays and transitions at input slews of 23.1, 122 and 651 ps by the second, fourth and sixth loads of the starting index (section Characterisation) at both corners, max_capacitance, the energy of each edge at the middle point of the starting index, and the leakage in each input state. Every figure is a table entry or a figure of a file that ``make`` writes or reads (the Liberty files, the LEF, the schematic, char/ixtrak_15t.toml for the starting index and build/reports/pin_access.txt), never of the report of ``signoff run``, and the page names its sources. The generator draws the picture through the geometry core's SVG writer. It takes each layer's fill colour, frame colour and dither pattern from the kit's sky130A.lyp, where a layer's pattern C\ *n* is the custom pattern of order *n* + 1, and draws the layers in the file's order on a black canvas, as KLayout does. The boundary and areaid.standardc are drawn as outlines only, and the pin labels go on top with a light halo. All numbers are written in hundredths of a pixel at 100 pixels per um, so a rebuild gives equal bytes. tests/test_datasheet.py compares inv_4's cell_fall at 122 ps and the fourth load with its Liberty entry and every cell's widths with its schematic.
 
 The Magic layout is written for Magic's sky130A technology. Magic keeps one type for each point of a plane, so the writer derives its types from the drawn layers with the core's Boolean operations: scnmos and scpmos (gates under areaid.standardc), ndiff, pdiff, ndiffc, pdiffc, psubdiff, nsubdiff and their contacts, poly, polycont, locali, viali, metal1 and nwell. Magic grows nsdm, psdm and npc back from those types when it writes GDS, and on inv_4 that gave 1.8 um2 less nsdm than the drawn implant, so the drawn implants, npc and areaid.standardc go into the .mag as mask hints. Pins become port labels in the schematic's order, and the cell carries its abutment box and LEF class, site and symmetry as properties. A test (tests/test_mag_writer.py) has Magic read each .mag and write GDS, and compares it with the core's GDS on diff, tap, poly, licon1, li1, mcon, met1, nwell, nsdm, psdm and npc. Every difference is empty. Magic 8.3.629 prints "Mask-hint property number of values is not divisible by four" for every mask-hint line that it reads, also for lines that it has written itself, and applies the hints in full.
 
@@ -272,19 +272,20 @@ Characterisation
 
 The characteriser (char/, the program ixtrak_char) writes one Liberty file per corner, lib/ixtrak_15t__tt_025C_1v80.lib and lib/ixtrak_15t__ss_100C_1v60.lib, and the Verilog models. It simulates the netlists that ``signoff extract`` writes (build/extracted/CELL.spice) with the kit's combined models (libs.tech/combined/sky130.lib.spice), read through a model file of the devices that those netlists use (below), so that its tables and the re-simulation of sign-off see one circuit. Every cell is extracted with wiring resistance (parasitics = "rc"), because the drain buses of every stage of more than two fingers carry the whole output current through li1. The cells, their pins and functions come from the schematics through the generator, and the corners from the locked limits file.
 
-=================  ===========================================================================
+=================  ===================================================================================================
 item               value
-=================  ===========================================================================
+=================  ===================================================================================================
 corners            tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C)
 delay thresholds   50 % of the supply on input and output
 slew thresholds    20 and 80 %, slew_derate_from_library 1
 input waveform     a straight ramp from rail to rail, whose 20 to 80 % time is the index value
-input slews        0.01, 0.0231, 0.0531, 0.122, 0.282, 0.4286, 0.651, 0.988 and 1.5 ns
-loads              0.125, 0.403, 1.30, 4.19, 13.5, 43.6 and 141 fF times the drive
+input slews        0.01, 0.0231, 0.0531, 0.122, 0.282, 0.4286, 0.651, 0.988 and 1.5 ns to start
+loads              0.125, 0.403, 1.30, 4.19, 13.5, 43.6 and 141 fF times the drive to start
+index              per cell and corner, the starting points and the middles that the centre check adds, at most 12 of each
 units              1 ns, 1 pF, 1 V, 1 mA, energy in pJ, leakage in nW
-=================  ===========================================================================
+=================  ===================================================================================================
 
-The loads are the kit inv_4's over its drive, so inv_4 has the kit's loads and the larger cells scale with theirs. One ngspice process (``-b``, one thread) runs each arc of a cell at one corner. It loads the models once and sweeps a list of points in a control loop, altering the load and the input pulse: the 63 table points and then the eight points of the interpolation check. At each point the input rises, the output settles, and the input falls. Each half lasts the ramp plus 1 ns plus 25 time constants of a 10 kohm pull-up over the drive, and the output must have settled within 1 % of its rail a hundredth of the settling time before its end. A second process per cell and corner finds the leakage in every input state and the charge of each input. Up to JOBS processes (default ``nproc``) run at once, each in its own folder under build/char/, the costliest first (devices of the netlist times points). The characteriser reads the waveforms that ngspice writes and measures them itself. A missing point, a garbled number, an ngspice error or an output that has not settled stops it with the cell, arc and corner named, and no Liberty file is written. ``make characterise`` runs again only when a source of the netlists or of the characteriser has changed.
+The loads are the kit inv_4's over its drive, so inv_4 has the kit's loads and the larger cells scale with theirs. One ngspice process (``-b``, one thread) runs each arc of a cell at one corner. It loads the models once and sweeps a list of points in a control loop, altering the load and the input pulse: the table points and the centres of the table's cells, and in later rounds the points that the refinement of the index asks for (section Table centres), each round in a process and folder of its own. At each point the input rises, the output settles, and the input falls. Each half lasts the ramp plus 1 ns plus 25 time constants of a 10 kohm pull-up over the drive, and the output must have settled within 1 % of its rail a hundredth of the settling time before its end. A second process per cell and corner finds the leakage in every input state and the charge of each input. Up to JOBS processes (default ``nproc``) run at once, each in its own folder under build/char/, the costliest first (devices of the netlist times points). The characteriser reads the waveforms that ngspice writes and measures them itself. A missing point, a garbled number, an ngspice error or an output that has not settled stops it with the cell, arc and corner named, and no Liberty file is written. ``make characterise`` runs again only when a source of the netlists or of the characteriser has changed.
 
 The figures are defined as follows.
 
@@ -367,39 +368,47 @@ kit's clkbuf_16     40       0.265, 0.257           0.0065
 
 With the kit's whole library and the old steps a point cost about 0.021 s per device (review X5). The next release has 20 cells with arcs and 296 devices, at about 160 points per arc with the check at the centre of every table cell, and two corners, so 296 x 160 x 2 x 0.0065 s = 616 s of one core. The nine reference cells have 212 devices at 63 points and two corners, 174 s, and the static decks take 0.1 to 0.4 s per cell and corner. That is about 800 s of one core, 6.7 minutes on 2 cores, against the planned 9. Today's nine cells and nine reference cells have 2412 table and middle points over both corners. Their characterisation step of .ci/run on a clean clone on 2 cores took 169 s in the run of this change and 663 s in that of the change before, on the same day.
 
-Between the slews
-~~~~~~~~~~~~~~~~~
+Table centres
+~~~~~~~~~~~~~
 
-A static timer reads a delay between table points by bilinear interpolation, so a table is only as good as its interpolation. The kit's seven slews leave a gap from 0.65 to 1.5 ns across which an inverter's delay bends away from a straight line, and the library's index has 0.4286 and 0.988 ns added to close it.
+A static timer reads a delay between table points by bilinear interpolation, so a table is only as good as its interpolation. The kit's seven slews leave a gap from 0.65 to 1.5 ns across which an inverter's delay bends away from a straight line, and the library's index has 0.4286 and 0.988 ns added to close it. The kit's seven loads step by a factor of 3.2, and between them an inverter's delay at slow slews bends as well.
 
-The characteriser checks its tables there. For every arc of the library's cells at each corner it also simulates the middle of each of the eight slew intervals at the middle load of the index (the fourth of seven, 4.19 fF times the drive), in the same ngspice process as the table points, and compares each delay and transition with the bilinear interpolation of its table at that point. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A point that misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification, stops the characteriser with the cell, arc, corner and point, and no Liberty file is written. The kit's cells of the reference check skip it, because ``signoff`` compares their tables with the kit's own. reports/interpolation.txt gives the worst point of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a point past 1 fails). It is committed and compared with each rebuild, and tests/test_interpolation_report.py works inv_4's cell_fall row at tt by hand from the two table entries and the middle point's value. The worst point of each cell and corner in the ``make`` run of the change that wrote the model files and set the time steps by tolerance follows.
+The characteriser therefore checks every table at the centre of each of its cells, the middle of the slew interval and the geometric middle of the load interval, where bilinear interpolation errs most. For every arc of the library's cells at each corner it simulates the table points and the centres in one ngspice process, and compares each delay and transition at a centre with the bilinear interpolation of its table. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A centre fails when it misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification.
 
-==========  =============  ===============  =========  ==========  ========  ==========  =========
-cell        corner         table            slew ns    ngspice ps  table ps  difference  tolerance
-==========  =============  ===============  =========  ==========  ========  ==========  =========
-inv_4       tt_025C_1v80   cell_fall        0.2024     71.07       69.31     -2.47 %     0.495
-inv_4       ss_100C_1v60   fall_transition  0.0878     41.48       42.61     2.73 %      0.546
-inv_8       tt_025C_1v80   cell_fall        0.2024     73.20       71.39     -2.47 %     0.495
-inv_8       ss_100C_1v60   fall_transition  0.0878     42.61       43.80     2.78 %      0.556
-inv_16      tt_025C_1v80   cell_fall        0.2024     76.85       74.98     -2.44 %     0.487
-inv_16      ss_100C_1v60   fall_transition  0.0878     45.21       46.32     2.47 %      0.493
-clkinv_8    tt_025C_1v80   cell_fall        0.2024     87.80       85.81     -2.27 %     0.455
-clkinv_8    ss_100C_1v60   fall_transition  0.0878     51.48       53.00     2.95 %      0.591
-buf_4       tt_025C_1v80   fall_transition  0.2024     44.66       45.64     2.19 %      0.437
-buf_4       ss_100C_1v60   cell_rise        0.2024     196.92      194.43    -1.26 %     0.253
-buf_8       tt_025C_1v80   cell_fall        0.2024     177.37      174.75    -1.47 %     0.295
-buf_8       ss_100C_1v60   fall_transition  0.2024     55.11       56.05     1.71 %      0.341
-buf_16      tt_025C_1v80   fall_transition  0.2024     50.36       51.38     2.04 %      0.408
-buf_16      ss_100C_1v60   cell_rise        0.2024     221.38      219.42    -0.89 %     0.178
-clkbuf_8    tt_025C_1v80   cell_rise        0.2024     174.04      171.44    -1.49 %     0.298
-clkbuf_8    ss_100C_1v60   rise_transition  0.2024     76.82       77.44     0.81 %      0.161
-clkbuf_16   tt_025C_1v80   fall_transition  0.2024     63.35       64.18     1.31 %      0.262
-clkbuf_16   ss_100C_1v60   cell_fall        1.2440     504.05      501.05    -0.59 %     0.119
-==========  =============  ===============  =========  ==========  ========  ==========  =========
+Where a centre fails, the cell's index grows. The characteriser simulates the middles of the failing cell's four edges and reads the centre in one direction only: in slew between the simulations on the cell's two slews at the centre load, and in load between those on its two loads at the centre slew. It adds the middle of the slew interval or of the load interval, whichever of the two readings errs more from the simulated centre (slew on a tie), simulates the new row or column and the centres beside it, and checks again. Failing cells are taken worst first, and the additions of one round go in together. The starting nine slews and seven loads stay in every index, so that the datasheets and the comparison with the kit read the same points of every cell. An index holds at most 12 slews and 12 loads (index_limit in char/ixtrak_15t.toml), and an added value is kept to seven significant digits, as the Liberty file prints it. Each cell thus has its own index at each corner, written as its own lu_table_template and power_lut_template (delay_CELL and energy_CELL). A point is simulated once however many rounds need it, and the rounds of a cell depend on its own figures alone, so two runs give equal bytes whatever the number of jobs.
 
-In the change that added the nine slews, the same check run on the seven slews passed as well, with inv_4's cell_fall at tt at 1.075 ns the worst point (-3.63 %, -3.62 ps, 0.726 of the tolerance). The gap shows at the other loads. A probe of that change simulated 20 random points per cell and corner in ngspice (a fixed seed, slews from 0.023 to 1.5 ns and loads from the second to the last of each index, drawn evenly on a log scale), apart from the characteriser. With the seven slews, 6 of the 120 points were past both 5 % and 2 ps, every one a delay of inv_4, and at 0.92 ns and 0.30 pF inv_4's cell_fall read 6.05 % (35.9 ps) low. With the nine slews one point is left, inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.35 % (16.7 ps) low, and the point at 0.92 ns and 0.30 pF reads 4.67 % low. Nearly all of what is left comes from the load direction. Interpolated in load alone between simulations at the two loads of the index either side, the same point is 4.85 % low, because inv_4's loads step by a factor of 3.2. More slews can't mend it, and the check at the middle load does not see it, so it stands on signoff/pending. The buffers stay within 3.6 % at every point of the probe with either index.
+A centre that still fails when its direction is full stops the characteriser with the cell, arc, table, corner and point, and no Liberty file is written, unless signoff/pending has a row interpolation:CELL whose reason names the point as the report does (for example ``0.8194 ns and 0.09727 pF``). Then the Liberty file is written and the report marks the point as listed. A row that names no failing centre of a characterised cell also stops it, so that a mended cell leaves the list. The kit's cells of the reference check skip the check and keep the kit's seven loads, because ``signoff`` compares their tables with the kit's own.
 
-A probe of the change that added inv_8, inv_16 and clkinv_8 ran the four inverters at 21 points per cell and corner, 20 drawn with a fixed seed as before and the point of 0.896 ns and 99.5 fF times the drive over 4. At two table points per cell and corner its ngspice figures agreed with the tables within 0.1 % in delay and 0.7 % in transition. It found the same miss on each new inverter at that point: inv_8's cell_fall at tt 5.32 % (17.0 ps) low, inv_16's 5.21 % (17.1 ps) and clkinv_8's cell_rise at ss 5.13 % (23.5 ps), and it gave inv_4's row again to the hundredth. Simulated at that load on the two slews of the index either side, the tables read 3.5 to 4.9 % low, and at that slew on the two loads either side 0.13 to 0.55 %, so the load direction carries the error here too. Each cell stands on signoff/pending. A probe of the change that added buf_4, buf_16 and clkbuf_8 ran the five buffers in the same way (21 points per cell and corner, on that change's extractions and tables, a one-off script outside the repository). No point was past both 5 % and 2 ps. The furthest was clkbuf_8's rise_transition at ss at 0.197 ns and 5.04 fF, 4.03 % (1.43 ps) high, and at 0.896 ns and 99.5 fF times the drive over 4 every buffer's table lay within 1.91 %. At two table points per cell and corner the probe's figures agreed with the tables within 0.9 %.
+reports/interpolation.txt gives each cell's index at each corner with the centres of its final index (over every arc) and the points simulated over every round (table points, centres, edge middles and the centres of cells that were later split), then the worst centre of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a centre past 1 fails), and any other centre that fails. It is committed and compared with each rebuild. tests/test_interpolation_report.py works inv_4's cell_fall centre at tt by hand from its four table entries, one of them on a load that the refinement added, and checks that each Liberty index is the one that the report gives. The char tests Refinement.* run the refinement on surfaces written for them: the centre of one interval by hand in both directions, the direction chosen when either error is the larger, a plane that needs nothing, curves in load or in slew alone that add only loads or only slews, a centre just inside and just past the tolerance, steps that no index straightens and that stop at 12, each point simulated once, and two runs alike. Listing.* covers a refinement that stops at 12 naming its point, a listed cell that passes at 12, a row of another point or cell and a row under which nothing fails, and PointRecords.* a log whose centre record is missing, garbled, out of order or of another point.
+
+The indexes and the worst centre of each cell and corner in the ``make`` run of this change follow, with the load of the centre in fF.
+
+==========  =============  ==========  =======  =========  ===============  =======  =======  ==========  ========  ==========  =========
+cell        corner         index       centres  simulated  table            slew ns  load fF  ngspice ps  table ps  difference  tolerance
+==========  =============  ==========  =======  =========  ===============  =======  =======  ==========  ========  ==========  =========
+inv_4       tt_025C_1v80   9 by 11     80       225        cell_fall        0.2024   40.38    108.83      105.17    -3.36 %     0.672
+inv_8       tt_025C_1v80   9 by 11     80       223        cell_fall        0.2024   5.79     37.29       35.94     -3.62 %     0.674
+inv_16      tt_025C_1v80   9 by 11     80       223        cell_fall        0.2024   11.59    40.57       39.19     -3.40 %     0.680
+clkinv_8    tt_025C_1v80   9 by 8      56       138        cell_rise        0.8194   194.40   372.18      353.73    -4.96 %     0.991
+buf_4       tt_025C_1v80   9 by 7      48       111        cell_rise        0.2024   9.34     132.28      129.44    -2.15 %     0.430
+buf_8       tt_025C_1v80   9 by 7      48       111        cell_fall        0.2024   18.69    166.17      162.70    -2.09 %     0.418
+buf_16      tt_025C_1v80   9 by 7      48       111        fall_transition  0.2024   3.59     26.64       27.60     3.60 %      0.480
+clkbuf_8    tt_025C_1v80   9 by 7      48       111        cell_rise        0.2024   18.69    158.58      155.04    -2.23 %     0.446
+clkbuf_16   tt_025C_1v80   9 by 7      48       111        cell_rise        0.2024   37.37    182.98      179.31    -2.00 %     0.401
+inv_4       ss_100C_1v60   9 by 8      56       138        cell_fall        0.2024   30.13    128.96      122.63    -4.91 %     0.982
+inv_8       ss_100C_1v60   9 by 8      56       138        cell_fall        0.2024   60.27    131.34      125.02    -4.81 %     0.962
+inv_16      ss_100C_1v60   9 by 8      56       138        cell_fall        0.2024   120.54   135.06      128.78    -4.65 %     0.931
+clkinv_8    ss_100C_1v60   9 by 9      64       167        cell_rise        0.2024   18.69    85.88       81.90     -4.64 %     0.928
+buf_4       ss_100C_1v60   9 by 7      48       111        cell_rise        0.2024   9.34     179.55      176.14    -1.89 %     0.379
+buf_8       ss_100C_1v60   9 by 7      48       111        fall_transition  0.2024   5.79     30.41       31.23     2.68 %      0.408
+buf_16      ss_100C_1v60   9 by 7      48       111        fall_transition  0.2024   3.59     33.57       34.34     2.28 %      0.384
+clkbuf_8    ss_100C_1v60   9 by 7      48       111        rise_transition  0.2024   1.80     31.09       32.01     2.95 %      0.459
+clkbuf_16   ss_100C_1v60   9 by 7      48       111        rise_transition  0.2024   3.59     36.88       38.11     3.32 %      0.612
+==========  =============  ==========  =======  =========  ===============  =======  =======  ==========  ========  ==========  =========
+
+Only the inverters' indexes grow, and only in load. At tt inv_4, inv_8 and inv_16 take four loads, the geometric middles of the four intervals above 1.30 fF times the drive, and clkinv_8 one, between 4.19 and 13.5 fF times the drive. At ss inv_4, inv_8 and inv_16 take one, between 13.5 and 43.6 fF times the drive, and clkinv_8 two, between 4.19 and 43.6 fF times the drive. No slew is added, and every buffer keeps the starting index. The library's cells took 2500 simulated points over both corners (1364 at tt and 1136 at ss), where the check at the middle load took 1278. The entries at the starting points equal those of the change before, and max_capacitance, extrapolated from the last two loads, moved by 0.003 % on inv_4 and 0.0006 % on inv_8 at tt, whose last two loads now lie closer.
+
+Two runs apart from the check itself tried it. A probe of this change, a one-off program outside the repository linked to the characteriser's library so that it measures as the characteriser does, simulated 21 points per cell and corner: 20 drawn with a fixed seed (slews from 0.023 to 1.5 ns and loads from the second to the last of the starting index, evenly on a log scale) and the point of 0.896 ns and 99.5 fF times the drive over 4, which the check at the middle load had missed. Against the refined tables none of the 378 points was past both 5 % and 2 ps. The furthest was clkinv_8's cell_rise at tt at 0.896 ns and 199 fF, 4.81 % (18.8 ps) low, 0.961 of the tolerance. Against the tables of the change before, 6 of the same points were past, among them inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.32 % (16.7 ps) low, which the refined table reads 0.70 % (2.18 ps) low. The rows of that miss (interpolation:loads: for inv_4, inv_8, inv_16 and clkinv_8) have left signoff/pending. The second run characterised inv_4 with its pfets renamed to pfet_01v8_hvt in its extracted netlist, in a scratch folder (review X2). It ended without a stop, on 10 slews by 11 loads at tt and 9 by 9 at ss. Its worst centres were cell_fall at 1.244 ns and 12.5 fF at tt, -4.86 % (-2.54 ps, 0.971 of the tolerance), and cell_fall at 1.244 ns and 9.34 fF at ss, -4.87 % (-7.26 ps, 0.974).
 
 The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
 
@@ -571,15 +580,15 @@ Comparison with the kit
 
 doc/kit_comparison.rst sets every logic cell beside the kit's cell of the same name (sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16) at both corners. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
 
-Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (88.5 ps and 70.3 fJ). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that wrote the model files and set the time steps by tolerance, as ratios of Ixtrak over the kit. Against the change that added buf_4, buf_16 and clkbuf_8 only clkinv_8's energy at tt moved, from 1.06 to 1.05.
+Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (89.1 ps and 70.4 fJ, on the loads of 30.1 and 54.1 fF either side of the FO4 load of 37.8 fF, the first of which the centre check added). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that refined each cell's index at the table centres, as ratios of Ixtrak over the kit. Against the change before, the FO4 load of every inverter at tt now falls between a starting load and one that the refinement added, and the inverters' FO4 delays at tt rose by 0.3 to 0.7 % (inv_4's from 88.5 to 89.1 ps), which moves some of their ratios at tt by 0.01.
 
 ==========  ======  ==================  ==================  ==================  ==========================
 cell        area    FO4 delay tt, ss    energy tt, ss       EDP tt, ss          leakage at tt, worst state
 ==========  ======  ==================  ==================  ==================  ==========================
-inv_4       1.28    0.80, 0.75          0.98, 0.98          0.78, 0.74          56 (A = 1)
-inv_8       1.18    0.82, 0.77          0.98, 0.99          0.80, 0.75          56 (A = 1)
-inv_16      1.20    0.81, 0.76          1.00, 1.00          0.81, 0.77          56 (A = 1)
-clkinv_8    1.15    0.80, 0.73          1.05, 1.06          0.85, 0.77          56 (A = 1)
+inv_4       1.28    0.81, 0.75          0.98, 0.98          0.79, 0.74          56 (A = 1)
+inv_8       1.18    0.82, 0.77          0.98, 0.99          0.81, 0.75          56 (A = 1)
+inv_16      1.20    0.81, 0.76          1.00, 1.00          0.82, 0.77          56 (A = 1)
+clkinv_8    1.15    0.81, 0.73          1.06, 1.06          0.85, 0.77          56 (A = 1)
 buf_4       2.13    0.90, 0.86          1.31, 1.31          1.18, 1.12          49 (A = 0)
 buf_8       1.24    0.83, 0.78          1.00, 1.01          0.84, 0.79          46 (A = 0)
 buf_16      1.06    0.89, 0.84          0.80, 0.80          0.71, 0.68          46 (A = 0)
@@ -587,9 +596,9 @@ clkbuf_8    1.35    0.87, 0.79          1.08, 1.09          0.94, 0.86          
 clkbuf_16   1.17    0.87, 0.79          0.95, 0.95          0.82, 0.75          50 (A = 0)
 ==========  ======  ==================  ==================  ==================  ==========================
 
-clkinv_8's nfet is 1.28 times the kit's, which raises its input capacitance to 1.06 to 1.07 times the kit's and with it the FO4 load and energy (1.05 and 1.06).
+clkinv_8's nfet is 1.28 times the kit's, which raises its input capacitance to 1.06 to 1.07 times the kit's and with it the FO4 load and energy (1.06 at both corners).
 
-The tall cells are 10 to 20 % faster at FO4 at tt and 14 to 27 % at ss for the same output device widths, and the inverters and buf_8 and clkbuf_16 take nearly the same energy. Nearly all of the inverters' gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for inv_16, buf_16 and clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
+The tall cells are 10 to 19 % faster at FO4 at tt and 14 to 27 % at ss for the same output device widths, and the inverters and buf_8 and clkbuf_16 take nearly the same energy. Nearly all of the inverters' gain is on the rising output. inv_4's cell_rise is 0.63 to 0.81 of the kit's, while its cell_fall is 0.93 to 0.98. The kit's pull-ups are pfet_01v8_hvt and the library's are pfet_01v8, and the nfets are of one kind in both, so the gain comes from the threshold of the pull-up and not from the tall template. The same pull-up costs leakage. In the input state in which the output stage's pfets are off, the cells leak 46 to 56 times as much as the kit's at tt and 218 to 380 times at ss, up to 6.3 nW for inv_4 and 25 nW for inv_16, buf_16 and clkbuf_16 at ss. A slow input edge also draws more crossing current through it, so inv_4's rise energy at 282 ps and light loads is 1.11 to 1.17 times the kit's. The hvt twins of the next release will set like against like on the pull-up as well.
 
 The tall template loses in area. At equal drive the cells other than buf_4 are 1.06 to 1.35 times the kit's, because every stage takes a contact column per finger plus one. A later stage of four fingers or more shares its column with the stage before, so buf_8 and clkbuf_16 lost a site each in the change that added the shared columns (buf_8 from 1.42 to 1.24 times the kit's, clkbuf_16 from 1.28 to 1.17). The cells of many fingers lose least (buf_16 1.06, clkinv_8 1.15, clkbuf_16 1.17), because their extra column is shared among more fingers. buf_4 loses most (2.13), because both its stages have two fingers, each with a column of its own, where the kit's buf_4 folds into 2.76 um.
 

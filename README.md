@@ -33,7 +33,7 @@ On a fresh machine, from the repository root:
 
 `make` installs the Debian packages below that are missing (with apt-get when run as root, otherwise it stops and prints the one command to run), builds the C++ tools, writes every cell's views into build/, extracts the cells with `signoff extract`, characterises them at both corners into build/lib/ and build/verilog/, builds and routes the proof block, and writes the comparison with the kit and the datasheets. `make test` installs the Python packages into a virtual environment under build/, runs the unit tests (ctest and pytest), then `signoff run signoff/ixtrak_15t.toml` and `signoff run signoff/hd_reference.toml`, and prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
 
-The characteriser writes a model file per corner with only the kit's devices that the netlists use (build/char/models/), runs as many ngspice processes at once as there are cores (JOBS=N sets another number), also simulates each arc between the table's slews and stops if the tables interpolate there past the Liberty tolerance (5 % and 2 ps), and writes the worst point per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. For the proof block (`make block`), block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. `make kit-comparison` writes build/doc/kit_comparison.rst and `make datasheets` build/doc/datasheets/. The unit tests include the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings they print, and Magic's reading of every .mag.
+The characteriser writes a model file per corner with only the kit's devices that the netlists use (build/char/models/), runs as many ngspice processes at once as there are cores (JOBS=N sets another number), also simulates each arc at the centre of every cell of its tables, adds the middle of a slew or load interval wherever a centre interpolates past the Liberty tolerance (5 % and 2 ps), up to 12 slews and 12 loads, stops if a centre still misses then and signoff/pending does not list it as interpolation:CELL, and writes each cell's index and the worst centre per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. For the proof block (`make block`), block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. `make kit-comparison` writes build/doc/kit_comparison.rst and `make datasheets` build/doc/datasheets/. The unit tests include the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings they print, and Magic's reading of every .mag.
 
 The step times of .ci/run on a clean clone of f733548 (the change that wrote the model files and set the time steps by tolerance, before its last document edits) with an empty HOME, on 2 cores (`taskset -c 0,1`), follow. The characterisation simulates 2412 table and middle points (1278 of the library's nine logic cells and 1134 of the nine reference cells) and took 663 s in a clean-clone run of the change before on the same day. Times of different runs on this machine compare only loosely.
 
