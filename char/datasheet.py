@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import access_report  # noqa: E402
 import liberty  # noqa: E402
+import start_index  # noqa: E402
 from rst_text import fixed, shown_path, table  # noqa: E402
 
 SCRIPT = "char/datasheet.py"
@@ -92,38 +93,22 @@ def read_table(path, cell):
 # starting index
 
 def drive_of(cell):
-    drive = cell.rsplit("_", 1)[-1]
-    if not re.fullmatch(r"[1-9][0-9]*", drive):
-        raise DatasheetError(f"cell {cell} does not end in its drive, by which the loads per drive are scaled")
-    return int(drive)
+    try:
+        return start_index.drive_of(cell)
+    except start_index.StartIndexError as error:
+        raise DatasheetError(str(error))
 
 
 def read_start(path, drive):
     """Slews and loads of the index that the characteriser starts from, before it refines it."""
     try:
-        with open(path, "rb") as handle:
-            tables = tomllib.load(handle).get("tables")
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no such characteriser configuration")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}")
-    if not isinstance(tables, dict):
-        raise DatasheetError(f"{path}: no [tables] section")
-
-    start = {}
-    for key, name in (("slews_ns", "slews"), ("loads_pf_per_drive", "loads")):
-        values = tables.get(key)
-        if (not isinstance(values, list) or len(values) < 2
-                or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values)
-                or not all(math.isfinite(value) and value > 0 for value in values)
-                or any(b <= a for a, b in zip(values, values[1:]))):
-            raise DatasheetError(f"{path}: tables.{key} is missing or not a rising list of positive numbers")
-        start[name] = [float(value) for value in values]
-    if len(start["loads"]) <= max(LOAD_POSITIONS):
-        raise DatasheetError(f"{path}: tables.loads_pf_per_drive has {len(start['loads'])} loads, too few for "
+        slews, loads_per_drive = start_index.read(path)
+    except start_index.StartIndexError as error:
+        raise DatasheetError(str(error))
+    if len(loads_per_drive) <= max(LOAD_POSITIONS):
+        raise DatasheetError(f"{path}: tables.loads_pf_per_drive has {len(loads_per_drive)} loads, too few for "
                              f"point {max(LOAD_POSITIONS)}")
-    start["loads"] = [drive * load for load in start["loads"]]
-    return start
+    return {"slews": slews, "loads": [drive * load for load in loads_per_drive]}
 
 
 def entry(table, slew, load, names):

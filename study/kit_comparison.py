@@ -2,17 +2,15 @@
 """Figures of the Ixtrak cells beside the kit's cells of the same name, as reStructuredText."""
 
 import argparse
-import math
 import pathlib
-import re
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import access_report  # noqa: E402
 import liberty  # noqa: E402
+import start_index  # noqa: E402
 from rst_text import fixed, shown_path, table  # noqa: E402
 
 OURS = "ixtrak_15t__"
@@ -52,33 +50,20 @@ def shown(value):
 def read_start_loads(path):
     """Loads per drive of the index that the characteriser starts from, before it refines it (pF)."""
     try:
-        with open(path, "rb") as handle:
-            tables = tomllib.load(handle).get("tables")
-    except FileNotFoundError:
-        raise ComparisonError(f"{path}: no such characteriser configuration")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ComparisonError(f"{path}: {error}")
-    if not isinstance(tables, dict):
-        raise ComparisonError(f"{path}: no [tables] section")
-
-    loads = tables.get("loads_pf_per_drive")
-    if (not isinstance(loads, list) or len(loads) < 2
-            or any(isinstance(load, bool) or not isinstance(load, (int, float)) for load in loads)
-            or not all(math.isfinite(load) and load > 0 for load in loads)
-            or any(b <= a for a, b in zip(loads, loads[1:]))):
-        raise ComparisonError(f"{path}: tables.loads_pf_per_drive is missing or not a rising list of positive "
-                              "numbers")
+        _, loads = start_index.read(path)
+    except start_index.StartIndexError as error:
+        raise ComparisonError(str(error))
     if len(loads) <= max(LOAD_POINTS):
         raise ComparisonError(f"{path}: tables.loads_pf_per_drive has {len(loads)} loads, too few for "
                               f"point {max(LOAD_POINTS)}")
-    return [float(load) for load in loads]
+    return loads
 
 
 def drive_of(cell):
-    drive = cell.rsplit("_", 1)[-1]
-    if not re.fullmatch(r"[1-9][0-9]*", drive):
-        raise ComparisonError(f"cell {cell} does not end in its drive, by which the loads per drive are scaled")
-    return int(drive)
+    try:
+        return start_index.drive_of(cell)
+    except start_index.StartIndexError as error:
+        raise ComparisonError(str(error))
 
 
 # pin-access reports

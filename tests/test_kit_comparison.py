@@ -1,11 +1,12 @@
 import importlib.util
-import math
 import pathlib
 import re
 import subprocess
 import sys
 
 import pytest
+
+from refined_liberty import refined
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGIC_CELLS = ["inv_4", "inv_8", "inv_16", "clkinv_8", "buf_4", "buf_8", "buf_16", "clkbuf_8", "clkbuf_16"]
@@ -179,36 +180,6 @@ def test_cell_missing_from_the_kit_is_named(tmp_path):
 
 
 # starting index
-
-def refined(text, cell, slew_after, load_after):
-    """The Liberty text with a slew and a load inserted into every table of the cell, each after the given
-    position, at values interpolated from their neighbours, so that bilinear interpolation gives what it did."""
-    start = text.index(f'cell ("{cell}")')
-    end = text.find("\n    cell (", start)
-    end = len(text) if end < 0 else end
-
-    def insert(found):
-        slews, loads = ([float(field) for field in found.group(k).split(",")] for k in (1, 2))
-        rows = [[float(field) for field in row.split(",")] for row in re.findall(r'"([^"]*)"', found.group(3))]
-        load = math.sqrt(loads[load_after] * loads[load_after + 1])
-        share = (load - loads[load_after]) / (loads[load_after + 1] - loads[load_after])
-        rows = [row[:load_after + 1] + [row[load_after] + share * (row[load_after + 1] - row[load_after])]
-                + row[load_after + 1:] for row in rows]
-        rows.insert(slew_after + 1, [(a + b) / 2 for a, b in zip(rows[slew_after], rows[slew_after + 1])])
-        slews.insert(slew_after + 1, (slews[slew_after] + slews[slew_after + 1]) / 2)
-        loads.insert(load_after + 1, load)
-
-        def listed(values):
-            return ", ".join(map(repr, values))
-
-        quoted = ", ".join('"' + listed(row) + '"' for row in rows)
-        return f'index_1("{listed(slews)}");\n index_2("{listed(loads)}");\n values({quoted});'
-
-    body, count = re.subn(r'index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*values\(((?:\s|"[^"]*"|,|\\)*)\);',
-                          insert, text[start:end])
-    assert count == 6, f"{count} tables in {cell}"
-    return text[:start] + body + text[end:]
-
 
 def inv_4_figures(tmp_path, ours):
     kit = tmp_path / "kit.lib"
