@@ -600,8 +600,8 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
                 const std::size_t loads = index.loads_pf.size();
                 result.index = index;
                 result.centres = task.refined.centres;
-                result.summary = {cell.name, corner.name, slews, loads, task.refined.centres.size() / timing_table_count,
-                                  0};
+                result.summary = {cell.name, corner.name, slews, loads,
+                                  task.refined.centres.size() / timing_table_count, 0};
                 for (const auto& group : task.groups)
                     for (const auto& state : group.states)
                         result.summary.simulated += state.figures.size();

@@ -28,8 +28,8 @@ void check_index(const std::vector<double>& values, const std::string& what, std
     if (values.size() < 2)
         throw Error("the " + what + " index needs two points or more");
     if (values.size() > limit)
-        throw Error("the " + what + " index starts with " + std::to_string(values.size()) + " points, past the limit of " +
-                    std::to_string(limit));
+        throw Error("the " + what + " index starts with " + std::to_string(values.size()) +
+                    " points, past the limit of " + std::to_string(limit));
     for (std::size_t k = 0; k < values.size(); ++k)
         if (!std::isfinite(values[k]) || !(values[k] > 0) || (k > 0 && !(values[k] > values[k - 1])))
             throw Error("the " + what + " index must be positive and rising");
@@ -225,12 +225,13 @@ Refined refine(const Index& start, const RefineSettings& settings, const Sampler
         std::vector<std::size_t> load_splits;
         for (const auto& cell : cells) {
             const auto middle = centre(result.index, cell.slew, cell.load);
-            const double simulated = value(middle, cell.arc, cell.table);
-            const double by_slew = slew_only_reading(value({slews[cell.slew], middle.load_pf}, cell.arc, cell.table),
-                                                     value({slews[cell.slew + 1], middle.load_pf}, cell.arc, cell.table));
+            const auto at = [&](double slew, double load) { return value({slew, load}, cell.arc, cell.table); };
+            const double simulated = at(middle.slew_ns, middle.load_pf);
+            const double by_slew =
+                slew_only_reading(at(slews[cell.slew], middle.load_pf), at(slews[cell.slew + 1], middle.load_pf));
             const double by_load = load_only_reading(result.index, cell.load, middle.load_pf,
-                                                     value({middle.slew_ns, loads[cell.load]}, cell.arc, cell.table),
-                                                     value({middle.slew_ns, loads[cell.load + 1]}, cell.arc, cell.table));
+                                                     at(middle.slew_ns, loads[cell.load]),
+                                                     at(middle.slew_ns, loads[cell.load + 1]));
             auto& splits = refine_direction(simulated, by_slew, by_load) == Direction::slew ? slew_splits : load_splits;
             const std::size_t interval = &splits == &slew_splits ? cell.slew : cell.load;
             if (std::find(splits.begin(), splits.end(), interval) == splits.end())
