@@ -7,6 +7,8 @@
 #include <sstream>
 #include <string>
 
+#include <unistd.h>
+
 #include "ixtrak/cellgen/cdl.hpp"
 #include "ixtrak/cellgen/checks.hpp"
 #include "ixtrak/cellgen/layout.hpp"
@@ -193,7 +195,8 @@ std::string table_error(const std::string& from, const std::string& to)
         return "no '" + from + "' in the table";
     body.replace(at, from.size(), to);
 
-    const auto folder = std::filesystem::temp_directory_path() / "ixtrak_table_rules";
+    // one folder a process, as ctest -j runs the tests that share this helper at once
+    const auto folder = std::filesystem::temp_directory_path() / ("ixtrak_table_rules_" + std::to_string(::getpid()));
     std::filesystem::create_directories(folder);
     const auto path = (folder / "rules.toml").string();
     std::ofstream(path) << body;

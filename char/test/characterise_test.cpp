@@ -10,6 +10,8 @@
 #include <sstream>
 #include <string>
 
+#include <unistd.h>
+
 #include "ixtrak/char/characterise.hpp"
 #include "ixtrak/char/config.hpp"
 #include "ixtrak/char/deck.hpp"
@@ -111,7 +113,8 @@ double liberty_entry(const std::string& path, const std::string& cell, const std
 
 std::string config_failure(const std::string& text)
 {
-    const auto folder = scratch("config");
+    // one folder a process, as ctest -j runs the tests that share this helper at once
+    const auto folder = scratch("config_" + std::to_string(::getpid()));
     const auto path = folder / "char.toml";
     std::ofstream(path) << text;
     try {

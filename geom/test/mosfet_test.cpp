@@ -5,6 +5,8 @@
 #include <map>
 #include <string>
 
+#include <unistd.h>
+
 #include "ixtrak/geom/error.hpp"
 #include "ixtrak/geom/mosfet.hpp"
 
@@ -23,7 +25,8 @@ const std::map<std::string, std::string> kit_values = {
 
 RuleSet rules_with(const std::map<std::string, std::string>& changes, const std::string& without = "")
 {
-    const fs::path path = fs::temp_directory_path() / "ixtrak_mosfet_rules.drc";
+    // one file a process, as ctest -j runs the tests that share this helper at once
+    const fs::path path = fs::temp_directory_path() / ("ixtrak_mosfet_rules_" + std::to_string(::getpid()) + ".drc");
     std::map<std::string, std::string> values = kit_values;
     for (const auto& [name, value] : changes)
         values[name] = value;
