@@ -366,7 +366,7 @@ clkbuf_16           20       0.134, 0.109           0.0061
 kit's clkbuf_16     40       0.265, 0.257           0.0065
 ==================  =======  =====================  ============================
 
-With the kit's whole library and the old steps a point cost about 0.021 s per device (review X5). The next release has 20 cells with arcs and 296 devices, at about 160 points per arc with the check at the centre of every table cell, and two corners, so 296 x 160 x 2 x 0.0065 s = 616 s of one core. The nine reference cells have 212 devices at 63 points and two corners, 174 s, and the static decks take 0.1 to 0.4 s per cell and corner. That is about 800 s of one core, 6.7 minutes on 2 cores, against the planned 9. Today's nine cells and nine reference cells have 2412 table and middle points over both corners. Their characterisation step of .ci/run on a clean clone on 2 cores took 169 s in the run of this change and 663 s in that of the change before, on the same day.
+With the kit's whole library and the old steps a point cost about 0.021 s per device (review X5). The next release has 20 cells with arcs and 296 devices, at about 160 points per arc with the check at the centre of every table cell, and two corners, so 296 x 160 x 2 x 0.0065 s = 616 s of one core. The nine reference cells have 212 devices at 63 points and two corners, 174 s, and the static decks take 0.1 to 0.4 s per cell and corner. That is about 800 s of one core, 6.7 minutes on 2 cores, against the planned 9. With the check at every table centre (section Table centres) today's nine cells take 111 to 225 points per arc and corner, 2500 in all, and the nine reference cells 1134, so 3634 points over both corners against 2412 with the check at the middle load. The characterisation step of .ci/run on a clean clone on 2 cores took 229 s in the run of the change that added the centre check (281 s in an earlier run of it), against 169 s for the 2412 points in the run of the change before and 663 s before the model files and the step control.
 
 Table centres
 ~~~~~~~~~~~~~

@@ -35,21 +35,21 @@ On a fresh machine, from the repository root:
 
 The characteriser writes a model file per corner with only the kit's devices that the netlists use (build/char/models/), runs as many ngspice processes at once as there are cores (JOBS=N sets another number), also simulates each arc at the centre of every cell of its tables, adds the middle of a slew or load interval wherever a centre interpolates past the Liberty tolerance (5 % and 2 ps), up to 12 slews and 12 loads, stops if a centre still misses then and signoff/pending does not list it as interpolation:CELL, and writes each cell's index and the worst centre per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. For the proof block (`make block`), block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. `make kit-comparison` writes build/doc/kit_comparison.rst and `make datasheets` build/doc/datasheets/. The unit tests include the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings they print, and Magic's reading of every .mag.
 
-The step times of .ci/run on a clean clone of f733548 (the change that wrote the model files and set the time steps by tolerance, before its last document edits) with an empty HOME, on 2 cores (`taskset -c 0,1`), follow. The characterisation simulates 2412 table and middle points (1278 of the library's nine logic cells and 1134 of the nine reference cells) and took 663 s in a clean-clone run of the change before on the same day. Times of different runs on this machine compare only loosely.
+The step times of .ci/run on a clean clone of ec301e9 (the change that checks every table centre and refines each cell's index, before its last test and document edits) with an empty HOME, on 2 cores (`taskset -c 0,1`), follow. The characterisation simulates 3634 points: 2500 table points, centres and edge middles of the library's nine logic cells over both corners, and 1134 table points of the nine reference cells. The change before simulated 2412 points and took 169 s in its own clean-clone run, and an earlier clean-clone run of this change took 281 s, with 186 s for the block. Times of different runs on this machine compare only loosely.
 
 | step | s |
 |---|---|
 | packages | 4 |
-| Python packages | 10 |
-| tools and views | 94 |
-| extraction | 19 |
-| characterisation | 169 |
-| block | 115 |
-| kit comparison | 15 |
-| datasheets | 20 |
-| make | 17 |
-| make test (unit tests, both `signoff run`, faults included) | 398 |
-| total | 861 |
+| Python packages | 15 |
+| tools and views | 131 |
+| extraction | 22 |
+| characterisation | 229 |
+| block | 143 |
+| kit comparison | 21 |
+| datasheets | 23 |
+| make | 21 |
+| make test (unit tests, both `signoff run`, faults included) | 541 |
+| total | 1150 |
 
 benches/ holds the ngspice testbenches. Each logic cell has one (benches/CELL.sp), written apart from the characteriser, which `signoff run` simulates on the extracted cell at both corners. It measures the input capacitance, both delays and transitions at one table point and, for clkbuf_8, clkbuf_16 and clkinv_8, the balance of the output edges (into 100 fF, 100 fF and 1.126 pF), and benches/liberty_difference.py prints each figure's difference from the Liberty table for the spec rows of signoff/ixtrak_15t.toml. `sh benches/sizing.sh clkbuf_16 tt` (or `ss`) repeats the schematic sweep of benches/clkbuf_16_sizing.sp that chose clkbuf_16's nfet widths in about 30 s, `sh benches/sizing.sh clkinv_8 tt` the one for clkinv_8 in about 40 s, and `sh benches/sizing.sh clkbuf_8 tt` the one for clkbuf_8 in about 25 s.
 
