@@ -30,3 +30,10 @@ def refined(text, cell, slew_after, load_after):
                           insert, text[start:end])
     assert count == 6, f"{count} tables in {cell}"
     return text[:start] + body + text[end:]
+
+
+def with_index_value(text, index, old, new):
+    """The Liberty text with one value of every index_1 or index_2 list changed."""
+    changed = re.sub(index + r'\("[^"]*"\)', lambda found: found.group(0).replace(old, new), text)
+    assert changed != text, f"no {index} holds {old}"
+    return changed

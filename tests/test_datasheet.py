@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from refined_liberty import refined
+from refined_liberty import refined, with_index_value
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "char" / "datasheet.py"
@@ -270,10 +270,7 @@ def test_counterpart_absent_from_kit_lef_fails(tmp_path):
 
 def test_slew_absent_from_index_fails(tmp_path):
     library = tmp_path / "ixtrak_15t__tt_025C_1v80.lib"
-    text = (ROOT / "lib" / library.name).read_text()
-    changed = re.sub(r'index_1\("[^"]*"\)', lambda found: found.group(0).replace("0.1224745", "0.125"), text)
-    assert changed != text
-    library.write_text(changed)
+    library.write_text(with_index_value((ROOT / "lib" / library.name).read_text(), "index_1", "0.1224745", "0.125"))
     files = inputs("inv_4")
     files["--liberty"] = [library]
     failure(tmp_path, files, "ixtrak_15t__tt_025C_1v80.lib:", "slew 0.12247", "is not a point of the index")
@@ -317,10 +314,7 @@ def test_refined_index_gives_the_same_page(tmp_path):
 
 def test_starting_load_absent_from_index_fails(tmp_path):
     library = tmp_path / "ixtrak_15t__tt_025C_1v80.lib"
-    text = (ROOT / "lib" / library.name).read_text()
-    changed = re.sub(r'index_2\("[^"]*"\)', lambda found: found.group(0).replace("0.1745649", "0.2"), text)
-    assert changed != text
-    library.write_text(changed)
+    library.write_text(with_index_value((ROOT / "lib" / library.name).read_text(), "index_2", "0.1745649", "0.2"))
     files = inputs("inv_4")
     files["--liberty"] = [library]
     failure(tmp_path, files, "ixtrak_15t__tt_025C_1v80.lib:", "starting load 0.174565 is not a point of the index")

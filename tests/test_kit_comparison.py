@@ -1,12 +1,11 @@
 import importlib.util
 import pathlib
-import re
 import subprocess
 import sys
 
 import pytest
 
-from refined_liberty import refined
+from refined_liberty import refined, with_index_value
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGIC_CELLS = ["inv_4", "inv_8", "inv_16", "clkinv_8", "buf_4", "buf_8", "buf_16", "clkbuf_8", "clkbuf_16"]
@@ -211,10 +210,7 @@ def test_refined_index_gives_the_same_figures(tmp_path):
 
 def test_starting_load_absent_from_index_fails(tmp_path):
     ours = tmp_path / "ixtrak_15t__tt_025C_1v80.lib"
-    text = (ROOT / "lib" / ours.name).read_text()
-    changed = re.sub(r'index_2\("[^"]*"\)', lambda found: found.group(0).replace("0.1745649", "0.2"), text)
-    assert changed != text
-    ours.write_text(changed)
+    ours.write_text(with_index_value((ROOT / "lib" / ours.name).read_text(), "index_2", "0.1745649", "0.2"))
     with pytest.raises(kit_comparison.ComparisonError,
                        match=r"ixtrak_15t__tt_025C_1v80\.lib:\d+ ixtrak_15t__inv_4 Y cell_rise: starting load "
                              r"0\.174565 is not a point of the index"):

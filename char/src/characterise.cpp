@@ -463,7 +463,7 @@ std::map<std::string, std::string> interpolation_rows(const std::string& pending
         if (!(words >> key) || key.rfind(prefix, 0) != 0)
             continue;
         const std::string cell = key.substr(prefix.size());
-        // the older rows interpolation:loads:CELL name a probe point, not a centre
+        // a row with a further key (interpolation:loads:CELL) is not a cell's listing
         if (cell.empty() || cell.find(':') != std::string::npos)
             continue;
         std::string reason;
