@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <optional>
+#include <utility>
 
 #include "ixtrak/geom/error.hpp"
 #include "ixtrak/geom/mosfet.hpp"
@@ -744,6 +745,128 @@ CellView draw_fill(const Table& table, const RuleSet& rules, const Subckt& schem
     return drawing.view();
 }
 
+// the two devices of a decap cell: an nfet whose gate is the power rail and a pfet whose
+// gate is the ground rail, each one finger with both ends of its channel on its own rail
+std::pair<const Device*, const Device*> decap_devices(const Table& table, const Subckt& schematic)
+{
+    const Device* nfet = nullptr;
+    const Device* pfet = nullptr;
+    for (const auto& device : schematic.devices) {
+        const bool n = device.model == nfet_model;
+        if (!n && device.model != pfet_model)
+            throw Error::at_line(schematic.path, device.line, "model " + device.model + " is not drawn by cellgen");
+        const Device*& slot = n ? nfet : pfet;
+        if (slot)
+            throw Error::at_line(schematic.path, device.line, "a decap cell has one nfet and one pfet");
+        slot = &device;
+        const std::string& rail = n ? table.ground : table.power;
+        const std::string& gate = n ? table.power : table.ground;
+        const std::string& body = n ? table.pwell_body : table.nwell_body;
+        if (device.drain != rail || device.source != rail || device.gate != gate || device.body != body)
+            throw Error::at_line(schematic.path, device.line,
+                                 std::string(n ? "a decap nfet" : "a decap pfet") + " must have gate " + gate +
+                                     ", source and drain " + rail + " and body " + body);
+        if (device.fingers != 1)
+            throw Error::at_line(schematic.path, device.line, "a decap device has one finger");
+    }
+    if (!nfet || !pfet)
+        throw Error::at_line(schematic.path, schematic.line, "a decap cell has one nfet and one pfet");
+    return {nfet, pfet};
+}
+
+// Each device runs its channel along x between contact columns on the first and last
+// vertical tracks. Its gate is contacted by a tab into the middle band, the two tabs a
+// quarter of the cell in from either side, and li1 runs from each tab across the other
+// band to its rail.
+CellView draw_decap(const Table& table, const RuleSet& rules, const Subckt& schematic)
+{
+    const auto& t = table.shape;
+    const auto [nfet, pfet] = decap_devices(table, schematic);
+    const int sites = table.cell(schematic.name).sites;
+    const Coord width = sites * t.site_width;
+    const auto [half, li_end, li_space, li_margin, poly_margin, npc_margin, npc_enclosure, mcon_half, gate_contact] =
+        measures(t, rules);
+    const Coord contact = rules.at("licon.1");
+    const Coord endcap = rules.at("poly.8");
+    const Coord poly_space = rules.at("poly.2");
+    const Coord poly_enclosure = rules.at("licon.8");
+    const Coord tab_side = rules.at("licon.8a");
+
+    // middle band: each tab's contact keeps the contact spacing from its own diffusion
+    // (from p diffusion with the psdm enclosure, as Magic's rule has it), and each tab
+    // keeps the poly spacing from the other device's gate end
+    const Coord n_top = t.ndiff_bottom + nfet->width;
+    const Coord p_bottom = t.pdiff_top - pfet->width;
+    const Span n_contact{n_top + rules.at("licon.14"), n_top + rules.at("licon.14") + contact};
+    const Span p_contact{p_bottom - rules.at("licon.9") - rules.at("psdm.5a") - contact,
+                         p_bottom - rules.at("licon.9") - rules.at("psdm.5a")};
+    const Coord n_gate_end = n_top + endcap;
+    const Coord p_gate_end = p_bottom - endcap;
+    if (p_contact.low - poly_enclosure - n_gate_end < poly_space)
+        throw Error::at_line(schematic.path, pfet->line,
+                             "the pfet's gate tab lies " +
+                                 geom::format_um(p_contact.low - poly_enclosure - n_gate_end) +
+                                 " from the nfet's gate end, below " + geom::format_um(poly_space) + " (poly.2)");
+    if (p_gate_end - (n_contact.high + poly_enclosure) < poly_space)
+        throw Error::at_line(schematic.path, nfet->line,
+                             "the nfet's gate tab lies " +
+                                 geom::format_um(p_gate_end - n_contact.high - poly_enclosure) +
+                                 " from the pfet's gate end, below " + geom::format_um(poly_space) + " (poly.2)");
+
+    // implants meet above the well edge where the pfet's tab contact needs it (licon.9)
+    const Coord implant_edge = std::max(t.well_edge, p_contact.high + rules.at("licon.9"));
+    if (p_bottom - implant_edge < rules.at("psdm.5a") || implant_edge - n_top < rules.at("nsdm.5a"))
+        throw Error::at_line(schematic.path, pfet->line, "no implant edge keeps both diffusions enclosed");
+
+    // class CORE, as the OpenROAD platform of the kit gives its decap cells, because the placer
+    // takes a CORE SPACER for a filler that remove_fillers may take out
+    Drawing drawing(table, schematic.name, width);
+    draw_frame(drawing, table);
+    drawing.rect("nsdm", 0, -implant_overhang(rules), width, implant_edge);
+    drawing.rect("psdm", 0, implant_edge, width, t.height + implant_overhang(rules));
+    draw_bodies(drawing, table, rules);
+
+    const auto fold = [&](const Device& device, Coord outer_edge, Coord poly_end, Span tab_contact) {
+        return fold_device(schematic, device,
+                           {1, device.width, device.length, t.column_x(0), (sites - 1) * t.site_width, outer_edge,
+                            poly_end, tab_contact, {}, {}, Span{0, width}},
+                           rules);
+    };
+    auto n = fold(*nfet, t.ndiff_bottom, poly_margin, n_contact);
+    auto p = fold(*pfet, t.pdiff_top, t.height - poly_margin, p_contact);
+    n.gates.front().y1 = n_gate_end;
+    p.gates.front().y0 = p_gate_end;
+    drawing.device(n);
+    drawing.device(p);
+
+    // gate tabs
+    const Coord n_x = t.column_x(sites / 4);
+    const Coord p_x = t.column_x(sites - 1 - sites / 4);
+    const Coord tab_half = half + tab_side;
+    for (const Coord x : {n_x, p_x})
+        if (x - tab_half < n.gates.front().x0 || x + tab_half > n.gates.front().x1)
+            throw Error::at_line(schematic.path, schematic.line, "a gate tab lies past the end of its gate");
+    if (p_x - n_x - 2 * tab_half < poly_space)
+        throw Error::at_line(schematic.path, schematic.line, "the gate tabs lie closer than poly.2");
+    drawing.rect("poly", n_x - tab_half, n_top, n_x + tab_half, n_contact.high + poly_enclosure);
+    drawing.rect("poly", p_x - tab_half, p_contact.low - poly_enclosure, p_x + tab_half, p_bottom);
+    drawing.rect("licon", n_x - half, n_contact.low, n_x + half, n_contact.high);
+    drawing.rect("licon", p_x - half, p_contact.low, p_x + half, p_contact.high);
+    drawing.rect("npc", n_x - half - npc_enclosure, n_contact.low - npc_enclosure, p_x + half + npc_enclosure,
+                 p_contact.high + npc_enclosure);
+
+    // li1 to the rails: the tabs across the other band, the contact columns to their own
+    const Coord top = t.track_y(t.track_count() - 1);
+    const Coord bottom = t.track_y(0);
+    drawing.strap(n_x, n_contact.low - li_end, t.height - li_margin, top, half, mcon_half);
+    drawing.strap(p_x, p_contact.high + li_end, li_margin, bottom, half, mcon_half);
+    for (std::size_t j = 0; j < n.columns.size(); ++j) {
+        drawing.strap(n.columns[j], n.contacts[j].back().y1 + li_end, li_margin, bottom, half, mcon_half);
+        drawing.strap(p.columns[j], p.contacts[j].front().y0 - li_end, t.height - li_margin, top, half, mcon_half);
+    }
+    return drawing.view();
+}
+
 }  // namespace
 
 CellView draw_cell(const Table& table, const RuleSet& rules, const Subckt& schematic, const std::string& kind)
@@ -753,7 +876,8 @@ CellView draw_cell(const Table& table, const RuleSet& rules, const Subckt& schem
     CellView view = kind == "logic" ? draw_logic(table, rules, schematic)
                     : kind == "tie" ? draw_tie(table, rules, schematic)
                     : kind == "tap" ? draw_tap(table, rules, schematic)
-                                    : draw_fill(table, rules, schematic);
+                    : kind == "decap" ? draw_decap(table, rules, schematic)
+                                      : draw_fill(table, rules, schematic);
     order_pins(view, schematic);
     return view;
 }

@@ -238,24 +238,24 @@ Table read_table(const std::string& path)
             throw Error::at_line(path, node.source().begin.line, "[[cell]] must be a table");
         const std::string name = reader.text(*entry, "cell", "name");
         const std::string kind = reader.text(*entry, "cell", "kind");
-        if (kind != "logic" && kind != "tie" && kind != "tap" && kind != "fill")
+        if (kind != "logic" && kind != "tie" && kind != "tap" && kind != "fill" && kind != "decap")
             throw Error::at_line(path, entry->get("kind")->source().begin.line,
-                                 "cell kind " + kind + " is not logic, tie, tap or fill");
+                                 "cell kind " + kind + " is not logic, tie, tap, fill or decap");
         for (const auto& other : table.cells)
             if (other.name == name)
                 throw Error::at_line(path, entry->source().begin.line, "cell " + name + " is listed twice");
         int sites = 0;
         if (const auto* value = entry->get("sites")) {
             const auto* count = value->as_integer();
-            if (kind != "fill")
+            if (kind != "fill" && kind != "decap")
                 throw Error::at_line(path, value->source().begin.line,
-                                     "cell " + name + ": only a fill cell is given its sites");
+                                     "cell " + name + ": only a fill or decap cell is given its sites");
             if (!count || count->get() < 1)
                 throw Error::at_line(path, value->source().begin.line,
                                      "cell " + name + ": sites must be a whole number of at least 1");
             sites = static_cast<int>(count->get());
-        } else if (kind == "fill") {
-            throw Error::at_line(path, entry->source().begin.line, "fill cell " + name + " needs sites");
+        } else if (kind == "fill" || kind == "decap") {
+            throw Error::at_line(path, entry->source().begin.line, kind + " cell " + name + " needs sites");
         }
         table.cells.push_back({name, kind, entry->source().begin.line, sites});
     }

@@ -249,7 +249,7 @@ TEST(Table, FillSitesAreChecked)
     EXPECT_NE(table_error(fill, "kit = \"sky130_fd_sc_hd__fill_2\"").find("fill cell ixtrak_15t__fill_2 needs sites"),
               std::string::npos);
     EXPECT_NE(table_error("kit = \"sky130_fd_sc_hd__inv_4\"", "kit = \"sky130_fd_sc_hd__inv_4\"\nsites = 3")
-                  .find("only a fill cell"),
+                  .find("only a fill or decap cell"),
               std::string::npos);
 }
 

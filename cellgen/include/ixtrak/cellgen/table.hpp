@@ -44,7 +44,7 @@ struct CellEntry {
     std::string name;
     std::string kind;
     std::size_t line;
-    int sites = 0;  // a filler's width; the other cells take theirs from what they draw
+    int sites = 0;  // a filler's or decap's width; the other cells take theirs from what they draw
 };
 
 struct Table {
