@@ -198,7 +198,7 @@ std::vector<Task> plan_tasks(const Config& config, const std::string& work,
     std::vector<Task> tasks;
     for (const auto& corner : config.corners)
         for (const auto& cell : config.cells) {
-            if (cell.kind != "logic" && cell.kind != "tie")
+            if (!cell.simulated())
                 continue;
             const std::string base = work + "/" + config.name + "/" + corner.name + "/" + cell.name;
 
@@ -328,7 +328,7 @@ std::map<std::string, std::string> config_devices(const Config& config)
 {
     std::map<std::string, std::string> devices;
     for (const auto& cell : config.cells)
-        if (cell.kind == "logic" || cell.kind == "tie")
+        if (cell.simulated())
             for (const auto& device : netlist_devices(cell.netlist))
                 devices.emplace(device, cell.netlist);
     return devices;
@@ -509,13 +509,20 @@ void mark_listed(std::vector<CornerFigures>& corners, const std::map<std::string
                     off.str());
 }
 
+double resolved_leakage(double power_w, double vdd, double abstol)
+{
+    if (!std::isfinite(power_w))
+        throw Error("a leakage power that is not a number");
+    return std::abs(power_w) < abstol * vdd ? 0.0 : power_w;
+}
+
 std::vector<CornerFigures> characterise(const Config& config, const std::string& work, int jobs)
 {
     const std::string ngspice = find_program(config.ngspice);
     if (!fs::is_regular_file(config.models))
         throw Error::in_file(config.models, "the device models are missing");
     for (const auto& cell : config.cells)
-        if ((cell.kind == "logic" || cell.kind == "tie") && !fs::is_regular_file(cell.netlist))
+        if (cell.simulated() && !fs::is_regular_file(cell.netlist))
             throw Error::in_file(cell.netlist, "the extracted netlist of " + cell.name + " is missing");
     // read before the runs, so that a missing list stops at once
     const auto rows = config.pending.empty() ? std::map<std::string, std::string>{}
@@ -525,7 +532,7 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
     // the costliest first (devices times the starting points), so that no core waits long on the last
     std::map<std::string, std::size_t> devices;
     for (const auto& cell : config.cells)
-        if (cell.kind == "logic" || cell.kind == "tie")
+        if (cell.simulated())
             devices[cell.name] = device_count(cell.netlist);
     std::vector<std::pair<std::size_t, std::size_t>> order;
     for (std::size_t k = 0; k < tasks.size(); ++k) {
@@ -577,7 +584,7 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
         for (const auto& cell : config.cells) {
             CellFigures result;
             result.cell = cell.name;
-            if (cell.kind != "logic" && cell.kind != "tie") {
+            if (!cell.simulated()) {
                 figures.cells.push_back(result);
                 continue;
             }
@@ -587,7 +594,8 @@ std::vector<CornerFigures> characterise(const Config& config, const std::string&
                 if (task.is_static) {
                     const auto states = input_states(cell);
                     for (std::size_t k = 0; k < states.size(); ++k)
-                        result.leakage.push_back({states[k], task.leakage[k] * 1e9});
+                        result.leakage.push_back(
+                            {states[k], resolved_leakage(task.leakage[k], corner.vdd, config.steps.abstol) * 1e9});
                     for (std::size_t k = 0; k < cell.inputs.size(); ++k) {
                         result.rise_capacitance[cell.inputs[k]] = task.charges[k].first * 1e12;
                         result.fall_capacitance[cell.inputs[k]] = task.charges[k].second * 1e12;

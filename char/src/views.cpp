@@ -178,6 +178,12 @@ std::string liberty(const Config& config, const Corner& corner, const CornerFigu
         const std::string energy = energy_template(cell);
         out << "    cell (\"" << cell.name << "\") {\n"
             << "        area : " << number(cell.area) << ";\n";
+        // the kit marks its decap cells by footprint, named after the library's prefix
+        if (cell.kind == "decap") {
+            const auto prefix = cell.name.rfind("__");
+            out << "        cell_footprint : \"" << (prefix == std::string::npos ? "" : cell.name.substr(0, prefix + 2))
+                << "decap\";\n";
+        }
         if (!result.leakage.empty()) {
             double total = 0;
             for (const auto& leakage : result.leakage)

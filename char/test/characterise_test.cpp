@@ -246,6 +246,22 @@ TEST(MaxCapacitance, Inv4AgainstTheHandFigure)
 // while the output rises and nothing of it while it falls. rise_power less that, and fall_power,
 // hold only the cell's own charge and crossing current, well under a tenth of it. Taking the
 // load's energy off the wrong edge would put 1.82 pJ in one and -1.82 pJ in the other.
+TEST(Leakage, CurrentJustBelowTheToleranceReadsZeroInEitherSign)
+{
+    const double tolerance_w = 1e-12 * 1.8;
+    EXPECT_EQ(resolved_leakage(0.999 * tolerance_w, 1.8, 1e-12), 0.0);
+    EXPECT_EQ(resolved_leakage(-0.999 * tolerance_w, 1.8, 1e-12), 0.0);
+    EXPECT_DOUBLE_EQ(resolved_leakage(1.001 * tolerance_w, 1.8, 1e-12), 1.001 * tolerance_w);
+    EXPECT_DOUBLE_EQ(resolved_leakage(-1.001 * tolerance_w, 1.8, 1e-12), -1.001 * tolerance_w);
+    EXPECT_DOUBLE_EQ(resolved_leakage(6.3e-9, 1.6, 1e-12), 6.3e-9);
+}
+
+TEST(Leakage, FigureThatIsNotANumberFails)
+{
+    EXPECT_THROW(resolved_leakage(std::nan(""), 1.8, 1e-12), Error);
+    EXPECT_THROW(resolved_leakage(INFINITY, 1.8, 1e-12), Error);
+}
+
 TEST(Energy, Inv4LoadEnergyOnTheRisingEdge)
 {
     const std::string lib = source + "/lib/ixtrak_15t__tt_025C_1v80.lib";

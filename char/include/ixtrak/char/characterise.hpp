@@ -109,6 +109,11 @@ constexpr double convergence_energy_share = 0.01;
 std::string convergence_misses(const PointFigures& production, const PointFigures& reference, double load_farad,
                                double vdd);
 
+// Leakage power in watts as written to Liberty. A supply current below the operating point's
+// current tolerance (ABSTOL, in amperes) is not resolved, so its power reads as zero and its
+// sign, which is noise, is dropped. Throws on a figure that is not a number.
+double resolved_leakage(double power_w, double vdd, double abstol);
+
 // the rows interpolation:CELL of a pending list, cell to reason; throws on a missing list
 std::map<std::string, std::string> interpolation_rows(const std::string& pending);
 

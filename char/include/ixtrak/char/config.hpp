@@ -39,7 +39,7 @@ struct PortPin {
 
 struct Cell {
     std::string name;
-    std::string kind;  // logic, tie, tap or fill
+    std::string kind;  // logic, tie, tap, fill or decap
     std::string source;
     std::vector<PortPin> pins;                    // in the order of the cell's views
     std::map<std::string, std::string> functions;  // output pin to function text
@@ -49,6 +49,9 @@ struct Cell {
     int drive = 0;
     std::vector<double> loads_pf;
     std::string netlist;
+
+    // cells with devices, which are simulated; taps and fillers are not
+    bool simulated() const { return kind == "logic" || kind == "tie" || kind == "decap"; }
 };
 
 struct Config {
