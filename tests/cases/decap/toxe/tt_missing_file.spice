@@ -1,0 +1,1 @@
+.include "sky130_fd_pr__nfet_01v8__tt.nokit.spice"
