@@ -33,14 +33,15 @@ UTILISATION = {
 }
 
 
-def load_antennas():
-    spec = importlib.util.spec_from_file_location("antennas", ANTENNAS)
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-antennas = load_antennas()
+antennas = load("antennas", ANTENNAS)
+generator = load("generate", GENERATE)
 
 
 def generate(table, liberty, out, *options):
@@ -152,10 +153,11 @@ def test_committed_file_equals_fresh_run(fresh, name):
 
 # cells of the tree
 
-def test_every_logic_cell_and_the_tie_cell_are_in_the_netlist(fresh):
+def test_every_logic_tie_and_decap_cell_is_in_the_netlist(fresh):
     table = tomllib.loads((ROOT / TABLE).read_text())
-    wanted = {cell["name"] for cell in table["cell"] if cell["kind"] in ("logic", "tie")}
+    wanted = {cell["name"] for cell in table["cell"] if cell["kind"] in ("logic", "tie", "decap")}
     assert len([cell for cell in table["cell"] if cell["kind"] == "tie"]) == 1
+    assert len([cell for cell in table["cell"] if cell["kind"] == "decap"]) == 1
     missing = wanted - set(instance_cells((fresh / "tree128.v").read_text()))
     assert not missing, f"cells missing from the tree: {sorted(missing)}"
 
@@ -181,6 +183,64 @@ def test_netlist_has_128_leaves_and_two_tie_outputs(fresh):
     assert len([port for port in outputs if port.startswith("tie")]) == 2
 
 
+# decaps beside the root drivers
+
+@pytest.mark.parametrize("tree, decap", [("fresh", "ixtrak_15t__decap_8"), ("kit_tree", "sky130_fd_sc_hd__decap_8")])
+def test_decap_follows_the_root_driver_of_each_tree(request, tree, decap):
+    lines = (request.getfixturevalue(tree) / "tree128.v").read_text().splitlines()
+    for prefix in ("clk", "data"):
+        root = [index for index, line in enumerate(lines) if re.match(rf"^    \w+ {prefix}_l0_0 \(", line)]
+        assert len(root) == 1, f"the {prefix} tree has {len(root)} root drivers"
+        assert lines[root[0] + 1] == f"    {decap} {prefix}_decap0 ();"
+
+
+def test_floorplan_counts_the_decap_area(fresh):
+    cells = instance_cells((fresh / "tree128.v").read_text())
+    liberty = generator.read_liberty(ROOT / LIBERTY)
+    summary = re.search(r"^# (\d+) cells of ([0-9.]+) um2", (fresh / "floorplan.mk").read_text(), re.M)
+    assert summary, "the floorplan names no cell count and area"
+    assert cells.count("ixtrak_15t__decap_8") == 2
+    assert int(summary.group(1)) == len(cells)
+    assert abs(float(summary.group(2)) - sum(liberty[cell]["area"] for cell in cells)) <= 1e-3
+
+
+def liberty_without(tmp_path, source, cell):
+    text = pathlib.Path(source).read_text()
+    start, end = liberty_group(text, cell)
+    liberty = tmp_path / pathlib.Path(source).name
+    liberty.write_text(text[:start] + text[end:])
+    return liberty
+
+
+def test_decap_missing_from_the_liberty_names_the_cell(tmp_path):
+    liberty = liberty_without(tmp_path, ROOT / LIBERTY, "ixtrak_15t__decap_8")
+    result = generate(TABLE, liberty, tmp_path / "out")
+    assert result.returncode != 0
+    assert "cell ixtrak_15t__decap_8 is not in the Liberty file" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_decap_with_a_signal_pin_is_refused(tmp_path):
+    text = (ROOT / LIBERTY).read_text()
+    start, end = liberty_group(text, "ixtrak_15t__decap_8")
+    closing = text.rindex("\n", start, end) + 1
+    pin = '        pin ("A") {\n            direction : "input";\n        }\n'
+    liberty = tmp_path / "ixtrak_15t__tt_025C_1v80.lib"
+    liberty.write_text(text[:closing] + pin + text[closing:])
+    result = generate(TABLE, liberty, tmp_path / "out")
+    assert result.returncode != 0
+    assert "decap cell ixtrak_15t__decap_8 must have no signal pin" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_kit_without_decap_names_the_cell(tmp_path):
+    kit = liberty_without(tmp_path, KIT_LIBERTY, "sky130_fd_sc_hd__decap_8")
+    result = generate(TABLE, LIBERTY, tmp_path / "out", "--kit-liberty", str(kit))
+    assert result.returncode != 0
+    assert "the kit has no sky130_fd_sc_hd__decap_8 for ixtrak_15t__decap_8" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
 # fillers
 
 PLATFORM_CONFIG = ROOT / "platform" / "ixtrak_15t" / "config.mk"
@@ -194,9 +254,12 @@ def fill_cells():
 
 
 def placed_masters(def_text):
-    section = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", def_text, re.M | re.S)
+    section = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", def_text, re.M | re.S)
     assert section, "the DEF has no COMPONENTS section"
-    return re.findall(r"^\s*- \S+ (\S+)", section.group(1), re.M)
+    masters = re.findall(r"^\s*- \S+ (\S+)", section.group(2), re.M)
+    assert len(masters) == int(section.group(1)), \
+        f"the DEF declares {section.group(1)} components and lists {len(masters)}"
+    return masters
 
 
 def test_flow_fills_with_every_fill_cell_widest_first():
@@ -216,6 +279,77 @@ def test_routed_block_holds_every_fill_cell():
 def test_def_without_components_fails():
     with pytest.raises(AssertionError, match="no COMPONENTS"):
         placed_masters("VERSION 5.8 ;\nEND DESIGN\n")
+
+
+# every cell of the table in the routed block
+
+def table_cells(path):
+    try:
+        table = tomllib.loads(pathlib.Path(path).read_text())
+    except FileNotFoundError:
+        pytest.fail(f"{path}: no such library table")
+    except tomllib.TOMLDecodeError as error:
+        pytest.fail(f"{path}: {error}")
+    cells = table.get("cell")
+    if not isinstance(cells, list) or not cells:
+        pytest.fail(f"{path}: the table lists no [[cell]]")
+    if not all(isinstance(cell, dict) and "name" in cell for cell in cells):
+        pytest.fail(f"{path}: a [[cell]] has no name")
+    return [cell["name"] for cell in cells]
+
+
+def check_block_holds_the_table(table, routed_def):
+    try:
+        text = pathlib.Path(routed_def).read_text()
+    except FileNotFoundError:
+        pytest.fail(f"{routed_def}: no such DEF; the block is not built")
+    masters = set(placed_masters(text))
+    missing = [cell for cell in table_cells(table) if cell not in masters]
+    if missing:
+        pytest.fail(f"cells of {table} missing from {routed_def}: {' '.join(missing)}")
+
+
+def test_routed_block_holds_every_cell_of_the_table():
+    check_block_holds_the_table(ROOT / TABLE, ROUTED_DEF)
+
+
+@pytest.mark.parametrize("case", ["routed_in_table_order.def", "routed_in_reverse_order.def"])
+def test_block_with_every_cell_in_any_order_passes(case):
+    check_block_holds_the_table(CASES / "routed_table.toml", CASES / case)
+
+
+@pytest.mark.parametrize("case, cell", [("routed_without_inv_4.def", "ixtrak_15t__inv_4"),
+                                        ("routed_without_decap_8.def", "ixtrak_15t__decap_8"),
+                                        ("routed_without_fill_8.def", "ixtrak_15t__fill_8")])
+def test_block_without_one_cell_fails_naming_it(case, cell):
+    with pytest.raises(pytest.fail.Exception, match=rf"missing from \S+{case}: {cell}$"):
+        check_block_holds_the_table(CASES / "routed_table.toml", CASES / case)
+
+
+def test_block_without_two_cells_names_both_in_table_order():
+    case = CASES / "routed_without_inv_4_and_fill_8.def"
+    with pytest.raises(pytest.fail.Exception, match="ixtrak_15t__inv_4 ixtrak_15t__fill_8$"):
+        check_block_holds_the_table(CASES / "routed_table.toml", case)
+
+
+@pytest.mark.parametrize("case, message", [("routed_count_mismatch.def", "declares 5 components and lists 4"),
+                                           ("routed_unclosed.def", "no COMPONENTS section")])
+def test_garbled_routed_def_fails(case, message):
+    with pytest.raises(AssertionError, match=message):
+        check_block_holds_the_table(CASES / "routed_table.toml", CASES / case)
+
+
+def test_missing_routed_def_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="6_final.def: no such DEF"):
+        check_block_holds_the_table(CASES / "routed_table.toml", tmp_path / "6_final.def")
+
+
+@pytest.mark.parametrize("case, message", [("no_such_table.toml", "no such library table"),
+                                           ("garbled_table.toml", "garbled_table.toml: "),
+                                           ("table_without_cells.toml", "lists no \\[\\[cell\\]\\]")])
+def test_missing_or_garbled_table_fails(case, message):
+    with pytest.raises(pytest.fail.Exception, match=message):
+        check_block_holds_the_table(CASES / case, CASES / "routed_in_table_order.def")
 
 
 # floorplan grid

@@ -73,8 +73,8 @@ def drive(name):
 
 
 def classify(cells, liberty, prefix):
-    """Sorts the library's cells into the clock tree, the data tree and ties."""
-    clock, data, ties = [], [], []
+    """Sorts the library's cells into the clock tree, the data tree, ties and decaps."""
+    clock, data, ties, decaps = [], [], [], []
     for cell in cells:
         name, kind = cell["name"], cell["kind"]
         if kind in ("tap", "fill"):
@@ -89,6 +89,11 @@ def classify(cells, liberty, prefix):
                 raise BlockError(f"tie cell {name} must have outputs only")
             ties.append((name, outputs))
             continue
+        if kind == "decap":
+            if inputs or outputs:
+                raise BlockError(f"decap cell {name} must have no signal pin")
+            decaps.append(name)
+            continue
         if kind != "logic":
             raise BlockError(f"cell {name} has an unknown kind {kind}")
         if len(inputs) != 1 or len(outputs) != 1:
@@ -98,15 +103,16 @@ def classify(cells, liberty, prefix):
         (clock if short.startswith("clk") else data).append(entry)
     if not data:
         raise BlockError("the library has no data driver for the leaves")
-    return clock, data, ties
+    return clock, data, ties, decaps
 
 
 def ordered(drivers, liberty):
     return sorted(drivers, key=lambda entry: (-drive(entry[0]), -liberty[entry[0]]["area"], entry[0]))
 
 
-def build_tree(prefix, port, drivers, leaf, liberty):
-    """A fan-out tree of FANOUT per level from one port to LEAVES_PER_TREE leaves."""
+def build_tree(prefix, port, drivers, leaf, decaps, liberty):
+    """A fan-out tree of FANOUT per level from one port to LEAVES_PER_TREE leaves, with
+    the decaps listed right after its root driver."""
     levels = round(math.log(LEAVES_PER_TREE, FANOUT))
     if FANOUT ** levels != LEAVES_PER_TREE:
         raise BlockError("the leaf count is no power of the fan-out")
@@ -123,6 +129,8 @@ def build_tree(prefix, port, drivers, leaf, liberty):
             instances.append((cell, f"{prefix}_l{level}_{index}", {pin_in: sources[index // FANOUT] if level else port,
                                                                    pin_out: net}))
             nets.append(net)
+            if level == 0:
+                instances += [(decap, f"{prefix}_decap{number}", {}) for number, decap in enumerate(decaps)]
         sources = nets
     if slot < len(inner):
         raise BlockError(f"the {prefix} tree has {slot} inner places for {len(inner)} cells")
@@ -134,11 +142,11 @@ def build_tree(prefix, port, drivers, leaf, liberty):
     return instances, outputs
 
 
-def netlist(name, clock, data, ties, liberty, source):
+def netlist(name, clock, data, ties, decaps, liberty, source):
     leaf = min(data, key=lambda entry: (liberty[entry[0]]["area"], entry[0]))
     instances, outputs = [], []
     for prefix, port, drivers in (("clk", "clk", clock or data), ("data", "din", data)):
-        tree, leaves = build_tree(prefix, port, drivers, leaf, liberty)
+        tree, leaves = build_tree(prefix, port, drivers, leaf, decaps, liberty)
         instances += tree
         outputs += leaves
     for index, (cell, pins) in enumerate(ties):
@@ -218,7 +226,7 @@ PLATFORMS = {
 KIT_NAMES = {"tie_1": "conb_1"}
 
 
-def kit_counterparts(clock, data, ties, own_prefix, kit_liberty):
+def kit_counterparts(clock, data, ties, decaps, own_prefix, kit_liberty):
     """The kit's cells of the same function and drive, by name, tie_1 as conb_1."""
     def rename(name, pins):
         short = name[len(own_prefix):]
@@ -230,7 +238,7 @@ def kit_counterparts(clock, data, ties, own_prefix, kit_liberty):
             raise BlockError(f"the kit's {kit} has no pin {missing[0]} of {name}")
         return kit
     return ([(rename(n, (i, o)), i, o) for n, i, o in clock], [(rename(n, (i, o)), i, o) for n, i, o in data],
-            [(rename(n, pins), pins) for n, pins in ties])
+            [(rename(n, pins), pins) for n, pins in ties], [rename(n, ()) for n in decaps])
 
 
 def generate(table_path, liberty_path, out, kit_liberty=None):
@@ -240,17 +248,17 @@ def generate(table_path, liberty_path, out, kit_liberty=None):
         raise BlockError(f"{table_path}: [library] has no name")
     prefix = library + "__"
     liberty = read_liberty(liberty_path)
-    clock, data, ties = classify(cells, liberty, prefix)
+    clock, data, ties, decaps = classify(cells, liberty, prefix)
     platform = PLATFORMS.get(library)
     if platform is None:
         raise BlockError(f"no platform for library {library}")
     source = f"{pathlib.Path(table_path).name} and {pathlib.Path(liberty_path).name}"
     if kit_liberty is not None:
         kit = read_liberty(kit_liberty)
-        clock, data, ties = kit_counterparts(clock, data, ties, prefix, kit)
+        clock, data, ties, decaps = kit_counterparts(clock, data, ties, decaps, prefix, kit)
         liberty, platform = kit, PLATFORMS["sky130hd"]
         source = f"{pathlib.Path(table_path).name}, with the kit's cells of {pathlib.Path(kit_liberty).name}"
-    text, area, count = netlist("tree128", clock, data, ties, liberty, source)
+    text, area, count = netlist("tree128", clock, data, ties, decaps, liberty, source)
     die, core, utilisation, taps = floorplan(area, platform)
     out.mkdir(parents=True, exist_ok=True)
     (out / "tree128.v").write_text(text)

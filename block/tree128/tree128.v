@@ -308,6 +308,7 @@ module tree128 (
     wire data_n2_8;
     wire data_n2_9;
     ixtrak_15t__clkbuf_16 clk_l0_0 (.A(clk), .X(clk_n0_0));
+    ixtrak_15t__decap_8 clk_decap0 ();
     ixtrak_15t__clkbuf_8 clk_l1_0 (.A(clk_n0_0), .X(clk_n1_0));
     ixtrak_15t__clkinv_8 clk_l1_1 (.A(clk_n0_0), .Y(clk_n1_1));
     ixtrak_15t__clkbuf_16 clk_l1_2 (.A(clk_n0_0), .X(clk_n1_2));
@@ -393,6 +394,7 @@ module tree128 (
     ixtrak_15t__inv_4 clk_leaf62 (.A(clk_n2_15), .Y(clk_leaf_62));
     ixtrak_15t__inv_4 clk_leaf63 (.A(clk_n2_15), .Y(clk_leaf_63));
     ixtrak_15t__buf_16 data_l0_0 (.A(din), .X(data_n0_0));
+    ixtrak_15t__decap_8 data_decap0 ();
     ixtrak_15t__inv_16 data_l1_0 (.A(data_n0_0), .Y(data_n1_0));
     ixtrak_15t__buf_8 data_l1_1 (.A(data_n0_0), .X(data_n1_1));
     ixtrak_15t__inv_8 data_l1_2 (.A(data_n0_0), .Y(data_n1_2));

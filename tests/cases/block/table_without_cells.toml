@@ -1,0 +1,2 @@
+[library]
+name = "ixtrak_15t"
