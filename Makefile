@@ -13,10 +13,10 @@ venv := $(build)/venv
 
 debian_packages := cmake g++ make libboost-dev libtomlplusplus-dev libgtest-dev python3-venv python3-pip rsync
 
-.PHONY: all packages configure tools generator views extract characterise block pin-access pin-access-count \
-	kit-comparison datasheets test
+.PHONY: all packages configure tools generator views extract decap-bench characterise block pin-access \
+	pin-access-count kit-comparison datasheets test
 
-all: tools views characterise block kit-comparison datasheets
+all: tools views decap-bench characterise block kit-comparison datasheets
 
 # installs what is missing when run as root, else names the command to run
 packages:
@@ -48,6 +48,18 @@ views: generator
 extract: views
 	signoff extract signoff/ixtrak_15t.toml
 	signoff extract signoff/hd_reference.toml
+
+# decap_8 and the kit's decap_8 through their benches at both corners; reports/decap_bench.txt
+# is the committed copy
+decap-bench: extract
+	$(MAKE) --no-print-directory $(build)/reports/decap_bench.txt
+
+decap_sources := scripts/decap_bench.py benches/decap_8.sp benches/decap_8_kit.sp benches/decap_measure.sp \
+	signoff/ixtrak_15t.toml signoff/hd_reference.toml $(build)/lef/ixtrak_15t__decap_8.lef \
+	$(build)/extracted/ixtrak_15t__decap_8.spice $(build)/extracted/sky130_fd_sc_hd__decap_8.spice
+
+$(build)/reports/decap_bench.txt: $(decap_sources)
+	$(PYTHON) scripts/decap_bench.py --out $@
 
 # runs again only when a source of the netlists or of the characteriser has changed;
 # remove build/lib to force it
@@ -130,11 +142,13 @@ kit-comparison: block
 	$(MAKE) --no-print-directory $(build)/doc/kit_comparison.rst
 
 $(build)/doc/kit_comparison.rst: $(build)/lib/characterised $(build)/block/routed study/kit_comparison.py scripts/liberty.py \
-		scripts/access_report.py scripts/start_index.py char/ixtrak_15t.toml
+		scripts/access_report.py scripts/start_index.py char/ixtrak_15t.toml scripts/decap_bench.py \
+		$(build)/reports/decap_bench.txt
 	$(PYTHON) study/kit_comparison.py --cells $(comparison_cells) --corners $(comparison_corners) \
 	    --char char/ixtrak_15t.toml \
 	    --ours '$(build)/lib/ixtrak_15t__{corner}.lib' --kit '$(build)/reference/lib/hd_reference__{corner}.lib' \
-	    --access $(build)/reports/pin_access.txt --kit-access $(build)/reports/pin_access_hd.txt --out $@
+	    --access $(build)/reports/pin_access.txt --kit-access $(build)/reports/pin_access_hd.txt \
+	    --decap-bench $(build)/reports/decap_bench.txt --out $@
 
 # one page per cell from the Liberty files, the LEF, the schematic and the block's access report;
 # the generator writes the pictures beside them, and doc/datasheets/ holds the committed copies
@@ -146,12 +160,12 @@ datasheets: block
 
 $(datasheets)/written: $(build)/lib/characterised $(build)/block/routed char/datasheet.py scripts/liberty.py \
 		scripts/access_report.py scripts/start_index.py cells/ixtrak_15t.toml char/ixtrak_15t.toml \
-		$(wildcard cells/cdl/*.cdl)
+		$(wildcard cells/cdl/*.cdl) scripts/decap_bench.py $(build)/reports/decap_bench.txt
 	for cell in $(library_cells); do \
 	    $(PYTHON) char/datasheet.py --cell $$cell --table cells/ixtrak_15t.toml --char char/ixtrak_15t.toml \
 	        --liberty $(foreach corner,$(comparison_corners),$(build)/lib/ixtrak_15t__$(corner).lib) \
 	        --lef $(build)/lef/$$cell.lef --schematic cells/cdl/$$cell.cdl --access $(build)/reports/pin_access.txt \
-	        --out $(datasheets)/$$cell.rst || exit 1; \
+	        --decap-bench $(build)/reports/decap_bench.txt --out $(datasheets)/$$cell.rst || exit 1; \
 	done
 	touch $@
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import access_report  # noqa: E402
 import liberty  # noqa: E402
 import start_index  # noqa: E402
+from decap_bench import DecapReportError, read_report  # noqa: E402
 from rst_text import fixed, shown_path, table  # noqa: E402
 
 SCRIPT = "char/datasheet.py"
@@ -26,6 +27,11 @@ ENERGY = ("rise_power", "fall_power")
 SITE_TOLERANCE = 1e-6
 # a bare dash in a table cell reads as an empty bullet list, so it is escaped
 DASH = "\\-"
+DECAP_FIGURES = (("capacitance at 10 MHz", "fF", "cap_10meg_ff"), ("capacitance at 1 GHz", "fF", "cap_1g_ff"),
+                 ("capacitance per area", "fF/um2", "cap_per_area_ff_um2"), ("current from VPWR", "nA", "current_na"))
+# the report's area is printed rounded, and the capacitance per area is worked from rounded figures
+AREA_TOLERANCE = 1e-3
+PER_AREA_TOLERANCE = 1e-2
 
 
 class DatasheetError(Exception):
@@ -86,8 +92,8 @@ def read_table(path, cell):
     for key in ("cell_lef", "layer_properties"):
         if not isinstance(kit.get(key), str):
             raise DatasheetError(f"{path}: kit.{key} is missing or not a string")
-    return {"counterpart": counterpart, "site_width": float(site_width), "kit_lef": kit["cell_lef"],
-            "layer_properties": pathlib.PurePosixPath(kit["layer_properties"]).name}
+    return {"counterpart": counterpart, "kind": entries[0].get("kind"), "site_width": float(site_width),
+            "kit_lef": kit["cell_lef"], "layer_properties": pathlib.PurePosixPath(kit["layer_properties"]).name}
 
 
 # starting index
@@ -197,14 +203,14 @@ def read_lef(path, macros, what="LEF"):
 
 # schematic
 
-def width_um(text, where):
+def length_um(key, text, where):
     digits = text[:-1] if text[-1:] in ("u", "U") else text
     try:
         value = float(digits)
     except ValueError:
-        raise DatasheetError(f"{where}: W={text} is not a length in um")
+        raise DatasheetError(f"{where}: {key}={text} is not a length in um")
     if not math.isfinite(value) or value <= 0:
-        raise DatasheetError(f"{where}: W={text} is not a positive length")
+        raise DatasheetError(f"{where}: {key}={text} is not a positive length")
     return value
 
 
@@ -265,8 +271,11 @@ def read_schematic(path, cell):
             fingers = parameters.get("NF", "1")
             if not fingers.isdigit() or int(fingers) < 1:
                 raise DatasheetError(f"{where}: nf={fingers} is not a whole number of fingers")
-            devices.append({"name": words[0], "drain": words[1], "gate": words[2], "kind": kind,
-                            "width": width_um(parameters["W"], where), "fingers": int(fingers)})
+            length = length_um("L", parameters["L"], where) if "L" in parameters else None
+            devices.append({"name": words[0], "drain": words[1], "gate": words[2], "source": words[3],
+                            "body": words[4], "model": model, "kind": kind,
+                            "width": length_um("W", parameters["W"], where), "length": length,
+                            "fingers": int(fingers), "where": where})
         else:
             raise DatasheetError(f"{where}: cannot read {' '.join(words)!r}")
 
@@ -286,6 +295,57 @@ def stages(devices):
         stage[device["kind"]][0] += device["width"]
         stage[device["kind"]][1] += device["fingers"]
     return grouped
+
+
+def decap_devices(devices, path):
+    """The nfet and the pfet of a decap cell, each with its gate on the other supply."""
+    wiring = {"nfet": ("VPWR", "VGND"), "pfet": ("VGND", "VPWR")}
+    found = {}
+    for device in devices:
+        gate, channel = wiring[device["kind"]]
+        if device["kind"] in found:
+            raise DatasheetError(f"{device['where']}: a second {device['kind']} {device['name']}, where a decap "
+                                 "cell has one nfet and one pfet")
+        if device["gate"] != gate or device["drain"] != channel or device["source"] != channel:
+            raise DatasheetError(f"{device['where']}: {device['kind']} {device['name']} of a decap cell must have "
+                                 f"its gate on {gate} and its drain and source on {channel}")
+        if device["length"] is None:
+            raise DatasheetError(f"{device['where']}: device {device['name']} has no L")
+        found[device["kind"]] = device
+    for kind in wiring:
+        if kind not in found:
+            raise DatasheetError(f"{path}: no {kind}, where a decap cell has one nfet and one pfet")
+    return [found["nfet"], found["pfet"]]
+
+
+# decap bench report
+
+def read_decap_bench(path, cell, corners, area):
+    """corner -> the cell's bench figures, each corner's row checked against the LEF area."""
+    if path is None:
+        raise DatasheetError(f"{cell} is a decap cell, and its page needs --decap-bench")
+    try:
+        rows = read_report(path)
+    except DecapReportError as error:
+        raise DatasheetError(str(error))
+
+    figures = {}
+    for corner in corners:
+        if (corner, cell) not in rows:
+            raise DatasheetError(f"{path}: no row for {corner} {cell}")
+        row = rows[(corner, cell)]
+        where = f"{path}: {corner} {cell}"
+        for name in ("area_um2", "cap_10meg_ff", "cap_1g_ff", "cap_per_area_ff_um2"):
+            if row[name] <= 0:
+                raise DatasheetError(f"{where}: {name} {row[name]:g} is not positive")
+        if abs(row["area_um2"] - area) > AREA_TOLERANCE * area:
+            raise DatasheetError(f"{where}: area_um2 {row['area_um2']:g} is not the {exact(area)} um2 of the LEF")
+        worked = row["cap_10meg_ff"] / row["area_um2"]
+        if abs(row["cap_per_area_ff_um2"] - worked) > PER_AREA_TOLERANCE * worked:
+            raise DatasheetError(f"{where}: cap_per_area_ff_um2 {row['cap_per_area_ff_um2']:g} is not "
+                                 f"cap_10meg_ff over area_um2 ({worked:.4g})")
+        figures[corner] = row
+    return figures
 
 
 # pin-access report
@@ -411,29 +471,79 @@ def capacitance(figures):
     return text
 
 
-def render(cell, facts):
-    corners = facts["corners"]
-    names = list(corners)
-    first = corners[names[0]]
+def heading(cell, facts, summary, design=None):
     width, height = facts["size"]
     kit_width, kit_height = facts["kit_size"]
     area, kit_area = width * height, kit_width * kit_height
 
     lines = [f".. generated by make with {SCRIPT}, not to be edited", "", cell, "=" * len(cell), ""]
     lines += [facts["description"][0].upper() + facts["description"][1:].rstrip(".") + ".", ""]
+    if design:
+        lines += [design, ""]
+    summary = summary + [
+        ["size", f"{facts['sites']} {'site' if facts['sites'] == 1 else 'sites'} ({exact(width)} um) by "
+                 f"{exact(height)} um, {exact(area)} um2"],
+        ["kit counterpart", f"{facts['counterpart']}, {exact(kit_width)} um by {exact(kit_height)} um, "
+                            f"{exact(kit_area)} um2"],
+        ["area ratio", f"{area / kit_area:.2f}"]]
+    lines += table(None, summary) + [""]
+    lines += [f".. figure:: {cell}.svg", "",
+              f"   The generated layout, drawn with the colours and stipples of the kit's {facts['lyp']}.", ""]
+    return lines
+
+
+def power(facts):
+    corners = facts["corners"]
+    first = next(iter(corners.values()))
+    if not first["energy"] and not first["leakage"]:
+        return []
+
+    lines = section("Power")
+    several = len(first["energy"]) > 1
+    header = [["corner"]]
+    if first["energy"]:
+        header += [["input slew", "(ps)"], ["load", "(fF)"]]
+    for related, output in first["energy"]:
+        prefix = f"{related} to {output}, " if several else ""
+        header += [[f"{prefix}{edge} energy", "(fJ)"] for edge in ("rise", "fall")]
+    header += [[f"leakage, {when}", "(nW)"] for when in first["leakage"]]
+    rows = []
+    for corner, figures in corners.items():
+        row = [corner]
+        if figures["energy"]:
+            slew, load = middle(facts["start"])
+            row += [fixed(1e3 * slew), fixed(1e3 * load)]
+        for energy in figures["energy"].values():
+            row += [fixed(1e3 * energy[name]) for name in ENERGY]
+        row += [fixed(value) for value in figures["leakage"].values()]
+        rows.append(row)
+    lines += table(header, rows) + [""]
+    text = []
+    if first["energy"]:
+        slews, loads = facts["start"]["slews"], facts["start"]["loads"]
+        text.append("Rise and fall energy are the internal energy of the Liberty tables at the middle point of "
+                    f"the starting index, which is point {len(slews) // 2} of its {len(slews)} slews and point "
+                    f"{len(loads) // 2} of its {len(loads)} loads, counting from 0. They exclude leakage and the "
+                    "C V^2 of the load, so an energy can be negative.")
+    if list(first["leakage"]) == ["cell"]:
+        text.append("The cell has no input, and its leakage is the cell_leakage_power of the Liberty. The "
+                    "characteriser writes 0 where the supply current is below ngspice's current tolerance (1 pA).")
+    elif first["leakage"]:
+        text.append("Leakage is given for each state of the inputs.")
+    return lines + [" ".join(text), ""]
+
+
+def render(cell, facts):
+    corners = facts["corners"]
+    names = list(corners)
+    first = corners[names[0]]
+
     summary = []
     outputs = [name for name, pin in first["pins"].items() if "function" in pin]
     if outputs:
         summary.append(["function", ", ".join(f"{name} = {first['pins'][name]['function']}" for name in outputs)])
-    summary += [["drive", facts["drive"]],
-                ["size", f"{facts['sites']} {'site' if facts['sites'] == 1 else 'sites'} ({exact(width)} um) by "
-                         f"{exact(height)} um, {exact(area)} um2"],
-                ["kit counterpart", f"{facts['counterpart']}, {exact(kit_width)} um by {exact(kit_height)} um, "
-                                    f"{exact(kit_area)} um2"],
-                ["area ratio", f"{area / kit_area:.2f}"]]
-    lines += table(None, summary) + [""]
-    lines += [f".. figure:: {cell}.svg", "",
-              f"   The generated layout, drawn with the colours and stipples of the kit's {facts['lyp']}.", ""]
+    summary.append(["drive", facts["drive"]])
+    lines = heading(cell, facts, summary)
 
     # pins
     lines += section("Pins")
@@ -499,41 +609,7 @@ def render(cell, facts):
                 rows.append(row)
         lines += table(header, rows) + [""]
 
-    # power
-    if first["energy"] or first["leakage"]:
-        lines += section("Power")
-        several = len(first["energy"]) > 1
-        header = [["corner"]]
-        if first["energy"]:
-            header += [["input slew", "(ps)"], ["load", "(fF)"]]
-        for related, output in first["energy"]:
-            prefix = f"{related} to {output}, " if several else ""
-            header += [[f"{prefix}{edge} energy", "(fJ)"] for edge in ("rise", "fall")]
-        header += [[f"leakage, {when}", "(nW)"] for when in first["leakage"]]
-        rows = []
-        for corner in names:
-            figures = corners[corner]
-            row = [corner]
-            if figures["energy"]:
-                slew, load = middle(facts["start"])
-                row += [fixed(1e3 * slew), fixed(1e3 * load)]
-            for energy in figures["energy"].values():
-                row += [fixed(1e3 * energy[name]) for name in ENERGY]
-            row += [fixed(value) for value in figures["leakage"].values()]
-            rows.append(row)
-        lines += table(header, rows) + [""]
-        text = []
-        if first["energy"]:
-            slews, loads = facts["start"]["slews"], facts["start"]["loads"]
-            text.append("Rise and fall energy are the internal energy of the Liberty tables at the middle point of "
-                        f"the starting index, which is point {len(slews) // 2} of its {len(slews)} slews and point "
-                        f"{len(loads) // 2} of its {len(loads)} loads, counting from 0. They exclude leakage and the C V^2 of "
-                        "the load, so an energy can be negative.")
-        if list(first["leakage"]) == ["cell"]:
-            text.append("The cell has no input, and its leakage is the cell_leakage_power of the Liberty.")
-        elif first["leakage"]:
-            text.append("Leakage is given for each state of the inputs.")
-        lines += [" ".join(text), ""]
+    lines += power(facts)
 
     # sources
     lines += section("Sources")
@@ -545,6 +621,60 @@ def render(cell, facts):
               "The Liberty files come from ``make characterise`` (the project's characteriser, "
               "``ixtrak_char char/ixtrak_15t.toml``) on the netlists that ``signoff extract`` writes, the access "
               "report from ``make block``, and the picture beside the page from the generator "
+              "(``ixtrak_cellgen cells/ixtrak_15t.toml``).", ""]
+    return "\n".join(lines[:-1]) + "\n"
+
+
+def render_decap(cell, facts):
+    corners = facts["corners"]
+    width, height = facts["size"]
+    article = {"nfet": "an", "pfet": "a"}
+    described = [f"{device['name']}, {article[device['kind']]} {device['kind']} of W {exact(device['width'])} um "
+                 f"and L {exact(device['length'])} um, has its gate on {device['gate']} and its source and drain "
+                 f"on {device['drain']}" for device in facts["decap"]]
+    design = (f"The cell holds two long-channel devices across the supplies. {described[0]}, and {described[1]}. "
+              "With the supplies up both channels are inverted, so the two gate capacitances lie in parallel "
+              "between VPWR and VGND.")
+    lines = heading(cell, facts, [], design)
+
+    # pins
+    lines += section("Pins")
+    rows = [[name, pin["DIRECTION"], pin["USE"]] for name, pin in facts["pins"].items()]
+    lines += table([["pin"], ["direction"], ["use"]], rows) + [""]
+    lines += ["The cell has no signal pin. Directions and uses are those of the LEF.", ""]
+
+    # devices
+    lines += section("Devices")
+    header = [["device"], ["model"], ["gate"], ["drain and", "source"], ["body"], ["W", "(um)"], ["L", "(um)"],
+              ["nf"], ["gate area", "(um2)"]]
+    rows = [[device["name"], device["model"], device["gate"], device["drain"], device["body"],
+             exact(device["width"]), exact(device["length"]), str(device["fingers"]),
+             exact(round(device["width"] * device["length"], 6))] for device in facts["decap"]]
+    lines += table(header, rows) + [""]
+    lines += ["W, L and nf are those of the schematic, and the gate area is W times L.", ""]
+
+    # bench
+    lines += section("Decoupling")
+    header = [["corner"]] + [[label, f"({unit})"] for label, unit, _ in DECAP_FIGURES]
+    rows = [[corner] + [fixed(facts["bench"][corner][key]) for _, _, key in DECAP_FIGURES] for corner in corners]
+    lines += table(header, rows) + [""]
+    lines += ["These are the figures of the decap bench (``benches/decap_8.sp``), which ``signoff sim`` runs on the "
+              "netlist that ``signoff extract`` writes for the cell, at each corner. An ac analysis gives the "
+              "capacitance between VPWR and VGND at 10 MHz and at 1 GHz, and an operating point gives the current "
+              "drawn from VPWR. The capacitance per area is the capacitance at 10 MHz over the area of the cell, "
+              f"{exact(width * height)} um2.", ""]
+
+    lines += power(facts)
+
+    # sources
+    lines += section("Sources")
+    sources = facts["sources"]
+    files = [sources["table"], *sources["liberty"], sources["lef"], sources["schematic"], sources["decap_bench"]]
+    lines += [f"This page is written by ``make`` with ``{SCRIPT}`` and must not be edited. Its figures were read "
+              f"from {', '.join(f'``{name}``' for name in files)} and the kit's LEF ``{sources['kit_lef']}``. "
+              "The Liberty files come from ``make characterise`` (the project's characteriser, "
+              "``ixtrak_char char/ixtrak_15t.toml``) on the netlists that ``signoff extract`` writes, the bench "
+              "report from ``scripts/decap_bench.py``, and the picture beside the page from the generator "
               "(``ixtrak_cellgen cells/ixtrak_15t.toml``).", ""]
     return "\n".join(lines[:-1]) + "\n"
 
@@ -563,6 +693,12 @@ def gather(args):
     for name, pin in pins.items():
         if "DIRECTION" not in pin or "USE" not in pin:
             raise DatasheetError(f"{args.lef}: pin {name} of {args.cell} lacks DIRECTION or USE")
+    decap = setup["kind"] == "decap"
+    if decap:
+        devices = decap_devices(devices, args.schematic)
+        for name, pin in pins.items():
+            if pin["USE"] == "signal":
+                raise DatasheetError(f"{args.lef}: pin {name} of the decap cell {args.cell} is a signal pin")
 
     sites = lef["size"][0] / setup["site_width"]
     if abs(sites - round(sites)) > SITE_TOLERANCE:
@@ -580,19 +716,29 @@ def gather(args):
             raise DatasheetError(f"{path}: corner {corner} is also that of {corners[corner]['path']}")
         corners[corner] = corner_figures(library, args.cell, pins, start)
         corners[corner]["path"] = path
+        if decap and list(corners[corner]["leakage"]) != ["cell"]:
+            raise DatasheetError(f"{path}: the decap cell {args.cell} has no cell_leakage_power")
     same_shape(corners, args.cell)
 
-    signals = [name for name, pin in pins.items() if pin["USE"] == "signal"]
-    tracks = read_access(args.access, args.cell, signals)
+    facts = {"description": description, "drive": str(drive), "start": start, "size": lef["size"],
+             "sites": round(sites), "counterpart": setup["counterpart"], "kit_size": kit["size"],
+             "lyp": setup["layer_properties"], "pins": pins, "corners": corners,
+             "sources": {"table": shown_path(args.table), "char": shown_path(args.char),
+                         "liberty": [shown_path(path) for path in args.liberty],
+                         "lef": shown_path(args.lef), "schematic": shown_path(args.schematic),
+                         "access": shown_path(args.access), "kit_lef": setup["kit_lef"]}}
 
-    return {"description": description, "drive": str(drive), "start": start, "size": lef["size"],
-            "sites": round(sites), "counterpart": setup["counterpart"], "kit_size": kit["size"],
-            "lyp": setup["layer_properties"], "pins": pins, "stages": stages(devices), "tracks": tracks,
-            "corners": corners,
-            "sources": {"table": shown_path(args.table), "char": shown_path(args.char),
-                        "liberty": [shown_path(path) for path in args.liberty],
-                        "lef": shown_path(args.lef), "schematic": shown_path(args.schematic),
-                        "access": shown_path(args.access), "kit_lef": setup["kit_lef"]}}
+    if decap:
+        width, height = lef["size"]
+        facts["decap"] = devices
+        facts["bench"] = read_decap_bench(args.decap_bench, args.cell, list(corners), width * height)
+        facts["sources"]["decap_bench"] = shown_path(args.decap_bench)
+        return facts
+
+    signals = [name for name, pin in pins.items() if pin["USE"] == "signal"]
+    facts["tracks"] = read_access(args.access, args.cell, signals)
+    facts["stages"] = stages(devices)
+    return facts
 
 
 def main(argv=None):
@@ -605,11 +751,13 @@ def main(argv=None):
     parser.add_argument("--lef", required=True, help="the cell's own LEF")
     parser.add_argument("--schematic", required=True)
     parser.add_argument("--access", required=True, help="pin-access report of the proof block")
+    parser.add_argument("--decap-bench", help="the decap bench report, which the page of a decap cell needs")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
     try:
-        text = render(args.cell, gather(args))
+        facts = gather(args)
+        text = render_decap(args.cell, facts) if "decap" in facts else render(args.cell, facts)
     except (liberty.LibertyError, DatasheetError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

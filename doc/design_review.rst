@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, T8 from sizing buf_4 and clkbuf_8, and X2 and X5 from the fifth round (the index of the tables and the characterisation budget). X1, X3 and X4 of that round concern the cells of the next release and enter here with them.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, T8 from sizing buf_4 and clkbuf_8, and X2 to X5 from the fifth round (the index of the tables, decap_8 and the characterisation budget). X1 of that round concerns the hvt twins of the next release and enters here with them.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,16 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - inv_4 with hvt pull-ups (the project's extraction with the pfets renamed) on 9 slews by 9 loads fails three table centres at tt, up to -9.1 % (-3.76 ps) at 1.244 ns and 10.8 fF, so a characteriser that stops on a failing centre would stop on the next release's twins, and CI would fail on every landing. 10 slews by 9 loads and 9 by 12 still fail, and 10 by 12 passes all 99 centres.
      - Each cell gets its own index at each corner. The characteriser simulates the centre of every cell of each table and, where one fails, the middles of that cell's four edges, adds the middle of its slew or load interval in the direction whose single-direction reading errs more, and checks again, up to 12 slews and 12 loads. The starting nine slews and seven loads stay in every index. A cell that would need a thirteenth stops the characteriser, unless signoff/pending lists it as interpolation:CELL with the point.
      - char tests Refinement.* and Listing.*, tests/test_interpolation_report.py and reports/interpolation.txt. In the run of this change on inv_4 with pfet_01v8_hvt pull-ups (a scratch copy) the characteriser ended without a stop on 10 slews by 11 loads at tt and 9 by 9 at ss, every centre within the tolerance (worst 0.974 of it), and an ngspice probe of 378 points drawn off the grid found none of the library's refined tables past both 5 % and 2 ps (doc/library.rst, section Table centres).
+   * - X3
+     - medium
+     - decap_8 with W across the whole bands leaves 0.39 between the two gate polys (the nfet's endcap to 2.25, the pfet's from 2.64), where a contact tab of 0.27 leaves 0.12 against poly.2 (0.21), and poly.11 forbids a notched gate. Two tabs offset in x need a band of 0.795, as in the kit's decap_8 (0.83).
+     - nfet W 1.74 and pfet W 2.545, a middle band from y = 1.975 to 2.77, tabs at x = 1.20 and 2.64, and L 3.04 between end columns moved 0.02 inward (the plan's 3.08 put them on the tracks, 0.23 of diffusion apart across an abutment against difftap.3). The drawn psdm would have lain 0.055 from the pfet tab's contact, so the implants of this cell meet at y = 2.645 (licon.9, as S1). The plan estimated 102 fF at tt and 100 fF at ss before extraction, and the extracted cell gives 104.6 and 102.9 fF.
+     - signoff drc, abutment and lvs of decap_8, cellgen tests Decap.NfetJustPastItsBandIsRefused and Decap.PfetJustPastItsBandIsRefused (0.005 more of either W breaks poly.2) and the implant check on every cell, the spec row decap_8_cap at both corners, and tests/test_decap_bench.py, which works 107.2 fF by hand from the drawn gates and the kit's toxe, 2.4 % above the bench at tt, in the run of the change that added decap_8.
+   * - X4
+     - medium
+     - decap_8 and fill_8 are both eight sites wide, and ``filler_placement`` places only whichever is listed first (104 and 0 either way on a test block), so the routed check fails for the other.
+     - decap_8 is instantiated in the block's netlist beside the root driver of each tree (clk_decap0 and data_decap0), and the fillers stay fill_8, fill_4, fill_2 and fill_1. Its LEF class is CORE, as the kit's OpenROAD platform gives its decap cells, because with CORE SPACER the detailed placer took the two instances for fillers (DPL-0037) and the flow left them out of the utilisation.
+     - tests/test_block.py test_routed_block_holds_every_cell_of_the_table, which failed naming decap_8 on the block routed before this change, with its cases of a cell missing at the start, middle and end of the table, and signoff routed with decap_8 in the block in the run of the change that added decap_8.
    * - X5
      - medium
      - The plan's characterisation budget (0.07 s per point, doubled) predicted 3.3 minutes for six cells against 8.0 measured. With the kit's whole model library and a step ceiling of a 400th of the window, a point cost about 0.021 s of one core per device of the cell, so the next release (296 devices, about 160 points per arc, 2 corners, and the reference cells) would take about 17.5 minutes on 2 cores, and CI would pass its plan of 45 minutes.

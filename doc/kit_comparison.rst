@@ -542,3 +542,19 @@ FO4 EDP                            fJ ps   17600         21400         0.82   19
 access tracks, A                   tracks  3             2             1.50   3             2             1.50
 access tracks, X                   tracks  11            6             1.83   11            6             1.83
 =================================  ======  ============  ============  =====  ============  ============  ======
+
+decap_8
+-------
+
+ixtrak_15t__decap_8 and sky130_fd_sc_hd__decap_8 were measured by the same lines (benches/decap_measure.sp, in benches/decap_8.sp and benches/decap_8_kit.sp), which ``signoff sim`` runs on the netlist that ``signoff extract`` writes for each cell, and the figures were read from build/reports/decap_bench.txt. An ac analysis gives the capacitance between VPWR and VGND and an operating point the current drawn from VPWR. The capacitance per area is the capacitance at 10 MHz over the area of the cell, and its ratio is 1.41 at tt_025C_1v80 and 1.41 at ss_100C_1v60. A current below ngspice's current tolerance (1 pA) shows only that no device conducts between the rails, and where both are below it no ratio is given.
+
+=====================  ======  ============  ============  =====  ============  ============  =====
+figure                 unit    tt_025C_1v80  tt_025C_1v80  ratio  ss_100C_1v60  ss_100C_1v60  ratio
+                               Ixtrak        kit                  Ixtrak        kit
+=====================  ======  ============  ============  =====  ============  ============  =====
+area                   um2     21.3          10.0          2.13   21.3          10.0          2.13
+capacitance at 10 MHz  fF      105           34.8          3.00   103           34.2          3.01
+capacitance at 1 GHz   fF      102           34.7          2.94   100           34.2          2.94
+capacitance per area   fF/um2  4.91          3.48          1.41   4.83          3.42          1.41
+current from VPWR      nA      3.57e-06      1.12e-07      none   3.83e-07      2.14e-07      none
+=====================  ======  ============  ============  =====  ============  ============  =====

@@ -19,6 +19,7 @@ buf_16      X = A             2.6 and 4.0 (2), then 10.4 and 16.0 (8)    5.28   
 clkbuf_8    X = A             1.1 and 2.0 (2), then 2.96 and 8.0 (4)     3.36      18.648    clkbuf_8, 13.763
 clkbuf_16   X = A             1.44 and 4.0 (2), then 5.76 and 16.0 (8)   5.28      29.304    clkbuf_16, 25.024
 tie_1       HI = 1, LO = 0    0.55 and 0.55 (1)                          1.44      7.992     conb_1, 3.754
+decap_8     decoupling        1.74 and 2.545 of L 3.04 (1)               3.84      21.312    decap_8, 10.010
 tap_1       well ties         none                                       0.48      2.664     tapvpwrvgnd_1, 1.251
 fill_1      filler            none                                       0.48      2.664     fill_1, 1.251
 fill_2      filler            none                                       0.96      5.328     fill_2, 2.502
@@ -108,6 +109,21 @@ output n    tt rise, fall ps        ss rise, fall ps
 ==========  ======================  ======================
 
 Extraction slows both edges by about 30 ps at tt and 36 to 38 ps at ss, and 2.96 stays the width of the schematic, 0.88 times the kit clkbuf_8's 3.36.
+
+decap_8 decouples VPWR from VGND through two long-channel devices, an nfet_01v8 with its gate on VPWR and its source and drain on VGND, and a pfet_01v8 with its gate on VGND and its source and drain on VPWR, as in the kit's decap cells. Each is one finger of L 3.04 between contact columns on the first and last vertical tracks, moved 0.02 inward as every end column is (section Devices and pins), so the channel runs along x. The nfet is 1.74 wide and the pfet 2.545, which leaves a middle band from y = 1.975 to 2.77 for the two gate tabs. The nfet's tab stands at x = 1.20 and the pfet's at x = 2.64. Each tab's contact keeps 0.19 from the n diffusion (licon.14) or 0.235 from the p diffusion (Magic's licon.9 with psdm.5a), and each tab keeps 0.21 (poly.2) from the 0.13 endcap of the other device's gate. li1 runs from each tab across the other device's band to its rail. The implants of this cell meet at y = 2.645 rather than at the well edge, so that the drawn psdm keeps licon.9 (0.11) from the pfet tab's contact and still encloses the p diffusion by 0.125. The generator takes the band from these rules and refuses a schematic whose devices would narrow it (cellgen tests Decap.*). The LEF gives the rails and every li1 shape as an obstruction and no signal pin, with class CORE as the kit's OpenROAD platform gives its decap cells, because the placer takes a CORE SPACER for a filler. The Liberty files mark the cell with cell_footprint "ixtrak_15t__decap", as the kit's Liberty marks its decap cells.
+
+The bench benches/decap_8.sp, which ``signoff run`` simulates on the extracted cell at both corners, holds VPWR at the supply with an ac source of 1 V on it. The capacitance between VPWR and VGND is the imaginary part of the ac current over 2 pi f, and the current drawn from VPWR comes from an operating point. An ideal 100 fF capacitor on a source of its own is read by the same lines (benches/decap_measure.sp), and the spec row decap_8_standin holds its reading within 1 % at both frequencies. The spec rows decap_8_cap and decap_8_current hold the capacitance at 10 MHz to at least 90 fF and the current to at most 1 nA at every corner. The kit's models have no gate tunnelling, so the current row catches only a short. The kit's sky130_fd_sc_hd__decap_8, whose pull-up is a pfet_01v8_hvt of W 0.87 and L 2.89 beside an nfet of W 0.55, goes through the same measurement lines (benches/decap_8_kit.sp) in the reference configuration. scripts/decap_bench.py runs both benches through ``signoff sim`` at both corners and writes reports/decap_bench.txt, from which the datasheet and the kit comparison take their figures. The figures of the ``make`` run of this change follow.
+
+==============  ===================  =========  ==========  ==========  ========
+corner          cell                 C 10 MHz   C 1 GHz     fF per um2  current
+==============  ===================  =========  ==========  ==========  ========
+tt_025C_1v80    decap_8              104.6 fF   102.0 fF    4.91        3.6 fA
+tt_025C_1v80    kit decap_8          34.8 fF    34.7 fF     3.48        0.11 fA
+ss_100C_1v60    decap_8              102.9 fF   100.4 fF    4.83        0.38 fA
+ss_100C_1v60    kit decap_8          34.2 fF    34.2 fF     3.42        0.21 fA
+==============  ===================  =========  ==========  ==========  ========
+
+decap_8 gives 1.41 times the kit's capacitance per um2 at both corners and 3.0 times its capacitance in 2.13 times its area. The drawn gates (5.29 um2 of nfet and 7.74 um2 of pfet) over the oxide thickness of the kit's tt models (toxe 4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8) give 107.2 fF by hand, and the bench reads 2.4 % below that at tt. tests/test_decap_bench.py works the hand figure from the GDS and the model files and requires the bench within 25 % of it. The currents are far below ngspice's current tolerance (1 pA), so they show only that no device conducts between the rails. At 1 GHz the capacitance reads 2.5 % lower than at 10 MHz, from the resistance of the long channels and of the li1 from the tabs to the rails in series with the gates.
 
 Template
 --------
@@ -292,7 +308,7 @@ The figures are defined as follows.
 * A delay runs from the 50 % crossing of the input to that of the output. Where other inputs can sensitise an arc, each such state is simulated and the slowest is taken at each table point.
 * rise_power is the energy drawn from VPWR and VPB from the start of the input edge until a hundredth of the settling time before the next edge while the output rises, less the settled supply current at that time over the same span and less C V\ :sup:`2` of the load.
 * fall_power is the same while the output falls, with no load term, so rise_power plus fall_power is the energy of one output cycle beyond the load's C V\ :sup:`2`, which Liberty readers add as switching power.
-* Leakage is the power drawn from VPWR and VPB at rest in each input state, and cell_leakage_power is the mean over the states.
+* Leakage is the power drawn from VPWR and VPB at rest in each input state, and cell_leakage_power is the mean over the states. A supply current below ngspice's current tolerance (abstol, 1 pA) is not resolved, so its leakage is written as 0 (char tests Leakage.*). tie_1 and decap_8 draw no static current in the kit's models, and their figures before this rule were noise of either sign, -3.1e-8 nW and -8.1e-6 nW at tt.
 * The rise and fall capacitance of an input is the charge that its source delivers over a ramp of 1.5 ns (20 to 80 %) in each direction divided by the supply, with the smallest table load on the output, and capacitance is their mean.
 * max_capacitance is the load at which the slower output transition at the fastest input slew reaches default_max_transition (1.5 ns), interpolated between table loads or extrapolated from the last two.
 
@@ -499,7 +515,7 @@ Tests run each deck on a stand-in cell (a capacitor on A and an output of known 
 Proof block
 -----------
 
-The proof block tree128 is a structural netlist that block/tree128/generate.py writes from the library table and the typical Liberty file. A clock tree fans out from the input clk and a data tree from din, each in three levels of four to 64 leaves, and each leaf drives an output port. The clock tree is built of the clock cells (names starting with clk) and the data tree of the other logic cells. Each tree's strongest cell drives its first level and the tree's cells take the other inner places in turn, so every logic cell of the table appears and a cell added to the table joins its tree. The leaves are the smallest logic cell (inv_4). A tie_1 drives two more output ports. The netlist (block/tree128/tree128.v) and its floorplan (block/tree128/floorplan.mk) are generated files, committed with their generator, and a test compares them with a fresh run.
+The proof block tree128 is a structural netlist that block/tree128/generate.py writes from the library table and the typical Liberty file. A clock tree fans out from the input clk and a data tree from din, each in three levels of four to 64 leaves, and each leaf drives an output port. The clock tree is built of the clock cells (names starting with clk) and the data tree of the other logic cells. Each tree's strongest cell drives its first level and the tree's cells take the other inner places in turn, so every logic cell of the table appears and a cell added to the table joins its tree. The leaves are the smallest logic cell (inv_4). A tie_1 drives two more output ports. A decap_8 follows the root driver of each tree in the netlist (clk_decap0 and data_decap0), because decap_8 and fill_8 are both eight sites wide and the filler step would place only whichever of them it lists first. The decaps have no signal pin, so the placer puts them where it likes. In the run below both lie side by side near the middle of the core, their lower left corners 19 and 12 um from those of the clock and data root drivers. The netlist (block/tree128/tree128.v) and its floorplan (block/tree128/floorplan.mk) are generated files, committed with their generator, and a test compares them with a fresh run.
 
 OpenROAD-flow-scripts (``make block``, work folders under build/block/) takes the netlist as written, on the library's own platform (platform/ixtrak_15t/), through floorplan, tap insertion, power grid, placement, clock tree step, global and detailed routing, filler insertion and the final report, and writes 6_final.odb and 6_final.gds. Nothing is resized, buffered or repaired. A hook at the start of the floorplan marks every instance and signal net dont_touch, no clock is defined, and the platform turns off tie repair, port buffering, timing-driven placement, timing repair after the clock tree and global route, and antenna repair. The flow runs on one thread (NUM_CORES=1) so that the placement and the reports are the same on every machine.
 
@@ -521,21 +537,24 @@ The filler step fills each gap with the widest fill cells first (FILL_CELLS of t
 
 ``signoff run`` checks the routed block (section [routed] of signoff/ixtrak_15t.toml): every row cell as now drawn, DRC in Magic and in the kit's KLayout deck, and LVS of the GDS against the database. ``signoff`` does not check antennas, so ``make block`` runs check_antennas on the routed database (scripts/antennas.py) and stops when it finds a violation that is not listed as antenna:tree128 in signoff/pending. The router reads the antenna areas of the LEF views (section Views).
 
-The figures of the ``make block`` run of the change that added buf_4, buf_16, clkbuf_8 and the wider fillers follow, with those of signoff routed from the ``make test`` run of the same change.
+The figures of the ``make block`` run of the change that added decap_8 follow, with those of signoff routed from the ``make test`` run of the same change.
 
 ==============================================  ============================================
 figure                                          value
 ==============================================  ============================================
-logic cells, taps, fillers                      171, 16, 86 (273 instances); the fillers are
-                                                25 fill_8, 10 fill_4, 25 fill_2 and 26 fill_1
-core, die                                       55.68 by 49.95 um, 74.88 by 72.15 um
+logic cells and tie, decaps, taps, fillers      171, 2, 18, 104 (295 instances); the fillers
+                                                are 20 fill_8, 17 fill_4, 29 fill_2 and
+                                                38 fill_1
+core, die                                       51.36 by 55.5 um, 70.56 by 77.7 um
 utilisation after placement and at the finish   69.7 %
-detailed-route violations                       7 after the first iteration, 0 after the fourth
+detailed-route violations                       1 after the first iteration, 0 after the second
                                                 (the last)
-wire length                                     2626 um (met1 856, met2 1024, met3 745)
+wire length                                     2627 um (met1 792, met2 1102, met3 732)
 antenna violations                              0
-signoff routed                                  DRC clean in Magic and KLayout, 392 devices match
+signoff routed                                  DRC clean in Magic and KLayout, ROUTED_DEVICES devices match
 ==============================================  ============================================
+
+Before decap_8, in the change that added buf_4, buf_16, clkbuf_8 and the wider fillers, the block held 273 instances in a core of 55.68 by 49.95 um, and 392 devices matched. With decap_8 as CORE SPACER, as the kit's own LEF gives its decap cells, the detailed placer warned that it took the two decaps for fillers (DPL-0037), and the flow left them out of its utilisation (68.2 %).
 
 With fill_1 as the only filler and six kinds of logic cell, in the change that added inv_8, inv_16 and clkinv_8, the block took 324 fillers (516 instances) in a core of 42.72 by 66.6 um. With the block's first cells only (inv_4, buf_8, clkbuf_16 and tie_1), in the change that added the block, the core was 53.28 by 55.5 um, the router left no violation after its first iteration, and 406 devices matched.
 
@@ -604,7 +623,9 @@ The tall template loses in area. At equal drive the cells other than buf_4 are 1
 
 The first stages set the input capacitance. It is within 4 % of the kit's on inv_4, inv_8, inv_16, buf_8 and clkbuf_16, and 6 to 7 % above it on clkinv_8. buf_16's first stage has 6.6 um of gate against the kit's 9.9 (a stage effort near 4 against 2.7), so its input takes 0.67 times the kit's capacitance, and its FO4 energy and EDP are 0.80 and 0.68 to 0.71 of the kit's. buf_4's and clkbuf_8's first nfets cannot be narrower than two fingers of 0.55 (section Devices and pins), so they take 1.71 and 1.29 times the kit's capacitance, and the FO4 load, which is four times that capacitance, raises their FO4 energy to 1.31 and 1.08 to 1.09. buf_4 is the one cell whose FO4 EDP is above the kit's (1.18 at tt and 1.12 at ss). The template gains in pin access. Every pin of the nine cells reaches at least 3 distinct met1 tracks for A and 11 for the output in the proof block, against 1 or 2 for the kit's inputs and 3 to 6 for its outputs.
 
+doc/kit_comparison.rst also sets decap_8 beside the kit's decap_8 at both corners, from reports/decap_bench.txt (section Cells). decap_8 gives 3.0 times the kit's capacitance in 2.13 times its area, 1.41 times its capacitance per um2 at both corners (4.91 against 3.48 fF per um2 at tt). The kit's decap_8 holds a pfet of W 0.87 and an nfet of W 0.55 in its 2.72 um row, where the tall row holds 2.545 and 1.74 in a cell only 0.16 wider. The kit's Liberty gives its decap cells a leakage of 0.00324 nW, which is 1 pS across 1.8 V, where the library's characteriser writes 0 (section Characterisation).
+
 Planned parts
 -------------
 
-The next release adds decap_8, inv_32 on a double-height site and the hvt twins of every logic cell, and later work adds thick-oxide drivers and the fast corner. signoff/pending lists every cell, corner and view that is not built yet.
+The next release adds inv_32 on a double-height site and the hvt twins of every logic cell beside decap_8, and later work adds thick-oxide drivers and the fast corner. signoff/pending lists every cell, corner and view that is not built yet.

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import access_report  # noqa: E402
 import liberty  # noqa: E402
 import start_index  # noqa: E402
+from decap_bench import DecapReportError, read_report  # noqa: E402
 from rst_text import fixed, shown_path, table  # noqa: E402
 
 OURS = "ixtrak_15t__"
@@ -24,6 +25,15 @@ INDEX_TOLERANCE = 1e-4
 START_SLEW = 0.1
 MOST_ITERATIONS = 100
 SETTLED = 1e-7
+DECAP = "decap_8"
+DECAP_FIGURES = (("area", "um2", "area_um2"), ("capacitance at 10 MHz", "fF", "cap_10meg_ff"),
+                 ("capacitance at 1 GHz", "fF", "cap_1g_ff"), ("capacitance per area", "fF/um2", "cap_per_area_ff_um2"),
+                 ("current from VPWR", "nA", "current_na"))
+POSITIVE = ("area_um2", "cap_10meg_ff", "cap_1g_ff", "cap_per_area_ff_um2")
+# ngspice's current tolerance (abstol, 1 pA); below it a current is noise and has no ratio
+RESOLVED_NA = 1e-3
+# the report's figures are printed rounded
+PER_AREA_TOLERANCE = 1e-2
 
 
 class ComparisonError(Exception):
@@ -228,9 +238,69 @@ def figures(cells, corners, start_loads, ours_paths, kit_paths, access_path, kit
     return results
 
 
+# decap bench report
+
+def decap_figures(path, corners):
+    """corner -> side -> the bench figures of decap_8 beside the kit's."""
+    names = {"ours": OURS + DECAP, "kit": KIT + DECAP}
+    try:
+        rows = read_report(path)
+    except DecapReportError as error:
+        raise ComparisonError(str(error))
+
+    found = {}
+    for corner in corners:
+        found[corner] = {}
+        for side, name in names.items():
+            if (corner, name) not in rows:
+                raise ComparisonError(f"{path}: no row for {corner} {name}")
+            row = rows[(corner, name)]
+            where = f"{path}: {corner} {name}"
+            for key in POSITIVE:
+                if row[key] <= 0:
+                    raise ComparisonError(f"{where}: {key} {row[key]:g} is not positive")
+            worked = row["cap_10meg_ff"] / row["area_um2"]
+            if abs(row["cap_per_area_ff_um2"] - worked) > PER_AREA_TOLERANCE * worked:
+                raise ComparisonError(f"{where}: cap_per_area_ff_um2 {row['cap_per_area_ff_um2']:g} is not "
+                                      f"cap_10meg_ff over area_um2 ({worked:.4g})")
+            found[corner][side] = row
+    return found
+
+
 # document
 
-def render(results, cells, corners, sources):
+def render_decap(decap, corners, source):
+    names = {"ours": OURS + DECAP, "kit": KIT + DECAP}
+    ratios = [shown_ratio(decap[corner]["ours"]["cap_per_area_ff_um2"], decap[corner]["kit"]["cap_per_area_ff_um2"])
+              for corner in corners]
+    per_corner = " and ".join(f"{value} at {corner}" for value, corner in zip(ratios, corners))
+    lines = [DECAP, "-" * len(DECAP), ""]
+    lines.append(
+        f"{names['ours']} and {names['kit']} were measured by the same lines (benches/decap_measure.sp, in "
+        "benches/decap_8.sp and benches/decap_8_kit.sp), which ``signoff sim`` runs on the netlist that "
+        f"``signoff extract`` writes for each cell, and the figures were read from {source}. An ac analysis gives "
+        "the capacitance between VPWR and VGND and an operating point the current drawn from VPWR. The capacitance "
+        f"per area is the capacitance at 10 MHz over the area of the cell, and its ratio is {per_corner}. A current "
+        "below ngspice's current tolerance (1 pA) shows only that no device conducts between the rails, and where "
+        "both are below it no ratio is given.")
+    lines.append("")
+    header = [["figure"], ["unit"]]
+    for corner in corners:
+        header += [[corner, "Ixtrak"], [corner, "kit"], ["ratio"]]
+    rows = []
+    for label, unit, key in DECAP_FIGURES:
+        row = [label, unit]
+        for corner in corners:
+            ours, kit = decap[corner]["ours"][key], decap[corner]["kit"][key]
+            unresolved = key == "current_na" and max(ours, kit) < RESOLVED_NA
+            row += [fixed(ours), fixed(kit), "none" if unresolved else shown_ratio(ours, kit)]
+        rows.append(row)
+    lines += table(header, rows)
+    lines.append("")
+    return lines
+
+
+def render(results, cells, corners, sources, decap=None):
     first = corners[0]
     title = "Comparison with the kit"
     lines = [title, "=" * len(title), ""]
@@ -309,6 +379,8 @@ def render(results, cells, corners, sources):
                         * len(corners))
         lines += table(header, rows)
         lines.append("")
+    if decap is not None:
+        lines += render_decap(decap, corners, sources["decap_bench"])
     return "\n".join(lines[:-1]) + "\n"
 
 
@@ -323,6 +395,7 @@ def main(argv=None):
     parser.add_argument("--kit", required=True, help="the kit's Liberty, with {corner} in the name")
     parser.add_argument("--access", required=True, help="pin-access report of the Ixtrak cells")
     parser.add_argument("--kit-access", required=True, help="pin-access report of the kit's cells")
+    parser.add_argument("--decap-bench", help="the decap bench report, for a section on decap_8")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
@@ -335,11 +408,13 @@ def main(argv=None):
         start_loads = read_start_loads(args.char)
         results = figures(args.cells, args.corners, start_loads, ours_paths, kit_paths, args.access,
                           args.kit_access)
+        decap = None if args.decap_bench is None else decap_figures(args.decap_bench, args.corners)
         sources = {"char": shown_path(args.char),
                    "ours": [shown_path(ours_paths[corner]) for corner in args.corners],
                    "kit": [shown_path(kit_paths[corner]) for corner in args.corners],
-                   "access": shown_path(args.access), "kit_access": shown_path(args.kit_access)}
-        text = render(results, args.cells, args.corners, sources)
+                   "access": shown_path(args.access), "kit_access": shown_path(args.kit_access),
+                   "decap_bench": None if args.decap_bench is None else shown_path(args.decap_bench)}
+        text = render(results, args.cells, args.corners, sources, decap)
     except (liberty.LibertyError, ComparisonError) as error:
         print(f"kit_comparison: {error}", file=sys.stderr)
         return 1

@@ -365,3 +365,239 @@ def test_committed_inv_4_page():
     text = COMMITTED.read_text()
     check_delay(text, ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib")
     check_widths(text, ROOT / "cells" / "cdl" / "ixtrak_15t__inv_4.cdl")
+
+
+# decap_8, on Liberty files with a decap group of made-up leakage and the case report
+
+DECAP = "ixtrak_15t__decap_8"
+DECAP_BENCH = CASES / "decap_bench.txt"
+DECAP_LEAKAGE = {"tt_025C_1v80": "0.00412", "ss_100C_1v60": "0.0871"}
+# the report's columns, in the order of the page's bench table
+BENCH_COLUMNS = ("cap_10meg_ff", "cap_1g_ff", "cap_per_area_ff_um2", "current_na")
+
+
+def without_cell(text, cell):
+    start = text.find(f'    cell ("{cell}")')
+    if start < 0:
+        return text
+    end = text.index("\n    }\n", start) + len("\n    }\n")
+    return text[:start] + text[end:]
+
+
+def decap_libraries(folder, leakage=DECAP_LEAKAGE):
+    """The committed Liberty files with decap_8 as fill_8 plus a footprint and, where given, its leakage."""
+    paths = []
+    for corner in CORNERS:
+        text = without_cell((ROOT / "lib" / f"ixtrak_15t__{corner}.lib").read_text(), DECAP)
+        start = text.index('    cell ("ixtrak_15t__fill_8")')
+        end = text.index("\n    }\n", start) + len("\n    }\n")
+        added = f'area : 21.312;\n        cell_footprint : "ixtrak_15t__decap";'
+        if leakage.get(corner) is not None:
+            added += f"\n        cell_leakage_power : {leakage[corner]};"
+        group = text[start:end].replace("ixtrak_15t__fill_8", DECAP).replace("area : 21.312;", added)
+        path = folder / f"ixtrak_15t__{corner}.lib"
+        path.write_text(text[:end] + group + text[end:])
+        paths.append(path)
+    return paths
+
+
+def decap_inputs(folder, **changes):
+    files = inputs("decap_8")
+    files["--liberty"] = decap_libraries(folder)
+    files["--decap-bench"] = DECAP_BENCH
+    files.update(changes)
+    return files
+
+
+def report_rows(path):
+    rows = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and not line.startswith("#") and fields[0] != "corner":
+            rows[(fields[0], fields[1])] = dict(zip(("area_um2", "cap_10meg_ff", "cap_1g_ff", "current_na",
+                                                     "cap_per_area_ff_um2"), map(float, fields[2:])))
+    return rows
+
+
+def report_with(folder, drop=(), **fields):
+    """The case report without the rows in drop and with fields replaced in the Ixtrak row at tt, as text."""
+    columns = DECAP_BENCH.read_text().splitlines()[1].split()
+    lines = []
+    for line in DECAP_BENCH.read_text().splitlines():
+        words = line.split()
+        if words and (words[0], words[1]) in drop:
+            continue
+        if words[:2] == ["tt_025C_1v80", DECAP]:
+            for name, value in fields.items():
+                words[columns.index(name)] = value
+            line = " ".join(words)
+        lines.append(line)
+    path = folder / "decap_bench.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def schematic_devices(path):
+    """name -> gate, drain, source, W and L, read apart from the writer."""
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("M"):
+            parameters = dict(word.split("=") for word in words[6:])
+            devices[words[0]] = {"drain": words[1], "gate": words[2], "source": words[3],
+                                 "W": float(parameters["W"]), "L": float(parameters["L"])}
+    return devices
+
+
+def check_decap_page(text, report, leakage):
+    schematic = schematic_devices(ROOT / "cells" / "cdl" / f"{DECAP}.cdl")
+    header, rows = table_with(text, first_header="device")
+    assert [cells[0] for cells in rows] == sorted(schematic)
+    for cells in rows:
+        device = schematic[cells[0]]
+        assert (cells[header.index("gate")], cells[header.index("drain and source")]) == \
+            (device["gate"], device["drain"])
+        assert float(cells[header.index("W (um)")]) == device["W"]
+        assert float(cells[header.index("L (um)")]) == device["L"]
+        assert float(cells[header.index("gate area (um2)")]) == pytest.approx(device["W"] * device["L"], abs=1e-9)
+    assert schematic["MN0"]["gate"] == "VPWR" and schematic["MP0"]["gate"] == "VGND"
+    assert "has its gate on VPWR and its source and drain on VGND" in text
+    assert "has its gate on VGND and its source and drain on VPWR" in text
+
+    header, rows = table_with(text, first_header="corner")
+    assert header[1:] == ["capacitance at 10 MHz (fF)", "capacitance at 1 GHz (fF)",
+                          "capacitance per area (fF/um2)", "current from VPWR (nA)"]
+    assert [cells[0] for cells in rows] == list(CORNERS)
+    for cells in rows:
+        figures = report[(cells[0], DECAP)]
+        assert [float(cell) for cell in cells[1:]] == [shown(figures[name]) for name in BENCH_COLUMNS]
+
+    leakage_header, leakage_rows = [found[1:] for found in simple_tables(text) if found[1]
+                                    and found[1][0] == "corner"][1]
+    assert leakage_header == ["corner", "leakage, cell (nW)"]
+    assert {cells[0]: float(cells[1]) for cells in leakage_rows} == {corner: shown(float(value))
+                                                                   for corner, value in leakage.items()}
+
+    _, pins = table_with(text, first_header="pin")
+    assert sorted(cells[0] for cells in pins) == ["VGND", "VNB", "VPB", "VPWR"]
+    assert all(cells[2] in ("power", "ground") for cells in pins)
+
+
+def test_decap_page(tmp_path):
+    out = tmp_path / f"{DECAP}.rst"
+    result = run(out, decap_inputs(tmp_path))
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    check_decap_page(text, report_rows(DECAP_BENCH), DECAP_LEAKAGE)
+    assert "``tests/cases/datasheet/decap_bench.txt``" in text
+    assert "\nTiming\n" not in text
+
+    parsed = subprocess.run([sys.executable, "-m", "docutils", "--halt=warning", str(out), "/dev/null"],
+                            capture_output=True, text=True, timeout=120)
+    assert parsed.returncode == 0 and parsed.stderr == "", parsed.stderr
+
+    again = tmp_path / "again.rst"
+    assert run(again, decap_inputs(tmp_path)).returncode == 0
+    assert again.read_bytes() == out.read_bytes()
+
+
+def test_decap_bench_is_ignored_for_other_cells(tmp_path):
+    pages = []
+    for name, files in (("without", inputs("inv_4")), ("with", {**inputs("inv_4"), "--decap-bench": DECAP_BENCH})):
+        out = tmp_path / f"{name}.rst"
+        result = run(out, files)
+        assert result.returncode == 0, result.stderr
+        pages.append(out.read_bytes())
+    assert pages[0] == pages[1]
+
+
+def test_decap_without_report_fails(tmp_path):
+    files = decap_inputs(tmp_path)
+    del files["--decap-bench"]
+    failure(tmp_path, files, f"{DECAP} is a decap cell, and its page needs --decap-bench")
+
+
+def test_decap_missing_report_fails(tmp_path):
+    failure(tmp_path, decap_inputs(tmp_path, **{"--decap-bench": CASES / "nokit.missing"}),
+            "nokit.missing: no such decap report")
+
+
+@pytest.mark.parametrize("drop, missing", [
+    ((("tt_025C_1v80", DECAP), ("ss_100C_1v60", DECAP)), f"tt_025C_1v80 {DECAP}"),
+    ((("ss_100C_1v60", DECAP),), f"ss_100C_1v60 {DECAP}")])
+def test_decap_report_without_the_cell_or_a_corner_fails(tmp_path, drop, missing):
+    report = report_with(tmp_path, drop)
+    failure(tmp_path, decap_inputs(tmp_path, **{"--decap-bench": report}), f"no row for {missing}")
+
+
+def test_decap_report_with_a_garbled_number_fails(tmp_path):
+    report = report_with(tmp_path, cap_1g_ff="99.8.1")
+    failure(tmp_path, decap_inputs(tmp_path, **{"--decap-bench": report}), "cap_1g_ff is not a number: '99.8.1'")
+
+
+@pytest.mark.parametrize("name, value", [("cap_10meg_ff", "0"), ("cap_1g_ff", "-99.8"), ("area_um2", "0")])
+def test_decap_report_without_a_positive_figure_fails(tmp_path, name, value):
+    report = report_with(tmp_path, **{name: value})
+    failure(tmp_path, decap_inputs(tmp_path, **{"--decap-bench": report}), f"{name} {float(value):g} is not positive")
+
+
+# the area tolerance is 0.1 % and the tolerance of the capacitance per area 1 %
+@pytest.mark.parametrize("area, passes", [("21.3312", True), ("21.3355", False), ("21.2928", True),
+                                          ("21.2885", False)])
+def test_decap_report_area_limit(tmp_path, area, passes):
+    per_area = f"{101.2 / float(area):.4f}"
+    report = report_with(tmp_path, area_um2=area, cap_per_area_ff_um2=per_area)
+    files = decap_inputs(tmp_path, **{"--decap-bench": report})
+    if passes:
+        assert run(tmp_path / "page.rst", files).returncode == 0
+    else:
+        failure(tmp_path, files, f"area_um2 {float(area):g} is not the 21.312 um2 of the LEF")
+
+
+@pytest.mark.parametrize("per_area, passes", [("4.7914", True), ("4.8010", False), ("4.7012", True),
+                                              ("4.6916", False), ("3.167", False)])
+def test_decap_report_capacitance_per_area_limit(tmp_path, per_area, passes):
+    # 101.2 / 21.312 = 4.7485, so 1 % either way is 4.7010 to 4.7960
+    report = report_with(tmp_path, cap_per_area_ff_um2=per_area)
+    files = decap_inputs(tmp_path, **{"--decap-bench": report})
+    if passes:
+        assert run(tmp_path / "page.rst", files).returncode == 0
+    else:
+        failure(tmp_path, files, f"cap_per_area_ff_um2 {float(per_area):g} is not cap_10meg_ff over area_um2")
+
+
+@pytest.mark.parametrize("leakage, corner", [({"tt_025C_1v80": "0.00412", "ss_100C_1v60": None}, "ss_100C_1v60"),
+                                             ({"tt_025C_1v80": None, "ss_100C_1v60": "0.0871"}, "tt_025C_1v80")])
+def test_decap_without_leakage_fails(tmp_path, leakage, corner):
+    files = decap_inputs(tmp_path)
+    files["--liberty"] = decap_libraries(tmp_path, leakage)
+    failure(tmp_path, files, f"ixtrak_15t__{corner}.lib: the decap cell {DECAP} has no cell_leakage_power")
+
+
+@pytest.mark.parametrize("old, new, complaint", [
+    ("MN0 VGND VPWR VGND", "MN0 VGND VGND VGND", "nfet MN0 of a decap cell must have its gate on VPWR"),
+    ("MP0 VPWR VGND VPWR", "MP0 VPWR VGND VGND", "pfet MP0 of a decap cell must have its gate on VGND and its "
+                                                 "drain and source on VPWR"),
+    (" W=2.545 L=3.04", " W=2.545", "device MP0 has no L"),
+    ("MP0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8", "MP0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8",
+     "a second nfet MP0")])
+def test_decap_schematic_of_another_design_fails(tmp_path, old, new, complaint):
+    text = (ROOT / "cells" / "cdl" / f"{DECAP}.cdl").read_text()
+    assert text.count(old) == 1
+    schematic = tmp_path / f"{DECAP}.cdl"
+    schematic.write_text(text.replace(old, new))
+    failure(tmp_path, decap_inputs(tmp_path, **{"--schematic": schematic}), complaint)
+
+
+def test_committed_decap_page():
+    page = ROOT / "doc" / "datasheets" / f"{DECAP}.rst"
+    report = ROOT / "reports" / "decap_bench.txt"
+    for path in (page, report):
+        if not path.is_file():
+            pytest.fail(f"{path.relative_to(ROOT)} is missing: run make and commit it")
+    leakage = {}
+    for corner in CORNERS:
+        text = (ROOT / "lib" / f"ixtrak_15t__{corner}.lib").read_text()
+        start = text.index(f'cell ("{DECAP}")')
+        leakage[corner] = text[text.index("cell_leakage_power :", start):].split(":")[1].split(";")[0].strip()
+    check_decap_page(page.read_text(), report_rows(report), leakage)

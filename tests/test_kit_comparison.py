@@ -25,6 +25,7 @@ REAL = {
     "--kit": "build/reference/lib/hd_reference__{corner}.lib",
     "--access": "build/reports/pin_access.txt",
     "--kit-access": "build/reports/pin_access_hd.txt",
+    "--decap-bench": "build/reports/decap_bench.txt",
 }
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 
@@ -147,7 +148,7 @@ def test_real_run_is_repeatable(tmp_path):
         for corner in CORNERS:
             if not (ROOT / template.replace("{corner}", corner)).is_file():
                 pytest.fail(f"{template.replace('{corner}', corner)} is missing: run make first")
-    for name in (REAL["--access"], REAL["--kit-access"]):
+    for name in (REAL["--access"], REAL["--kit-access"], REAL["--decap-bench"]):
         if not (ROOT / name).is_file():
             pytest.fail(f"{name} is missing: run make first")
 
@@ -162,7 +163,7 @@ def test_real_run_is_repeatable(tmp_path):
     text = written[0].decode()
     assert text.startswith("Comparison with the kit\n")
     assert str(ROOT) not in text and "build/lib/ixtrak_15t__ss_100C_1v60.lib" in text
-    for cell in LOGIC_CELLS:
+    for cell in LOGIC_CELLS + ["decap_8"]:
         assert f"\n{cell}\n{'-' * len(cell)}\n" in text
 
 
@@ -283,3 +284,195 @@ def test_inv_4_fo4_delay_and_energy_by_hand():
     rows = {line.split("  ")[0]: line.split() for line in section.splitlines() if line.startswith("FO4 ")}
     assert float(rows["FO4 delay"][3]) == pytest.approx(delay_ps, rel=0.05)
     assert float(rows["FO4 energy per transition"][5]) == pytest.approx(energy_fj, rel=0.05)
+
+
+# decap_8 from the bench report
+
+DECAP_BENCH = CASES / "decap_bench.txt"
+OURS_DECAP = "ixtrak_15t__decap_8"
+KIT_DECAP = "sky130_fd_sc_hd__decap_8"
+DECAP_ROWS = {"area": "area_um2", "capacitance at 10 MHz": "cap_10meg_ff", "capacitance at 1 GHz": "cap_1g_ff",
+              "capacitance per area": "cap_per_area_ff_um2", "current from VPWR": "current_na"}
+
+
+def report_rows(path):
+    rows = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and not line.startswith("#") and fields[0] != "corner":
+            rows[(fields[0], fields[1])] = dict(zip(("area_um2", "cap_10meg_ff", "cap_1g_ff", "current_na",
+                                                     "cap_per_area_ff_um2"), map(float, fields[2:])))
+    return rows
+
+
+def report_with(folder, drop=(), swap=False, **fields):
+    """The case report without the rows in drop, with the two cells' names swapped, and with fields replaced in
+    the kit's row at ss."""
+    columns = DECAP_BENCH.read_text().splitlines()[1].split()
+    names = {OURS_DECAP: KIT_DECAP, KIT_DECAP: OURS_DECAP} if swap else {}
+    lines = []
+    for line in DECAP_BENCH.read_text().splitlines():
+        words = line.split()
+        if words and (words[0], words[1]) in drop:
+            continue
+        if words[:2] == ["ss_100C_1v60", KIT_DECAP]:
+            for name, value in fields.items():
+                words[columns.index(name)] = value
+        if len(words) > 1 and words[1] in names:
+            words[1] = names[words[1]]
+        lines.append(" ".join(words))
+    path = folder / "decap_bench.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def whole_run(tmp_path, report):
+    """The study of inv_4 at tt, with the kit's column read from a renamed copy of the Ixtrak Liberty file."""
+    out = tmp_path / "kit_comparison.rst"
+    ours = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
+    kit = tmp_path / "kit.lib"
+    kit.write_text(ours.read_text().replace("ixtrak_15t__inv_4", "sky130_fd_sc_hd__inv_4"))
+    files = {"--char": CHAR, "--ours": ours, "--kit": kit, "--access": ROOT / "reports" / "pin_access.txt",
+             "--kit-access": ROOT / "reports" / "pin_access_hd.txt", "--decap-bench": report}
+    return run(out, ["inv_4"], CORNERS[:1], files), out
+
+
+def decap_table(text):
+    section = text[text.index("\ndecap_8\n-------\n"):]
+    rows = {}
+    for line in section.splitlines():
+        label = line.split("  ")[0]
+        if label in DECAP_ROWS:
+            rows[label] = line[len(label):].split()
+    return section, rows
+
+
+def check_decap_section(text, report):
+    section, rows = decap_table(text)
+    assert list(rows) == list(DECAP_ROWS)
+    for label, key in DECAP_ROWS.items():
+        row = rows[label]
+        for position, corner in enumerate(CORNERS):
+            ours, kit = report[(corner, OURS_DECAP)][key], report[(corner, KIT_DECAP)][key]
+            # currents both below 1 pA have no ratio
+            ratio = "none" if key == "current_na" and max(ours, kit) < 1e-3 else f"{ours / kit:.2f}"
+            assert row[1 + 3 * position:4 + 3 * position] == [kit_comparison.fixed(ours), kit_comparison.fixed(kit),
+                                                              ratio], (label, corner)
+    per_area = {side: [report[(corner, name)]["cap_per_area_ff_um2"] for corner in CORNERS]
+                for side, name in (("ours", OURS_DECAP), ("kit", KIT_DECAP))}
+    ratios = [f"{ours / kit:.2f}" for ours, kit in zip(per_area["ours"], per_area["kit"])]
+    assert f"its ratio is {ratios[0]} at {CORNERS[0]} and {ratios[1]} at {CORNERS[1]}." in " ".join(
+        section.split())
+    return ratios
+
+
+def test_decap_figures_by_corner_and_side():
+    found = kit_comparison.decap_figures(DECAP_BENCH, list(CORNERS))
+    report = report_rows(DECAP_BENCH)
+    for corner in CORNERS:
+        assert found[corner]["ours"] == report[(corner, OURS_DECAP)]
+        assert found[corner]["kit"] == report[(corner, KIT_DECAP)]
+    assert found["tt_025C_1v80"]["ours"]["cap_per_area_ff_um2"] == 4.749
+
+
+def test_decap_section_is_written_from_the_report(tmp_path):
+    decap = kit_comparison.decap_figures(DECAP_BENCH, list(CORNERS))
+    text = "\n".join(kit_comparison.render_decap(decap, list(CORNERS), "tests/cases/kit_comparison/decap_bench.txt"))
+    ratios = check_decap_section("\n" + text, report_rows(DECAP_BENCH))
+    assert ratios == ["1.50", "1.51"]
+
+
+@pytest.mark.parametrize("swap, expected", [(False, ["1.50", "1.51"]), (True, ["0.67", "0.66"])])
+def test_decap_ratio_is_ours_over_kit_in_both_orders(tmp_path, swap, expected):
+    report = report_with(tmp_path, swap=swap)
+    decap = kit_comparison.decap_figures(report, list(CORNERS))
+    text = "\n".join(kit_comparison.render_decap(decap, list(CORNERS), "decap_bench.txt"))
+    assert check_decap_section("\n" + text, report_rows(report)) == expected
+
+
+def test_decap_section_in_a_whole_run(tmp_path):
+    result, out = whole_run(tmp_path, DECAP_BENCH)
+    assert result.returncode == 0, result.stderr
+    section, rows = decap_table(out.read_text())
+    assert rows["capacitance per area"] == ["fF/um2", "4.75", "3.17", "1.50"]
+    assert "its ratio is 1.50 at tt_025C_1v80." in " ".join(section.split())
+    assert "tests/cases/kit_comparison/decap_bench.txt" in section
+    parsed = subprocess.run([sys.executable, "-m", "docutils", "--halt=warning", str(out), "/dev/null"],
+                            capture_output=True, text=True, timeout=120)
+    assert parsed.returncode == 0 and parsed.stderr == "", parsed.stderr
+
+
+@pytest.mark.parametrize("drop, missing", [
+    ((("tt_025C_1v80", KIT_DECAP), ("ss_100C_1v60", KIT_DECAP)), f"tt_025C_1v80 {KIT_DECAP}"),
+    ((("tt_025C_1v80", OURS_DECAP), ("ss_100C_1v60", OURS_DECAP)), f"tt_025C_1v80 {OURS_DECAP}"),
+    ((("ss_100C_1v60", OURS_DECAP),), f"ss_100C_1v60 {OURS_DECAP}"),
+    ((("ss_100C_1v60", KIT_DECAP),), f"ss_100C_1v60 {KIT_DECAP}")])
+def test_decap_report_without_a_cell_or_a_corner_fails(tmp_path, drop, missing):
+    with pytest.raises(kit_comparison.ComparisonError, match=f"decap_bench.txt: no row for {missing}"):
+        kit_comparison.decap_figures(report_with(tmp_path, drop), list(CORNERS))
+
+
+def test_decap_report_with_a_garbled_number_fails(tmp_path):
+    with pytest.raises(kit_comparison.ComparisonError, match="cap_10meg_ff is not a number: '31,0'"):
+        kit_comparison.decap_figures(report_with(tmp_path, cap_10meg_ff="31,0"), list(CORNERS))
+
+
+def test_decap_missing_report_fails(tmp_path):
+    result, out = whole_run(tmp_path, CASES / "nokit.missing")
+    assert result.returncode == 1 and not out.exists()
+    message = result.stderr.strip()
+    assert message.startswith("kit_comparison: ") and "\n" not in message
+    assert "nokit.missing: no such decap report" in message
+
+
+@pytest.mark.parametrize("name, value", [("area_um2", "0"), ("cap_10meg_ff", "-31.0"), ("cap_per_area_ff_um2", "0")])
+def test_decap_report_without_a_positive_figure_fails(tmp_path, name, value):
+    with pytest.raises(kit_comparison.ComparisonError, match=f"{name} {float(value):g} is not positive"):
+        kit_comparison.decap_figures(report_with(tmp_path, **{name: value}), list(CORNERS))
+
+
+# 31.0 / 10.0096 = 3.0970, so 1 % either way is 3.0660 to 3.1280
+@pytest.mark.parametrize("per_area, passes", [("3.1270", True), ("3.1290", False), ("3.0670", True),
+                                              ("3.0650", False)])
+def test_decap_report_capacitance_per_area_limit(tmp_path, per_area, passes):
+    report = report_with(tmp_path, cap_per_area_ff_um2=per_area)
+    if passes:
+        kit_comparison.decap_figures(report, list(CORNERS))
+    else:
+        with pytest.raises(kit_comparison.ComparisonError, match=f"cap_per_area_ff_um2 {float(per_area):g} is not"):
+            kit_comparison.decap_figures(report, list(CORNERS))
+
+
+def test_committed_decap_section():
+    document = ROOT / "doc" / "kit_comparison.rst"
+    report = ROOT / "reports" / "decap_bench.txt"
+    if not report.is_file():
+        pytest.fail("reports/decap_bench.txt is missing: run make and commit it")
+    text = document.read_text()
+    if "\ndecap_8\n" not in text:
+        pytest.fail("doc/kit_comparison.rst has no decap_8 section: run make and commit it")
+    check_decap_section(text, report_rows(report))
+
+
+@pytest.mark.parametrize("kit_current, ratio", [("0.000999", "none"), ("0.001001", None)])
+def test_decap_current_ratio_only_where_one_current_is_resolved(tmp_path, kit_current, ratio):
+    report = report_with(tmp_path, current_na=kit_current)
+    decap = kit_comparison.decap_figures(report, list(CORNERS))
+    text = "\n".join(kit_comparison.render_decap(decap, list(CORNERS), "decap_bench.txt"))
+    row = next(line.split() for line in text.splitlines() if line.startswith("current from VPWR"))
+    ours = report_rows(report)[("ss_100C_1v60", OURS_DECAP)]["current_na"]
+    expected = ratio or f"{ours / float(kit_current):.2f}"
+    assert row[-1] == expected
+    assert row[6] == "none"
+
+
+@pytest.mark.parametrize("ours_current, kit_current", [("0.002", "1e-06"), ("1e-06", "0.002")])
+def test_decap_current_ratio_where_either_side_is_resolved(tmp_path, ours_current, kit_current):
+    report = report_with(tmp_path, current_na=kit_current)
+    text = report.read_text().replace("ss_100C_1v60 ixtrak_15t__decap_8 21.312 99.6 98.1 4.5e-05",
+                                      f"ss_100C_1v60 ixtrak_15t__decap_8 21.312 99.6 98.1 {ours_current}")
+    report.write_text(text)
+    decap = kit_comparison.decap_figures(report, list(CORNERS))
+    lines = kit_comparison.render_decap(decap, list(CORNERS), "decap_bench.txt")
+    row = next(line.split() for line in lines if line.startswith("current from VPWR"))
+    assert row[-1] == f"{float(ours_current) / float(kit_current):.2f}"

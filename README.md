@@ -16,6 +16,7 @@ Each cell starts as a CDL schematic in cells/cdl/, written directly and never de
 | ixtrak_15t__clkbuf_8 | X = A with balanced edges, output nfet 2.96 and pfet 8.0 in four fingers | 3.36 by 5.55 | 18.648 |
 | ixtrak_15t__clkbuf_16 | X = A with balanced edges, output nfet 5.76 and pfet 16.0 in eight fingers | 5.28 by 5.55 | 29.304 |
 | ixtrak_15t__tie_1 | HI = 1 and LO = 0, no gate tied to a rail | 1.44 by 5.55 | 7.992 |
+| ixtrak_15t__decap_8 | decoupling between VPWR and VGND, two long-channel devices of L 3.04 | 3.84 by 5.55 | 21.312 |
 | ixtrak_15t__tap_1 | substrate and nwell ties to VGND and VPWR | 0.48 by 5.55 | 2.664 |
 | ixtrak_15t__fill_1 | filler | 0.48 by 5.55 | 2.664 |
 | ixtrak_15t__fill_2 | filler | 0.96 by 5.55 | 5.328 |
@@ -31,7 +32,7 @@ On a fresh machine, from the repository root:
     make
     make test
 
-`make` installs the Debian packages below that are missing (with apt-get when run as root, otherwise it stops and prints the one command to run), builds the C++ tools, writes every cell's views into build/, extracts the cells with `signoff extract`, characterises them at both corners into build/lib/ and build/verilog/, builds and routes the proof block, and writes the comparison with the kit and the datasheets. `make test` installs the Python packages into a virtual environment under build/, runs the unit tests (ctest and pytest), then `signoff run signoff/ixtrak_15t.toml` and `signoff run signoff/hd_reference.toml`, and prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
+`make` installs the Debian packages below that are missing (with apt-get when run as root, otherwise it stops and prints the one command to run), builds the C++ tools, writes every cell's views into build/, extracts the cells with `signoff extract`, runs the decap bench, characterises them at both corners into build/lib/ and build/verilog/, builds and routes the proof block, and writes the comparison with the kit and the datasheets. `make test` installs the Python packages into a virtual environment under build/, runs the unit tests (ctest and pytest), then `signoff run signoff/ixtrak_15t.toml` and `signoff run signoff/hd_reference.toml`, and prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
 
 The characteriser writes a model file per corner with only the kit's devices that the netlists use (build/char/models/), runs as many ngspice processes at once as there are cores (JOBS=N sets another number), also simulates each arc at the centre of every cell of its tables, adds the middle of a slew or load interval wherever a centre interpolates past the Liberty tolerance (5 % and 2 ps), up to 12 slews and 12 loads, stops if a centre still misses then and signoff/pending does not list it as interpolation:CELL, and writes each cell's index and the worst centre per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. For the proof block (`make block`), block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. `make kit-comparison` writes build/doc/kit_comparison.rst and `make datasheets` build/doc/datasheets/. The unit tests include the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings they print, and Magic's reading of every .mag.
 
@@ -51,7 +52,7 @@ The step times of .ci/run on a clean clone of ec301e9 (the change that checks ev
 | make test (unit tests, both `signoff run`, faults included) | 541 |
 | total | 1150 |
 
-benches/ holds the ngspice testbenches. Each logic cell has one (benches/CELL.sp), written apart from the characteriser, which `signoff run` simulates on the extracted cell at both corners. It measures the input capacitance, both delays and transitions at one table point and, for clkbuf_8, clkbuf_16 and clkinv_8, the balance of the output edges (into 100 fF, 100 fF and 1.126 pF), and benches/liberty_difference.py prints each figure's difference from the Liberty table for the spec rows of signoff/ixtrak_15t.toml. `sh benches/sizing.sh clkbuf_16 tt` (or `ss`) repeats the schematic sweep of benches/clkbuf_16_sizing.sp that chose clkbuf_16's nfet widths in about 30 s, `sh benches/sizing.sh clkinv_8 tt` the one for clkinv_8 in about 40 s, and `sh benches/sizing.sh clkbuf_8 tt` the one for clkbuf_8 in about 25 s.
+benches/ holds the ngspice testbenches. decap_8's bench (benches/decap_8.sp) measures the capacitance between VPWR and VGND at 10 MHz and 1 GHz and the current drawn from VPWR on the extracted cell, and the kit's decap_8 goes through the same lines (benches/decap_8_kit.sp). `make` runs both through `signoff sim` at both corners with scripts/decap_bench.py and writes build/reports/decap_bench.txt (committed as reports/decap_bench.txt), which the datasheet and the kit comparison read. Each logic cell has one (benches/CELL.sp), written apart from the characteriser, which `signoff run` simulates on the extracted cell at both corners. It measures the input capacitance, both delays and transitions at one table point and, for clkbuf_8, clkbuf_16 and clkinv_8, the balance of the output edges (into 100 fF, 100 fF and 1.126 pF), and benches/liberty_difference.py prints each figure's difference from the Liberty table for the spec rows of signoff/ixtrak_15t.toml. `sh benches/sizing.sh clkbuf_16 tt` (or `ss`) repeats the schematic sweep of benches/clkbuf_16_sizing.sp that chose clkbuf_16's nfet widths in about 30 s, `sh benches/sizing.sh clkinv_8 tt` the one for clkinv_8 in about 40 s, and `sh benches/sizing.sh clkbuf_8 tt` the one for clkbuf_8 in about 25 s.
 
 doc/datasheets/ holds a one-page datasheet of each cell (CELL.rst, with the picture of its layout in CELL.svg). char/datasheet.py writes the pages from the Liberty files, the LEF, the schematic and the block's pin-access report, and the generator draws the pictures with the colours and stipples of the kit's KLayout layer properties. Both are committed and compared with each rebuild.
 
