@@ -112,7 +112,7 @@ Extraction slows both edges by about 30 ps at tt and 36 to 38 ps at ss, and 2.96
 
 decap_8 decouples VPWR from VGND through two long-channel devices, an nfet_01v8 with its gate on VPWR and its source and drain on VGND, and a pfet_01v8 with its gate on VGND and its source and drain on VPWR, as in the kit's decap cells. Each is one finger of L 3.04 between contact columns on the first and last vertical tracks, moved 0.02 inward as every end column is (section Devices and pins), so the channel runs along x. The nfet is 1.74 wide and the pfet 2.545, which leaves a middle band from y = 1.975 to 2.77 for the two gate tabs. The nfet's tab stands at x = 1.20 and the pfet's at x = 2.64. Each tab's contact keeps 0.19 from the n diffusion (licon.14) or 0.235 from the p diffusion (Magic's licon.9 with psdm.5a), and each tab keeps 0.21 (poly.2) from the 0.13 endcap of the other device's gate. li1 runs from each tab across the other device's band to its rail. The implants of this cell meet at y = 2.645 rather than at the well edge, so that the drawn psdm keeps licon.9 (0.11) from the pfet tab's contact and still encloses the p diffusion by 0.125. The generator takes the band from these rules and refuses a schematic whose devices would narrow it (cellgen tests Decap.*). The LEF gives the rails and every li1 shape as an obstruction and no signal pin, with class CORE as the kit's OpenROAD platform gives its decap cells, because the placer takes a CORE SPACER for a filler. The Liberty files mark the cell with cell_footprint "ixtrak_15t__decap", as the kit's Liberty marks its decap cells.
 
-The bench benches/decap_8.sp, which ``signoff run`` simulates on the extracted cell at both corners, holds VPWR at the supply with an ac source of 1 V on it. The capacitance between VPWR and VGND is the imaginary part of the ac current over 2 pi f, and the current drawn from VPWR comes from an operating point. An ideal 100 fF capacitor on a source of its own is read by the same lines (benches/decap_measure.sp), and the spec row decap_8_standin holds its reading within 1 % at both frequencies. The spec rows decap_8_cap and decap_8_current hold the capacitance at 10 MHz to at least 90 fF and the current to at most 1 nA at every corner. The kit's models have no gate tunnelling, so the current row catches only a short. The kit's sky130_fd_sc_hd__decap_8, whose pull-up is a pfet_01v8_hvt of W 0.87 and L 2.89 beside an nfet of W 0.55, goes through the same measurement lines (benches/decap_8_kit.sp) in the reference configuration. scripts/decap_bench.py runs both benches through ``signoff sim`` at both corners and writes reports/decap_bench.txt, from which the datasheet and the kit comparison take their figures. The figures of the ``make`` run of this change follow.
+The bench benches/decap_8.sp, which ``signoff run`` simulates on the extracted cell at both corners, holds VPWR at the supply with an ac source of 1 V on it. The capacitance between VPWR and VGND is the imaginary part of the ac current over 2 pi f, and the current drawn from VPWR comes from an operating point. An ideal 100 fF capacitor on a source of its own is read by the same lines (benches/decap_measure.sp), and the spec row decap_8_standin holds its reading within 1 % at both frequencies. The spec rows decap_8_cap and decap_8_current hold the capacitance at 10 MHz to at least 90 fF and the current to at most 1 nA at every corner. The kit's models have no gate tunnelling, so the current row catches only a short. The kit's sky130_fd_sc_hd__decap_8, whose pull-up is a pfet_01v8_hvt of W 0.87 and L 2.89 beside an nfet of W 0.55, goes through the same measurement lines (benches/decap_8_kit.sp) in the reference configuration, whose rows decap_8_kit_standin and decap_8_kit_current hold its stand-in reading and its current to the same bounds. scripts/decap_bench.py runs both benches through ``signoff sim`` at both corners and writes reports/decap_bench.txt, from which the datasheet and the kit comparison take their figures. The figures of the ``make`` run of this change follow.
 
 ==============  ===================  =========  ==========  ==========  ========
 corner          cell                 C 10 MHz   C 1 GHz     fF per um2  current
@@ -551,7 +551,7 @@ detailed-route violations                       1 after the first iteration, 0 a
                                                 (the last)
 wire length                                     2627 um (met1 792, met2 1102, met3 732)
 antenna violations                              0
-signoff routed                                  DRC clean in Magic and KLayout, ROUTED_DEVICES devices match
+signoff routed                                  DRC clean in Magic and KLayout, 396 devices match
 ==============================================  ============================================
 
 Before decap_8, in the change that added buf_4, buf_16, clkbuf_8 and the wider fillers, the block held 273 instances in a core of 55.68 by 49.95 um, and 392 devices matched. With decap_8 as CORE SPACER, as the kit's own LEF gives its decap cells, the detailed placer warned that it took the two decaps for fillers (DPL-0037), and the flow left them out of its utilisation (68.2 %).

@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from decap_rows import report_rows
 from refined_liberty import refined, with_index_value
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -407,16 +408,6 @@ def decap_inputs(folder, **changes):
     files["--decap-bench"] = DECAP_BENCH
     files.update(changes)
     return files
-
-
-def report_rows(path):
-    rows = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields and not line.startswith("#") and fields[0] != "corner":
-            rows[(fields[0], fields[1])] = dict(zip(("area_um2", "cap_10meg_ff", "cap_1g_ff", "current_na",
-                                                     "cap_per_area_ff_um2"), map(float, fields[2:])))
-    return rows
 
 
 def report_with(folder, drop=(), **fields):

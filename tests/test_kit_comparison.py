@@ -5,6 +5,7 @@ import sys
 
 import pytest
 
+from decap_rows import report_rows
 from refined_liberty import refined, with_index_value
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -293,16 +294,6 @@ OURS_DECAP = "ixtrak_15t__decap_8"
 KIT_DECAP = "sky130_fd_sc_hd__decap_8"
 DECAP_ROWS = {"area": "area_um2", "capacitance at 10 MHz": "cap_10meg_ff", "capacitance at 1 GHz": "cap_1g_ff",
               "capacitance per area": "cap_per_area_ff_um2", "current from VPWR": "current_na"}
-
-
-def report_rows(path):
-    rows = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields and not line.startswith("#") and fields[0] != "corner":
-            rows[(fields[0], fields[1])] = dict(zip(("area_um2", "cap_10meg_ff", "cap_1g_ff", "current_na",
-                                                     "cap_per_area_ff_um2"), map(float, fields[2:])))
-    return rows
 
 
 def report_with(folder, drop=(), swap=False, **fields):
