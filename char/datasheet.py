@@ -27,6 +27,8 @@ ENERGY = ("rise_power", "fall_power")
 SITE_TOLERANCE = 1e-6
 # a bare dash in a table cell reads as an empty bullet list, so it is escaped
 DASH = "\\-"
+# ngspice's current tolerance (abstol, 1 pA) in nA
+RESOLVED_NA = 1e-3
 DECAP_FIGURES = (("capacitance at 10 MHz", "fF", "cap_10meg_ff"), ("capacitance at 1 GHz", "fF", "cap_1g_ff"),
                  ("capacitance per area", "fF/um2", "cap_per_area_ff_um2"), ("current from VPWR", "nA", "current_na"))
 # the report's area is printed rounded, and the capacitance per area is worked from rounded figures
@@ -658,11 +660,15 @@ def render_decap(cell, facts):
     header = [["corner"]] + [[label, f"({unit})"] for label, unit, _ in DECAP_FIGURES]
     rows = [[corner] + [fixed(facts["bench"][corner][key]) for _, _, key in DECAP_FIGURES] for corner in corners]
     lines += table(header, rows) + [""]
+    unresolved = ""
+    if all(facts["bench"][corner]["current_na"] < RESOLVED_NA for corner in corners):
+        unresolved = (" The currents lie below ngspice's current tolerance (1 pA), so they show only that no device "
+                      "conducts between the rails.")
     lines += ["These are the figures of the decap bench (``benches/decap_8.sp``), which ``signoff sim`` runs on the "
               "netlist that ``signoff extract`` writes for the cell, at each corner. An ac analysis gives the "
               "capacitance between VPWR and VGND at 10 MHz and at 1 GHz, and an operating point gives the current "
               "drawn from VPWR. The capacitance per area is the capacitance at 10 MHz over the area of the cell, "
-              f"{exact(width * height)} um2.", ""]
+              f"{exact(width * height)} um2.{unresolved}", ""]
 
     lines += power(facts)
 

@@ -592,3 +592,11 @@ def test_committed_decap_page():
         start = text.index(f'cell ("{DECAP}")')
         leakage[corner] = text[text.index("cell_leakage_power :", start):].split(":")[1].split(";")[0].strip()
     check_decap_page(page.read_text(), report_rows(report), leakage)
+
+
+@pytest.mark.parametrize("current, said", [("0.000999", True), ("0.001001", False)])
+def test_decap_current_below_the_tolerance_is_said_so(tmp_path, current, said):
+    report = report_with(tmp_path, current_na=current)
+    page = tmp_path / "page.rst"
+    assert run(page, decap_inputs(tmp_path, **{"--decap-bench": report})).returncode == 0
+    assert ("show only that no device conducts" in " ".join(page.read_text().split())) == said
