@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import access_report  # noqa: E402
 import liberty  # noqa: E402
 import start_index  # noqa: E402
-from decap_bench import DecapReportError, read_report  # noqa: E402
+from decap_bench import RESOLVED_NA, DecapReportError, read_report  # noqa: E402
 from rst_text import fixed, shown_path, table  # noqa: E402
 
 SCRIPT = "char/datasheet.py"
@@ -27,13 +27,10 @@ ENERGY = ("rise_power", "fall_power")
 SITE_TOLERANCE = 1e-6
 # a bare dash in a table cell reads as an empty bullet list, so it is escaped
 DASH = "\\-"
-# ngspice's current tolerance (abstol, 1 pA) in nA
-RESOLVED_NA = 1e-3
 DECAP_FIGURES = (("capacitance at 10 MHz", "fF", "cap_10meg_ff"), ("capacitance at 1 GHz", "fF", "cap_1g_ff"),
                  ("capacitance per area", "fF/um2", "cap_per_area_ff_um2"), ("current from VPWR", "nA", "current_na"))
-# the report's area is printed rounded, and the capacitance per area is worked from rounded figures
+# the report's area is printed rounded
 AREA_TOLERANCE = 1e-3
-PER_AREA_TOLERANCE = 1e-2
 
 
 class DatasheetError(Exception):
@@ -327,27 +324,16 @@ def read_decap_bench(path, cell, corners, area):
     if path is None:
         raise DatasheetError(f"{cell} is a decap cell, and its page needs --decap-bench")
     try:
-        rows = read_report(path)
+        rows = read_report(path, [(corner, cell) for corner in corners])
     except DecapReportError as error:
         raise DatasheetError(str(error))
 
-    figures = {}
     for corner in corners:
-        if (corner, cell) not in rows:
-            raise DatasheetError(f"{path}: no row for {corner} {cell}")
         row = rows[(corner, cell)]
-        where = f"{path}: {corner} {cell}"
-        for name in ("area_um2", "cap_10meg_ff", "cap_1g_ff", "cap_per_area_ff_um2"):
-            if row[name] <= 0:
-                raise DatasheetError(f"{where}: {name} {row[name]:g} is not positive")
         if abs(row["area_um2"] - area) > AREA_TOLERANCE * area:
-            raise DatasheetError(f"{where}: area_um2 {row['area_um2']:g} is not the {exact(area)} um2 of the LEF")
-        worked = row["cap_10meg_ff"] / row["area_um2"]
-        if abs(row["cap_per_area_ff_um2"] - worked) > PER_AREA_TOLERANCE * worked:
-            raise DatasheetError(f"{where}: cap_per_area_ff_um2 {row['cap_per_area_ff_um2']:g} is not "
-                                 f"cap_10meg_ff over area_um2 ({worked:.4g})")
-        figures[corner] = row
-    return figures
+            raise DatasheetError(f"{path}: {corner} {cell}: area_um2 {row['area_um2']:g} is not the {exact(area)} "
+                                 "um2 of the LEF")
+    return {corner: rows[(corner, cell)] for corner in corners}
 
 
 # pin-access report

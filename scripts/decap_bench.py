@@ -23,6 +23,11 @@ CELLS = (
      "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"),
 )
 ROWS = [(corner, cell) for corner in CORNERS for _, _, cell, _ in CELLS]
+POSITIVE = ("area_um2", "cap_10meg_ff", "cap_1g_ff", "cap_per_area_ff_um2")
+# the capacitance per area is worked from figures printed rounded
+PER_AREA_TOLERANCE = 1e-2
+# ngspice's current tolerance (abstol, 1 pA) in nA; a current below it only shows that nothing conducts
+RESOLVED_NA = 1e-3
 
 
 class DecapReportError(Exception):
@@ -30,7 +35,7 @@ class DecapReportError(Exception):
 
 
 def read_report(path, wanted=ROWS):
-    """(corner, cell) -> {figure: float}, for every row in wanted."""
+    """(corner, cell) -> {figure: float}, for every row in wanted, each row checked in itself."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except FileNotFoundError:
@@ -65,6 +70,15 @@ def read_report(path, wanted=ROWS):
             if not math.isfinite(value):
                 raise DecapReportError(f"{where}: {name} is not a number: {text!r}")
             figures[name] = value
+        for name in POSITIVE:
+            if figures[name] <= 0:
+                raise DecapReportError(f"{where}: {name} {figures[name]:g} is not positive")
+        if figures["current_na"] < 0:
+            raise DecapReportError(f"{where}: current_na {figures['current_na']:g} is not a magnitude")
+        worked = figures["cap_10meg_ff"] / figures["area_um2"]
+        if abs(figures["cap_per_area_ff_um2"] - worked) > PER_AREA_TOLERANCE * worked:
+            raise DecapReportError(f"{where}: cap_per_area_ff_um2 {figures['cap_per_area_ff_um2']:g} is not "
+                                   f"cap_10meg_ff over area_um2 ({worked:.4g})")
         rows[key] = figures
 
     for corner, cell in wanted:

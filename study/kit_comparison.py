@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import access_report  # noqa: E402
 import liberty  # noqa: E402
 import start_index  # noqa: E402
-from decap_bench import DecapReportError, read_report  # noqa: E402
+from decap_bench import RESOLVED_NA, DecapReportError, read_report  # noqa: E402
 from rst_text import fixed, shown_path, table  # noqa: E402
 
 OURS = "ixtrak_15t__"
@@ -29,11 +29,6 @@ DECAP = "decap_8"
 DECAP_FIGURES = (("area", "um2", "area_um2"), ("capacitance at 10 MHz", "fF", "cap_10meg_ff"),
                  ("capacitance at 1 GHz", "fF", "cap_1g_ff"), ("capacitance per area", "fF/um2", "cap_per_area_ff_um2"),
                  ("current from VPWR", "nA", "current_na"))
-POSITIVE = ("area_um2", "cap_10meg_ff", "cap_1g_ff", "cap_per_area_ff_um2")
-# ngspice's current tolerance (abstol, 1 pA); below it a current is noise and has no ratio
-RESOLVED_NA = 1e-3
-# the report's figures are printed rounded
-PER_AREA_TOLERANCE = 1e-2
 
 
 class ComparisonError(Exception):
@@ -244,27 +239,10 @@ def decap_figures(path, corners):
     """corner -> side -> the bench figures of decap_8 beside the kit's."""
     names = {"ours": OURS + DECAP, "kit": KIT + DECAP}
     try:
-        rows = read_report(path)
+        rows = read_report(path, [(corner, name) for corner in corners for name in names.values()])
     except DecapReportError as error:
         raise ComparisonError(str(error))
-
-    found = {}
-    for corner in corners:
-        found[corner] = {}
-        for side, name in names.items():
-            if (corner, name) not in rows:
-                raise ComparisonError(f"{path}: no row for {corner} {name}")
-            row = rows[(corner, name)]
-            where = f"{path}: {corner} {name}"
-            for key in POSITIVE:
-                if row[key] <= 0:
-                    raise ComparisonError(f"{where}: {key} {row[key]:g} is not positive")
-            worked = row["cap_10meg_ff"] / row["area_um2"]
-            if abs(row["cap_per_area_ff_um2"] - worked) > PER_AREA_TOLERANCE * worked:
-                raise ComparisonError(f"{where}: cap_per_area_ff_um2 {row['cap_per_area_ff_um2']:g} is not "
-                                      f"cap_10meg_ff over area_um2 ({worked:.4g})")
-            found[corner][side] = row
-    return found
+    return {corner: {side: rows[(corner, name)] for side, name in names.items()} for corner in corners}
 
 
 # document

@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+import decap_rows
 from decap_rows import report_rows
 from refined_liberty import refined, with_index_value
 
@@ -411,21 +412,8 @@ def decap_inputs(folder, **changes):
 
 
 def report_with(folder, drop=(), **fields):
-    """The case report without the rows in drop and with fields replaced in the Ixtrak row at tt, as text."""
-    columns = DECAP_BENCH.read_text().splitlines()[1].split()
-    lines = []
-    for line in DECAP_BENCH.read_text().splitlines():
-        words = line.split()
-        if words and (words[0], words[1]) in drop:
-            continue
-        if words[:2] == ["tt_025C_1v80", DECAP]:
-            for name, value in fields.items():
-                words[columns.index(name)] = value
-            line = " ".join(words)
-        lines.append(line)
-    path = folder / "decap_bench.txt"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    """The case report without the rows in drop and with fields replaced in the Ixtrak row at tt."""
+    return decap_rows.report_with(DECAP_BENCH, folder, ("tt_025C_1v80", DECAP), drop, **fields)
 
 
 def schematic_devices(path):

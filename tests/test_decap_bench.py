@@ -7,11 +7,14 @@ import sys
 import gdstk
 import pytest
 
+import decap_rows
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import decap_bench  # noqa: E402
 from decap_bench import DecapBenchError, DecapReportError, read_report  # noqa: E402
+from liberty import read as read_liberty  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "decap"
 TOXE_CASES = CASES / "toxe"
@@ -194,6 +197,34 @@ def test_read_report_fails(case, message):
         read_report(CASES / case)
 
 
+def report_with(folder, name, value):
+    """The case report with one figure of the Ixtrak row at tt replaced."""
+    return decap_rows.report_with(CASES / "decap_bench.txt", folder, ("tt_025C_1v80", CELL), **{name: value})
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("cap_10meg_ff", "0", "cap_10meg_ff 0 is not positive"),
+    ("cap_1g_ff", "-102.0", "cap_1g_ff -102 is not positive"),
+    ("area_um2", "0", "area_um2 0 is not positive"),
+    ("current_na", "-3.57e-06", "current_na -3.57e-06 is not a magnitude"),
+])
+def test_read_report_refuses_a_figure_out_of_range(tmp_path, name, value, message):
+    with pytest.raises(DecapReportError, match=message):
+        read_report(report_with(tmp_path, name, value))
+
+
+# 104.6 / 21.312 = 4.9080, and the bound is 1 % of it either way (4.8589 to 4.9571)
+@pytest.mark.parametrize("per_area, passes", [("4.9566", True), ("4.9576", False), ("4.8594", True),
+                                              ("4.8584", False)])
+def test_read_report_capacitance_per_area_bound(tmp_path, per_area, passes):
+    path = report_with(tmp_path, "cap_per_area_ff_um2", per_area)
+    if passes:
+        assert read_report(path)[("tt_025C_1v80", CELL)]["cap_per_area_ff_um2"] == float(per_area)
+    else:
+        with pytest.raises(DecapReportError, match="is not cap_10meg_ff over area_um2"):
+            read_report(path)
+
+
 # report writer
 
 def run_script(tmp_path, case="", status=0):
@@ -242,13 +273,11 @@ def test_lef_area_fails(path, cell, message):
 
 
 def test_liberty_leakage_and_bench_current_agree():
-    # the Liberty leakage is zero where the supply current is below ngspice's abstol (1 pA);
+    # the Liberty leakage is zero where the supply current is below ngspice's abstol (1 pA), and
     # the bench's operating point, a second simulation through signoff, must find the same
-    from liberty import read as read_liberty
-
     report = read_report(ROOT / "build" / "reports" / "decap_bench.txt")
     for corner in ("tt_025C_1v80", "ss_100C_1v60"):
         library = read_liberty(ROOT / "build" / "lib" / f"ixtrak_15t__{corner}.lib")
         cell = next(group for group in library.group.children("cell") if group.name == CELL)
         assert float(cell.attributes["cell_leakage_power"]) == 0.0
-        assert report[(corner, CELL)]["current_na"] < 1e-3, report[(corner, CELL)]
+        assert report[(corner, CELL)]["current_na"] < decap_bench.RESOLVED_NA, report[(corner, CELL)]

@@ -5,6 +5,7 @@ import sys
 
 import pytest
 
+import decap_rows
 from decap_rows import report_rows
 from refined_liberty import refined, with_index_value
 
@@ -299,22 +300,8 @@ DECAP_ROWS = {"area": "area_um2", "capacitance at 10 MHz": "cap_10meg_ff", "capa
 def report_with(folder, drop=(), swap=False, **fields):
     """The case report without the rows in drop, with the two cells' names swapped, and with fields replaced in
     the kit's row at ss."""
-    columns = DECAP_BENCH.read_text().splitlines()[1].split()
-    names = {OURS_DECAP: KIT_DECAP, KIT_DECAP: OURS_DECAP} if swap else {}
-    lines = []
-    for line in DECAP_BENCH.read_text().splitlines():
-        words = line.split()
-        if words and (words[0], words[1]) in drop:
-            continue
-        if words[:2] == ["ss_100C_1v60", KIT_DECAP]:
-            for name, value in fields.items():
-                words[columns.index(name)] = value
-        if len(words) > 1 and words[1] in names:
-            words[1] = names[words[1]]
-        lines.append(" ".join(words))
-    path = folder / "decap_bench.txt"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return decap_rows.report_with(DECAP_BENCH, folder, ("ss_100C_1v60", KIT_DECAP), drop,
+                                  (OURS_DECAP, KIT_DECAP) if swap else (), **fields)
 
 
 def whole_run(tmp_path, report):
