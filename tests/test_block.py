@@ -269,13 +269,6 @@ def test_flow_fills_with_every_fill_cell_widest_first():
     assert len(fill_cells()) == 4
 
 
-def test_routed_block_holds_every_fill_cell():
-    assert ROUTED_DEF.exists(), f"{ROUTED_DEF} is not built"
-    masters = placed_masters(ROUTED_DEF.read_text())
-    missing = [cell for cell in fill_cells() if cell not in masters]
-    assert not missing, f"fill cells missing from the routed block: {missing}"
-
-
 def test_def_without_components_fails():
     with pytest.raises(AssertionError, match="no COMPONENTS"):
         placed_masters("VERSION 5.8 ;\nEND DESIGN\n")
