@@ -821,6 +821,7 @@ CellView draw_decap(const Table& table, const RuleSet& rules, const Subckt& sche
     // class CORE, as the OpenROAD platform of the kit gives its decap cells, because the placer
     // takes a CORE SPACER for a filler that remove_fillers may take out
     Drawing drawing(table, schematic.name, width);
+    drawing.view().lef_class = "CORE";
     draw_frame(drawing, table);
     drawing.rect("nsdm", 0, -implant_overhang(rules), width, implant_edge);
     drawing.rect("psdm", 0, implant_edge, width, t.height + implant_overhang(rules));
@@ -843,8 +844,8 @@ CellView draw_decap(const Table& table, const RuleSet& rules, const Subckt& sche
     const Coord n_x = t.column_x(sites / 4);
     const Coord p_x = t.column_x(sites - 1 - sites / 4);
     const Coord tab_half = half + tab_side;
-    for (const Coord x : {n_x, p_x})
-        if (x - tab_half < n.gates.front().x0 || x + tab_half > n.gates.front().x1)
+    for (const auto& [x, gate] : {std::pair{n_x, n.gates.front()}, std::pair{p_x, p.gates.front()}})
+        if (x - tab_half < gate.x0 || x + tab_half > gate.x1)
             throw Error::at_line(schematic.path, schematic.line, "a gate tab lies past the end of its gate");
     if (p_x - n_x - 2 * tab_half < poly_space)
         throw Error::at_line(schematic.path, schematic.line, "the gate tabs lie closer than poly.2");
