@@ -123,7 +123,7 @@ ss_100C_1v60    decap_8              102.9 fF   100.4 fF    4.83        0.38 fA
 ss_100C_1v60    kit decap_8          34.2 fF    34.2 fF     3.42        0.21 fA
 ==============  ===================  =========  ==========  ==========  ========
 
-decap_8 gives 1.41 times the kit's capacitance per um2 at both corners and 3.0 times its capacitance in 2.13 times its area. The drawn gates (5.29 um2 of nfet and 7.74 um2 of pfet) over the oxide thickness of the kit's tt models (toxe 4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8) give 107.2 fF by hand, and the bench reads 2.4 % below that at tt. tests/test_decap_bench.py works the hand figure from the GDS and the model files and requires the bench within 25 % of it. The currents are far below ngspice's current tolerance (1 pA), so they show only that no device conducts between the rails. At 1 GHz the capacitance reads 2.5 % lower than at 10 MHz, from the resistance of the long channels and of the li1 from the tabs to the rails in series with the gates.
+The drawn gates (5.29 um2 of nfet and 7.74 um2 of pfet) over the oxide thickness of the kit's tt models (toxe 4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8) give 107.2 fF by hand, and the bench reads 2.4 % below that at tt. tests/test_decap_bench.py works the hand figure from the GDS and the model files and requires the bench within 25 % of it. The currents are far below ngspice's current tolerance (1 pA), so they show only that no device conducts between the rails. At 1 GHz the capacitance reads 2.5 % lower than at 10 MHz, as resistance in series with the gates (the long channels, and the li1 from the tabs to the rails) would make it. No run has separated the two.
 
 Template
 --------

@@ -56,7 +56,7 @@ benches/ holds the ngspice testbenches. decap_8's bench (benches/decap_8.sp) mea
 
 doc/datasheets/ holds a one-page datasheet of each cell (CELL.rst, with the picture of its layout in CELL.svg). char/datasheet.py writes the pages from the Liberty files, the LEF, the schematic, the block's pin-access report and, for decap_8, the decap bench's report, and the generator draws the pictures with the colours and stipples of the kit's KLayout layer properties. Both are committed and compared with each rebuild.
 
-doc/kit_comparison.rst sets every logic cell beside the kit's cells of the same names at both corners (area, capacitance, delays, transitions, energy, leakage, FO4 delay and energy-delay product, and pin-access tracks), and decap_8 beside the kit's decap_8 (capacitance at 10 MHz and 1 GHz, capacitance per um2, area and current). `make kit-comparison`, part of `make`, writes it with study/kit_comparison.py from both characterised Liberty files and the pin-access reports, and doc/library.rst, section Comparison with the kit, gives the main differences.
+doc/kit_comparison.rst sets every logic cell beside the kit's cells of the same names at both corners (area, capacitance, delays, transitions, energy, leakage, FO4 delay and energy-delay product, and pin-access tracks), and decap_8 beside the kit's decap_8 (capacitance at 10 MHz and 1 GHz, capacitance per um2, area and current). `make kit-comparison`, part of `make`, writes it with study/kit_comparison.py from both characterised Liberty files, the pin-access reports and the decap bench's report, and doc/library.rst, section Comparison with the kit, gives the main differences.
 
 The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine and configured by signoff/ixtrak_15t.toml for the library and signoff/hd_reference.toml for the check of the characteriser against the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
