@@ -23,7 +23,7 @@ const std::string pfet_model = "sky130_fd_pr__pfet_01v8";
 class Drawing {
 public:
     Drawing(const Table& table, const std::string& name, Coord width)
-        : table_(table), view_{geom::Cell(name), width, "CORE", {}, {}, {}}
+        : table_(table), view_{geom::Cell(name), width, "CORE", {}, {}, {}, table.site, 1}
     {
     }
 
@@ -341,57 +341,69 @@ void order_pins(CellView& view, const Subckt& schematic)
     view.pins = pins;
 }
 
-CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& schematic)
-{
-    const auto& t = table.shape;
-    const auto stages = find_stages(table, schematic);
-    const Coord width = stages.back().last() * t.site_width + t.site_width;
-    const auto [half, li_end, li_space, li_margin, poly_margin, npc_margin, npc_enclosure, mcon_half, gate_contact] =
-        measures(t, rules);
-    const int low = t.output_track_low;
-    const int high = t.output_track_high;
-    const int bus_low = t.input_track_low;
-    const int bus_high = t.input_track_high;
-    Drawing drawing = start_cell(table, rules, schematic.name, width);
+// what the middle band of a logic cell holds: each stage's gate contacts, the input pin and a
+// wide input stage's gate strip, the drain buses, and the links from each stage's last drain
+// along the next stage's gate contacts
+struct MiddleBand {
+    std::vector<std::vector<int>> contacted;
+    Rect input_pin;
+    std::vector<Rect> input_strip;
+    std::vector<std::vector<Rect>> buses;
+    std::vector<std::optional<Rect>> links;
+    std::vector<Rect> nets;  // every signal li1 of the band
+};
 
-    const std::string& input = stages.front().nfet->gate;
-    const std::string& output = stages.back().nfet->drain;
-    const Rect input_pin = on_column(t, half, 0, t.input_track_low, t.input_track_high);
-    std::vector<Rect> output_pin;
-    std::vector<Rect> output_extensions;
-    Coord output_diffusion = 0;
+MiddleBand plan_middle(const Template& t, const Measures& m, const std::vector<Stage>& stages)
+{
+    MiddleBand band{std::vector<std::vector<int>>(stages.size()),
+                    on_column(t, m.half, 0, t.input_track_low, t.input_track_high),
+                    {},
+                    std::vector<std::vector<Rect>>(stages.size()),
+                    std::vector<std::optional<Rect>>(stages.size()),
+                    {}};
 
     // gate contacts: every source column short of the last drain, the input pin's column first;
     // a shared column lies too near the previous stage's last gate for one
-    std::vector<std::vector<int>> contacted(stages.size());
     for (std::size_t k = 0; k < stages.size(); ++k)
         for (int j = stages[k].shared ? 2 : 0; j < stages[k].fingers - 1; j += 2)
-            contacted[k].push_back(j);
+            band.contacted[k].push_back(j);
 
-    // li1 of signal nets across the middle band: the input pin and a wide input stage's gate
-    // strip, the drain buses, and the links from each stage's last drain along the next
-    // stage's gate contacts
-    std::vector<Rect> middle{input_pin};
-    std::vector<Rect> input_strip;
-    if (contacted[0].size() > 1) {
-        input_strip.push_back(Rect::make(input_pin.x0, gate_contact.low,
-                                         t.column_x(contacted[0].back()) + half + li_end, gate_contact.high));
-        middle.push_back(input_strip.back());
+    band.nets.push_back(band.input_pin);
+    if (band.contacted[0].size() > 1) {
+        band.input_strip.push_back(Rect::make(band.input_pin.x0, m.gate_contact.low,
+                                              t.column_x(band.contacted[0].back()) + m.half + m.li_end,
+                                              m.gate_contact.high));
+        band.nets.push_back(band.input_strip.back());
     }
-    std::vector<std::vector<Rect>> buses(stages.size());
-    std::vector<std::optional<Rect>> links(stages.size());
     for (std::size_t k = 0; k < stages.size(); ++k) {
         const Stage& stage = stages[k];
         if (stage.fingers > 2)
-            buses[k] = {on_track(t, half, bus_low, stage.first + 1, stage.last_drain()),
-                        on_track(t, half, bus_high, stage.first + 1, stage.last_drain())};
-        middle.insert(middle.end(), buses[k].begin(), buses[k].end());
+            band.buses[k] = {on_track(t, m.half, t.input_track_low, stage.first + 1, stage.last_drain()),
+                             on_track(t, m.half, t.input_track_high, stage.first + 1, stage.last_drain())};
+        band.nets.insert(band.nets.end(), band.buses[k].begin(), band.buses[k].end());
         if (k > 0) {
-            links[k] = Rect::make(t.column_x(stages[k - 1].last_drain()) - half, gate_contact.low,
-                                  t.column_x(stage.first + contacted[k].back()) + half + li_end, gate_contact.high);
-            middle.push_back(*links[k]);
+            band.links[k] = Rect::make(t.column_x(stages[k - 1].last_drain()) - m.half, m.gate_contact.low,
+                                       t.column_x(stage.first + band.contacted[k].back()) + m.half + m.li_end,
+                                       m.gate_contact.high);
+            band.nets.push_back(*band.links[k]);
         }
     }
+    return band;
+}
+
+struct FoldedStages {
+    std::vector<geom::FoldedMosfetShapes> nfets;
+    std::vector<geom::FoldedMosfetShapes> pfets;
+};
+
+// every stage's devices folded on its columns; the pfet gates end at POLY_TOP
+FoldedStages fold_stages(const Table& table, const RuleSet& rules, const Subckt& schematic,
+                         const std::vector<Stage>& stages, const MiddleBand& band, const Measures& m,
+                         Coord poly_top)
+{
+    const auto& t = table.shape;
+    const int low = t.output_track_low;
+    const int high = t.output_track_high;
 
     // the contacts of a shared column lie within the narrower of its two diffusions
     const Coord end_enclosure = rules.at("licon.5c");
@@ -411,8 +423,7 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
                             end_enclosure;
     }
 
-    std::vector<geom::FoldedMosfetShapes> nfets;
-    std::vector<geom::FoldedMosfetShapes> pfets;
+    FoldedStages folded;
     for (std::size_t k = 0; k < stages.size(); ++k) {
         const Stage& stage = stages[k];
         const int fingers = stage.fingers;
@@ -423,20 +434,20 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
         std::vector<Span> plimits(fingers + 1, Span{0, t.height});
         for (int j = 0; j <= fingers; ++j) {
             if (j % 2 == 1) {
-                nlimits[j].low = t.track_y(low) - half + li_end;
-                plimits[j].high = t.track_y(high) + half - li_end;
+                nlimits[j].low = t.track_y(low) - m.half + m.li_end;
+                plimits[j].high = t.track_y(high) + m.half - m.li_end;
                 if (j != fingers - 1) {
-                    nlimits[j].high = t.track_y(bus_low) + half - li_end;
-                    plimits[j].low = t.track_y(bus_high) - half + li_end;
+                    nlimits[j].high = t.track_y(t.input_track_low) + m.half - m.li_end;
+                    plimits[j].low = t.track_y(t.input_track_high) - m.half + m.li_end;
                 }
                 continue;
             }
             const Coord x = t.column_x(stage.first + j);
-            for (const Rect& rect : middle) {
-                if (rect.x1 + li_space <= x - half || rect.x0 - li_space >= x + half)
+            for (const Rect& rect : band.nets) {
+                if (rect.x1 + m.li_space <= x - m.half || rect.x0 - m.li_space >= x + m.half)
                     continue;
-                nlimits[j].high = std::min(nlimits[j].high, rect.y0 - li_space - li_end);
-                plimits[j].low = std::max(plimits[j].low, rect.y1 + li_space + li_end);
+                nlimits[j].high = std::min(nlimits[j].high, rect.y0 - m.li_space - m.li_end);
+                plimits[j].low = std::max(plimits[j].low, rect.y1 + m.li_space + m.li_end);
             }
         }
 
@@ -458,25 +469,31 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
                               std::vector<Span> limits, std::optional<Coord> reach) {
             return fold_device(schematic, device,
                                {fingers, device.width, device.length, first_x, t.site_width, outer_edge, poly_end,
-                                gate_contact, std::move(columns), std::move(limits), edges, reach},
+                                m.gate_contact, std::move(columns), std::move(limits), edges, reach},
                                rules);
         };
-        nfets.push_back(fold(*stage.nfet, t.ndiff_bottom, poly_margin, contacted[k], nlimits, t.gate_contact_reach));
-        pfets.push_back(fold(*stage.pfet, t.pdiff_top, t.height - poly_margin, {}, plimits, std::nullopt));
-        if (nfets.back().diffusion.y1 > t.ndiff_top)
+        folded.nfets.push_back(
+            fold(*stage.nfet, t.ndiff_bottom, m.poly_margin, band.contacted[k], nlimits, t.gate_contact_reach));
+        folded.pfets.push_back(fold(*stage.pfet, t.pdiff_top, poly_top, {}, plimits, std::nullopt));
+        if (folded.nfets.back().diffusion.y1 > t.ndiff_top)
             throw Error::at_line(schematic.path, stage.nfet->line, "nfet finger is wider than the n diffusion band");
-        if (pfets.back().diffusion.y0 < t.pdiff_bottom)
+        if (folded.pfets.back().diffusion.y0 < t.pdiff_bottom)
             throw Error::at_line(schematic.path, stage.pfet->line, "pfet finger is wider than the p diffusion band");
     }
+    return folded;
+}
 
-    // where a shared column joins diffusions of two widths, the wider one stops poly.7 past its
-    // own gate, and that step must keep poly.4 from the narrower stage's poly
+// where a shared column joins diffusions of two widths, the wider one stops poly.7 past its
+// own gate, and that step must keep poly.4 from the narrower stage's poly
+void step_shared_diffusions(const RuleSet& rules, const Subckt& schematic, const std::vector<Stage>& stages,
+                            FoldedStages& folded)
+{
     const Coord past_gate = rules.at("poly.7");
     const Coord poly_space = rules.at("poly.4");
     for (std::size_t k = 1; k < stages.size(); ++k) {
         if (!stages[k].shared)
             continue;
-        for (auto* shapes : {&nfets, &pfets}) {
+        for (auto* shapes : {&folded.nfets, &folded.pfets}) {
             auto& before = (*shapes)[k - 1];
             auto& after = (*shapes)[k];
             const Coord before_width = before.diffusion.height();
@@ -492,7 +509,7 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
                 room = after.gates.front().x0 - before.diffusion.x1;
             }
             if (room < poly_space) {
-                const Device* device = shapes == &nfets ? stages[k].nfet : stages[k].pfet;
+                const Device* device = shapes == &folded.nfets ? stages[k].nfet : stages[k].pfet;
                 throw Error::at_line(schematic.path, device->line,
                                      "the step of the diffusion shared with the stage before lies " +
                                          geom::format_um(room) + " from the narrower stage's poly, below " +
@@ -501,104 +518,280 @@ CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& sche
             }
         }
     }
+}
 
-    for (std::size_t k = 0; k < stages.size(); ++k) {
-        const Stage& stage = stages[k];
-        const int fingers = stage.fingers;
-        const auto& nfet = nfets[k];
-        const auto& pfet = pfets[k];
+struct OutputShapes {
+    std::vector<Rect> pin;
+    std::vector<Rect> extensions;
+    Coord diffusion = 0;
+};
 
-        // drains: every column reaches the buses, the last one runs the full height
-        std::vector<Rect> drains;
-        for (int j = 1; j < fingers; j += 2) {
-            if (j == fingers - 1) {
-                drains.insert(drains.begin(), on_column(t, half, stage.first + j, low, high));
-            } else {
-                drains.push_back(on_column(t, half, stage.first + j, low, bus_low));
-                drains.push_back(on_column(t, half, stage.first + j, bus_high, high));
-            }
-        }
-        drains.insert(drains.end(), buses[k].begin(), buses[k].end());
+// one stage's devices, gate strip, npc, drain wiring and source straps. With OPEN_TOP the top
+// edge is the middle of a double-height cell: source straps run to it and each drain column
+// goes on to it, to meet its mirror under the middle rail.
+void draw_stage(Drawing& drawing, const Table& table, const Measures& m, const std::vector<Stage>& stages,
+                std::size_t k, const MiddleBand& band, const FoldedStages& folded, const std::string& output,
+                bool open_top, OutputShapes& out)
+{
+    const auto& t = table.shape;
+    const Stage& stage = stages[k];
+    const int fingers = stage.fingers;
+    const auto& nfet = folded.nfets[k];
+    const auto& pfet = folded.pfets[k];
+    const int low = t.output_track_low;
+    const int high = t.output_track_high;
+    const Coord width = drawing.view().width;
+    const bool last_stage = k + 1 == stages.size();
 
-        if (k + 1 == stages.size())
-            for (int j = 1; j < fingers; j += 2)
-                output_diffusion += drain_area(nfet, j) + drain_area(pfet, j);
-
-        // devices, with the strip drawn once for both and a shared column's contacts once
-        for (auto device : {nfet, pfet}) {
-            if (stage.shared)
-                device.contacts.front().clear();
-            drawing.device(device);
-        }
-        drawing.gate_strip(nfet);
-
-        // one npc band along the stage's contacts, reaching a side edge that it comes near
-        Coord npc_left = nfet.gate_contacts.front().x0 - npc_enclosure;
-        Coord npc_right = nfet.gate_contacts.back().x1 + npc_enclosure;
-        if (npc_left < npc_margin)
-            npc_left = 0;
-        if (width - npc_right < npc_margin)
-            npc_right = width;
-        drawing.rect("npc", npc_left, gate_contact.low - npc_enclosure, npc_right, gate_contact.high + npc_enclosure);
-
-        // each bus widens away from the middle band over the whole stage, up to the li1 spacing
-        // from the source li1 that the fingers keep
-        std::vector<Rect> widened;
-        if (!buses[k].empty()) {
-            const Rect& nbus = buses[k][0];
-            const Rect& pbus = buses[k][1];
-            Coord bottom = t.track_y(low) - half;
-            Coord top = t.track_y(high) + half;
-            for (int j = 0; j <= fingers; j += 2) {
-                const Coord x = nfet.columns[j];
-                if (x + half + li_space <= nbus.x0 || x - half - li_space >= nbus.x1)
-                    continue;
-                bottom = std::max(bottom, nfet.contacts[j].back().y1 + li_end + li_space);
-                top = std::min(top, pfet.contacts[j].front().y0 - li_end - li_space);
-            }
-            if (bottom < nbus.y0)
-                widened.push_back(Rect::make(nbus.x0, bottom, nbus.x1, nbus.y0));
-            if (top > pbus.y1)
-                widened.push_back(Rect::make(pbus.x0, pbus.y1, pbus.x1, top));
-        }
-
-        // drain wiring: the output pin, or an inner net
-        const auto wire = [&](const std::vector<Rect>& rects, std::vector<Rect>& pin) {
-            for (const Rect& rect : rects) {
-                if (k + 1 == stages.size()) {
-                    drawing.li_pin(output, rect);
-                    pin.push_back(rect);
-                } else {
-                    drawing.li_obstruction(rect.x0, rect.y0, rect.x1, rect.y1);
-                }
-            }
-        };
-        wire(drains, output_pin);
-        wire(widened, output_extensions);
-        if (const auto& link = links[k])
-            drawing.li_obstruction(link->x0, link->y0, link->x1, link->y1);
-
-        // source straps to the rails
-        const Coord top = t.track_y(t.track_count() - 1);
-        for (int j = stage.shared ? 2 : 0; j <= fingers; j += 2) {
-            const Coord x = nfet.columns[j];
-            drawing.strap(x, nfet.contacts[j].back().y1 + li_end, li_margin, t.track_y(0), half, mcon_half);
-            drawing.strap(x, pfet.contacts[j].front().y0 - li_end, t.height - li_margin, top, half, mcon_half);
+    // drains: every column reaches the buses, the last one runs the full height
+    std::vector<Rect> drains;
+    for (int j = 1; j < fingers; j += 2) {
+        if (j == fingers - 1) {
+            drains.insert(drains.begin(), on_column(t, m.half, stage.first + j, low, high));
+        } else {
+            drains.push_back(on_column(t, m.half, stage.first + j, low, t.input_track_low));
+            drains.push_back(on_column(t, m.half, stage.first + j, t.input_track_high, high));
         }
     }
+    drains.insert(drains.end(), band.buses[k].begin(), band.buses[k].end());
+
+    if (last_stage)
+        for (int j = 1; j < fingers; j += 2)
+            out.diffusion += drain_area(nfet, j) + drain_area(pfet, j);
+
+    // devices, with the strip drawn once for both and a shared column's contacts once
+    for (auto device : {nfet, pfet}) {
+        if (stage.shared)
+            device.contacts.front().clear();
+        drawing.device(device);
+    }
+    drawing.gate_strip(nfet);
+
+    // one npc band along the stage's contacts, reaching a side edge that it comes near
+    Coord npc_left = nfet.gate_contacts.front().x0 - m.npc_enclosure;
+    Coord npc_right = nfet.gate_contacts.back().x1 + m.npc_enclosure;
+    if (npc_left < m.npc_margin)
+        npc_left = 0;
+    if (width - npc_right < m.npc_margin)
+        npc_right = width;
+    drawing.rect("npc", npc_left, m.gate_contact.low - m.npc_enclosure, npc_right,
+                 m.gate_contact.high + m.npc_enclosure);
+
+    // each bus widens away from the middle band over the whole stage, up to the li1 spacing
+    // from the source li1 that the fingers keep
+    std::vector<Rect> widened;
+    if (!band.buses[k].empty()) {
+        const Rect& nbus = band.buses[k][0];
+        const Rect& pbus = band.buses[k][1];
+        Coord bottom = t.track_y(low) - m.half;
+        Coord top = t.track_y(high) + m.half;
+        for (int j = 0; j <= fingers; j += 2) {
+            const Coord x = nfet.columns[j];
+            if (x + m.half + m.li_space <= nbus.x0 || x - m.half - m.li_space >= nbus.x1)
+                continue;
+            bottom = std::max(bottom, nfet.contacts[j].back().y1 + m.li_end + m.li_space);
+            top = std::min(top, pfet.contacts[j].front().y0 - m.li_end - m.li_space);
+        }
+        if (bottom < nbus.y0)
+            widened.push_back(Rect::make(nbus.x0, bottom, nbus.x1, nbus.y0));
+        if (top > pbus.y1)
+            widened.push_back(Rect::make(pbus.x0, pbus.y1, pbus.x1, top));
+    }
+    if (open_top)
+        for (int j = 1; j < fingers; j += 2) {
+            const Coord x = t.column_x(stage.first + j);
+            widened.push_back(Rect::make(x - m.half, t.track_y(high) + m.half, x + m.half, t.height));
+        }
+
+    // drain wiring: the output pin, or an inner net
+    const auto wire = [&](const std::vector<Rect>& rects, std::vector<Rect>& pin) {
+        for (const Rect& rect : rects) {
+            if (last_stage) {
+                drawing.li_pin(output, rect);
+                pin.push_back(rect);
+            } else {
+                drawing.li_obstruction(rect.x0, rect.y0, rect.x1, rect.y1);
+            }
+        }
+    };
+    wire(drains, out.pin);
+    wire(widened, out.extensions);
+    if (const auto& link = band.links[k])
+        drawing.li_obstruction(link->x0, link->y0, link->x1, link->y1);
+
+    // source straps to the rails
+    const Coord top = t.track_y(t.track_count() - 1);
+    const Coord strap_top = open_top ? t.height : t.height - m.li_margin;
+    for (int j = stage.shared ? 2 : 0; j <= fingers; j += 2) {
+        const Coord x = nfet.columns[j];
+        drawing.strap(x, nfet.contacts[j].back().y1 + m.li_end, m.li_margin, t.track_y(0), m.half, m.mcon_half);
+        drawing.strap(x, pfet.contacts[j].front().y0 - m.li_end, strap_top, top, m.half, m.mcon_half);
+    }
+}
+
+Coord logic_width(const Template& t, const std::vector<Stage>& stages)
+{
+    return stages.back().last() * t.site_width + t.site_width;
+}
+
+// the stages of a logic cell and its signal pins, on a drawing that has its frame or gets it later
+void draw_stages(Drawing& drawing, const Table& table, const RuleSet& rules, const Subckt& schematic,
+                 const std::vector<Stage>& stages, bool open_top)
+{
+    const auto& t = table.shape;
+    const Measures m = measures(t, rules);
+    const MiddleBand band = plan_middle(t, m, stages);
+    FoldedStages folded =
+        fold_stages(table, rules, schematic, stages, band, m, open_top ? t.height : t.height - m.poly_margin);
+    step_shared_diffusions(rules, schematic, stages, folded);
+
+    const std::string& input = stages.front().nfet->gate;
+    const std::string& output = stages.back().nfet->drain;
+    OutputShapes out;
+    for (std::size_t k = 0; k < stages.size(); ++k)
+        draw_stage(drawing, table, m, stages, k, band, folded, output, open_top, out);
 
     // pins
-    drawing.li_pin(input, input_pin);
-    for (const Rect& rect : input_strip)
+    drawing.li_pin(input, band.input_pin);
+    for (const Rect& rect : band.input_strip)
         drawing.li_pin(input, rect);
 
     auto& view = drawing.view();
     const Stage& first = stages.front();
     const Coord input_gate = first.nfet->width * first.nfet->length + first.pfet->width * first.pfet->length;
-    view.pins.push_back({input, "INPUT", "SIGNAL", "li1", {input_pin}, input_gate, 0, input_strip});
-    view.pins.push_back({output, "OUTPUT", "SIGNAL", "li1", output_pin, 0, output_diffusion, output_extensions});
+    view.pins.push_back({input, "INPUT", "SIGNAL", "li1", {band.input_pin}, input_gate, 0, band.input_strip});
+    view.pins.push_back({output, "OUTPUT", "SIGNAL", "li1", out.pin, 0, out.diffusion, out.extensions});
     view.logic.push_back({output, (stages.size() % 2 ? "~" : "") + input});
-    return view;
+}
+
+CellView draw_logic(const Table& table, const RuleSet& rules, const Subckt& schematic)
+{
+    const auto stages = find_stages(table, schematic);
+    Drawing drawing = start_cell(table, rules, schematic.name, logic_width(table.shape, stages));
+    draw_stages(drawing, table, rules, schematic, stages, false);
+    return drawing.view();
+}
+
+// one row of a double-height cell: every device with half its width and fingers
+Subckt half_schematic(const Subckt& schematic)
+{
+    Subckt half = schematic;
+    for (auto& device : half.devices) {
+        if (device.fingers % 2 != 0 || device.width % (2 * geom::grid_nm) != 0)
+            throw Error::at_line(schematic.path, device.line,
+                                 "a double-height cell splits each device in two equal rows: nf must be even and "
+                                 "W a multiple of 0.01");
+        device.fingers /= 2;
+        device.width /= 2;
+    }
+    return half;
+}
+
+// a shape of the lower row and its mirror about the middle rail, as one where it reaches the rail
+std::vector<Rect> with_mirror(const Rect& rect, Coord axis)
+{
+    if (rect.y1 == axis)
+        return {Rect::make(rect.x0, rect.y0, rect.x1, 2 * axis - rect.y0)};
+    if (rect.y1 > axis)
+        throw Error("a shape of the lower row crosses the middle rail at y = " + geom::format_um(axis));
+    return {rect, Rect::make(rect.x0, 2 * axis - rect.y1, rect.x1, 2 * axis - rect.y0)};
+}
+
+std::vector<Rect> with_mirrors(const std::vector<Rect>& rects, Coord axis)
+{
+    std::vector<Rect> result;
+    for (const Rect& rect : rects) {
+        const auto both = with_mirror(rect, axis);
+        result.insert(result.end(), both.begin(), both.end());
+    }
+    return result;
+}
+
+// Boundary, rails, well, implants and bodies of a double-height cell: ground on the outer
+// rails, power in the middle, one nwell across the middle and implants mirrored about it.
+void draw_double_frame(Drawing& drawing, const Table& table, const RuleSet& rules)
+{
+    const auto& t = table.shape;
+    const Coord width = drawing.view().width;
+    const Coord middle = t.height;
+    const Coord height = 2 * t.height;
+    const Coord rail = t.rail_half_width;
+
+    drawing.rect("boundary", 0, 0, width, height);
+    drawing.rect("standard_cell", 0, 0, width, height);
+
+    std::vector<Rect> ground;
+    for (const Coord y : {Coord{0}, middle, height}) {
+        drawing.rect("met1", 0, y - rail, width, y + rail);
+        drawing.rect("met1_pin", 0, y - rail, width, y + rail);
+        drawing.label("met1_label", y == middle ? table.power : table.ground, width / 2, y);
+        if (y != middle)
+            ground.push_back(Rect::make(0, y - rail, width, y + rail));
+    }
+    auto& pins = drawing.view().pins;
+    pins.push_back({table.ground, "INOUT", "GROUND", "met1", ground});
+    pins.push_back({table.power, "INOUT", "POWER", "met1", {Rect::make(0, middle - rail, width, middle + rail)}});
+
+    const Coord well_top = height - t.well_edge;
+    const Coord overhang = implant_overhang(rules);
+    drawing.rect("nwell", -t.well_overhang, t.well_edge, width + t.well_overhang, well_top);
+    drawing.rect("nsdm", 0, -overhang, width, t.well_edge);
+    drawing.rect("psdm", 0, t.well_edge, width, well_top);
+    drawing.rect("nsdm", 0, well_top, width, height + overhang);
+
+    const Coord x = t.column_x(0);
+    const Coord size = rules.at("mcon.1");
+    const Coord half = size / 2;
+    drawing.rect("pwell_pin", x - half, 0, x + half, size);
+    drawing.label("pwell_label", table.pwell_body, x, half);
+    drawing.rect("nwell_pin", x - half, middle - size, x + half, middle);
+    drawing.label("nwell_label", table.nwell_body, x, middle - half);
+    pins.push_back({table.pwell_body, "INOUT", "GROUND", "pwell", {Rect::make(x - half, 0, x + half, size)}});
+    pins.push_back({table.nwell_body, "INOUT", "POWER", "nwell",
+                    {Rect::make(-t.well_overhang, t.well_edge, width + t.well_overhang, well_top)}});
+}
+
+// A logic cell over two rows on the double site: the lower row drawn from the half schematic
+// as a single-height cell open at its top edge, and the upper row its mirror, so that poly
+// columns, source straps and drain columns run on through the middle rail.
+CellView draw_double_logic(const Table& table, const RuleSet& rules, const Subckt& schematic)
+{
+    const auto& t = table.shape;
+    const Subckt half_circuit = half_schematic(schematic);
+    const auto stages = find_stages(table, half_circuit);
+    const Coord width = logic_width(t, stages);
+    const Coord axis = t.height;
+
+    Drawing lower(table, schematic.name, width);
+    draw_stages(lower, table, rules, half_circuit, stages, true);
+    const CellView& half = lower.view();
+
+    Drawing drawing(table, schematic.name, width);
+    auto& view = drawing.view();
+    view.rows = 2;
+    view.site = table.double_site;
+    draw_double_frame(drawing, table, rules);
+    for (const auto& layer : half.layout.layers()) {
+        if (!half.layout.polygons(layer).empty())
+            throw Error::at_line(schematic.path, schematic.line, "a double-height row draws no polygons");
+        for (const Rect& rect : with_mirrors(half.layout.rects(layer), axis))
+            view.layout.add(layer, rect);
+        for (const Label& label : half.layout.labels(layer)) {
+            view.layout.add(layer, label);
+            view.layout.add(layer, Label{label.text, label.x, 2 * axis - label.y});
+        }
+    }
+    for (const Pin& pin : half.pins) {
+        Pin both = pin;
+        both.rects = with_mirrors(pin.rects, axis);
+        both.extensions = with_mirrors(pin.extensions, axis);
+        both.gate_area *= 2;
+        both.diff_area *= 2;
+        view.pins.push_back(both);
+    }
+    view.li_obstructions = with_mirrors(half.li_obstructions, axis);
+    view.logic = half.logic;
+    return drawing.view();
 }
 
 CellView draw_tap(const Table& table, const RuleSet& rules, const Subckt& schematic)
@@ -870,11 +1063,15 @@ CellView draw_decap(const Table& table, const RuleSet& rules, const Subckt& sche
 
 }  // namespace
 
-CellView draw_cell(const Table& table, const RuleSet& rules, const Subckt& schematic, const std::string& kind)
+CellView draw_cell(const Table& table, const RuleSet& rules, const Subckt& schematic, const std::string& kind,
+                   int rows)
 {
     if ((kind == "tap" || kind == "fill") && !schematic.devices.empty())
         throw Error::at_line(schematic.path, schematic.devices.front().line, "a " + kind + " cell has no devices");
-    CellView view = kind == "logic" ? draw_logic(table, rules, schematic)
+    if (rows == 2 && kind != "logic")
+        throw Error::at_line(schematic.path, schematic.line, "only a logic cell spans two rows");
+    CellView view = kind == "logic" ? (rows == 2 ? draw_double_logic(table, rules, schematic)
+                                                 : draw_logic(table, rules, schematic))
                     : kind == "tie" ? draw_tie(table, rules, schematic)
                     : kind == "tap" ? draw_tap(table, rules, schematic)
                     : kind == "decap" ? draw_decap(table, rules, schematic)

@@ -92,7 +92,7 @@ int run(const std::vector<std::string>& arguments)
         const auto schematic = cellgen::read_cdl(table.schematic_path(name));
         if (schematic.name != name)
             throw geom::Error::at_line(schematic.path, schematic.line, "the subcircuit is not named " + name);
-        auto view = cellgen::draw_cell(table, rules, schematic, entry.kind);
+        auto view = cellgen::draw_cell(table, rules, schematic, entry.kind, entry.rows);
         auto problems = cellgen::pin_problems(table, rules, view);
         const auto extensions = cellgen::extension_problems(rules, view);
         problems.insert(problems.end(), extensions.begin(), extensions.end());
@@ -105,7 +105,7 @@ int run(const std::vector<std::string>& arguments)
             throw geom::Error::at_line(schematic.path, schematic.line, message);
         }
         const std::vector<std::pair<std::string, std::string>> properties = {
-            {"LEFclass", view.lef_class}, {"LEFsite", table.site}, {"LEFsymmetry", "X Y"}};
+            {"LEFclass", view.lef_class}, {"LEFsite", view.site}, {"LEFsymmetry", "X Y"}};
         const auto mag = geom::mag_text(view.layout, mag_ports(view), properties);
         const auto svg = geom::svg_text(view.layout, styles, picture);
         cells.push_back({name, view, cellgen::cell_lef(table, schematic, view), mag, svg});

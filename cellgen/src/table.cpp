@@ -143,6 +143,8 @@ Table read_table(const std::string& path)
     const auto& library = reader.table("library");
     table.library = reader.text(library, "library", "name");
     table.site = reader.text(library, "library", "site");
+    if (library.contains("double_site"))
+        table.double_site = reader.text(library, "library", "double_site");
     table.schematic = reader.text(library, "library", "schematic");
     table.power = reader.text(library, "library", "power");
     table.ground = reader.text(library, "library", "ground");
@@ -257,7 +259,20 @@ Table read_table(const std::string& path)
         } else if (kind == "fill" || kind == "decap") {
             throw Error::at_line(path, entry->source().begin.line, kind + " cell " + name + " needs sites");
         }
-        table.cells.push_back({name, kind, entry->source().begin.line, sites});
+        int rows = 1;
+        if (const auto* value = entry->get("rows")) {
+            const auto* count = value->as_integer();
+            if (!count || (count->get() != 1 && count->get() != 2))
+                throw Error::at_line(path, value->source().begin.line, "cell " + name + ": rows must be 1 or 2");
+            rows = static_cast<int>(count->get());
+            if (rows == 2 && kind != "logic")
+                throw Error::at_line(path, value->source().begin.line,
+                                     "cell " + name + ": only a logic cell spans two rows");
+            if (rows == 2 && table.double_site.empty())
+                throw Error::at_line(path, value->source().begin.line,
+                                     "cell " + name + " spans two rows, and [library] names no double_site");
+        }
+        table.cells.push_back({name, kind, entry->source().begin.line, sites, rows});
     }
     return table;
 }

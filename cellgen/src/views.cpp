@@ -40,8 +40,15 @@ std::string site_lef(const Table& table)
         << "  CLASS CORE ;\n"
         << "  SYMMETRY Y ;\n"
         << "  SIZE " << format_um(table.shape.site_width) << " BY " << format_um(table.shape.height) << " ;\n"
-        << "END " << table.site << "\n"
-        << "END LIBRARY\n";
+        << "END " << table.site << "\n";
+    if (!table.double_site.empty())
+        out << "SITE " << table.double_site << "\n"
+            << "  CLASS CORE ;\n"
+            << "  SYMMETRY X Y ;\n"
+            << "  SIZE " << format_um(table.shape.site_width) << " BY " << format_um(2 * table.shape.height)
+            << " ;\n"
+            << "END " << table.double_site << "\n";
+    out << "END LIBRARY\n";
     return out.str();
 }
 
@@ -57,9 +64,9 @@ std::string cell_lef(const Table& table, const Subckt& schematic, const CellView
         << "  CLASS " << view.lef_class << " ;\n"
         << "  ORIGIN 0 0 ;\n"
         << "  FOREIGN " << name << " ;\n"
-        << "  SIZE " << format_um(view.width) << " BY " << format_um(table.shape.height) << " ;\n"
+        << "  SIZE " << format_um(view.width) << " BY " << format_um(view.rows * table.shape.height) << " ;\n"
         << "  SYMMETRY X Y ;\n"
-        << "  SITE " << table.site << " ;\n";
+        << "  SITE " << view.site << " ;\n";
 
     for (const auto& pin : view.pins) {
         out << "  PIN " << pin.name << "\n"

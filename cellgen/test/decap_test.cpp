@@ -33,7 +33,7 @@ Subckt decap(Coord nwidth, Coord pwidth, Coord length)
 std::string decap_error(const Subckt& schematic)
 {
     try {
-        draw_cell(kit_table(), kit_rules(), schematic, "decap");
+        draw_cell(kit_table(), kit_rules(), schematic, "decap", 1);
     } catch (const Error& error) {
         return error.what();
     }

@@ -26,7 +26,8 @@ inline const geom::RuleSet& kit_rules()
 
 inline CellView draw(const Table& table, const std::string& name)
 {
-    return draw_cell(table, kit_rules(), read_cdl(table.schematic_path(name)), table.cell(name).kind);
+    const auto& entry = table.cell(name);
+    return draw_cell(table, kit_rules(), read_cdl(table.schematic_path(name)), entry.kind, entry.rows);
 }
 
 inline Pin& pin_named(CellView& view, const std::string& name)

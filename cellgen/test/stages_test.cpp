@@ -52,7 +52,7 @@ Subckt cell(const std::vector<std::vector<Device>>& stages, std::vector<std::str
 std::string logic_error(const Subckt& schematic, const std::string& kind = "logic", const Table& with = table())
 {
     try {
-        draw_cell(with, kit_rules(), schematic, kind);
+        draw_cell(with, kit_rules(), schematic, kind, 1);
     } catch (const Error& error) {
         return error.what();
     }
@@ -161,7 +161,7 @@ TEST(SharedColumn, WiderStageBefore)
 {
     // first stage 1.8 and 2.5 fingers, output stage 1.0 and 1.3: the steps lie after x = 1.2
     const auto view = draw_cell(table(), kit_rules(),
-                                cell({stage("A", "N1", 3600, 5000, 2), stage("N1", "X", 4000, 5200, 4)}), "logic");
+                                cell({stage("A", "N1", 3600, 5000, 2), stage("N1", "X", 4000, 5200, 4)}), "logic", 1);
     EXPECT_EQ(view.width, 7 * 480);
     for (const bool n : {true, false}) {
         SCOPED_TRACE(n ? "nfet" : "pfet");
@@ -225,7 +225,7 @@ TEST(SharedColumn, TwoFingerLaterStageKeepsItsColumn)
     const auto chain = draw_cell(
         table(), kit_rules(),
         cell({stage("A", "N1", 1200, 1500, 2), stage("N1", "N2", 1200, 1500, 2), stage("N2", "X", 5200, 8000, 4)}),
-        "logic");
+        "logic", 1);
     EXPECT_EQ(chain.width, (3 + 3 + 4) * 480);
     EXPECT_TRUE(diffusions_at(chain, 240 + 3 * 480, true).size() == 1u);
     EXPECT_TRUE(diffusions_at(chain, 240 + 2 * 480, true).size() == 1u);
@@ -234,12 +234,12 @@ TEST(SharedColumn, TwoFingerLaterStageKeepsItsColumn)
 
 TEST(Stages, InverterChainAlternatesSense)
 {
-    const auto one = draw_cell(table(), kit_rules(), cell({stage("A", "X", 1200, 1500, 2)}), "logic");
+    const auto one = draw_cell(table(), kit_rules(), cell({stage("A", "X", 1200, 1500, 2)}), "logic", 1);
     EXPECT_EQ(one.logic[0].expression, "~A");
     const auto three = draw_cell(
         table(), kit_rules(),
         cell({stage("N1", "N2", 1200, 1500, 2), stage("A", "N1", 1200, 1500, 2), stage("N2", "X", 1200, 1500, 2)}),
-        "logic");
+        "logic", 1);
     EXPECT_EQ(three.logic[0].expression, "~A");
     EXPECT_EQ(three.width, 9 * 480);
 }

@@ -129,7 +129,7 @@ std::vector<Cell> table_cells(const std::string& path, const std::string& table_
     std::vector<Cell> cells;
     for (const auto& entry : table.cells) {
         const auto schematic = cellgen::read_cdl(table.schematic_path(entry.name));
-        const auto view = cellgen::draw_cell(table, rules, schematic, entry.kind);
+        const auto view = cellgen::draw_cell(table, rules, schematic, entry.kind, entry.rows);
         Cell cell;
         cell.name = entry.name;
         cell.kind = entry.kind;
@@ -138,7 +138,7 @@ std::vector<Cell> table_cells(const std::string& path, const std::string& table_
             cell.pins.push_back({pin.name, lower(pin.direction)});
         for (const auto& assignment : view.logic)
             cell.functions[assignment.output] = assignment.expression;
-        cell.area = static_cast<double>(view.width) * static_cast<double>(table.shape.height) * 1e-6;
+        cell.area = static_cast<double>(view.width) * static_cast<double>(view.rows * table.shape.height) * 1e-6;
         sort_pins(cell, path, entry.line);
         cells.push_back(cell);
     }

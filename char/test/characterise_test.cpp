@@ -195,6 +195,29 @@ TEST(Config, MissingNetlistSubcircuitFails)
     EXPECT_THROW(netlist_ports(cases + "absent.spice", "case__inv_1"), Error);
 }
 
+TEST(Config, TableCellsTakeTheAreaOfEveryRow)
+{
+    const auto folder = scratch("rows");
+    const auto path = folder / "char.toml";
+    std::ofstream(path) << "[library]\nname = \"rows\"\n"
+                        << "cells = \"" << source << "/cells/ixtrak_15t.toml\"\n"
+                        << "netlist = \"{cell}.spice\"\n"
+                        << "corners = \"" << cases << "corners.toml\"\n"
+                        << "models = \"" << kit << "\"\n"
+                        << "[tables]\nslews_ns = [0.01, 0.1]\nloads_pf_per_drive = [0.001, 0.01]\n"
+                        << "max_transition_ns = 1.5\nspecify_point = [0, 0]\n";
+    const auto config = read_config(path.string());
+    const auto cell = [&](const std::string& name) {
+        for (const auto& entry : config.cells)
+            if (entry.name == name)
+                return entry;
+        throw Error("no cell " + name);
+    };
+    EXPECT_NEAR(cell("ixtrak_15t__inv_16").area, 4.32 * 5.55, 1e-9);
+    EXPECT_NEAR(cell("ixtrak_15t__inv_32").area, 4.32 * 11.1, 1e-9);
+    EXPECT_EQ(cell("ixtrak_15t__inv_32").loads_pf, (std::vector<double>{0.032, 0.32}));
+}
+
 TEST(Config, DriveComesFromTheName)
 {
     EXPECT_EQ(drive_of("ixtrak_15t__clkbuf_16"), 16);

@@ -33,8 +33,12 @@ struct CellView {
     std::vector<Pin> pins;
     std::vector<geom::Rect> li_obstructions;
     std::vector<Assignment> logic;
+    std::string site;
+    int rows = 1;  // rows of the template that the cell spans
 };
 
-CellView draw_cell(const Table& table, const geom::RuleSet& rules, const Subckt& schematic, const std::string& kind);
+// ROWS 2 draws a logic cell over two rows of the template on the table's double site
+CellView draw_cell(const Table& table, const geom::RuleSet& rules, const Subckt& schematic, const std::string& kind,
+                   int rows);
 
 }  // namespace ixtrak::cellgen

@@ -45,12 +45,14 @@ struct CellEntry {
     std::string kind;
     std::size_t line;
     int sites = 0;  // a filler's or decap's width; the other cells take theirs from what they draw
+    int rows = 1;   // 2: a logic cell over two rows on the double site
 };
 
 struct Table {
     std::string path;
     std::string library;
     std::string site;
+    std::string double_site;  // empty where the library has no double-height cell
     std::string schematic;
     std::string power;
     std::string ground;
