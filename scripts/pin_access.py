@@ -8,6 +8,7 @@ import sys
 
 SUPPLIES = ("POWER", "GROUND")
 LEAST_TRACKS = 2
+ROW_NAMES = ("lower", "upper")
 
 
 class AccessError(Exception):
@@ -41,6 +42,32 @@ def tracks_of(points, transform, columns, rows):
     return len(on_crossing), len(set(on_crossing))
 
 
+def tracks_by_row(points, transform, columns, rows, bottom, height, count):
+    """Distinct met1 tracks among the points on a crossing, in each of the count rows that an
+    instance spans from bottom, lowest first."""
+    found = [set() for _ in range(count)]
+    for x, y in points:
+        px, py = transform(x, y)
+        column, row = columns.index(px), rows.index(py)
+        if column is None or row is None:
+            continue
+        level = (py - bottom) // height
+        if not 0 <= level < count:
+            raise AccessError(f"an access point at y = {py} lies outside the {count} rows from y = {bottom}")
+        found[level].add(row)
+    return tuple(len(tracks) for tracks in found)
+
+
+def span(master, height, row_height):
+    """Rows that a master spans; the row table has columns for two."""
+    if row_height < 1 or height < 1 or height % row_height:
+        raise AccessError(f"{master} is {height} high, no whole number of rows of {row_height}")
+    rows = height // row_height
+    if rows > len(ROW_NAMES):
+        raise AccessError(f"{master} spans {rows} rows, and the report has columns for {len(ROW_NAMES)}")
+    return rows
+
+
 def worst(figures):
     """The fewest distinct tracks, then the fewest points; ties go to the first name in order."""
     if not figures:
@@ -60,12 +87,31 @@ def judge(records):
     return verdict
 
 
+def weakest_row(figures):
+    """The orientation whose weaker row has the fewest tracks, then the fewest in both; ties go to the first name."""
+    if not figures:
+        raise AccessError("no figure to judge")
+    return min(sorted(figures.items()), key=lambda item: (min(item[1]), sum(item[1])))
+
+
+def judge_rows(records):
+    """records: (master, pin, orient) -> tracks per row. Gives master pin -> (orient, tracks per row)."""
+    by_pin = {}
+    for (master, pin, orient), figure in records.items():
+        by_pin.setdefault((master, pin), {})[orient] = figure
+    return {key: weakest_row(figures) for key, figures in by_pin.items()}
+
+
 def short(tracks):
     return tracks < LEAST_TRACKS
 
 
 def shortfalls(verdict):
     return sorted(key for key, (_, _, tracks) in verdict.items() if short(tracks))
+
+
+def row_shortfalls(verdict):
+    return sorted(key for key, (_, tracks) in verdict.items() if short(min(tracks)))
 
 
 def known_misses(pending):
@@ -82,15 +128,22 @@ def known_misses(pending):
     return misses
 
 
-def report(records, verdict, sources, title):
+def report(records, verdict, sources, title, row_verdict=None):
     lines = [f"# {title}",
              "# written by scripts/pin_access.py count from " + ", ".join(sources),
              "# points: access points on a crossing of a met2 (vertical) and a met1 (horizontal) track, fewest over the instances of one orientation",
-             "# tracks: distinct met1 tracks among them; a master pin is judged at its worst orientation",
-             "",
-             f"{'master':34} {'pin':4} {'orient':6} {'points':>6} {'tracks':>6}"]
+             "# tracks: distinct met1 tracks among them; a master pin is judged at its worst orientation"]
+    if row_verdict:
+        lines.append("# lower, upper: for a master two rows high, distinct met1 tracks in each of its rows as placed, "
+                     "at the orientation whose weaker row has the fewest")
+    lines += ["", f"{'master':34} {'pin':4} {'orient':6} {'points':>6} {'tracks':>6}"]
     for (master, pin, orient), (points, tracks) in sorted(records.items()):
         lines.append(f"{master:34} {pin:4} {orient:6} {points:6d} {tracks:6d}")
+    if row_verdict:
+        lines += ["", f"{'master':34} {'pin':4} {'worst':6} {'lower':>6} {'upper':>6}"]
+        for (master, pin), (orient, tracks) in sorted(row_verdict.items()):
+            mark = "  shortfall" if short(min(tracks)) else ""
+            lines.append(f"{master:34} {pin:4} {orient:6} " + " ".join(f"{count:6d}" for count in tracks) + mark)
     lines += ["", f"{'master':34} {'pin':4} {'worst':6} {'points':>6} {'tracks':>6}"]
     for (master, pin), (orient, points, tracks) in sorted(verdict.items()):
         mark = "  shortfall" if short(tracks) else ""
@@ -138,9 +191,14 @@ def track_grids(block, path):
 
 
 def count_database(path):
-    """(master, pin, orient) -> (points, tracks) for every signal pin of the database's instances."""
-    odb, keep, block = load(path)
+    """(master, pin, orient) -> (points, tracks) for every signal pin of the database's instances, and
+    (master, pin, orient) -> tracks per row for the pins of masters that span more than one row."""
+    _, keep, block = load(path)
     columns, rows = track_grids(block, path)
+    heights = [row.getSite().getHeight() for row in block.getRows()]
+    if not heights:
+        raise AccessError(f"{path}: no rows")
+    row_height = min(heights)
     points = {}
     for access in block.getAccessPoints():
         mpin = access.getMPin()
@@ -155,35 +213,39 @@ def count_database(path):
     # the points of a master pin are pooled over its instances, which is exact only while
     # every instance of one orientation sits at the same offset to the tracks
     offsets = {}
-    records = {}
+    records, by_row = {}, {}
     for inst in block.getInsts():
         orient = inst.getOrient()
-        transform = inst.getTransform()
-        origin = odb.Point(0, 0)
-        transform.apply(origin)
-        offset = ((origin.getX() - columns.origin) % columns.step, (origin.getY() - rows.origin) % rows.step)
+        left, bottom = inst.getLocation()
+        offset = ((left - columns.origin) % columns.step, (bottom - rows.origin) % rows.step)
         first = offsets.setdefault((inst.getMaster().getName(), orient), offset)
         if offset != first:
             raise AccessError(f"{path}: instances of {inst.getMaster().getName()} in {orient} lie at different "
                               "offsets to the tracks, so their access points can't be told apart")
 
-        def placed(x, y, transform=transform):
-            point = odb.Point(x, y)
-            transform.apply(point)
-            return point.getX(), point.getY()
+        # the router keeps each point already turned to its instance's orientation, relative to
+        # the lower-left corner, so only the location is added
+        def placed(x, y, left=left, bottom=bottom):
+            return x + left, y + bottom
 
+        master = inst.getMaster().getName()
+        spanned = span(master, inst.getMaster().getHeight(), row_height)
         for term in inst.getITerms():
             mterm = term.getMTerm()
             if mterm.getSigType() in SUPPLIES:
                 continue
-            master = inst.getMaster().getName()
             key = (master, mterm.getName(), orient)
-            figure = tracks_of(points.get((master, mterm.getName()), []), placed, columns, rows)
+            pin_points = points.get((master, mterm.getName()), [])
+            figure = tracks_of(pin_points, placed, columns, rows)
             if key not in records or (figure[1], figure[0]) < (records[key][1], records[key][0]):
                 records[key] = figure
+            if spanned > 1:
+                per_row = tracks_by_row(pin_points, placed, columns, rows, bottom, row_height, spanned)
+                if key not in by_row or (min(per_row), sum(per_row)) < (min(by_row[key]), sum(by_row[key])):
+                    by_row[key] = per_row
     if not records:
         raise AccessError(f"{path}: no instance with a signal pin")
-    return records
+    return records, by_row
 
 
 def read_placed(tech_lef, lefs, placed_def):
@@ -240,14 +302,17 @@ def count(args):
     target = pathlib.Path(args.report)
     target.unlink(missing_ok=True)
     misses = known_misses(args.pending) if args.pending else set()
-    records = {}
+    records, by_row = {}, {}
     for path in args.databases:
-        for key, figure in count_database(path).items():
+        found, found_by_row = count_database(path)
+        for key, figure in found.items():
             if key in records:
                 raise AccessError(f"{path}: {key[0]}/{key[1]} in {key[2]} is counted in two databases")
             records[key] = figure
+        by_row.update(found_by_row)
     verdict = judge(records)
-    text = report(records, verdict, args.databases, args.title)
+    row_verdict = judge_rows(by_row)
+    text = report(records, verdict, args.databases, args.title, row_verdict)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     unlisted = 0
@@ -257,7 +322,16 @@ def count(args):
         unlisted += not listed
         state = "listed in the pending list" if listed else "not on the pending list"
         print(f"shortfall {master}/{pin}: {tracks} distinct met1 tracks in {orient} ({state})")
-    print(f"{len(verdict)} master pins counted, {len(shortfalls(verdict))} short of two tracks; report {args.report}")
+    for master, pin in row_shortfalls(row_verdict):
+        orient, tracks = row_verdict[(master, pin)]
+        listed = (master, pin) in misses
+        unlisted += not listed
+        state = "listed in the pending list" if listed else "not on the pending list"
+        weak = ", ".join(f"{count} distinct met1 tracks in the {ROW_NAMES[index]} row"
+                         for index, count in enumerate(tracks) if short(count))
+        print(f"shortfall {master}/{pin}: {weak} in {orient} ({state})")
+    print(f"{len(verdict)} master pins counted, {len(shortfalls(verdict))} short of two tracks, "
+          f"{len(row_shortfalls(row_verdict))} short of two tracks in one of their rows; report {args.report}")
     return 1 if unlisted and not args.compare_only else 0
 
 

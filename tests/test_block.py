@@ -241,6 +241,73 @@ def test_kit_without_decap_names_the_cell(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
+# inv_32 at the root of the data tree
+
+KIT_STAND_INS = {"ixtrak_15t__tie_1": "sky130_fd_sc_hd__conb_1", "ixtrak_15t__inv_32": "sky130_fd_sc_hd__inv_16"}
+
+
+def placed_cells(netlist):
+    return dict((instance, cell) for cell, instance in re.findall(r"^    (\w+) (\w+) \(", netlist, re.M))
+
+
+def root_driver(netlist, prefix):
+    roots = re.findall(rf"^    (\w+) {prefix}_l0_0 \(", netlist, re.M)
+    assert len(roots) == 1, f"the {prefix} tree has {len(roots)} root drivers"
+    return roots[0]
+
+
+def test_inv_32_drives_the_data_tree_and_the_kit_inv_16_stands_in(fresh, kit_tree):
+    assert root_driver((fresh / "tree128.v").read_text(), "data") == "ixtrak_15t__inv_32"
+    assert root_driver((kit_tree / "tree128.v").read_text(), "data") == "sky130_fd_sc_hd__inv_16"
+
+
+def test_each_kit_cell_takes_the_place_of_its_counterpart(fresh, kit_tree):
+    ours = placed_cells((fresh / "tree128.v").read_text())
+    kit = placed_cells((kit_tree / "tree128.v").read_text())
+    assert sorted(kit) == sorted(ours)
+    expected = {instance: KIT_STAND_INS.get(cell, cell.replace("ixtrak_15t__", "sky130_fd_sc_hd__"))
+                for instance, cell in ours.items()}
+    assert kit == expected
+
+
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_strongest_driver_is_the_root_wherever_the_table_lists_it(tmp_path, place):
+    text = (ROOT / TABLE).read_text()
+    head, *cells = text.split("[[cell]]\n")
+    [inv_32] = [cell for cell in cells if cell.startswith('name = "ixtrak_15t__inv_32"')]
+    others = [cell for cell in cells if cell is not inv_32]
+    ordered = [inv_32] + others if place == "first" else others + [inv_32]
+    table = tmp_path / "ixtrak_15t.toml"
+    table.write_text(head + "".join("[[cell]]\n" + cell.rstrip("\n") + "\n\n" for cell in ordered))
+    names = [cell["name"] for cell in tomllib.loads(table.read_text())["cell"]]
+    assert names.index("ixtrak_15t__inv_32") == (0 if place == "first" else len(names) - 1)
+
+    out = tmp_path / "tree128"
+    result = generate(table, LIBERTY, out)
+    assert result.returncode == 0, result.stderr
+    assert root_driver((out / "tree128.v").read_text(), "data") == "ixtrak_15t__inv_32"
+
+
+def test_table_without_a_kit_counterpart_names_the_cell(tmp_path):
+    text = (ROOT / TABLE).read_text()
+    entry = 'name = "ixtrak_15t__inv_32"\nkind = "logic"\nkit = "sky130_fd_sc_hd__inv_16"\n'
+    assert text.count(entry) == 1
+    table = tmp_path / "ixtrak_15t.toml"
+    table.write_text(text.replace(entry, 'name = "ixtrak_15t__inv_32"\nkind = "logic"\n'))
+    result = generate(table, LIBERTY, tmp_path / "out", "--kit-liberty", str(KIT_LIBERTY))
+    assert result.returncode != 0
+    assert "the table names no kit counterpart of ixtrak_15t__inv_32" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_kit_without_inv_16_names_inv_32(tmp_path):
+    kit = liberty_without(tmp_path, KIT_LIBERTY, "sky130_fd_sc_hd__inv_16")
+    result = generate(TABLE, LIBERTY, tmp_path / "out", "--kit-liberty", str(kit))
+    assert result.returncode != 0
+    assert "the kit has no sky130_fd_sc_hd__inv_16 for ixtrak_15t__inv_32" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
 # fillers
 
 PLATFORM_CONFIG = ROOT / "platform" / "ixtrak_15t" / "config.mk"
@@ -345,6 +412,52 @@ def test_missing_or_garbled_table_fails(case, message):
         check_block_holds_the_table(CASES / case, CASES / "routed_in_table_order.def")
 
 
+# double rows of the routed block
+
+def double_row_faults(table, routed_def):
+    """Double rows that start on a row whose bottom rail is VPWR, and two-row cells off the double rows."""
+    contents = tomllib.loads(pathlib.Path(table).read_text())
+    sites = contents["library"]
+    tall = {cell["name"] for cell in contents["cell"] if cell.get("rows", 1) == 2}
+    text = pathlib.Path(routed_def).read_text()
+    rows = re.findall(r"^ROW \S+ (\S+) -?\d+ (-?\d+) (\S+) ", text, re.M)
+    single = {int(y): orient for site, y, orient in rows if site == sites["site"]}
+    double = {int(y) for site, y, _ in rows if site == sites["double_site"]}
+    placed = [(instance, int(y)) for instance, master, y in
+              re.findall(r"^\s*- (\S+) (\S+) .*?\( -?\d+ (-?\d+) \) \S+ ;", text, re.M) if master in tall]
+    if not double:
+        pytest.fail(f"{routed_def}: no double row")
+    if not placed:
+        pytest.fail(f"{routed_def}: no cell of two rows")
+    # a single row in N has VGND at its bottom
+    faults = [f"double row at y = {y} starts on a row in {single.get(y)}" for y in sorted(double)
+              if single.get(y) != "N"]
+    faults += [f"{instance} at y = {y} is on no double row" for instance, y in placed if y not in double]
+    return faults
+
+
+def test_routed_block_keeps_inv_32_on_double_rows_over_vgnd():
+    if not ROUTED_DEF.exists():
+        pytest.fail(f"{ROUTED_DEF}: no such DEF; the block is not built")
+    assert double_row_faults(ROOT / TABLE, ROUTED_DEF) == []
+
+
+@pytest.mark.parametrize("case, faults", [
+    ("double_rows_on_vgnd.def", []),
+    ("double_row_on_vpwr.def", ["double row at y = 11100 starts on a row in FS"]),
+    ("inv_32_off_double_rows.def", ["data_l2_2 at y = 11100 is on no double row"]),
+])
+def test_double_row_one_row_up_is_a_fault(case, faults):
+    assert double_row_faults(ROOT / TABLE, CASES / case) == faults
+
+
+@pytest.mark.parametrize("case, message", [("without_double_rows.def", "no double row"),
+                                           ("without_inv_32.def", "no cell of two rows")])
+def test_block_without_double_rows_or_inv_32_fails(case, message):
+    with pytest.raises(pytest.fail.Exception, match=message):
+        double_row_faults(ROOT / TABLE, CASES / case)
+
+
 # floorplan grid
 
 def test_floorplan_on_whole_sites_and_rows(fresh):
@@ -441,9 +554,13 @@ def test_antenna_check_of_missing_database_exits_2(tmp_path):
 
 # platform LEFs
 
-def make_lefs(out, cell_lefs):
+SITE_LEF = ROOT / "lef" / "ixtrak_15t.site.lef"
+SITES = {"ixtrak_15t": "0.48 BY 5.55", "ixtrak_15t_double": "0.48 BY 11.1"}
+
+
+def make_lefs(out, cell_lefs, site_lef=SITE_LEF):
     return subprocess.run([sys.executable, str(MAKE_LEFS), "--kit-lef", str(KIT_TECH_LEF),
-                           "--site-lef", str(ROOT / "lef" / "ixtrak_15t.site.lef"),
+                           "--site-lef", str(site_lef),
                            "--tech-out", str(out / "ixtrak_15t.tlef"),
                            "--cells-out", str(out / "ixtrak_15t_merged.lef"), *map(str, cell_lefs)],
                           capture_output=True, text=True)
@@ -457,14 +574,44 @@ def platform_lefs(tmp_path_factory):
     return out
 
 
-def test_technology_lef_is_kit_lef_with_site_before_first_layer(platform_lefs):
+def own_sites(tech):
+    """name -> (start, end, size) of every site of the library in a technology LEF"""
+    found = {}
+    for name in SITES:
+        site = re.search(rf"^SITE {name}\n.*?^END {name}\n", tech, re.M | re.S)
+        if site:
+            size = re.search(r"^\s*SIZE (.*) ;$", site.group(0), re.M).group(1)
+            found[name] = (site.start(), site.end(), size)
+    return found
+
+
+def test_technology_lef_is_kit_lef_with_both_sites_before_first_layer(platform_lefs):
     tech = (platform_lefs / "ixtrak_15t.tlef").read_text()
-    site = re.search(r"^SITE ixtrak_15t\n.*?^END ixtrak_15t\n", tech, re.M | re.S)
-    assert site, "no SITE ixtrak_15t"
-    assert re.search(r"^\s*SIZE 0\.48 BY 5\.55 ;$", site.group(0), re.M)
-    assert site.end() <= re.search(r"^LAYER\s", tech, re.M).start()
-    without_site = tech[:site.start()] + tech[site.end():].removeprefix("\n")
-    assert without_site == KIT_TECH_LEF.read_text()
+    sites = own_sites(tech)
+    assert {name: size for name, (_, _, size) in sites.items()} == SITES
+    assert sites["ixtrak_15t"][1] <= sites["ixtrak_15t_double"][0]
+    assert sites["ixtrak_15t_double"][1] <= re.search(r"^LAYER\s", tech, re.M).start()
+    without_sites = tech
+    for start, end, _ in sorted(sites.values(), reverse=True):
+        without_sites = without_sites[:start] + without_sites[end:].removeprefix("\n")
+    assert without_sites == KIT_TECH_LEF.read_text()
+
+
+def test_site_lef_of_one_site_gives_that_site(tmp_path):
+    result = make_lefs(tmp_path, CELL_LEFS, CASES / "site_one.lef")
+    assert result.returncode == 0, result.stderr
+    sites = own_sites((tmp_path / "ixtrak_15t.tlef").read_text())
+    assert {name: size for name, (_, _, size) in sites.items()} == {"ixtrak_15t": SITES["ixtrak_15t"]}
+
+
+@pytest.mark.parametrize("case, message", [("site_none.lef", "no SITE"),
+                                           ("site_unclosed.lef", "a SITE has no END of its own name"),
+                                           ("no_such_site.lef", "No such file")])
+def test_missing_or_garbled_site_lef_fails(tmp_path, case, message):
+    result = make_lefs(tmp_path, CELL_LEFS, CASES / case)
+    assert result.returncode != 0
+    assert f"{CASES / case}: {message}" in result.stderr
+    assert not (tmp_path / "ixtrak_15t.tlef").exists()
 
 
 def test_merged_lef_holds_one_macro_per_cell_lef(platform_lefs):

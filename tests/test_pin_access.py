@@ -16,12 +16,17 @@ TECH_LEF = ROOT / "build" / "block" / "platform" / "ixtrak_15t.tlef"
 MERGED_LEF = ROOT / "build" / "block" / "platform" / "ixtrak_15t_merged.lef"
 INV_4_LEF = ROOT / "lef" / "ixtrak_15t__inv_4.lef"
 INV_4 = "ixtrak_15t__inv_4"
+INV_32_DEF = CASES / "inv_32_orientations.def"
+INV_32_LEF = ROOT / "lef" / "ixtrak_15t__inv_32.lef"
 # N, FS, FN and S as OpenDB names them
 ORIENTS = ("R0", "MX", "MY", "R180")
 
 spec = importlib.util.spec_from_file_location("pin_access", SCRIPT)
 pin_access = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(pin_access)
+spec = importlib.util.spec_from_file_location("access_report", ROOT / "scripts" / "access_report.py")
+access_report = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(access_report)
 
 COLUMNS = pin_access.Grid(240, 10, 480)
 ROWS = pin_access.Grid(185, 66, 370)
@@ -45,12 +50,12 @@ def run(*args):
                           capture_output=True, text=True, timeout=300)
 
 
-def databases(lef, out):
-    result = run("databases", "--tech", needed(TECH_LEF), "--lef", needed(lef), "--placed", PLACED_DEF,
+def databases(lef, out, placed=PLACED_DEF):
+    result = run("databases", "--tech", needed(TECH_LEF), "--lef", needed(lef), "--placed", placed,
                  "--out", out)
     written = sorted(out.glob("pin_access_*.odb"))
     if result.returncode != 0 or [path.stem.removeprefix("pin_access_") for path in written] != sorted(ORIENTS):
-        pytest.fail(f"pin access on {PLACED_DEF.name} failed:\n{result.stdout}{result.stderr}")
+        pytest.fail(f"pin access on {placed.name} failed:\n{result.stdout}{result.stderr}")
     return written
 
 
@@ -67,7 +72,9 @@ def shortfall_lines(result):
 
 def tables(report):
     """(master, pin, orient) -> (points, tracks), and (master, pin) -> (orient, points, tracks, shortfall)"""
-    _, by_orient, verdict = report.read_text().split("\n\n")
+    sections = report.read_text().split("\n\n")
+    assert len(sections) in (3, 4), f"{report} has {len(sections)} sections"
+    by_orient, verdict = sections[1], sections[-1]
     figures = {}
     for line in by_orient.splitlines()[1:]:
         master, pin, orient, points, tracks = line.split()
@@ -79,8 +86,21 @@ def tables(report):
     return figures, worst
 
 
+def row_table(report):
+    """(master, pin) -> (orient, lower, upper) from the table of rows"""
+    lines = report.read_text().split("\n\n")[2].splitlines()
+    assert lines[0].split() == ["master", "pin", "worst", "lower", "upper"]
+    return {(master, pin): (orient, int(lower), int(upper))
+            for master, pin, orient, lower, upper, *_ in (line.split() for line in lines[1:])}
+
+
 def nanometres(value):
     return round(float(value) * 1000)
+
+
+def mcon_half():
+    mcon = re.search(r"^LAYER mcon\n(.*?)^END mcon", needed(TECH_LEF).read_text(), re.M | re.S).group(1)
+    return nanometres(re.search(r"WIDTH (\S+) ;", mcon).group(1)) // 2
 
 
 def rectangle(lef, pin):
@@ -91,13 +111,15 @@ def rectangle(lef, pin):
     return tuple(nanometres(value) for value in rectangles[0])
 
 
-def moved(lef, pin, dx, dy):
-    """the LEF with every rectangle of the pin moved by dx, dy microns"""
+def moved(lef, pin, dx, dy, above=None):
+    """the LEF with every rectangle of the pin, or those from y = above up, moved by dx, dy microns"""
     start = lef.index(f"  PIN {pin}\n")
     end = lef.index(f"  END {pin}\n", start)
 
     def shift(match):
         x0, y0, x1, y1 = (float(value) for value in match.groups())
+        if above is not None and y0 < above:
+            return match.group(0)
         return "RECT " + " ".join(f"{value:.3f}" for value in (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) + " ;"
 
     return lef[:start] + re.sub(r"RECT (\S+) (\S+) (\S+) (\S+) ;", shift, lef[start:end]) + lef[end:]
@@ -151,6 +173,72 @@ def test_missing_pending_list_raises(tmp_path):
         pin_access.known_misses(tmp_path / "pending")
 
 
+# tracks in each row of a master two rows high
+
+ROW = 5550
+INV_32 = "ixtrak_15t__inv_32"
+
+
+def test_points_are_counted_in_the_row_that_holds_them():
+    points = [(240, 2035), (240, 2405), (720, 2405), (240, 8325), (240, 9065), (240, 5550)]
+    assert pin_access.tracks_by_row(points, unmoved, COLUMNS, ROWS, 0, ROW, 2) == (2, 2)
+
+
+def test_point_beyond_the_rows_of_its_instance_raises():
+    with pytest.raises(pin_access.AccessError, match="outside the 2 rows"):
+        pin_access.tracks_by_row([(240, 11285)], unmoved, COLUMNS, ROWS, 0, ROW, 2)
+
+
+@pytest.mark.parametrize("lower, upper, short", [(2, 2, False), (1, 2, True), (2, 1, True)])
+def test_row_just_short_of_two_tracks_is_a_shortfall(lower, upper, short):
+    verdict = pin_access.judge_rows({(INV_32, "A", "R0"): (lower, upper)})
+    assert verdict == {(INV_32, "A"): ("R0", (lower, upper))}
+    assert pin_access.row_shortfalls(verdict) == ([(INV_32, "A")] if short else [])
+
+
+@pytest.mark.parametrize("figures, worst", [({"R0": (3, 3), "MX": (3, 1)}, "MX"),
+                                            ({"R0": (1, 3), "MX": (3, 3)}, "R0"),
+                                            ({"R0": (2, 3), "MX": (2, 2)}, "MX"),
+                                            ({"R0": (2, 2), "MX": (3, 2)}, "R0")])
+def test_weakest_row_is_picked_in_either_order(figures, worst):
+    records = {(INV_32, "A", orient): figure for orient, figure in figures.items()}
+    assert pin_access.judge_rows(records) == {(INV_32, "A"): (worst, figures[worst])}
+
+
+def test_no_row_figure_raises():
+    with pytest.raises(pin_access.AccessError, match="no figure"):
+        pin_access.weakest_row({})
+
+
+@pytest.mark.parametrize("height, rows", [(ROW, 1), (2 * ROW, 2)])
+def test_span_of_one_and_two_rows(height, rows):
+    assert pin_access.span(INV_32, height, ROW) == rows
+
+
+@pytest.mark.parametrize("height, message", [(3 * ROW, "spans 3 rows"), (2 * ROW + 1, "no whole number of rows"),
+                                             (ROW - 1, "no whole number of rows"), (0, "no whole number of rows")])
+def test_span_past_two_rows_or_off_the_row_raises(height, message):
+    with pytest.raises(pin_access.AccessError, match=message):
+        pin_access.span(INV_32, height, ROW)
+
+
+def test_row_table_stands_before_the_worst_orientations():
+    records = {(INV_4, "A", "R0"): (3, 3), (INV_32, "A", "R0"): (6, 6), (INV_32, "A", "MX"): (6, 6)}
+    row_verdict = pin_access.judge_rows({(INV_32, "A", "R0"): (3, 3), (INV_32, "A", "MX"): (3, 1)})
+    text = pin_access.report(records, pin_access.judge(records), ["pin_access_R0.odb"], "rows", row_verdict)
+    sections = text.split("\n\n")
+    assert sections[2].splitlines() == [f"{'master':34} {'pin':4} {'worst':6} {'lower':>6} {'upper':>6}",
+                                        f"{INV_32:34} A    MX          3      1  shortfall"]
+    assert sections[3].splitlines()[0].split() == access_report.WORST_HEADER
+
+
+def test_report_of_single_row_masters_has_no_row_table():
+    records = {(INV_4, "A", "R0"): (3, 3)}
+    text = pin_access.report(records, pin_access.judge(records), ["pin_access_R0.odb"], "rows", {})
+    assert len(text.split("\n\n")) == 3
+    assert "lower" not in text
+
+
 # databases the count must refuse
 
 def test_missing_database_fails_with_a_message(tmp_path):
@@ -176,6 +264,20 @@ def test_database_without_access_points_fails_with_a_message(tmp_path):
     assert not report.exists()
 
 
+def test_database_without_rows_fails_with_a_message(placed, tmp_path):
+    database = tmp_path / "pin_access_R0.odb"
+    environment = dict(os.environ, IN_DB=str(placed[0]), OUT_DB=str(database))
+    made = subprocess.run(["openroad", "-exit", "-no_init", str(CASES / "without_rows.tcl")],
+                          env=environment, capture_output=True, text=True, timeout=300)
+    assert made.returncode == 0 and database.is_file(), made.stdout + made.stderr
+
+    report = tmp_path / "pin_access.txt"
+    result = run("count", "--report", report, database)
+    assert result.returncode == 2
+    assert "pin_access_R0.odb: no rows" in result.stderr
+    assert not report.exists()
+
+
 @pytest.mark.parametrize("garble", ["text", "random bytes", "truncated"])
 def test_garbled_database_fails_with_a_message(garble, placed, tmp_path):
     database = tmp_path / "pin_access_R0.odb"
@@ -198,8 +300,7 @@ def test_garbled_database_fails_with_a_message(garble, placed, tmp_path):
 
 def test_inv_4_input_count_matches_its_lef_rectangle(placed, tmp_path):
     x0, y0, x1, y1 = rectangle(needed(INV_4_LEF).read_text(), "A")
-    mcon = re.search(r"^LAYER mcon\n(.*?)^END mcon", needed(TECH_LEF).read_text(), re.M | re.S).group(1)
-    half = nanometres(re.search(r"WIDTH (\S+) ;", mcon).group(1)) // 2
+    half = mcon_half()
     assert (x0 + x1) // 2 % 480 == 240, "inv_4/A's centre line is off the vertical tracks"
     # tracks whose mcon lands inside the rectangle
     rows = [j for j in range(15) if y0 <= 185 + 370 * j - half and 185 + 370 * j + half <= y1]
@@ -249,3 +350,51 @@ def test_missing_pending_list_fails_and_leaves_no_report(placed, tmp_path):
     assert result.returncode == 2
     assert "pending" in result.stderr
     assert not report.exists()
+
+
+# counts of placed inv_32, two rows high
+
+@pytest.fixture(scope="module")
+def placed_inv_32(tmp_path_factory):
+    return databases(INV_32_LEF, tmp_path_factory.mktemp("placed_inv_32"), INV_32_DEF)
+
+
+def test_inv_32_input_reaches_both_rows_as_its_lef_rectangles(placed_inv_32, tmp_path):
+    pin = re.search(r"^  PIN A\n(.*?)^  END A$", needed(INV_32_LEF).read_text(), re.M | re.S).group(1)
+    half = mcon_half()
+    # tracks whose mcon lands inside a rectangle centred on a vertical track
+    tracks = set()
+    for rectangle_text in re.findall(r"RECT (\S+ \S+ \S+ \S+) ;", pin):
+        x0, y0, x1, y1 = (nanometres(value) for value in rectangle_text.split())
+        if (x0 + x1) // 2 % 480 == 240:
+            tracks |= {j for j in range(30) if y0 <= 185 + 370 * j - half and 185 + 370 * j + half <= y1}
+    assert sorted(tracks) == [5, 6, 7, 22, 23, 24]
+
+    report = tmp_path / "pin_access.txt"
+    result = count(report, placed_inv_32)
+    assert result.returncode == 0, result.stdout
+    rows = row_table(report)
+    assert rows[(INV_32, "A")][1:] == (3, 3)
+    assert min(rows[(INV_32, "Y")][1:]) >= pin_access.LEAST_TRACKS
+    assert access_report.worst_tracks(report, [(INV_32, "A")])[(INV_32, "A")] == len(tracks)
+
+
+def test_inv_32_upper_input_between_vertical_tracks_is_a_shortfall_of_that_row(tmp_path):
+    lef = tmp_path / INV_32_LEF.name
+    lef.write_text(moved(needed(INV_32_LEF).read_text(), "A", 0.24, 0, above=5.55))
+    written = databases(lef, tmp_path / "databases", INV_32_DEF)
+    report = tmp_path / "pin_access.txt"
+    result = count(report, written)
+    assert result.returncode == 1
+    # MX turns the upper half of the cell into the lower row as placed
+    assert shortfall_lines(result) == [f"shortfall {INV_32}/A: 1 distinct met1 tracks in the lower row in MX "
+                                       "(not on the pending list)"]
+    assert row_table(report)[(INV_32, "A")] == ("MX", 1, 3)
+    _, worst = tables(report)
+    assert worst[(INV_32, "A")] == ("MX", 14, 4, False)
+
+
+def test_proof_block_reaches_inv_32_in_both_rows():
+    rows = row_table(needed(ROOT / "build" / "reports" / "pin_access.txt"))
+    for pin in ("A", "Y"):
+        assert min(rows[(INV_32, pin)][1:]) >= pin_access.LEAST_TRACKS, f"{INV_32}/{pin}: {rows[(INV_32, pin)]}"

@@ -110,13 +110,12 @@ def ordered(drivers, liberty):
     return sorted(drivers, key=lambda entry: (-drive(entry[0]), -liberty[entry[0]]["area"], entry[0]))
 
 
-def build_tree(prefix, port, drivers, leaf, decaps, liberty):
-    """A fan-out tree of FANOUT per level from one port to LEAVES_PER_TREE leaves, with
-    the decaps listed right after its root driver."""
+def build_tree(prefix, port, inner, leaf, decaps):
+    """A fan-out tree of FANOUT per level from one port to LEAVES_PER_TREE leaves, with the
+    inner drivers taken in the order given and the decaps listed right after its root driver."""
     levels = round(math.log(LEAVES_PER_TREE, FANOUT))
     if FANOUT ** levels != LEAVES_PER_TREE:
         raise BlockError("the leaf count is no power of the fan-out")
-    inner = ordered(drivers, liberty)
     instances, outputs = [], []
     sources = [port]
     slot = 0
@@ -142,11 +141,10 @@ def build_tree(prefix, port, drivers, leaf, decaps, liberty):
     return instances, outputs
 
 
-def netlist(name, clock, data, ties, decaps, liberty, source):
-    leaf = min(data, key=lambda entry: (liberty[entry[0]]["area"], entry[0]))
+def netlist(name, clock, data, leaf, ties, decaps, liberty, source):
     instances, outputs = [], []
     for prefix, port, drivers in (("clk", "clk", clock or data), ("data", "din", data)):
-        tree, leaves = build_tree(prefix, port, drivers, leaf, decaps, liberty)
+        tree, leaves = build_tree(prefix, port, drivers, leaf, decaps)
         instances += tree
         outputs += leaves
     for index, (cell, pins) in enumerate(ties):
@@ -223,14 +221,13 @@ PLATFORMS = {
     "sky130hd": Platform(0.46, 2.72, 1.251),
 }
 
-KIT_NAMES = {"tie_1": "conb_1"}
-
-
-def kit_counterparts(clock, data, ties, decaps, own_prefix, kit_liberty):
-    """The kit's cells of the same function and drive, by name, tie_1 as conb_1."""
+def kit_counterparts(clock, data, ties, decaps, counterparts, kit_liberty):
+    """The kit's cell that the table names beside each of ours."""
     def rename(name, pins):
-        short = name[len(own_prefix):]
-        kit = "sky130_fd_sc_hd__" + KIT_NAMES.get(short, short)
+        # where the counterpart is several kit cells in parallel (kit_count), as inv_32's two inv_16, one stands in
+        kit = counterparts.get(name)
+        if not kit:
+            raise BlockError(f"the table names no kit counterpart of {name}")
         if kit not in kit_liberty:
             raise BlockError(f"the kit has no {kit} for {name}")
         missing = [pin for pin in pins if pin not in kit_liberty[kit]["pins"]]
@@ -249,16 +246,21 @@ def generate(table_path, liberty_path, out, kit_liberty=None):
     prefix = library + "__"
     liberty = read_liberty(liberty_path)
     clock, data, ties, decaps = classify(cells, liberty, prefix)
+    counterparts = {cell["name"]: cell.get("kit") for cell in cells}
+    leaf = min(data, key=lambda entry: (liberty[entry[0]]["area"], entry[0]))
+    clock, data = ordered(clock, liberty), ordered(data, liberty)
     platform = PLATFORMS.get(library)
     if platform is None:
         raise BlockError(f"no platform for library {library}")
     source = f"{pathlib.Path(table_path).name} and {pathlib.Path(liberty_path).name}"
     if kit_liberty is not None:
         kit = read_liberty(kit_liberty)
-        clock, data, ties, decaps = kit_counterparts(clock, data, ties, decaps, prefix, kit)
+        # renamed after ordering, so that each kit cell takes the place of its counterpart in our tree
+        clock, data, ties, decaps = kit_counterparts(clock, data, ties, decaps, counterparts, kit)
+        leaf = kit_counterparts([], [leaf], [], [], counterparts, kit)[1][0]
         liberty, platform = kit, PLATFORMS["sky130hd"]
         source = f"{pathlib.Path(table_path).name}, with the kit's cells of {pathlib.Path(kit_liberty).name}"
-    text, area, count = netlist("tree128", clock, data, ties, decaps, liberty, source)
+    text, area, count = netlist("tree128", clock, data, leaf, ties, decaps, liberty, source)
     die, core, utilisation, taps = floorplan(area, platform)
     out.mkdir(parents=True, exist_ok=True)
     (out / "tree128.v").write_text(text)

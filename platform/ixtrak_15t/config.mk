@@ -17,6 +17,9 @@ export MIN_BUF_CELL_AND_PORTS = ixtrak_15t__buf_8 A X
 
 # floorplan
 export PLACE_SITE = ixtrak_15t
+# initialize_floorplan lays the double rows over pairs of rows from the bottom of the core,
+# whose bottom rail is VGND, as inv_32 needs
+export ADDITIONAL_SITES = ixtrak_15t_double
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
 export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the platform's technology LEF (the kit's, with the ixtrak_15t site) and one LEF of every cell."""
+"""Writes the platform's technology LEF (the kit's, with the sites of the library) and one LEF of every cell."""
 
 import argparse
 import pathlib
@@ -21,13 +21,17 @@ def read(path):
 
 def technology(kit_lef, site_lef):
     kit = read(kit_lef)
-    site = re.search(r"^SITE\s+\S+.*?^END\s+\S+\s*$", read(site_lef), re.M | re.S)
-    if not site:
+    text = read(site_lef)
+    pattern = r"^SITE[ \t]+(\S+)[ \t]*\n.*?^END[ \t]+\1[ \t]*$"
+    sites = [match.group(0) for match in re.finditer(pattern, text, re.M | re.S)]
+    if not sites:
         fail(f"{site_lef}: no SITE")
+    if len(sites) != len(re.findall(r"^SITE\s", text, re.M)):
+        fail(f"{site_lef}: a SITE has no END of its own name")
     first_layer = re.search(r"^LAYER\s", kit, re.M)
     if not first_layer:
         fail(f"{kit_lef}: no LAYER")
-    return kit[:first_layer.start()] + site.group(0) + "\n\n" + kit[first_layer.start():]
+    return kit[:first_layer.start()] + "".join(site + "\n\n" for site in sites) + kit[first_layer.start():]
 
 
 def cells(lefs):

@@ -1,0 +1,2 @@
+VERSION 5.7 ;
+END LIBRARY
