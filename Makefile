@@ -135,15 +135,15 @@ pin-access-count:
 
 # the logic cells beside the kit's, both from the characteriser on extracted netlists;
 # doc/kit_comparison.rst is the committed copy
-comparison_cells := inv_4 inv_8 inv_16 clkinv_8 buf_4 buf_8 buf_16 clkbuf_8 clkbuf_16
+comparison_cells := inv_4 inv_8 inv_16 inv_32 clkinv_8 buf_4 buf_8 buf_16 clkbuf_8 clkbuf_16
 comparison_corners := tt_025C_1v80 ss_100C_1v60
 
 kit-comparison: block
 	$(MAKE) --no-print-directory $(build)/doc/kit_comparison.rst
 
 $(build)/doc/kit_comparison.rst: $(build)/lib/characterised $(build)/block/routed study/kit_comparison.py scripts/liberty.py \
-		scripts/access_report.py scripts/start_index.py char/ixtrak_15t.toml scripts/decap_bench.py \
-		$(build)/reports/decap_bench.txt
+		scripts/access_report.py scripts/start_index.py char/ixtrak_15t.toml cells/ixtrak_15t.toml \
+		scripts/decap_bench.py $(build)/reports/decap_bench.txt
 	$(PYTHON) study/kit_comparison.py --cells $(comparison_cells) --corners $(comparison_corners) \
 	    --char char/ixtrak_15t.toml \
 	    --ours '$(build)/lib/ixtrak_15t__{corner}.lib' --kit '$(build)/reference/lib/hd_reference__{corner}.lib' \

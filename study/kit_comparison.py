@@ -4,6 +4,7 @@
 import argparse
 import pathlib
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -19,6 +20,7 @@ KIT = "sky130_fd_sc_hd__"
 INPUT = "A"
 EDGES = ("rise", "fall")
 OPPOSITE = {"rise": "fall", "fall": "rise"}
+COUNT_WORDS = {2: "two", 3: "three", 4: "four"}
 SLEWS = (0.0531329, 0.2823108)
 LOAD_POINTS = (1, 3, 5)
 INDEX_TOLERANCE = 1e-4
@@ -69,6 +71,93 @@ def drive_of(cell):
         return start_index.drive_of(cell)
     except start_index.StartIndexError as error:
         raise ComparisonError(str(error))
+
+
+# counterparts in the kit
+
+def read_counterparts(char_path, cells):
+    """cell -> the kit cell that the library table names as its counterpart, and how many of it in parallel."""
+    try:
+        with open(char_path, "rb") as handle:
+            library = tomllib.load(handle).get("library")
+    except FileNotFoundError:
+        raise ComparisonError(f"{char_path}: no such characteriser configuration")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ComparisonError(f"{char_path}: {error}")
+    table_path = library.get("cells") if isinstance(library, dict) else None
+    if not isinstance(table_path, str) or not table_path:
+        raise ComparisonError(f"{char_path}: library.cells does not name the library table")
+
+    try:
+        with open(table_path, "rb") as handle:
+            entries = tomllib.load(handle).get("cell", [])
+    except FileNotFoundError:
+        raise ComparisonError(f"{table_path}: no such library table")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ComparisonError(f"{table_path}: {error}")
+    if not isinstance(entries, list):
+        entries = []
+
+    counterparts = {}
+    for cell in cells:
+        listed = [entry for entry in entries if isinstance(entry, dict) and entry.get("name") == OURS + cell]
+        if len(listed) != 1:
+            raise ComparisonError(f"{table_path}: cell {OURS + cell} is listed {len(listed)} times, expected once")
+        kit = listed[0].get("kit")
+        if not isinstance(kit, str) or not kit:
+            raise ComparisonError(f"{table_path}: cell {OURS + cell} has no kit key naming its counterpart")
+        count = listed[0].get("kit_count", 1)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ComparisonError(f"{table_path}: kit_count of {OURS + cell} is {count!r}, not a whole number "
+                                  "of at least 1")
+        counterparts[cell] = (kit, count)
+    return table_path, counterparts
+
+
+class Parallel:
+    """Copies of a kit cell with their inputs joined and their outputs joined, read as one cell.
+
+    Each copy drives an equal share of the load, so a delay or transition at a load is that of one copy at the
+    load over the count. Area, capacitance, energy and leakage are the count times those of one copy.
+    """
+
+    def __init__(self, library, count):
+        self.library = library
+        self.count = count
+        self.path = library.path
+
+    def cell(self, cell):
+        return self.library.cell(cell)
+
+    def pin(self, cell, pin):
+        return self.library.pin(cell, pin)
+
+    def number(self, name, group=None):
+        return self.library.number(name, group)
+
+    def area(self, cell):
+        return self.count * self.library.area(cell)
+
+    def capacitance(self, cell, pin, kind="capacitance"):
+        return self.count * self.library.capacitance(cell, pin, kind)
+
+    def leakage(self, cell):
+        return {when: self.count * value for when, value in self.library.leakage(cell).items()}
+
+    def table(self, cell, output, related, name, kind="timing"):
+        table = self.library.table(cell, output, related, name, kind)
+        return ParallelTable(table, self.count, self.count if kind == "internal_power" else 1)
+
+
+class ParallelTable:
+    def __init__(self, table, count, factor):
+        self.table = table
+        self.count = count
+        self.factor = factor
+        self.where = table.where
+
+    def at(self, slew, load):
+        return self.factor * self.table.at(slew, load / self.count)
 
 
 # pin-access reports
@@ -194,7 +283,7 @@ def same_rows(rows, reference, library, cell):
                               f"cell (missing {', '.join(missing)}, extra {', '.join(extra)})")
 
 
-def figures(cells, corners, start_loads, ours_paths, kit_paths, access_path, kit_access_path):
+def figures(cells, corners, start_loads, counterparts, ours_paths, kit_paths, access_path, kit_access_path):
     """cell -> rows and FO4 figures of both sides at each corner, and the access tracks of both sides."""
     libraries = {corner: (liberty.read(ours_paths[corner]), liberty.read(kit_paths[corner])) for corner in corners}
     for corner, pair in libraries.items():
@@ -203,17 +292,19 @@ def figures(cells, corners, start_loads, ours_paths, kit_paths, access_path, kit
 
     results = {}
     for cell in cells:
-        names = {"ours": OURS + cell, "kit": KIT + cell}
+        kit, count = counterparts[cell]
+        names = {"ours": OURS + cell, "kit": kit}
         points = {}
         for corner in corners:
             ours, _ = libraries[corner]
             points[corner] = load_points(ours, names["ours"], output_pin(ours, names["ours"]), start_loads)
         loads = points[corners[0]]
         reference = None
-        results[cell] = {"names": names, "corners": {}}
+        results[cell] = {"names": names, "count": count, "corners": {}}
         for corner in corners:
             figures_at = {}
-            for side, library in zip(("ours", "kit"), libraries[corner]):
+            ours, kit_library = libraries[corner]
+            for side, library in (("ours", ours), ("kit", Parallel(kit_library, count))):
                 output, rows, chain = cell_rows(library, names[side], loads)
                 reference = reference or rows
                 same_rows(rows, reference, library, names[side])
@@ -246,6 +337,30 @@ def decap_figures(path, corners):
 
 
 # document
+
+def counterpart(result):
+    kit, count = result["names"]["kit"], result["count"]
+    if count == 1:
+        return kit
+    return f"{COUNT_WORDS.get(count, str(count))} {kit} in parallel"
+
+
+def explained(cell, result):
+    kit, count = result["names"]["kit"], result["count"]
+    if count == 1:
+        return f"The kit side of {cell} is {kit}."
+    times = "twice" if count == 2 else f"{COUNT_WORDS.get(count, str(count))} times"
+    share = "half" if count == 2 else f"1/{count}"
+    group = "pair" if count == 2 else "group"
+    return (f"The kit side of {cell} is {counterpart(result)}, with their inputs joined and their outputs "
+            f"joined. Its area, capacitance of {INPUT}, energies and leakage are {times} those of one {kit}. Each "
+            f"copy drives {share} of the load, so the delays and transitions at a load are those of one copy at "
+            f"{share} of it, which is the point of the same index per unit of drive. In its FO4 chain every "
+            f"{group} drives four {group}s, so each copy drives four times its own capacitance of {INPUT}, as one "
+            f"{kit} does in its own chain. The FO4 delay is therefore that of one {kit} and the FO4 energy {times} "
+            f"its own. The access tracks of the kit side are those of one {kit} in the kit's block, where each copy "
+            "has pins of its own.")
+
 
 def render_decap(decap, corners, source):
     names = {"ours": OURS + DECAP, "kit": KIT + DECAP}
@@ -286,8 +401,9 @@ def render(results, cells, corners, sources, decap=None):
         "Both columns were characterised by ixtrak_char, the characteriser of this project, on netlists that "
         "``signoff extract`` wrote with wiring resistance, so like is compared with like. The Ixtrak figures "
         f"were read from {' and '.join(sources['ours'])}, the kit's figures from {' and '.join(sources['kit'])}, "
-        f"and the access tracks from {sources['access']} and {sources['kit_access']}. Every ratio is Ixtrak over "
-        "the kit, and it is given as n/a where either figure is zero or negative. This document is written by "
+        f"the access tracks from {sources['access']} and {sources['kit_access']}, and the counterpart of each "
+        f"cell in the kit from {sources['table']}. Every ratio is Ixtrak over the kit, and it is given as n/a "
+        "where either figure is zero or negative. This document is written by "
         "``make kit-comparison`` (study/kit_comparison.py) and must not be edited.")
     lines.append("")
 
@@ -312,6 +428,10 @@ def render(results, cells, corners, sources, decap=None):
         f"the fewest distinct met1 tracks that reach the pin at its worst orientation in the pin-access report, "
         f"for {INPUT} and then the output, and they do not depend on the corner.")
     lines.append("")
+    for cell in cells:
+        if results[cell]["count"] > 1:
+            lines.append(f"The kit side of {cell} is {counterpart(results[cell])}, as its section below explains.")
+            lines.append("")
 
     lines += ["Figures", "-------", ""]
     lines.append(
@@ -338,6 +458,8 @@ def render(results, cells, corners, sources, decap=None):
 
     for cell in cells:
         lines += [cell, "-" * len(cell), ""]
+        if results[cell]["count"] > 1 or results[cell]["names"]["kit"] != KIT + cell:
+            lines += [explained(cell, results[cell]), ""]
         header = [["figure"], ["unit"]]
         for corner in corners:
             header += [[corner, "Ixtrak"], [corner, "kit"], ["ratio"]]
@@ -384,10 +506,11 @@ def main(argv=None):
         ours_paths = {corner: args.ours.replace("{corner}", corner) for corner in args.corners}
         kit_paths = {corner: args.kit.replace("{corner}", corner) for corner in args.corners}
         start_loads = read_start_loads(args.char)
-        results = figures(args.cells, args.corners, start_loads, ours_paths, kit_paths, args.access,
+        table_path, counterparts = read_counterparts(args.char, args.cells)
+        results = figures(args.cells, args.corners, start_loads, counterparts, ours_paths, kit_paths, args.access,
                           args.kit_access)
         decap = None if args.decap_bench is None else decap_figures(args.decap_bench, args.corners)
-        sources = {"char": shown_path(args.char),
+        sources = {"char": shown_path(args.char), "table": shown_path(table_path),
                    "ours": [shown_path(ours_paths[corner]) for corner in args.corners],
                    "kit": [shown_path(kit_paths[corner]) for corner in args.corners],
                    "access": shown_path(args.access), "kit_access": shown_path(args.kit_access),

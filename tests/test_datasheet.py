@@ -17,15 +17,18 @@ TABLE = ROOT / "cells" / "ixtrak_15t.toml"
 CHAR = ROOT / "char" / "ixtrak_15t.toml"
 COMMITTED = ROOT / "doc" / "datasheets" / "ixtrak_15t__inv_4.rst"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-WITH_DEVICES = ("inv_4", "inv_8", "inv_16", "clkinv_8", "buf_4", "buf_8", "buf_16", "clkbuf_8", "clkbuf_16", "tie_1")
+WITH_DEVICES = ("inv_4", "inv_8", "inv_16", "inv_32", "clkinv_8", "buf_4", "buf_8", "buf_16", "clkbuf_8", "clkbuf_16",
+                "tie_1")
 CELLS = WITH_DEVICES + ("tap_1", "fill_1", "fill_2", "fill_4", "fill_8")
 
 # inv_4's cell_fall at the fourth slew and the fourth load of the starting index (4.19 fF times the drive of 4),
 # which stay in the refined index
 HAND_SLEW = 0.1224745
 HAND_LOAD = 0.01677884
-# the kit's sky130_fd_sc_hd__inv_4 is SIZE 2.300 BY 2.720 in its LEF
+# the kit's sky130_fd_sc_hd__inv_4 is SIZE 2.300 BY 2.720 in its LEF, inv_2 1.380 by 2.720 and inv_16 7.360 by 2.720
 HAND_KIT_AREA = 6.256
+HAND_KIT_INV_2_AREA = 3.7536
+HAND_KIT_INV_16_AREA = 20.0192
 
 
 def inputs(cell):
@@ -57,15 +60,23 @@ def failure(tmp_path, files, *expected):
     return message
 
 
+class Pages(dict):
+    """cell -> its page, or why it was not written, which fails only the tests of that cell."""
+
+    def __getitem__(self, cell):
+        page = super().__getitem__(cell)
+        assert isinstance(page, pathlib.Path), f"the page of {cell} was not written: {page}"
+        return page
+
+
 @pytest.fixture(scope="module")
 def pages(tmp_path_factory):
     folder = tmp_path_factory.mktemp("datasheets")
-    written = {}
+    written = Pages()
     for cell in CELLS:
         out = folder / f"ixtrak_15t__{cell}.rst"
         result = run(out, inputs(cell))
-        assert result.returncode == 0, result.stderr
-        written[cell] = out
+        written[cell] = out if result.returncode == 0 else result.stderr.strip()
     return written
 
 
@@ -219,6 +230,65 @@ def test_kit_area_of_inv_4(pages):
     counterpart = next(cells[1] for cells in summary if cells[0] == "kit counterpart")
     assert counterpart.startswith("sky130_fd_sc_hd__inv_4,")
     assert float(re.search(r"([\d.]+) um2$", counterpart).group(1)) == HAND_KIT_AREA
+
+
+def summary_of(text):
+    summary = next(rows for title, header, rows in simple_tables(text) if header is None)
+    return {cells[0]: cells[1] for cells in summary}
+
+
+def test_kit_area_of_inv_32_is_two_inv_16(pages):
+    summary = summary_of(pages["inv_32"].read_text())
+    assert summary["kit counterpart"] == ("two sky130_fd_sc_hd__inv_16 in parallel, each 7.36 um by 2.72 um, "
+                                          f"{2 * HAND_KIT_INV_16_AREA:.4f} um2 in all")
+    area = float(re.search(r"([\d.]+) um2$", summary["size"]).group(1))
+    assert summary["area ratio"] == f"{area / (2 * HAND_KIT_INV_16_AREA):.2f}"
+
+
+def table_with_inv_4_entry(folder, lines):
+    table = folder / "ixtrak_15t.toml"
+    text = TABLE.read_text()
+    old = 'kit = "sky130_fd_sc_hd__inv_4"\n'
+    assert text.count(old) == 1
+    table.write_text(text.replace(old, lines))
+    return table
+
+
+@pytest.mark.parametrize("count, words", [(2, "two"), (3, "three")])
+def test_kit_count_in_the_heading(tmp_path, count, words):
+    files = inputs("inv_4")
+    files["--table"] = table_with_inv_4_entry(tmp_path, f'kit = "sky130_fd_sc_hd__inv_2"\nkit_count = {count}\n')
+    out = tmp_path / "page.rst"
+    result = run(out, files)
+    assert result.returncode == 0, result.stderr
+    summary = summary_of(out.read_text())
+    assert summary["kit counterpart"] == (f"{words} sky130_fd_sc_hd__inv_2 in parallel, each 1.38 um by 2.72 um, "
+                                          f"{count * HAND_KIT_INV_2_AREA:.4f} um2 in all")
+    area = float(re.search(r"([\d.]+) um2$", summary["size"]).group(1))
+    assert summary["area ratio"] == f"{area / (count * HAND_KIT_INV_2_AREA):.2f}"
+
+
+def test_kit_count_of_one_is_the_page_without_it(tmp_path):
+    pages = []
+    for name, lines in (("without", 'kit = "sky130_fd_sc_hd__inv_4"\n'),
+                        ("with", 'kit = "sky130_fd_sc_hd__inv_4"\nkit_count = 1\n')):
+        folder = tmp_path / name
+        folder.mkdir()
+        files = inputs("inv_4")
+        files["--table"] = table_with_inv_4_entry(folder, lines)
+        out = folder / "page.rst"
+        result = run(out, files)
+        assert result.returncode == 0, result.stderr
+        pages.append(out.read_text().split("\nSources\n")[0])
+    assert pages[0] == pages[1]
+    assert "sky130_fd_sc_hd__inv_4, 2.30 um by 2.72 um, 6.256 um2" in pages[0]
+
+
+@pytest.mark.parametrize("count", ["0", "-2", '"2"', "2.0", "true"])
+def test_kit_count_not_a_whole_number_fails(tmp_path, count):
+    files = inputs("inv_4")
+    files["--table"] = table_with_inv_4_entry(tmp_path, f'kit = "sky130_fd_sc_hd__inv_2"\nkit_count = {count}\n')
+    failure(tmp_path, files, "ixtrak_15t.toml: kit_count of ixtrak_15t__inv_4 is", "not a whole number of at least 1")
 
 
 def test_two_runs_give_equal_bytes(pages, tmp_path):

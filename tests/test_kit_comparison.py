@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -10,11 +11,13 @@ from decap_rows import report_rows
 from refined_liberty import refined, with_index_value
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LOGIC_CELLS = ["inv_4", "inv_8", "inv_16", "clkinv_8", "buf_4", "buf_8", "buf_16", "clkbuf_8", "clkbuf_16"]
+LOGIC_CELLS = ["inv_4", "inv_8", "inv_16", "inv_32", "clkinv_8", "buf_4", "buf_8", "buf_16", "clkbuf_8", "clkbuf_16"]
 SCRIPT = ROOT / "study" / "kit_comparison.py"
 CASES = ROOT / "tests" / "cases" / "kit_comparison"
 CHAIN = CASES / "chain.lib"
 CHAR = ROOT / "char" / "ixtrak_15t.toml"
+# the starting index of CHAR with a table of the made-up cells of the Liberty cases
+CASE_CHAR = CASES / "char.toml"
 
 spec = importlib.util.spec_from_file_location("kit_comparison", SCRIPT)
 kit_comparison = importlib.util.module_from_spec(spec)
@@ -41,7 +44,7 @@ def run(out, cells, corners, files):
 
 def failure(tmp_path, cells, ours):
     out = tmp_path / "kit_comparison.rst"
-    files = {"--char": CHAR, "--ours": ours, "--kit": ours, "--access": CASES / "access.txt",
+    files = {"--char": CASE_CHAR, "--ours": ours, "--kit": ours, "--access": CASES / "access.txt",
              "--kit-access": CASES / "access.txt"}
     result = run(out, cells, CORNERS[:1], files)
     assert result.returncode == 1, result.stderr
@@ -188,9 +191,9 @@ def inv_4_figures(tmp_path, ours):
     committed = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
     kit.write_text(committed.read_text().replace("ixtrak_15t__inv_4", "sky130_fd_sc_hd__inv_4"))
     corner = CORNERS[0]
-    results = kit_comparison.figures(["inv_4"], [corner], kit_comparison.read_start_loads(CHAR), {corner: ours},
-                                     {corner: kit}, ROOT / "reports" / "pin_access.txt",
-                                     ROOT / "reports" / "pin_access_hd.txt")
+    results = kit_comparison.figures(["inv_4"], [corner], kit_comparison.read_start_loads(CHAR),
+                                     {"inv_4": ("sky130_fd_sc_hd__inv_4", 1)}, {corner: ours}, {corner: kit},
+                                     ROOT / "reports" / "pin_access.txt", ROOT / "reports" / "pin_access_hd.txt")
     return results["inv_4"]["corners"][corner]
 
 
@@ -454,3 +457,237 @@ def test_decap_current_ratio_where_either_side_is_resolved(tmp_path, ours_curren
     lines = kit_comparison.render_decap(decap, list(CORNERS), "decap_bench.txt")
     row = next(line.split() for line in lines if line.startswith("current from VPWR"))
     assert row[-1] == f"{float(ours_current) / float(kit_current):.2f}"
+
+
+# counterparts from the library table
+
+def table_and_char(folder, old=None, new=None, char_text=None):
+    """A copy of the library table with old replaced by new, and a configuration that names it."""
+    text = (ROOT / "cells" / "ixtrak_15t.toml").read_text()
+    if old is not None:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    table = folder / "ixtrak_15t.toml"
+    table.write_text(text)
+    char = folder / "char.toml"
+    char.write_text(char_text if char_text is not None else f'[library]\ncells = "{table}"\n')
+    return char
+
+
+def test_counterparts_of_the_library_table():
+    path, counterparts = kit_comparison.read_counterparts(CHAR, ["inv_4", "inv_32", "clkbuf_16"])
+    assert path == "cells/ixtrak_15t.toml"
+    assert counterparts == {"inv_4": ("sky130_fd_sc_hd__inv_4", 1), "inv_32": ("sky130_fd_sc_hd__inv_16", 2),
+                            "clkbuf_16": ("sky130_fd_sc_hd__clkbuf_16", 1)}
+
+
+INV_32_ENTRY = 'name = "ixtrak_15t__inv_32"\nkind = "logic"\nkit = "sky130_fd_sc_hd__inv_16"\nkit_count = 2\n'
+
+
+@pytest.mark.parametrize("count, passes", [("1", True), ("3", True), ("0", False), ("-2", False), ('"2"', False),
+                                           ("2.0", False), ("true", False)])
+def test_kit_count_must_be_a_whole_number_of_at_least_one(tmp_path, count, passes):
+    char = table_and_char(tmp_path, INV_32_ENTRY, INV_32_ENTRY.replace("kit_count = 2", f"kit_count = {count}"))
+    if passes:
+        _, counterparts = kit_comparison.read_counterparts(char, ["inv_32"])
+        assert counterparts["inv_32"] == ("sky130_fd_sc_hd__inv_16", int(count))
+    else:
+        with pytest.raises(kit_comparison.ComparisonError, match="kit_count of ixtrak_15t__inv_32 is .*, not a whole "
+                                                                 "number of at least 1"):
+            kit_comparison.read_counterparts(char, ["inv_32"])
+
+
+def test_kit_count_absent_is_one(tmp_path):
+    char = table_and_char(tmp_path, INV_32_ENTRY, INV_32_ENTRY.replace("kit_count = 2\n", ""))
+    assert kit_comparison.read_counterparts(char, ["inv_32"])[1]["inv_32"] == ("sky130_fd_sc_hd__inv_16", 1)
+
+
+@pytest.mark.parametrize("old, new, cell, complaint", [
+    ('kit = "sky130_fd_sc_hd__inv_16"\nkit_count = 2\n', "kit_count = 2\n", "inv_32",
+     "cell ixtrak_15t__inv_32 has no kit key naming its counterpart"),
+    ('kit = "sky130_fd_sc_hd__inv_16"\nkit_count = 2\n', 'kit = ""\nkit_count = 2\n', "inv_32",
+     "cell ixtrak_15t__inv_32 has no kit key naming its counterpart"),
+    ('name = "ixtrak_15t__inv_32"', 'name = "ixtrak_15t__inv_16"', "inv_16",
+     "cell ixtrak_15t__inv_16 is listed 2 times, expected once"),
+    (None, None, "nand_2", "cell ixtrak_15t__nand_2 is listed 0 times, expected once")])
+def test_counterpart_missing_or_listed_twice_fails(tmp_path, old, new, cell, complaint):
+    char = table_and_char(tmp_path, old, new)
+    with pytest.raises(kit_comparison.ComparisonError, match=f"ixtrak_15t.toml: {complaint}"):
+        kit_comparison.read_counterparts(char, [cell])
+
+
+@pytest.mark.parametrize("char_text, complaint", [
+    ('[library]\nname = "ixtrak_15t"\n', "char.toml: library.cells does not name the library table"),
+    ('[library]\ncells = "tests/cases/kit_comparison/nokit.toml"\n', "nokit.toml: no such library table"),
+    ('[library]\ncells = "tests/cases/kit_comparison/char_garbled.toml"\n', "char_garbled.toml: Unclosed array")])
+def test_configuration_without_a_readable_table_fails(tmp_path, char_text, complaint):
+    char = table_and_char(tmp_path, char_text=char_text)
+    with pytest.raises(kit_comparison.ComparisonError, match=complaint):
+        kit_comparison.read_counterparts(char, ["inv_4"])
+
+
+# copies in parallel, read apart from the study: entries, area, capacitance and leakage of one cell
+
+def liberty_cell(path, cell):
+    text = path.read_text()
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("\n    cell (", start)
+    body = text[start:end if end >= 0 else len(text)]
+    tables = {}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        groups = re.findall(name + r'\s*\("[^"]*"\)\s*\{(.*?)\}', body, re.S)
+        assert len(groups) == 1, f"{path}: {len(groups)} {name} tables in {cell}"
+        slews = [float(field) for field in re.search(r'index_1\("([^"]*)"\)', groups[0]).group(1).split(",")]
+        loads = [float(field) for field in re.search(r'index_2\("([^"]*)"\)', groups[0]).group(1).split(",")]
+        rows = re.findall(r'"([^"]*)"', re.search(r"values\((.*?)\);", groups[0], re.S).group(1))
+        tables[name] = (slews, loads, [[float(field) for field in row.split(",")] for row in rows])
+    leakage = {}
+    for group in re.findall(r"leakage_power\s*\(\)\s*\{(.*?)\}", body, re.S):
+        leakage[re.search(r'when : "([^"]*)"', group).group(1)] = float(re.search(r"value : ([^;]+);", group).group(1))
+    capacitance = float(re.search(r'pin \("A"\) \{[^}]*?\n\s*capacitance : ([^;]+);', body).group(1))
+    return {"area": float(re.search(r"\n\s*area : ([^;]+);", body).group(1)), "capacitance": capacitance,
+            "leakage": leakage, "tables": tables}
+
+
+def entry(cell, name, slew, load):
+    slews, loads, values = cell["tables"][name]
+    row = [k for k, value in enumerate(slews) if abs(value - slew) <= 1e-6 * slew]
+    column = [k for k, value in enumerate(loads) if abs(value - load) <= 1e-6 * load]
+    assert len(row) == 1 and len(column) == 1, (name, slew, load)
+    return values[row[0]][column[0]]
+
+
+def pair_expected(one, drive, count, start_loads):
+    """Label -> the figure of count copies of one kit cell beside an Ixtrak cell of the given drive, in display
+    units, for the rows that come from the tables and the cell's attributes."""
+    fixed = kit_comparison.fixed
+    expected = {"area": count * one["area"], "capacitance of A": 1e3 * count * one["capacitance"]}
+    loads = [drive * start_loads[point] for point in kit_comparison.LOAD_POINTS]
+    for name, factor in (("cell_rise", 1), ("cell_fall", 1), ("rise_transition", 1), ("fall_transition", 1),
+                         ("rise_power", count), ("fall_power", count)):
+        label = name.replace("_power", " energy")
+        for slew in kit_comparison.SLEWS:
+            for load in loads:
+                # each copy drives load / count, a point of its own index
+                expected[f"{label}, {fixed(1e3 * slew)} ps, {fixed(1e3 * load)} fF"] = \
+                    1e3 * factor * entry(one, name, slew, load / count)
+    for when, value in one["leakage"].items():
+        expected[f"leakage, {when}"] = count * value
+    return expected
+
+
+def test_two_copies_in_parallel(tmp_path):
+    # inv_8 of the committed Liberty beside two copies of its inv_4, renamed into the kit
+    committed = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
+    kit = tmp_path / "kit.lib"
+    kit.write_text(committed.read_text().replace("ixtrak_15t__inv_4", "sky130_fd_sc_hd__inv_4"))
+    corner = CORNERS[0]
+    start_loads = kit_comparison.read_start_loads(CHAR)
+    results = kit_comparison.figures(["inv_8"], [corner], start_loads, {"inv_8": ("sky130_fd_sc_hd__inv_4", 2)},
+                                     {corner: committed}, {corner: kit}, ROOT / "reports" / "pin_access.txt",
+                                     ROOT / "reports" / "pin_access_hd.txt")
+    figures = results["inv_8"]["corners"][corner]
+    rows = {label: value for label, _, value in figures["kit"]["rows"]}
+
+    expected = pair_expected(liberty_cell(kit, "sky130_fd_sc_hd__inv_4"), 8, 2, start_loads)
+    assert len(expected) == 2 + 4 * 6 + 2 * 6 + 2
+    for label, value in expected.items():
+        assert rows[label] == pytest.approx(value, rel=1e-9), label
+    # rise and fall differ, so a swapped edge shows
+    point = f"53.1 ps, {kit_comparison.fixed(8e3 * start_loads[3])} fF"
+    assert rows[f"cell_rise, {point}"] != pytest.approx(rows[f"cell_fall, {point}"], rel=0.1)
+
+    # the chain of pairs: each copy drives four copies, as one inv_4 does in its own chain
+    one = kit_comparison.fo4(liberty.read(kit), "sky130_fd_sc_hd__inv_4", "A", "Y")
+    pair = figures["kit"]["fo4"]
+    assert pair["load"] == pytest.approx(2 * one["load"], rel=1e-12)
+    assert pair["slew"] == pytest.approx(one["slew"], rel=1e-9)
+    assert pair["delay"] == pytest.approx(one["delay"], rel=1e-9)
+    assert pair["energy"] == pytest.approx(2 * one["energy"], rel=1e-9)
+    assert figures["kit"]["area"] == pytest.approx(2 * liberty.read(kit).area("sky130_fd_sc_hd__inv_4"))
+    assert results["inv_8"]["tracks"]["kit"] == [1, 6]
+
+
+def test_one_copy_is_the_kit_cell_as_it_stands(tmp_path):
+    committed = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
+    kit = tmp_path / "kit.lib"
+    kit.write_text(committed.read_text().replace("ixtrak_15t__inv_4", "sky130_fd_sc_hd__inv_4"))
+    start_loads = kit_comparison.read_start_loads(CHAR)
+    rows = {label: value for label, _, value in inv_4_figures(tmp_path, committed)["kit"]["rows"]}
+    for label, value in pair_expected(liberty_cell(kit, "sky130_fd_sc_hd__inv_4"), 4, 1, start_loads).items():
+        assert rows[label] == pytest.approx(value, rel=1e-9), label
+
+
+def test_two_copies_are_said_so(tmp_path):
+    table = tmp_path / "ixtrak_15t.toml"
+    text = (ROOT / "cells" / "ixtrak_15t.toml").read_text()
+    old = 'name = "ixtrak_15t__inv_8"\nkind = "logic"\nkit = "sky130_fd_sc_hd__inv_8"\n'
+    assert text.count(old) == 1
+    table.write_text(text.replace(old, old.replace('kit = "sky130_fd_sc_hd__inv_8"\n',
+                                                   'kit = "sky130_fd_sc_hd__inv_4"\nkit_count = 2\n')))
+    char = tmp_path / "char.toml"
+    char.write_text(CHAR.read_text().replace('cells = "cells/ixtrak_15t.toml"', f'cells = "{table}"'))
+    ours = ROOT / "lib" / "ixtrak_15t__tt_025C_1v80.lib"
+    kit = tmp_path / "kit.lib"
+    kit.write_text(ours.read_text().replace("ixtrak_15t__inv_", "sky130_fd_sc_hd__inv_"))
+    out = tmp_path / "kit_comparison.rst"
+    files = {"--char": char, "--ours": ours, "--kit": kit, "--access": ROOT / "reports" / "pin_access.txt",
+             "--kit-access": ROOT / "reports" / "pin_access_hd.txt"}
+    result = run(out, ["inv_4", "inv_8"], CORNERS[:1], files)
+    assert result.returncode == 0, result.stderr
+    text = " ".join(out.read_text().split())
+    assert "The kit side of inv_8 is two sky130_fd_sc_hd__inv_4 in parallel, as its section below explains." in text
+    section = text[text.index(" inv_8 ----- "):]
+    assert section.startswith(" inv_8 ----- The kit side of inv_8 is two sky130_fd_sc_hd__inv_4 in parallel, with "
+                              "their inputs joined")
+    assert "The kit side of inv_4" not in text
+    assert str(tmp_path / "ixtrak_15t.toml") in text
+    parsed = subprocess.run([sys.executable, "-m", "docutils", "--halt=warning", str(out), "/dev/null"],
+                            capture_output=True, text=True, timeout=120)
+    assert parsed.returncode == 0 and parsed.stderr == "", parsed.stderr
+
+
+# inv_32 in the study of the build, beside the reference Liberty's inv_16 read directly
+
+def section_rows(text, cell):
+    """Label -> the cells after the label in the table of one cell's section."""
+    start = text.index(f"\n{cell}\n{'-' * len(cell)}\n")
+    rows = {}
+    for line in text[start:].splitlines()[3:]:
+        if line and not line.startswith(("=", " ")):
+            fields = re.split(r"\s{2,}", line.strip())
+            if len(fields) == 2 + 3 * len(CORNERS):
+                rows[fields[0]] = fields[1:]
+        if line.startswith("access tracks, Y"):
+            break
+    return rows
+
+
+def test_inv_32_beside_two_kit_inv_16(tmp_path):
+    for template in (REAL["--ours"], REAL["--kit"]):
+        for corner in CORNERS:
+            if not (ROOT / template.replace("{corner}", corner)).is_file():
+                pytest.fail(f"{template.replace('{corner}', corner)} is missing: run make first")
+    out = tmp_path / "kit_comparison.rst"
+    files = {key: value for key, value in REAL.items() if key != "--decap-bench"}
+    result = run(out, ["inv_16", "inv_32"], CORNERS, files)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    rows = section_rows(text, "inv_32")
+    start_loads = kit_comparison.read_start_loads(CHAR)
+    fixed = kit_comparison.fixed
+
+    for position, corner in enumerate(CORNERS):
+        path = ROOT / REAL["--kit"].replace("{corner}", corner)
+        one = liberty_cell(path, "sky130_fd_sc_hd__inv_16")
+        expected = pair_expected(one, 32, 2, start_loads)
+        chain = kit_comparison.fo4(liberty.read(path), "sky130_fd_sc_hd__inv_16", "A", "Y")
+        expected.update({"FO4 load": 2e3 * chain["load"], "FO4 delay": 1e3 * chain["delay"],
+                         "FO4 energy per transition": 2e3 * chain["energy"]})
+        for label, value in expected.items():
+            assert rows[label][2 + 3 * position] == fixed(value), (corner, label)
+
+    hd = kit_comparison.read_access(ROOT / REAL["--kit-access"])
+    for pin in ("A", "Y"):
+        assert rows[f"access tracks, {pin}"][2] == str(hd[("sky130_fd_sc_hd__inv_16", pin)])
+    assert "The kit side of inv_32 is two sky130_fd_sc_hd__inv_16 in parallel" in " ".join(text.split())
