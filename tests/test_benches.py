@@ -61,6 +61,7 @@ def run_bench(tmp_path, deck_name, cell, output, inverting, rise_ps, fall_ps, ri
     ("inv_4.sp", "ixtrak_15t__inv_4", "Y", True),
     ("inv_8.sp", "ixtrak_15t__inv_8", "Y", True),
     ("inv_16.sp", "ixtrak_15t__inv_16", "Y", True),
+    ("inv_32.sp", "ixtrak_15t__inv_32", "Y", True),
     ("buf_4.sp", "ixtrak_15t__buf_4", "X", False),
     ("buf_8.sp", "ixtrak_15t__buf_8", "X", False),
     ("buf_16.sp", "ixtrak_15t__buf_16", "X", False),

@@ -12,7 +12,7 @@ REPORT = ROOT / "reports" / "interpolation.txt"
 INDEX_COLUMNS = ["cell", "corner", "slews", "loads", "centres", "simulated"]
 CENTRE_COLUMNS = ["cell", "corner", "table", "arc", "slew_ns", "load_pf", "sim_ps", "table_ps", "diff_ps", "diff_%",
                   "tolerance", "status"]
-CELLS = ["ixtrak_15t__inv_4", "ixtrak_15t__inv_8", "ixtrak_15t__inv_16", "ixtrak_15t__clkinv_8",
+CELLS = ["ixtrak_15t__inv_4", "ixtrak_15t__inv_8", "ixtrak_15t__inv_16", "ixtrak_15t__inv_32", "ixtrak_15t__clkinv_8",
          "ixtrak_15t__buf_4", "ixtrak_15t__buf_8", "ixtrak_15t__buf_16", "ixtrak_15t__clkbuf_8",
          "ixtrak_15t__clkbuf_16"]
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
