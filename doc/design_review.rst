@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, T8 from sizing buf_4 and clkbuf_8, and X2 to X5 from the fifth round (the index of the tables, decap_8 and the characterisation budget). X1 of that round concerns the hvt twins of the next release and enters here with them.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, T8 from sizing buf_4 and clkbuf_8, T9 and T10 from drawing and characterising inv_32, and X2 to X5 from the fifth round (the index of the tables, decap_8 and the characterisation budget). X1 of that round concerns the hvt twins of the next release and enters here with them.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +182,16 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The clkbuf_16 sizing bench keeps the first nfet at a quarter of the output nfet. For clkbuf_8 that is 0.72 to 0.80, two fingers of 0.36 to 0.40, where a drain contact needs a finger of 0.545 inside the drain li1 (section Devices and pins of the library manual), so the generator refuses the cell. The same bound makes buf_4's least first stage 1.1 of nfet and 1.1 of pfet, whose input takes 1.71 times the kit buf_4's capacitance.
      - clkbuf_8's first nfet is held at 1.1 in its sweep (benches/clkbuf_8_sizing.sp) and only the output nfet is swept. buf_4 keeps the least stage. Its FO4 energy is 1.31 and its FO4 EDP 1.12 to 1.18 times the kit's, the one cell above the kit's EDP. A first stage of one finger would need a drain at a diffusion's end, which the template does not allow.
      - The sweeps and the extracted balance runs of doc/library.rst, section Cells, the spec row clkbuf_8_balance (7.03 % at tt and 7.12 % at ss in the ``make test`` run of the change that added buf_4, buf_16 and clkbuf_8), and doc/kit_comparison.rst of the same change.
+   * - T9
+     - medium
+     - inv_32's input reaches the gates of one half only through its eight poly columns (0.15 wide, about 6.1 um from one gate strip to the other), because every column of the p bands carries source or drain li1 and the VPWR rail crosses the middle on met1. On the extracted cell at tt, at the fourth slew and the fifth load of its table (433 fF), the fall and rise delays are 119.7 and 168.1 ps, against 106.7 and 154.0 ps with the resistors of the A net shorted, and 108.4 and 154.9 ps for inv_16 at half that load. inv_32's FO4 delay is 112 ps at tt, where inv_16's is 97.1 ps.
+     - None yet. The cell keeps the plan's nine sites and its join by poly, and its FO4 delay is still 0.94 (tt) and 0.85 (ss) times that of two kit inv_16. A join on li1 would need a column of its own, a tenth site and 11 % more area, and has not been drawn.
+     - The shorted-net runs were a scratch ngspice deck on the extraction of this change (build/extracted/ixtrak_15t__inv_32.spice with the models of the characteriser), not kept. The tables of inv_32 in lib/ and doc/kit_comparison.rst of the change that added inv_32 carry the delay as it is.
+   * - T10
+     - low
+     - The characteriser took the area of every cell of the library table as its width times one row, so the first Liberty files with inv_32 gave it 23.976 um2 instead of 47.952.
+     - The area is the width times the rows that the cell spans, which the generator gives with the drawing.
+     - char test Config.TableCellsTakeTheAreaOfEveryRow, which reads the library table and requires 47.952 um2 for inv_32 and 23.976 for inv_16.
    * - X2
      - high
      - inv_4 with hvt pull-ups (the project's extraction with the pfets renamed) on 9 slews by 9 loads fails three table centres at tt, up to -9.1 % (-3.76 ps) at 1.244 ns and 10.8 fF, so a characteriser that stops on a failing centre would stop on the next release's twins, and CI would fail on every landing. 10 slews by 9 loads and 9 by 12 still fail, and 10 by 12 passes all 99 centres.

@@ -1,7 +1,7 @@
 Comparison with the kit
 =======================
 
-Both columns were characterised by ixtrak_char, the characteriser of this project, on netlists that ``signoff extract`` wrote with wiring resistance, so like is compared with like. The Ixtrak figures were read from build/lib/ixtrak_15t__tt_025C_1v80.lib and build/lib/ixtrak_15t__ss_100C_1v60.lib, the kit's figures from build/reference/lib/hd_reference__tt_025C_1v80.lib and build/reference/lib/hd_reference__ss_100C_1v60.lib, and the access tracks from build/reports/pin_access.txt and build/reports/pin_access_hd.txt. Every ratio is Ixtrak over the kit, and it is given as n/a where either figure is zero or negative. This document is written by ``make kit-comparison`` (study/kit_comparison.py) and must not be edited.
+Both columns were characterised by ixtrak_char, the characteriser of this project, on netlists that ``signoff extract`` wrote with wiring resistance, so like is compared with like. The Ixtrak figures were read from build/lib/ixtrak_15t__tt_025C_1v80.lib and build/lib/ixtrak_15t__ss_100C_1v60.lib, the kit's figures from build/reference/lib/hd_reference__tt_025C_1v80.lib and build/reference/lib/hd_reference__ss_100C_1v60.lib, the access tracks from build/reports/pin_access.txt and build/reports/pin_access_hd.txt, and the counterpart of each cell in the kit from cells/ixtrak_15t.toml. Every ratio is Ixtrak over the kit, and it is given as n/a where either figure is zero or negative. This document is written by ``make kit-comparison`` (study/kit_comparison.py) and must not be edited.
 
 Summary
 -------
@@ -13,6 +13,7 @@ cell       area   delay ratio   delay ratio   energy ratio  energy ratio  EDP ra
 inv_4      1.28   0.81          0.75          0.98          0.98          0.79          0.74          3, 11           1, 6
 inv_8      1.18   0.82          0.77          0.98          0.99          0.81          0.75          3, 11           1, 6
 inv_16     1.20   0.81          0.76          1.00          1.00          0.82          0.77          3, 11           1, 6
+inv_32     1.20   0.94          0.85          1.00          1.01          0.94          0.86          6, 22           1, 6
 clkinv_8   1.15   0.81          0.73          1.06          1.06          0.85          0.77          3, 11           1, 5
 buf_4      2.13   0.90          0.86          1.31          1.31          1.18          1.12          3, 11           1, 3
 buf_8      1.24   0.83          0.78          1.00          1.01          0.84          0.79          3, 11           1, 3
@@ -22,6 +23,8 @@ clkbuf_16  1.17   0.87          0.79          0.95          0.95          0.82  
 =========  =====  ============  ============  ============  ============  ============  ============  ==============  ==============
 
 Delay, energy and EDP are the FO4 figures below, and the area ratio is taken at tt_025C_1v80. The tracks are the fewest distinct met1 tracks that reach the pin at its worst orientation in the pin-access report, for A and then the output, and they do not depend on the corner.
+
+The kit side of inv_32 is two sky130_fd_sc_hd__inv_16 in parallel, as its section below explains.
 
 Figures
 -------
@@ -199,6 +202,65 @@ FO4 energy per transition          fJ      284           284           1.00   22
 FO4 EDP                            fJ ps   27600         33800         0.82   28100         36600         0.77
 access tracks, A                   tracks  3             1             3.00   3             1             3.00
 access tracks, Y                   tracks  11            6             1.83   11            6             1.83
+=================================  ======  ============  ============  =====  ============  ============  ======
+
+inv_32
+------
+
+The kit side of inv_32 is two sky130_fd_sc_hd__inv_16 in parallel, with their inputs joined and their outputs joined. Its area, capacitance of A, energies and leakage are twice those of one sky130_fd_sc_hd__inv_16. Each copy drives half of the load, so the delays and transitions at a load are those of one copy at half of it, which is the point of the same index per unit of drive. In its FO4 chain every pair drives four pairs, so each copy drives four times its own capacitance of A, as one sky130_fd_sc_hd__inv_16 does in its own chain. The FO4 delay is therefore that of one sky130_fd_sc_hd__inv_16 and the FO4 energy twice its own. The access tracks of the kit side are those of one sky130_fd_sc_hd__inv_16 in the kit's block, where each copy has pins of its own.
+
+=================================  ======  ============  ============  =====  ============  ============  ======
+figure                             unit    tt_025C_1v80  tt_025C_1v80  ratio  ss_100C_1v60  ss_100C_1v60  ratio
+                                           Ixtrak        kit                  Ixtrak        kit
+=================================  ======  ============  ============  =====  ============  ============  ======
+area                               um2     48.0          40.0          1.20   48.0          40.0          1.20
+capacitance of A                   fF      76.4          75.9          1.01   75.0          74.3          1.01
+cell_rise, 53.1 ps, 12.9 fF        ps      45.0          46.1          0.98   50.9          55.0          0.93
+cell_rise, 53.1 ps, 134 fF         ps      76.6          82.0          0.93   88.3          103           0.86
+cell_rise, 53.1 ps, 1400 fF        ps      353           433           0.81   426           573           0.74
+cell_rise, 282 ps, 12.9 fF         ps      78.4          106           0.74   87.8          133           0.66
+cell_rise, 282 ps, 134 fF          ps      141           176           0.80   162           212           0.76
+cell_rise, 282 ps, 1400 fF         ps      440           538           0.82   517           685           0.75
+cell_fall, 53.1 ps, 12.9 fF        ps      35.4          27.5          1.29   44.6          37.4          1.19
+cell_fall, 53.1 ps, 134 fF         ps      57.1          48.7          1.17   70.6          62.7          1.13
+cell_fall, 53.1 ps, 1400 fF        ps      215           206           1.04   285           289           0.99
+cell_fall, 282 ps, 12.9 fF         ps      48.1          37.2          1.29   79.0          71.0          1.11
+cell_fall, 282 ps, 134 fF          ps      96.3          89.4          1.08   136           132           1.03
+cell_fall, 282 ps, 1400 fF         ps      297           293           1.01   379           388           0.98
+rise_transition, 53.1 ps, 12.9 fF  ps      23.0          22.4          1.02   25.5          25.9          0.99
+rise_transition, 53.1 ps, 134 fF   ps      60.2          69.7          0.86   72.3          92.1          0.79
+rise_transition, 53.1 ps, 1400 fF  ps      496           598           0.83   596           777           0.77
+rise_transition, 282 ps, 12.9 fF   ps      57.8          59.6          0.97   66.7          68.0          0.98
+rise_transition, 282 ps, 134 fF    ps      107           108           0.99   119           119           1.00
+rise_transition, 282 ps, 1400 fF   ps      496           598           0.83   596           777           0.77
+fall_transition, 53.1 ps, 12.9 fF  ps      15.9          15.9          1.00   17.4          17.8          0.98
+fall_transition, 53.1 ps, 134 fF   ps      35.6          34.6          1.03   45.1          44.9          1.00
+fall_transition, 53.1 ps, 1400 fF  ps      280           272           1.03   367           380           0.97
+fall_transition, 282 ps, 12.9 fF   ps      44.3          47.0          0.94   49.3          53.3          0.92
+fall_transition, 282 ps, 134 fF    ps      75.0          78.9          0.95   84.8          89.5          0.95
+fall_transition, 282 ps, 1400 fF   ps      290           282           1.03   368           381           0.97
+rise energy, 53.1 ps, 12.9 fF      fJ      190           182           1.05   152           147           1.03
+rise energy, 53.1 ps, 134 fF       fJ      196           193           1.02   159           158           1.01
+rise energy, 53.1 ps, 1400 fF      fJ      207           208           1.00   167           167           1.00
+rise energy, 282 ps, 12.9 fF       fJ      231           190           1.22   166           147           1.13
+rise energy, 282 ps, 134 fF        fJ      217           188           1.15   162           150           1.08
+rise energy, 282 ps, 1400 fF       fJ      212           200           1.06   166           162           1.03
+fall energy, 53.1 ps, 12.9 fF      fJ      -64.1         -57.5         n/a    -47.9         -40.7         n/a
+fall energy, 53.1 ps, 134 fF       fJ      -53.2         -43.6         n/a    -37.4         -29.0         n/a
+fall energy, 53.1 ps, 1400 fF      fJ      -42.4         -33.6         n/a    -29.1         -22.5         n/a
+fall energy, 282 ps, 12.9 fF       fJ      -40.1         -55.3         n/a    -43.1         -45.4         n/a
+fall energy, 282 ps, 134 fF        fJ      -53.6         -54.1         n/a    -43.7         -40.0         n/a
+fall energy, 282 ps, 1400 fF       fJ      -43.7         -38.5         n/a    -31.5         -25.8         n/a
+leakage, !A                        nW      0.0630        0.110         0.57   0.184         0.249         0.74
+leakage, A                         nW      10.7          0.190         56.33  50.2          0.132         379.96
+FO4 load                           fF      305           304           1.01   300           297           1.01
+FO4 input slew, rise               ps      120           142           0.84   143           182           0.79
+FO4 input slew, fall               ps      75.7          79.6          0.95   95.5          105           0.91
+FO4 delay                          ps      112           119           0.94   141           165           0.85
+FO4 energy per transition          fJ      569           567           1.00   445           443           1.01
+FO4 EDP                            fJ ps   63900         67700         0.94   62800         73100         0.86
+access tracks, A                   tracks  6             1             6.00   6             1             6.00
+access tracks, Y                   tracks  22            6             3.67   22            6             3.67
 =================================  ======  ============  ============  =====  ============  ============  ======
 
 clkinv_8

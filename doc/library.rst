@@ -12,6 +12,7 @@ cell        function          stages, nfet and pfet W (fingers)          width  
 inv_4       Y = !A            2.6 and 4.0 (2)                            1.44      7.992     inv_4, 6.256
 inv_8       Y = !A            5.2 and 8.0 (4)                            2.40      13.32     inv_8, 11.261
 inv_16      Y = !A            10.4 and 16.0 (8)                          4.32      23.976    inv_16, 20.019
+inv_32      Y = !A            20.8 and 32.0 (16), over two rows          4.32      47.952    two inv_16, 40.038
 clkinv_8    Y = !A            4.29 and 12.0 (6)                          3.36      18.648    clkinv_8, 16.266
 buf_4       X = A             1.1 and 1.1 (2), then 2.6 and 4.0 (2)      2.88      15.984    buf_4, 7.507
 buf_8       X = A             1.95 and 3.0 (2), then 5.2 and 8.0 (4)     3.36      18.648    buf_8, 15.014
@@ -146,6 +147,26 @@ gates                             L = 0.15 on the site edges, poly from y = 0.10
 ================================  ==================================================================
 
 The poly contact keeps 0.19 from n diffusion (licon.14) and 0.11 from the drawn psdm edge (licon.9). Magic checks licon.9 only against the implant that it infers from the diffusion, and the kit's KLayout deck has no such rule, so the generator checks the drawn psdm itself and refuses to write a cell that breaks it.
+
+Double-height template
+----------------------
+
+inv_32 spans two rows on a site of its own. Ground runs on both outer rails and power in the middle, so the cell meets the rails of a row in R0 and of the row above it in MX, whichever of its own flips it is placed in. The lower half is the single-height template and the upper half its mirror about y = 5.55. The library table names the site (double_site) and gives the cell rows = 2.
+
+================================  ==================================================================
+item                              value
+================================  ==================================================================
+site                              ixtrak_15t_double, 0.48 by 11.1, CLASS CORE, SYMMETRY X Y
+VGND rails                        met1, 0.74 wide, centred on the bottom and top edges, full width
+VPWR rail                         met1, y = 5.18 to 5.92, full width
+nwell                             y = 2.59 to 8.51, 0.19 past both side edges
+nsdm                              y = 0.19 below the bottom edge to 2.59, and 8.51 to 0.19 past the top edge
+psdm                              y = 2.59 to 8.51
+horizontal tracks                 y = 0.185 + 0.37 j, j = 0 to 29; track j mirrors to track 29 - j
+gates                             poly from y = 0.105 to 10.995, each column the gate of four fingers
+================================  ==================================================================
+
+The generator draws the lower half from the schematic with every device at half its width and finger count, as a single-height cell whose top edge is the middle of the cell. The pfet gates, the pfet source straps and a piece of li1 from each drain column run up to that edge, and the upper half is the mirror of the lower. A shape that reaches the middle joins its mirror, so each poly column runs from 0.105 above the bottom edge to 0.105 below the top edge and crosses the nwell between the two p diffusions (y = 5.315 to 5.785) without diffusion under it. The middle rail carries mcon only in the source columns, two in each (tracks 14 and 15). The li1 of each pfet drain column runs on under the rail from track 13 of the lower half to track 16 of the upper half, so the outputs of the two halves are joined inside the cell. That li1 lies in the port of Y but off the tracks, and the extension check of the generator judges it as it judges a widened bus. A and Y each have strips in both middle bands (A on tracks 5 to 7 and 22 to 24 of the left column), in one port, and the pin checks hold in both halves. A schematic whose devices do not split into two equal halves (an odd nf, or W that is not a multiple of 0.01) is refused. cellgen tests DoubleHeight.* check the rails, the well and implants, the mirror of every device shape, the poly columns, the pins on mirrored tracks, the contacts of the middle rail and the antenna areas, which are twice inv_16's.
 
 Design rules
 ------------
@@ -515,14 +536,17 @@ Tests run each deck on a stand-in cell (a capacitor on A and an output of known 
 Proof block
 -----------
 
-The proof block tree128 is a structural netlist that block/tree128/generate.py writes from the library table and the typical Liberty file. A clock tree fans out from the input clk and a data tree from din, each in three levels of four to 64 leaves, and each leaf drives an output port. The clock tree is built of the clock cells (names starting with clk) and the data tree of the other logic cells. Each tree's strongest cell drives its first level and the tree's cells take the other inner places in turn, so every logic cell of the table appears and a cell added to the table joins its tree. The leaves are the smallest logic cell (inv_4). A tie_1 drives two more output ports. A decap_8 follows the root driver of each tree in the netlist (clk_decap0 and data_decap0), because decap_8 and fill_8 are both eight sites wide and the filler step would place only whichever of them it lists first. The decaps have no signal pin, so the placer puts them where it likes. In the run below both lie side by side near the middle of the core, their lower left corners 19 and 12 um from those of the clock and data root drivers. The netlist (block/tree128/tree128.v) and its floorplan (block/tree128/floorplan.mk) are generated files, committed with their generator, and a test compares them with a fresh run.
+The proof block tree128 is a structural netlist that block/tree128/generate.py writes from the library table and the typical Liberty file. A clock tree fans out from the input clk and a data tree from din, each in three levels of four to 64 leaves, and each leaf drives an output port. The clock tree is built of the clock cells (names starting with clk) and the data tree of the other logic cells. Each tree's strongest cell drives its first level and the tree's cells take the other inner places in turn, so every logic cell of the table appears and a cell added to the table joins its tree. inv_32 is the root driver of the data tree and takes two more inner places of it. The leaves are the smallest logic cell (inv_4). A tie_1 drives two more output ports. A decap_8 follows the root driver of each tree in the netlist (clk_decap0 and data_decap0), because decap_8 and fill_8 are both eight sites wide and the filler step would place only whichever of them it lists first. The decaps have no signal pin, so the placer puts them where it likes. In the run below their lower left corners lie 21 and 16 um from those of the clock and data root drivers. The netlist (block/tree128/tree128.v) and its floorplan (block/tree128/floorplan.mk) are generated files, committed with their generator, and a test compares them with a fresh run.
 
 OpenROAD-flow-scripts (``make block``, work folders under build/block/) takes the netlist as written, on the library's own platform (platform/ixtrak_15t/), through floorplan, tap insertion, power grid, placement, clock tree step, global and detailed routing, filler insertion and the final report, and writes 6_final.odb and 6_final.gds. Nothing is resized, buffered or repaired. A hook at the start of the floorplan marks every instance and signal net dont_touch, no clock is defined, and the platform turns off tie repair, port buffering, timing-driven placement, timing repair after the clock tree and global route, and antenna repair. The flow runs on one thread (NUM_CORES=1) so that the placement and the reports are the same on every machine.
 
 =====================  ==========================================================================
 platform item          value
 =====================  ==========================================================================
-technology LEF         the kit's sky130_fd_sc_hd__nom.tlef with the ixtrak_15t site, made at build time
+technology LEF         the kit's sky130_fd_sc_hd__nom.tlef with the sites ixtrak_15t and
+                       ixtrak_15t_double, made at build time
+rows                   single rows of ixtrak_15t, and double rows of ixtrak_15t_double
+                       (ADDITIONAL_SITES) over pairs of them
 cell LEF and GDS       build/lef/ and build/gds/, the views just built (nothing of the kit's cells)
 Liberty                build/lib/ixtrak_15t__tt_025C_1v80.lib
 tracks                 li1, met1 and met2 at 0.48 in x from 0.24 and 0.37 in y from 0.185,
@@ -535,35 +559,41 @@ routing layers         met1 to met5
 
 The filler step fills each gap with the widest fill cells first (FILL_CELLS of the platform), and a test of the block (tests/test_block.py) requires the platform to list every fill cell of the table in that order and the routed block to hold each of them. initialize_floorplan snaps the core to whole sites and rows, so a requested utilisation of 70 % would place a block this small near 80 %. The generator therefore writes DIE_AREA and CORE_AREA itself, on multiples of 0.48 in x and 5.55 in y, and sizes the core for 70 % with the taps counted. The rules for resistance, capacitance and the GDS layer map are those of the sky130hd platform, because the metal stack is the kit's.
 
+initialize_floorplan lays the double rows over pairs of single rows from the bottom of the core, so each starts on a row in R0, whose bottom rail is VGND, and they alternate R0 and MX. An inv_32 on a double row therefore meets VGND with both outer rails and VPWR with its middle one in either orientation. A wrong pair would join VPWR and VGND, which the LVS of the routed check would find. ``tapcell`` puts its taps in the single rows only, and the detailed placer places inv_32 as a cell of two rows and legalises the rest around it. A test of the block (tests/test_block.py) reads the routed DEF and requires every double row to start on a row in R0 (N in DEF) and every inv_32 to sit on a double row. Its cases of a double row one row up and an inv_32 one row up fail, and a DEF without double rows or without inv_32 fails too.
+
 ``signoff run`` checks the routed block (section [routed] of signoff/ixtrak_15t.toml): every row cell as now drawn, DRC in Magic and in the kit's KLayout deck, and LVS of the GDS against the database. ``signoff`` does not check antennas, so ``make block`` runs check_antennas on the routed database (scripts/antennas.py) and stops when it finds a violation that is not listed as antenna:tree128 in signoff/pending. The router reads the antenna areas of the LEF views (section Views).
 
-The figures of the ``make block`` run of the change that added decap_8 follow, with those of signoff routed from the ``make test`` run of the same change.
+The figures of the ``make block`` run of the change that added inv_32 follow, with those of signoff routed from the ``make test`` run of the same change.
 
 ==============================================  ============================================
 figure                                          value
 ==============================================  ============================================
-logic cells and tie, decaps, taps, fillers      171, 2, 18, 104 (295 instances); the fillers
-                                                are 20 fill_8, 17 fill_4, 29 fill_2 and
-                                                38 fill_1
-core, die                                       51.36 by 55.5 um, 70.56 by 77.7 um
+logic cells and tie, decaps, taps, fillers      171, 2, 19, 102 (294 instances); the fillers
+                                                are 23 fill_8, 16 fill_4, 26 fill_2 and
+                                                37 fill_1
+inv_32                                          data_l0_0 at (37.92, 22.2) in MX, data_l2_2 at
+                                                (45.12, 55.5) and data_l2_9 at (40.8, 11.1) in
+                                                R0, each on a double row
+rows                                            11 single and 5 double
+core, die                                       48.48 by 61.05 um, 67.68 by 83.25 um
 utilisation after placement and at the finish   69.7 %
-detailed-route violations                       1 after the first iteration, 0 after the second
-                                                (the last)
-wire length                                     2627 um (met1 792, met2 1102, met3 732)
+detailed-route violations                       6 after the first iteration, 1 after the second
+                                                and third, 0 after the fourth (the last)
+wire length                                     2649 um (met1 729, met2 1120, met3 800)
 antenna violations                              0
-signoff routed                                  DRC clean in Magic and KLayout, 396 devices match
+signoff routed                                  DRC clean in Magic and KLayout, 392 devices match
 ==============================================  ============================================
 
-Before decap_8, in the change that added buf_4, buf_16, clkbuf_8 and the wider fillers, the block held 273 instances in a core of 55.68 by 49.95 um, and 392 devices matched. With decap_8 as CORE SPACER, as the kit's own LEF gives its decap cells, the detailed placer warned that it took the two decaps for fillers (DPL-0037), and the flow left them out of its utilisation (68.2 %).
+Before inv_32, in the change that added decap_8, the block held 295 instances in a core of 51.36 by 55.5 um, and 396 devices matched. Before decap_8, in the change that added buf_4, buf_16, clkbuf_8 and the wider fillers, the block held 273 instances in a core of 55.68 by 49.95 um, and 392 devices matched. With decap_8 as CORE SPACER, as the kit's own LEF gives its decap cells, the detailed placer warned that it took the two decaps for fillers (DPL-0037), and the flow left them out of its utilisation (68.2 %).
 
 With fill_1 as the only filler and six kinds of logic cell, in the change that added inv_8, inv_16 and clkinv_8, the block took 324 fillers (516 instances) in a core of 42.72 by 66.6 um. With the block's first cells only (inv_4, buf_8, clkbuf_16 and tie_1), in the change that added the block, the core was 53.28 by 55.5 um, the router left no violation after its first iteration, and 406 devices matched.
 
 Pin access
 ~~~~~~~~~~
 
-The library gives the router at least two access points on distinct met1 tracks for every pin, and scripts/pin_access.py counts them in the block. The router keeps access points for each unique instance (master and orientation), but dbBlock.getAccessPoints() names a point only by its master pin and gives it in the master's frame, and no Python or Tcl call joins a point to its orientation. For each orientation that the block uses, ``make`` therefore writes a copy of the placed block that keeps only the instances in that orientation and runs the router's pin access on it (build/block/pin_access_ORIENT.odb). The count reads these databases. For each instance pin it takes the access points that lie, once placed, on a crossing of a vertical met2 track and a horizontal met1 track (x = 0.24 + 0.48 i and y = 0.185 + 0.37 j on this platform) and counts the distinct met1 tracks among them. Each master pin is judged at its worst orientation, and a pin with fewer than two distinct tracks is a shortfall. The count writes reports/pin_access.txt, prints each shortfall and exits non-zero on a shortfall that is not listed in signoff/pending as pin_access:CELL/PIN. ``make pin-access`` writes the databases again from the placed block (build/block/placed.def) with the LEF of the current build, and ``make pin-access-count`` runs the count. The same tree of the kit's cells (the cells of the same names, and conb_1 for tie_1) is placed on the sky130hd platform and taken through placement and pin access only, and its count is written to reports/pin_access_hd.txt without failing. On sky130hd the vertical tracks are met2's (0.46 from 0.23), which is the kit's site pitch.
+The library gives the router at least two access points on distinct met1 tracks for every pin, and scripts/pin_access.py counts them in the block. The router keeps access points for each unique instance (master and orientation), but dbBlock.getAccessPoints() names a point only by its master pin and gives it relative to the lower left corner of the instance, already turned to the orientation of the instances that it was found for, and no Python or Tcl call joins a point to its orientation. For each orientation that the block uses, ``make`` therefore writes a copy of the placed block that keeps only the instances in that orientation and runs the router's pin access on it (build/block/pin_access_ORIENT.odb). The count reads these databases. For each instance pin it takes the access points that lie, once placed, on a crossing of a vertical met2 track and a horizontal met1 track (x = 0.24 + 0.48 i and y = 0.185 + 0.37 j on this platform) and counts the distinct met1 tracks among them. Each master pin is judged at its worst orientation, and a pin with fewer than two distinct tracks is a shortfall. For a master two rows high the count also gives the distinct tracks in each of its rows as placed, at the orientation whose weaker row has the fewest, and a row with fewer than two is a shortfall too, so that a pin reached in one half only shows. The count writes reports/pin_access.txt, prints each shortfall and exits non-zero on a shortfall that is not listed in signoff/pending as pin_access:CELL/PIN. ``make pin-access`` writes the databases again from the placed block (build/block/placed.def) with the LEF of the current build, and ``make pin-access-count`` runs the count. The same tree of the kit's cells (in each place the counterpart that the library table names, the cell of the same name, conb_1 for tie_1 and one inv_16 for inv_32) is placed on the sky130hd platform and taken through placement and pin access only, and its count is written to reports/pin_access_hd.txt without failing. On sky130hd the vertical tracks are met2's (0.46 from 0.23), which is the kit's site pitch.
 
-The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make`` run of the change that added buf_4, buf_16 and clkbuf_8, follow.
+The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make`` run of the change that added inv_32, follow. The counts of the other cells are those of the change that added buf_4, buf_16 and clkbuf_8.
 
 =========  =====  ================  =========
 cell       pin    Ixtrak            kit hd
@@ -574,6 +604,8 @@ inv_8      A      3                 1
 inv_8      Y      11                6
 inv_16     A      3                 1
 inv_16     Y      11                6
+inv_32     A      6 (3 and 3)       1 (inv_16)
+inv_32     Y      22 (11 and 11)    6 (inv_16)
 clkinv_8   A      3                 1
 clkinv_8   Y      11                5
 buf_4      A      3                 1
@@ -590,14 +622,14 @@ tie_1      HI     8                 4 (conb_1)
 tie_1      LO     6                 4 (conb_1)
 =========  =====  ================  =========
 
-No pin of the library falls short. Every input of the kit's cells but those of clkbuf_8 and clkbuf_16 is offered on one met1 track only. The router also places access points on the li1 along the gate contacts of a wide input stage (inv_8, inv_16 and clkinv_8 have 5 to 9 points on A), all on track 6, so they add no track to the count.
+The figures in parentheses are those of inv_32's lower and upper rows. No pin of the library falls short. Every input of the kit's cells but those of clkbuf_8 and clkbuf_16 is offered on one met1 track only. The router also places access points on the li1 along the gate contacts of a wide input stage (inv_8, inv_16 and clkinv_8 have 5 to 9 points on A), all on track 6, so they add no track to the count.
 
 A pin moved half a pitch in y (0.185) still spans two tracks, so the count passes it. That case is a test of the count listed as a known miss, and the generator's pin-centring test is what catches such a pin. The fault pin_off_track (tests/faults/pin_off_track.patch) shifts every signal pin of the LEF views 0.24 in x, between two vertical tracks. Its build rebuilds the views and the pin-access databases in the fault copy, and the count must report the shortfalls.
 
 Comparison with the kit
 -----------------------
 
-doc/kit_comparison.rst sets every logic cell beside the kit's cell of the same name (sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16) at both corners. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
+doc/kit_comparison.rst sets every logic cell beside its counterpart in the kit at both corners, which the library table names (key kit, and kit_count where the counterpart is several cells in parallel). For most cells it is the kit's cell of the same name (sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16), and for inv_32, which the kit lacks, two sky130_fd_sc_hd__inv_16 in parallel. ``make kit-comparison`` writes it (study/kit_comparison.py) from the library's Liberty files, the Liberty files of the kit's cells that the reference configuration characterises, and the two pin-access reports. Both columns come from the same characteriser on netlists that ``signoff extract`` wrote with wiring resistance, so the ratios compare like with like. The document is committed and compared with each rebuild.
 
 Drive names differ between libraries, so the study also places each cell in a chain of copies of itself, each driving four copies (FO4). The load is four times the pin capacitance, each input slew is the output transition of the previous copy (found by fixed-point iteration), the FO4 delay is the mean of the two edges, and the energy per transition is the mean internal energy of the two edges plus C V\ :sup:`2` / 2 of the load. A hand calculation in a test, written apart from the study, works out inv_4's FO4 delay and energy per transition at tt from its pin capacitance and the table entries around the FO4 point, copied into the test (89.1 ps and 70.4 fJ, on the loads of 30.1 and 54.1 fF either side of the FO4 load of 37.8 fF, the first of which the centre check added). Both agree with the study's figures within 0.1 %. The figures below are from the ``make`` run of the change that refined each cell's index at the table centres, as ratios of Ixtrak over the kit. Against the change before, the FO4 load of every inverter at tt now falls between a starting load and one that the refinement added, and the inverters' FO4 delays at tt rose by 0.3 to 0.7 % (inv_4's from 88.5 to 89.1 ps), which moves some of their ratios at tt by 0.01.
 
@@ -607,6 +639,7 @@ cell        area    FO4 delay tt, ss    energy tt, ss       EDP tt, ss          
 inv_4       1.28    0.81, 0.75          0.98, 0.98          0.79, 0.74          56 (A = 1)
 inv_8       1.18    0.82, 0.77          0.98, 0.99          0.81, 0.75          56 (A = 1)
 inv_16      1.20    0.81, 0.76          1.00, 1.00          0.82, 0.77          56 (A = 1)
+inv_32      1.20    0.94, 0.85          1.00, 1.01          0.94, 0.86          56 (A = 1)
 clkinv_8    1.15    0.81, 0.73          1.06, 1.06          0.85, 0.77          56 (A = 1)
 buf_4       2.13    0.90, 0.86          1.31, 1.31          1.18, 1.12          49 (A = 0)
 buf_8       1.24    0.83, 0.78          1.00, 1.01          0.84, 0.79          46 (A = 0)
@@ -614,6 +647,8 @@ buf_16      1.06    0.89, 0.84          0.80, 0.80          0.71, 0.68          
 clkbuf_8    1.35    0.87, 0.79          1.08, 1.09          0.94, 0.86          50 (A = 0)
 clkbuf_16   1.17    0.87, 0.79          0.95, 0.95          0.82, 0.75          50 (A = 0)
 ==========  ======  ==================  ==================  ==================  ==========================
+
+The rows of inv_32 are from the ``make`` run of the change that added it. Its counterpart has twice the area, capacitance, energies and leakage of one kit inv_16, and the delays and transitions of one at half the load, which is the table point of the same index because the loads scale with the drive. In the FO4 chain each inv_16 of a pair drives four times its own input capacitance, as in inv_16's own chain, so the pair's FO4 delay is inv_16's (119 ps at tt) and its energy twice inv_16's. The study applies this in one place (class Parallel of study/kit_comparison.py), and tests/test_kit_comparison.py checks the kit side of inv_32 against the reference Liberty's inv_16 read directly. inv_32's FO4 delay is 112 ps at tt, 0.94 of the pair's, where inv_16 reaches 0.81 of the kit inv_16's, because its input reaches the gates of one half through the poly columns only (design review, finding T9).
 
 clkinv_8's nfet is 1.28 times the kit's, which raises its input capacitance to 1.06 to 1.07 times the kit's and with it the FO4 load and energy (1.06 at both corners).
 

@@ -1,6 +1,6 @@
 # Ixtrak
 
-Ixtrak is a standard-cell library for high drive on the SkyWater SKY130 process (sky130A, 1.8 V devices). Its rows are 15 met1 tracks tall (5.55 um on a 0.48 um site named ixtrak_15t), twice the height of the kit's sky130_fd_sc_hd rows. A strong driver therefore needs fewer, wider fingers, its internal wiring fits on li1, and met1 over a cell carries only the two rails. Every signal pin is a set of li1 rectangles centred on crossings of the vertical and horizontal routing tracks, so the router reaches it from more than one met1 track.
+Ixtrak is a standard-cell library for high drive on the SkyWater SKY130 process (sky130A, 1.8 V devices). Its rows are 15 met1 tracks tall (5.55 um on a 0.48 um site named ixtrak_15t), twice the height of the kit's sky130_fd_sc_hd rows. A strong driver therefore needs fewer, wider fingers, its internal wiring fits on li1, and met1 over a cell carries only the two rails. The strongest inverter spans two rows on a second site (ixtrak_15t_double, 0.48 by 11.1 um). Every signal pin is a set of li1 rectangles centred on crossings of the vertical and horizontal routing tracks, so the router reaches it from more than one met1 track.
 
 Each cell starts as a CDL schematic in cells/cdl/, written directly and never derived from the layout. The cell generator (cellgen/) reads the schematic and the library table (cells/ixtrak_15t.toml), folds the transistors on the template and writes GDS, a Magic layout (.mag) and LEF. It draws through the project's own C++17 geometry core (geom/). The core holds rectangles and Manhattan polygons on the kit's named layers with Boolean operations from Boost.Polygon, draws every transistor with one folded MOSFET primitive, reads its layer map from the kit's KLayout layer properties and every design rule by name from the kit's Magic technology file and KLayout DRC decks, and writes its own GDSII stream with fixed timestamps, so two builds give equal bytes. The characteriser (char/, also C++17) runs ngspice on the netlists that `signoff extract` writes, with wiring resistance, and writes one Liberty file per corner (tt_025C_1v80 and ss_100C_1v60) and a Verilog model of each cell whose specify block takes its delays from the typical corner. The LEF, Liberty and Verilog views in lef/, lib/ and verilog/, the reports in reports/ and the datasheets in doc/datasheets/ are generated files, committed and compared with each rebuild.
 
@@ -9,6 +9,7 @@ Each cell starts as a CDL schematic in cells/cdl/, written directly and never de
 | ixtrak_15t__inv_4 | Y = !A, nfet 2.6 and pfet 4.0 in two fingers | 1.44 by 5.55 | 7.992 |
 | ixtrak_15t__inv_8 | Y = !A, nfet 5.2 and pfet 8.0 in four fingers | 2.40 by 5.55 | 13.32 |
 | ixtrak_15t__inv_16 | Y = !A, nfet 10.4 and pfet 16.0 in eight fingers | 4.32 by 5.55 | 23.976 |
+| ixtrak_15t__inv_32 | Y = !A over two rows on the site ixtrak_15t_double (VGND on both outer rails, VPWR in the middle), nfet 20.8 and pfet 32.0 in sixteen fingers | 4.32 by 11.1 | 47.952 |
 | ixtrak_15t__clkinv_8 | Y = !A with balanced edges, nfet 4.29 and pfet 12.0 in six fingers | 3.36 by 5.55 | 18.648 |
 | ixtrak_15t__buf_4 | X = A, two stages, output nfet 2.6 and pfet 4.0 in two fingers | 2.88 by 5.55 | 15.984 |
 | ixtrak_15t__buf_8 | X = A, two stages, output nfet 5.2 and pfet 8.0 in four fingers | 3.36 by 5.55 | 18.648 |
@@ -23,7 +24,7 @@ Each cell starts as a CDL schematic in cells/cdl/, written directly and never de
 | ixtrak_15t__fill_4 | filler | 1.92 by 5.55 | 10.656 |
 | ixtrak_15t__fill_8 | filler | 3.84 by 5.55 | 21.312 |
 
-The areas are the figures of `signoff run signoff/ixtrak_15t.toml` on the committed sources. The kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 take 6.26, 11.26, 20.02, 16.27, 7.51, 15.01, 27.53, 13.76 and 25.02 um2, so the tall cells are 6 to 35 % larger at equal pull-up width, and buf_4, whose two stages of two fingers cannot share a column, is 2.13 times the kit's. The template, the pins and the abutment rules are described in doc/library.rst, and the findings of the design review in doc/design_review.rst.
+The areas are the figures of `signoff run signoff/ixtrak_15t.toml` on the committed sources. The kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 take 6.26, 11.26, 20.02, 16.27, 7.51, 15.01, 27.53, 13.76 and 25.02 um2, so the tall cells are 6 to 35 % larger at equal pull-up width, and buf_4, whose two stages of two fingers cannot share a column, is 2.13 times the kit's. inv_32 takes 1.20 times the area of two kit inv_16. The template, the pins and the abutment rules are described in doc/library.rst, and the findings of the design review in doc/design_review.rst.
 
 ## Building and testing
 
@@ -56,7 +57,7 @@ benches/ holds the ngspice testbenches. decap_8's bench (benches/decap_8.sp) mea
 
 doc/datasheets/ holds a one-page datasheet of each cell (CELL.rst, with the picture of its layout in CELL.svg). char/datasheet.py writes the pages from the Liberty files, the LEF, the schematic, the block's pin-access report and, for decap_8, the decap bench's report, and the generator draws the pictures with the colours and stipples of the kit's KLayout layer properties. Both are committed and compared with each rebuild.
 
-doc/kit_comparison.rst sets every logic cell beside the kit's cells of the same names at both corners (area, capacitance, delays, transitions, energy, leakage, FO4 delay and energy-delay product, and pin-access tracks), and decap_8 beside the kit's decap_8 (capacitance at 10 MHz and 1 GHz, capacitance per um2, area and current). `make kit-comparison`, part of `make`, writes it with study/kit_comparison.py from both characterised Liberty files, the pin-access reports and the decap bench's report, and doc/library.rst, section Comparison with the kit, gives the main differences.
+doc/kit_comparison.rst sets every logic cell beside its counterpart in the kit at both corners (area, capacitance, delays, transitions, energy, leakage, FO4 delay and energy-delay product, and pin-access tracks), and decap_8 beside the kit's decap_8 (capacitance at 10 MHz and 1 GHz, capacitance per um2, area and current). The counterpart is the kit's cell of the same name, or two sky130_fd_sc_hd__inv_16 in parallel for inv_32, which the kit lacks. `make kit-comparison`, part of `make`, writes it with study/kit_comparison.py from both characterised Liberty files, the pin-access reports and the decap bench's report, and doc/library.rst, section Comparison with the kit, gives the main differences.
 
 The project needs the `signoff` command, the project's sign-off tool, which is installed on the machine and configured by signoff/ixtrak_15t.toml for the library and signoff/hd_reference.toml for the check of the characteriser against the kit's own tables. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
