@@ -233,14 +233,6 @@ def test_decap_with_a_signal_pin_is_refused(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-def test_kit_without_decap_names_the_cell(tmp_path):
-    kit = liberty_without(tmp_path, KIT_LIBERTY, "sky130_fd_sc_hd__decap_8")
-    result = generate(TABLE, LIBERTY, tmp_path / "out", "--kit-liberty", str(kit))
-    assert result.returncode != 0
-    assert "the kit has no sky130_fd_sc_hd__decap_8 for ixtrak_15t__decap_8" in result.stderr
-    assert not (tmp_path / "out").exists()
-
-
 # inv_32 at the root of the data tree
 
 KIT_STAND_INS = {"ixtrak_15t__tie_1": "sky130_fd_sc_hd__conb_1", "ixtrak_15t__inv_32": "sky130_fd_sc_hd__inv_16"}
@@ -300,11 +292,13 @@ def test_table_without_a_kit_counterpart_names_the_cell(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-def test_kit_without_inv_16_names_inv_32(tmp_path):
-    kit = liberty_without(tmp_path, KIT_LIBERTY, "sky130_fd_sc_hd__inv_16")
+@pytest.mark.parametrize("kit_cell, cell", [("sky130_fd_sc_hd__decap_8", "ixtrak_15t__decap_8"),
+                                            ("sky130_fd_sc_hd__inv_16", "ixtrak_15t__inv_32")])
+def test_kit_without_a_counterpart_names_the_cell(tmp_path, kit_cell, cell):
+    kit = liberty_without(tmp_path, KIT_LIBERTY, kit_cell)
     result = generate(TABLE, LIBERTY, tmp_path / "out", "--kit-liberty", str(kit))
     assert result.returncode != 0
-    assert "the kit has no sky130_fd_sc_hd__inv_16 for ixtrak_15t__inv_32" in result.stderr
+    assert f"the kit has no {kit_cell} for {cell}" in result.stderr
     assert not (tmp_path / "out").exists()
 
 

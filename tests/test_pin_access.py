@@ -249,30 +249,27 @@ def test_missing_database_fails_with_a_message(tmp_path):
     assert not report.exists()
 
 
-def test_database_without_access_points_fails_with_a_message(tmp_path):
+def count_of_written_database(tmp_path, script, **inputs):
+    """The count of a database that an OpenROAD script writes from the inputs given."""
     database = tmp_path / "pin_access_R0.odb"
-    environment = dict(os.environ, TECH_LEF=str(needed(TECH_LEF)), CELL_LEF=str(needed(MERGED_LEF)),
-                       PLACED_DEF=str(PLACED_DEF), OUT_DB=str(database))
-    made = subprocess.run(["openroad", "-exit", "-no_init", str(CASES / "without_access.tcl")],
+    environment = dict(os.environ, OUT_DB=str(database), **inputs)
+    made = subprocess.run(["openroad", "-exit", "-no_init", str(CASES / script)],
                           env=environment, capture_output=True, text=True, timeout=300)
     assert made.returncode == 0 and database.is_file(), made.stdout + made.stderr
-
     report = tmp_path / "pin_access.txt"
-    result = run("count", "--report", report, database)
+    return run("count", "--report", report, database), report
+
+
+def test_database_without_access_points_fails_with_a_message(tmp_path):
+    result, report = count_of_written_database(tmp_path, "without_access.tcl", TECH_LEF=str(needed(TECH_LEF)),
+                                               CELL_LEF=str(needed(MERGED_LEF)), PLACED_DEF=str(PLACED_DEF))
     assert result.returncode == 2
     assert "no access point of any instance pin" in result.stderr
     assert not report.exists()
 
 
 def test_database_without_rows_fails_with_a_message(placed, tmp_path):
-    database = tmp_path / "pin_access_R0.odb"
-    environment = dict(os.environ, IN_DB=str(placed[0]), OUT_DB=str(database))
-    made = subprocess.run(["openroad", "-exit", "-no_init", str(CASES / "without_rows.tcl")],
-                          env=environment, capture_output=True, text=True, timeout=300)
-    assert made.returncode == 0 and database.is_file(), made.stdout + made.stderr
-
-    report = tmp_path / "pin_access.txt"
-    result = run("count", "--report", report, database)
+    result, report = count_of_written_database(tmp_path, "without_rows.tcl", IN_DB=str(placed[0]))
     assert result.returncode == 2
     assert "pin_access_R0.odb: no rows" in result.stderr
     assert not report.exists()

@@ -1,14 +1,9 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
-#include <filesystem>
-#include <fstream>
-#include <sstream>
 #include <string>
 #include <tuple>
 #include <vector>
-
-#include <unistd.h>
 
 #include "ixtrak/cellgen/checks.hpp"
 #include "ixtrak/cellgen/layout.hpp"
@@ -53,29 +48,9 @@ int track_of(Coord y)
     return static_cast<int>((y - t.track_offset) / t.track_pitch);
 }
 
-// the table with one piece of text replaced, read back; the error, or "no error"
 std::string table_error(const std::string& from, const std::string& to)
 {
-    std::ifstream in(table_path);
-    std::stringstream text;
-    text << in.rdbuf();
-    std::string body = text.str();
-    const auto at = body.find(from);
-    if (at == std::string::npos)
-        return "no '" + from + "' in the table";
-    body.replace(at, from.size(), to);
-    const auto folder = std::filesystem::temp_directory_path() / ("ixtrak_double_" + std::to_string(::getpid()));
-    std::filesystem::create_directories(folder);
-    const auto path = (folder / "double.toml").string();
-    std::ofstream(path) << body;
-    std::string message = "no error";
-    try {
-        read_table(path);
-    } catch (const Error& error) {
-        message = error.what();
-    }
-    std::filesystem::remove_all(folder);
-    return message;
+    return edited_table_error(from, to, [](const std::string& path) { read_table(path); });
 }
 
 TEST(DoubleHeight, SiteSizeAndRails)

@@ -1,11 +1,18 @@
 #pragma once
 
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
 #include <stdexcept>
 #include <string>
+
+#include <unistd.h>
 
 #include "ixtrak/cellgen/cdl.hpp"
 #include "ixtrak/cellgen/layout.hpp"
 #include "ixtrak/cellgen/table.hpp"
+#include "ixtrak/geom/error.hpp"
 
 // the library table and the kit's rules, read once for every test
 namespace ixtrak::cellgen::testing {
@@ -36,6 +43,34 @@ inline Pin& pin_named(CellView& view, const std::string& name)
         if (pin.name == name)
             return pin;
     throw std::runtime_error("no pin " + name);
+}
+
+// the library table with FROM replaced by TO, written to a folder of this process (ctest -j
+// runs tests at once) and given to READ; the error that READ throws, or "no error"
+inline std::string edited_table_error(const std::string& from, const std::string& to,
+                                      const std::function<void(const std::string&)>& read)
+{
+    std::ifstream in(table_path);
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string body = text.str();
+    const auto at = body.find(from);
+    if (at == std::string::npos)
+        return "no '" + from + "' in the table";
+    body.replace(at, from.size(), to);
+
+    const auto folder = std::filesystem::temp_directory_path() / ("ixtrak_table_" + std::to_string(::getpid()));
+    std::filesystem::create_directories(folder);
+    const auto path = (folder / "table.toml").string();
+    std::ofstream(path) << body;
+    std::string message = "no error";
+    try {
+        read(path);
+    } catch (const geom::Error& error) {
+        message = error.what();
+    }
+    std::filesystem::remove_all(folder);
+    return message;
 }
 
 }  // namespace ixtrak::cellgen::testing

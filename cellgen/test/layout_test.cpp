@@ -7,8 +7,6 @@
 #include <sstream>
 #include <string>
 
-#include <unistd.h>
-
 #include "ixtrak/cellgen/cdl.hpp"
 #include "ixtrak/cellgen/checks.hpp"
 #include "ixtrak/cellgen/layout.hpp"
@@ -186,28 +184,7 @@ TEST(Table, UnknownLayerNamesTheTableLine)
 
 std::string table_error(const std::string& from, const std::string& to)
 {
-    std::ifstream in(table_path);
-    std::stringstream text;
-    text << in.rdbuf();
-    std::string body = text.str();
-    const auto at = body.find(from);
-    if (at == std::string::npos)
-        return "no '" + from + "' in the table";
-    body.replace(at, from.size(), to);
-
-    // one folder a process, as ctest -j runs the tests that share this helper at once
-    const auto folder = std::filesystem::temp_directory_path() / ("ixtrak_table_rules_" + std::to_string(::getpid()));
-    std::filesystem::create_directories(folder);
-    const auto path = (folder / "rules.toml").string();
-    std::ofstream(path) << body;
-    std::string message = "no error";
-    try {
-        load_rules(read_table(path));
-    } catch (const Error& error) {
-        message = error.what();
-    }
-    std::filesystem::remove_all(folder);
-    return message;
+    return edited_table_error(from, to, [](const std::string& path) { load_rules(read_table(path)); });
 }
 
 TEST(Table, GarbledRuleSourceFails)
