@@ -1,7 +1,7 @@
 Ixtrak 15-track library
 =======================
 
-The library is drawn on one template. Every cell is a whole number of 0.48 um sites wide and 5.55 um tall, with VGND at the bottom edge and VPWR at the top. The nfets lie below the nwell edge at y = 2.59 and the pfets above it. Coordinates below are in um from the bottom left corner of the cell. The template is kept in the library table (cells/ixtrak_15t.toml), and every design rule that the generator uses is read by name from the kit's own files at build time.
+The library is drawn on one template. Every cell is a whole number of 0.48 um sites wide and 5.55 um tall, with VGND at the bottom edge and VPWR at the top, but inv_32, which spans two rows of it (section Double-height template). The nfets lie below the nwell edge at y = 2.59 and the pfets above it. Coordinates below are in um from the bottom left corner of the cell. The template is kept in the library table (cells/ixtrak_15t.toml), and every design rule that the generator uses is read by name from the kit's own files at build time.
 
 Cells
 -----

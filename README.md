@@ -37,21 +37,21 @@ On a fresh machine, from the repository root:
 
 The characteriser writes a model file per corner with only the kit's devices that the netlists use (build/char/models/), runs as many ngspice processes at once as there are cores (JOBS=N sets another number), also simulates each arc at the centre of every cell of its tables, adds the middle of a slew or load interval wherever a centre interpolates past the Liberty tolerance (5 % and 2 ps), up to 12 slews and 12 loads, stops if a centre still misses then and signoff/pending does not list it as interpolation:CELL, and writes each cell's index and the worst centre per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. For the proof block (`make block`), block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. `make kit-comparison` writes build/doc/kit_comparison.rst and `make datasheets` build/doc/datasheets/. The unit tests include the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings they print, and Magic's reading of every .mag.
 
-The step times of .ci/run on a clean clone of 5a66125 (the change that adds decap_8, before its last datasheet edit) with an empty HOME, on 2 cores (`taskset -c 0,1`), follow. The characterisation simulates 3634 points as the change before did: 2500 table points, centres and edge middles of the library's nine logic cells over both corners, and 1134 table points of the nine reference cells. decap_8 and the kit's decap_8 add one operating point each per corner. The decap bench runs in the kit comparison step, whose report it feeds. The change before took 229 s for the characterisation and 1150 s in all in its own clean-clone run. Times of different runs on this machine compare only loosely.
+The step times of .ci/run on a clean clone of cf7ba39 (the change that adds inv_32, before its last edits of tests and documents) with an empty HOME, on 2 cores (`taskset -c 0,1`), follow. The characterisation simulates 3913 points: 2779 table points, centres and edge middles of the library's ten logic cells over both corners, and 1134 table points of the nine reference cells. inv_32 adds 279 points, and its extracted netlist has 32 transistors. The change before, which added decap_8, took 307 s for the characterisation and 1414 s in all in its own clean-clone run. Times of different runs on this machine compare only loosely.
 
 | step | s |
 |---|---|
-| packages | 4 |
-| Python packages | 12 |
-| tools and views | 109 |
-| extraction | 21 |
-| characterisation | 244 |
-| block | 157 |
-| kit comparison, with the decap bench | 28 |
-| datasheets | 33 |
-| make | 32 |
-| make test (unit tests, both `signoff run`, faults included) | 606 |
-| total | 1246 |
+| packages | 5 |
+| Python packages | 16 |
+| tools and views | 148 |
+| extraction | 28 |
+| characterisation | 410 |
+| block | 215 |
+| kit comparison, with the decap bench | 38 |
+| datasheets | 41 |
+| make | 44 |
+| make test (unit tests, both `signoff run`, faults included) | 843 |
+| total | 1788 |
 
 benches/ holds the ngspice testbenches. decap_8's bench (benches/decap_8.sp) measures the capacitance between VPWR and VGND at 10 MHz and 1 GHz and the current drawn from VPWR on the extracted cell, and the kit's decap_8 goes through the same lines (benches/decap_8_kit.sp). `make` runs both through `signoff sim` at both corners with scripts/decap_bench.py and writes build/reports/decap_bench.txt (committed as reports/decap_bench.txt), which the datasheet and the kit comparison read. Each logic cell has one (benches/CELL.sp), written apart from the characteriser, which `signoff run` simulates on the extracted cell at both corners. It measures the input capacitance, both delays and transitions at one table point and, for clkbuf_8, clkbuf_16 and clkinv_8, the balance of the output edges (into 100 fF, 100 fF and 1.126 pF), and benches/liberty_difference.py prints each figure's difference from the Liberty table for the spec rows of signoff/ixtrak_15t.toml. `sh benches/sizing.sh clkbuf_16 tt` (or `ss`) repeats the schematic sweep of benches/clkbuf_16_sizing.sp that chose clkbuf_16's nfet widths in about 30 s, `sh benches/sizing.sh clkinv_8 tt` the one for clkinv_8 in about 40 s, and `sh benches/sizing.sh clkbuf_8 tt` the one for clkbuf_8 in about 25 s.
 
