@@ -593,7 +593,7 @@ Pin access
 
 The library gives the router at least two access points on distinct met1 tracks for every pin, and scripts/pin_access.py counts them in the block. The router keeps access points for each unique instance (master and orientation), but dbBlock.getAccessPoints() names a point only by its master pin and gives it relative to the lower left corner of the instance, already turned to the orientation of the instances that it was found for, and no Python or Tcl call joins a point to its orientation. For each orientation that the block uses, ``make`` therefore writes a copy of the placed block that keeps only the instances in that orientation and runs the router's pin access on it (build/block/pin_access_ORIENT.odb). The count reads these databases. For each instance pin it takes the access points that lie, once placed, on a crossing of a vertical met2 track and a horizontal met1 track (x = 0.24 + 0.48 i and y = 0.185 + 0.37 j on this platform) and counts the distinct met1 tracks among them. Each master pin is judged at its worst orientation, and a pin with fewer than two distinct tracks is a shortfall. For a master two rows high the count also gives the distinct tracks in each of its rows as placed, at the orientation whose weaker row has the fewest, and a row with fewer than two is a shortfall too, so that a pin reached in one half only shows. The count writes reports/pin_access.txt, prints each shortfall and exits non-zero on a shortfall that is not listed in signoff/pending as pin_access:CELL/PIN. ``make pin-access`` writes the databases again from the placed block (build/block/placed.def) with the LEF of the current build, and ``make pin-access-count`` runs the count. The same tree of the kit's cells (in each place the counterpart that the library table names, the cell of the same name, conb_1 for tie_1 and one inv_16 for inv_32) is placed on the sky130hd platform and taken through placement and pin access only, and its count is written to reports/pin_access_hd.txt without failing. On sky130hd the vertical tracks are met2's (0.46 from 0.23), which is the kit's site pitch.
 
-The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make`` run of the change that added inv_32, follow. The counts of the other cells are those of the change that added buf_4, buf_16 and clkbuf_8.
+The fewest distinct met1 tracks of each pin over its orientations, from the two reports of the ``make`` run of the change that added inv_32, follow. The other cells give the same counts as in the change that added buf_4, buf_16 and clkbuf_8.
 
 =========  =====  ================  =========
 cell       pin    Ixtrak            kit hd
