@@ -142,8 +142,8 @@ kit-comparison: block
 	$(MAKE) --no-print-directory $(build)/doc/kit_comparison.rst
 
 $(build)/doc/kit_comparison.rst: $(build)/lib/characterised $(build)/block/routed study/kit_comparison.py scripts/liberty.py \
-		scripts/access_report.py scripts/start_index.py char/ixtrak_15t.toml cells/ixtrak_15t.toml \
-		scripts/decap_bench.py $(build)/reports/decap_bench.txt
+		scripts/access_report.py scripts/start_index.py scripts/counterparts.py char/ixtrak_15t.toml \
+		cells/ixtrak_15t.toml scripts/decap_bench.py $(build)/reports/decap_bench.txt
 	$(PYTHON) study/kit_comparison.py --cells $(comparison_cells) --corners $(comparison_corners) \
 	    --char char/ixtrak_15t.toml \
 	    --ours '$(build)/lib/ixtrak_15t__{corner}.lib' --kit '$(build)/reference/lib/hd_reference__{corner}.lib' \
@@ -159,8 +159,8 @@ datasheets: block
 	$(MAKE) --no-print-directory $(datasheets)/written
 
 $(datasheets)/written: $(build)/lib/characterised $(build)/block/routed char/datasheet.py scripts/liberty.py \
-		scripts/access_report.py scripts/start_index.py cells/ixtrak_15t.toml char/ixtrak_15t.toml \
-		$(wildcard cells/cdl/*.cdl) scripts/decap_bench.py $(build)/reports/decap_bench.txt
+		scripts/access_report.py scripts/start_index.py scripts/counterparts.py cells/ixtrak_15t.toml \
+		char/ixtrak_15t.toml $(wildcard cells/cdl/*.cdl) scripts/decap_bench.py $(build)/reports/decap_bench.txt
 	for cell in $(library_cells); do \
 	    $(PYTHON) char/datasheet.py --cell $$cell --table cells/ixtrak_15t.toml --char char/ixtrak_15t.toml \
 	        --liberty $(foreach corner,$(comparison_corners),$(build)/lib/ixtrak_15t__$(corner).lib) \

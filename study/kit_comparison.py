@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import access_report  # noqa: E402
+import counterparts as kit_counterparts  # noqa: E402
 import liberty  # noqa: E402
 import start_index  # noqa: E402
 from decap_bench import RESOLVED_NA, DecapReportError, read_report  # noqa: E402
@@ -20,7 +21,6 @@ KIT = "sky130_fd_sc_hd__"
 INPUT = "A"
 EDGES = ("rise", "fall")
 OPPOSITE = {"rise": "fall", "fall": "rise"}
-COUNT_WORDS = {2: "two", 3: "three", 4: "four"}
 SLEWS = (0.0531329, 0.2823108)
 LOAD_POINTS = (1, 3, 5)
 INDEX_TOLERANCE = 1e-4
@@ -99,18 +99,12 @@ def read_counterparts(char_path, cells):
         entries = []
 
     counterparts = {}
-    for cell in cells:
-        listed = [entry for entry in entries if isinstance(entry, dict) and entry.get("name") == OURS + cell]
-        if len(listed) != 1:
-            raise ComparisonError(f"{table_path}: cell {OURS + cell} is listed {len(listed)} times, expected once")
-        kit = listed[0].get("kit")
-        if not isinstance(kit, str) or not kit:
-            raise ComparisonError(f"{table_path}: cell {OURS + cell} has no kit key naming its counterpart")
-        count = listed[0].get("kit_count", 1)
-        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-            raise ComparisonError(f"{table_path}: kit_count of {OURS + cell} is {count!r}, not a whole number "
-                                  "of at least 1")
-        counterparts[cell] = (kit, count)
+    try:
+        for cell in cells:
+            entry = kit_counterparts.listed(table_path, entries, OURS + cell)
+            counterparts[cell] = kit_counterparts.counterpart(table_path, entry)
+    except kit_counterparts.CounterpartError as error:
+        raise ComparisonError(str(error))
     return table_path, counterparts
 
 
@@ -342,14 +336,14 @@ def counterpart(result):
     kit, count = result["names"]["kit"], result["count"]
     if count == 1:
         return kit
-    return f"{COUNT_WORDS.get(count, str(count))} {kit} in parallel"
+    return f"{kit_counterparts.in_words(count)} {kit} in parallel"
 
 
 def explained(cell, result):
     kit, count = result["names"]["kit"], result["count"]
     if count == 1:
         return f"The kit side of {cell} is {kit}."
-    times = "twice" if count == 2 else f"{COUNT_WORDS.get(count, str(count))} times"
+    times = "twice" if count == 2 else f"{kit_counterparts.in_words(count)} times"
     share = "half" if count == 2 else f"1/{count}"
     group = "pair" if count == 2 else "group"
     return (f"The kit side of {cell} is {counterpart(result)}, with their inputs joined and their outputs "
