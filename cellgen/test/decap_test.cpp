@@ -19,8 +19,6 @@ using ixtrak::geom::Rect;
 using namespace ixtrak::cellgen::testing;
 
 const std::string name = "ixtrak_15t__decap_8";
-const std::string nfet = "sky130_fd_pr__nfet_01v8";
-const std::string pfet = "sky130_fd_pr__pfet_01v8";
 
 // the decap's schematic with sizes in nm
 Subckt decap(Coord nwidth, Coord pwidth, Coord length)
@@ -38,11 +36,6 @@ std::string decap_error(const Subckt& schematic)
         return error.what();
     }
     return "no error";
-}
-
-std::vector<Rect> on_layer(const CellView& view, const std::string& role)
-{
-    return view.layout.rects(kit_table().layer(role));
 }
 
 bool overlaps(const Rect& a, const Rect& b)

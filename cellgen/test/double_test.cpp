@@ -24,11 +24,6 @@ const std::string name = "ixtrak_15t__inv_32";
 constexpr Coord middle = 5550;
 constexpr Coord height = 11100;
 
-std::vector<Rect> on_layer(const CellView& view, const std::string& role)
-{
-    return view.layout.rects(kit_table().layer(role));
-}
-
 std::vector<Rect> sorted(std::vector<Rect> rects)
 {
     std::sort(rects.begin(), rects.end(), [](const Rect& a, const Rect& b) {

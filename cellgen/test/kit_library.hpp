@@ -6,6 +6,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include <unistd.h>
 
@@ -18,6 +19,8 @@
 namespace ixtrak::cellgen::testing {
 
 inline const std::string table_path = std::string(IXTRAK_SOURCE_DIR) + "/cells/ixtrak_15t.toml";
+inline const std::string nfet = "sky130_fd_pr__nfet_01v8";
+inline const std::string pfet = "sky130_fd_pr__pfet_01v8";
 
 inline const Table& kit_table()
 {
@@ -35,6 +38,11 @@ inline CellView draw(const Table& table, const std::string& name)
 {
     const auto& entry = table.cell(name);
     return draw_cell(table, kit_rules(), read_cdl(table.schematic_path(name)), entry.kind, entry.rows);
+}
+
+inline std::vector<geom::Rect> on_layer(const CellView& view, const std::string& role)
+{
+    return view.layout.rects(kit_table().layer(role));
 }
 
 inline Pin& pin_named(CellView& view, const std::string& name)

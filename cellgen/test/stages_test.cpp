@@ -20,9 +20,6 @@ using ixtrak::geom::Rect;
 
 using namespace ixtrak::cellgen::testing;
 
-const std::string nfet = "sky130_fd_pr__nfet_01v8";
-const std::string pfet = "sky130_fd_pr__pfet_01v8";
-
 const Table& table()
 {
     return kit_table();
