@@ -62,7 +62,8 @@ def margin_ps(bench_ps, table_ps):
     return max(TOLERANCE_PS, TOLERANCE_PCT / 100 * abs(table_ps)) - abs(bench_ps - table_ps)
 
 
-def differences(figures, library, cell, input_pin, output_pin, log):
+def check_library(library):
+    """The thresholds and units that the benches measure by."""
     for name, value in THRESHOLDS.items():
         found = library.number(name)
         if found != value:
@@ -70,6 +71,9 @@ def differences(figures, library, cell, input_pin, output_pin, log):
     if library.attribute("time_unit") != "1ns" or library.group.complex.get("capacitive_load_unit") != [["1", "pf"]]:
         raise BenchError(f"{library.path}: the bench reads times in ns and loads in pF")
 
+
+def differences(figures, library, cell, input_pin, output_pin, log):
+    check_library(library)
     result = {}
     for edge in ("rise", "fall"):
         table = library.capacitance(cell, input_pin, f"{edge}_capacitance") * 1e3

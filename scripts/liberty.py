@@ -174,15 +174,23 @@ class Table:
 
     def at(self, slew, load):
         """Bilinear interpolation inside the index range."""
-        def bracket(index, value, name):
+        for index, value, name in ((self.slews, slew, "slew"), (self.loads, load, "load")):
             if not index[0] <= value <= index[-1]:
                 raise LibertyError(f"{self.where}: {name} {value:g} lies outside {index[0]:g} to {index[-1]:g}")
+        return self.timer(slew, load)
+
+    def timer(self, slew, load):
+        """As a static timer reads the table: bilinear inside the index, and past either end of an
+        index extrapolated along the line through its two outermost points."""
+        def interval(index, value, name):
+            if not math.isfinite(value):
+                raise LibertyError(f"{self.where}: {name} {value!r} is not a number")
             upper = min(max(bisect.bisect_right(index, value), 1), len(index) - 1)
             lower = upper - 1
             return lower, upper, (value - index[lower]) / (index[upper] - index[lower])
 
-        i0, i1, u = bracket(self.slews, slew, "slew")
-        j0, j1, v = bracket(self.loads, load, "load")
+        i0, i1, u = interval(self.slews, slew, "slew")
+        j0, j1, v = interval(self.loads, load, "load")
         values = self.values
         return ((1 - u) * (1 - v) * values[i0][j0] + u * (1 - v) * values[i1][j0]
                 + (1 - u) * v * values[i0][j1] + u * v * values[i1][j1])
