@@ -95,27 +95,37 @@ def differences(figures, library, cell, input_pin, output_pin, log):
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def bench_main(name, description, figures_of, argv=None):
+    """Parses CELL INPUT OUTPUT [--liberty PATTERN] and prints the figures that FIGURES_OF(ARGS) returns,
+    or the error, with the status that signoff reads."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cell")
     parser.add_argument("input")
     parser.add_argument("output")
     parser.add_argument("--liberty", default="lib/ixtrak_15t__{corner}.lib")
     args = parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not folder or not corner:
-            raise BenchError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
-        log = pathlib.Path(folder) / "run.log"
-        library = liberty.read(args.liberty.format(corner=corner))
-        result = differences(read_figures(log), library, args.cell, args.input, args.output, log)
+        result = figures_of(args)
     except (BenchError, liberty.LibertyError) as error:
-        print(f"liberty_difference: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    for figure_name, value in result.items():
+        print(f"{figure_name} = {value:.6g}")
     return 0
+
+
+def bench_figures(args):
+    folder = os.environ.get("SIGNOFF_DIR")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not folder or not corner:
+        raise BenchError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
+    log = pathlib.Path(folder) / "run.log"
+    library = liberty.read(args.liberty.format(corner=corner))
+    return differences(read_figures(log), library, args.cell, args.input, args.output, log)
+
+
+def main(argv=None):
+    return bench_main("liberty_difference", __doc__.splitlines()[0], bench_figures, argv)
 
 
 if __name__ == "__main__":

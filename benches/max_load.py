@@ -2,7 +2,6 @@
 """Simulates a cell's delays and transitions at its max_capacitance, at the fastest and the slowest
 slew of its tables, and prints how far each lies from its Liberty as a timer reads it."""
 
-import argparse
 import os
 import pathlib
 import re
@@ -13,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import liberty  # noqa: E402
-from liberty_difference import TABLES, BenchError, check_library, margin_ps, read_figures  # noqa: E402
+from liberty_difference import TABLES, BenchError, bench_main, check_library, margin_ps, read_figures  # noqa: E402
 
 ENDS = {"fastest": 0, "slowest": -1}
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -95,7 +94,7 @@ def deck(cell, ports, input_pin, output_pin, reading, header, netlist):
         ]
         lines += [f".meas tran {name}_{end}_ps param='{name}_{end}*1e12'" for name in TABLES]
     stop = START_NS + 2 * half
-    lines += [".options reltol=1e-5", f".tran 1p {stop:.9g}n 0 {half / 200:.9g}n", ".end"]
+    lines += [".options reltol=1e-5", f".tran 1p {stop:.9g}n 0 {half / 1000:.9g}n", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -128,39 +127,30 @@ def simulated_figures(log):
     return {name: figures[name] for name in wanted}
 
 
+def bench_figures(args):
+    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    unset = [name for name in names if not os.environ.get(name)]
+    if unset:
+        raise BenchError(f"{', '.join(unset)} must be set")
+    folder, corner, header, netlist = (pathlib.Path(os.environ[name]) for name in names)
+    library = liberty.read(args.liberty.format(corner=corner))
+    reading = arc(library, args.cell, args.input, args.output)
+    text = deck(args.cell, subckt_ports(netlist, args.cell), args.input, args.output, reading, header, netlist)
+    (folder / "max_load.sp").write_text(text)
+    log = folder / "max_load.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", "max_load.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
+    if status != 0:
+        raise BenchError(f"{log}: ngspice stopped with status {status}")
+    errors = [line for line in log.read_text().splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    if errors:
+        raise BenchError(f"{log}: {errors[0].strip()}")
+    return margins(simulated_figures(log), reading)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("cell")
-    parser.add_argument("input")
-    parser.add_argument("output")
-    parser.add_argument("--liberty", default="lib/ixtrak_15t__{corner}.lib")
-    args = parser.parse_args(argv)
-    try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-        unset = [name for name in names if not os.environ.get(name)]
-        if unset:
-            raise BenchError(f"{', '.join(unset)} must be set")
-        folder, corner, header, netlist = (pathlib.Path(os.environ[name]) for name in names)
-        library = liberty.read(args.liberty.format(corner=corner))
-        reading = arc(library, args.cell, args.input, args.output)
-        text = deck(args.cell, subckt_ports(netlist, args.cell), args.input, args.output, reading, header, netlist)
-        (folder / "max_load.sp").write_text(text)
-        log = folder / "max_load.log"
-        with open(log, "w") as out:
-            status = subprocess.run(["ngspice", "-b", "max_load.sp"], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
-        if status != 0:
-            raise BenchError(f"{log}: ngspice stopped with status {status}")
-        errors = [line for line in log.read_text().splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-        if errors:
-            raise BenchError(f"{log}: {errors[0].strip()}")
-        result = margins(simulated_figures(log), reading)
-    except (BenchError, liberty.LibertyError) as error:
-        print(f"max_load: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_main("max_load", __doc__.splitlines()[0], bench_figures, argv)
 
 
 if __name__ == "__main__":

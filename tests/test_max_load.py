@@ -1,4 +1,8 @@
+import math
 import pathlib
+import re
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -12,6 +16,7 @@ import max_load  # noqa: E402
 TABLE = """index_1("0.1, 0.3"); index_2("0.01, 0.05"); values("{a}, {b}", "{c}, {d}");"""
 TEXT = """\
 library ("small") {
+    delay_model : table_lookup;
     time_unit : "1ns";
     capacitive_load_unit (1, pf);
     input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
@@ -20,6 +25,10 @@ library ("small") {
     slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
     default_max_transition : 1.5;
+    lu_table_template ("t") {
+        variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+        index_1("0.1, 0.3"); index_2("0.01, 0.05");
+    }
     cell ("small_inv") {
         pin ("A") { direction : "input"; capacitance : 0.002; }
         pin ("Y") {
@@ -67,6 +76,38 @@ def test_each_table_read_at_max_capacitance_by_hand():
         assert result[f"{name}_table_ps"] == pytest.approx(value)
         assert result[f"{name}_margin_ps"] == pytest.approx(max(2, 0.05 * value))
     assert result["load_ff"] == pytest.approx(90)
+
+
+STA_SCRIPT = """\
+read_liberty small.lib
+read_verilog small.v
+link_design top
+set_input_transition {slew} [get_ports a]
+set_load {load} [get_ports y]
+report_dcalc -from u/A -to u/Y -digits 6
+"""
+STA_NETLIST = "module top(a, y);\n  input a;\n  output y;\n  small_inv u (.A(a), .Y(y));\nendmodule\n"
+
+
+# OpenSTA reads the same table past both ends: for each output edge, the delay and then the transition
+@pytest.mark.parametrize("slew, load", [(0.5, 0.09), (0.2, 0.03), (0.05, 0.005)])
+def test_the_timer_reading_is_openstas(tmp_path, slew, load):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    (tmp_path / "small.lib").write_text(TEXT)
+    (tmp_path / "small.v").write_text(STA_NETLIST)
+    (tmp_path / "run.tcl").write_text(STA_SCRIPT.format(slew=slew, load=load))
+    result = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = [float(value) for value in re.findall(r"Table value = (\S+)", result.stdout)]
+    assert len(values) == 4, result.stdout
+    falling, rising = result.stdout.index("A ^ -> Y v"), result.stdout.index("A v -> Y ^")
+    order = ["cell_fall", "fall_transition", "cell_rise", "rise_transition"]
+    if rising < falling:
+        order = order[2:] + order[:2]
+    found = reading()["tables"]
+    for name, value in zip(order, values):
+        assert found[name].timer(slew, load) == pytest.approx(value, abs=1e-6), name
 
 
 @pytest.mark.parametrize("bench, passes", [(100 * 1.049, True), (100 * 1.051, False), (100 * 0.951, True),
@@ -185,3 +226,37 @@ def test_an_unset_variable_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert max_load.main(["small_inv", "A", "Y"]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# a stand-in inverter of two ideal switches, each through a resistor, on the bench's 0.09 pF: an
+# RC edge passes 50 % after ln 2 RC and 20 to 80 % in ln 4 RC from the switching of the input at 50 %
+STAND_IN = """\
+.subckt small_inv A VGND VNB VPB VPWR Y
+.model switch sw vt=0.9 vh=0 ron=1e-3 roff=1e12
+sdown n_down VGND A VGND switch
+rdown Y n_down {down}
+sup VPWR n_up VPWR A switch
+rup n_up Y {up}
+.ends
+"""
+
+
+@pytest.mark.parametrize("up, down", [(2000.0, 1000.0), (1000.0, 2000.0)])
+def test_the_deck_on_a_stand_in_gives_the_edges_by_hand(tmp_path, up, down):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text(STAND_IN.format(up=up, down=down))
+    text = max_load.deck("small_inv", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "A", "Y", reading(),
+                         tmp_path / "header.spice", tmp_path / "cells.spice")
+    (tmp_path / "max_load.sp").write_text(text)
+    log = tmp_path / "max_load.log"
+    with open(log, "w") as out:
+        assert subprocess.run(["ngspice", "-b", "max_load.sp"], cwd=tmp_path, stdout=out,
+                                       stderr=subprocess.STDOUT).returncode == 0
+    figures = max_load.simulated_figures(log)
+    load = 0.09e-12
+    for end in max_load.ENDS:
+        assert figures[f"cell_rise_{end}_ps"] == pytest.approx(math.log(2) * up * load * 1e12, abs=1.0)
+        assert figures[f"cell_fall_{end}_ps"] == pytest.approx(math.log(2) * down * load * 1e12, abs=1.0)
+        assert figures[f"rise_transition_{end}_ps"] == pytest.approx(math.log(4) * up * load * 1e12, abs=1.0)
+        assert figures[f"fall_transition_{end}_ps"] == pytest.approx(math.log(4) * down * load * 1e12, abs=1.0)
