@@ -16,7 +16,7 @@ va a 0 pwl(0 0 1n 0 {1n + ramp} {vdd} 11n {vdd} {11n + ramp} 0)
 xdut a 0 0 vpwr vpwr y ixtrak_15t__clkinv_8
 cload y 0 {load}
 
-* balance: 0.1 ns input ramp (20 to 80 %), the largest table load
+* balance: 0.1 ns input ramp (20 to 80 %), the last load of the starting index
 vb ab 0 pwl(0 0 1n 0 {1n + 0.1n/0.6} {vdd} 11n {vdd} {11n + 0.1n/0.6} 0)
 xbalance ab 0 0 vpwr vpwr yb ixtrak_15t__clkinv_8
 cbalance yb 0 1.1261184p

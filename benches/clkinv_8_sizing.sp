@@ -14,7 +14,7 @@ vpwr vpwr 0 {vdd}
 * 6 ns half period, so the largest load settles at ss before the next input edge
 va a 0 pulse(0 {vdd} 0.5n {slew/0.6} {slew/0.6} 6n 12n)
 
-* largest table load
+* the last load of the starting index
 xn y a 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=6
 xp y a vpwr vpwr sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 nf=6
 cload y 0 1.1261184p

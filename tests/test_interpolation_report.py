@@ -81,6 +81,18 @@ def test_the_liberty_index_is_the_reports():
             assert all(slew in table.slews for slew in START_SLEWS)
 
 
+# a timer extrapolates a table past its last load, so every load that max_capacitance allows lies inside
+def test_every_max_capacitance_lies_inside_its_tables():
+    for corner in CORNERS:
+        library = read(ROOT / "lib" / f"ixtrak_15t__{corner}.lib")
+        for cell in CELLS:
+            output = "X" if "buf" in cell else "Y"
+            limit = library.number("max_capacitance", library.pin(cell, output))
+            for name in TABLES:
+                loads = library.table(cell, output, "A", name).loads
+                assert loads[0] < limit <= loads[-1], (cell, corner, name, limit, loads[-1])
+
+
 def test_missing_or_garbled_report_fails():
     text = REPORT.read_text()
     with pytest.raises(ValueError):

@@ -150,6 +150,8 @@ void run_arcs(Task& task, const Config& config, const std::string& ngspice)
     settings.corner = task.corner->name;
     settings.check = config.check_interpolation;
     settings.limit = config.index_limit;
+    if (config.cover_max_capacitance)
+        settings.max_transition_ns = config.max_transition_ns;
     for (const auto& group : task.groups)
         settings.arcs.push_back(group.input + "->" + group.output);
 
@@ -430,23 +432,7 @@ std::pair<double, double> measure_charge(const Trace& trace, const std::string& 
 double max_capacitance(const std::vector<double>& loads, const std::vector<double>& rise_transition,
                        const std::vector<double>& fall_transition, double limit)
 {
-    if (loads.size() < 2 || rise_transition.size() != loads.size() || fall_transition.size() != loads.size())
-        throw Error("max_capacitance needs two loads or more, with a transition at each");
-    std::vector<double> slower(loads.size());
-    for (std::size_t j = 0; j < loads.size(); ++j) {
-        if (!std::isfinite(rise_transition[j]) || !std::isfinite(fall_transition[j]))
-            throw Error("max_capacitance: a transition is not a number");
-        slower[j] = std::max(rise_transition[j], fall_transition[j]);
-    }
-    if (slower.front() >= limit)
-        throw Error("the output transition exceeds its limit at the smallest load");
-    std::size_t upper = 1;
-    while (upper + 1 < loads.size() && slower[upper] < limit)
-        ++upper;
-    const double slope = (slower[upper] - slower[upper - 1]) / (loads[upper] - loads[upper - 1]);
-    if (!(slope > 0))
-        throw Error("max_capacitance: the transition does not grow with the load");
-    return loads[upper - 1] + (limit - slower[upper - 1]) / slope;
+    return std::min(transition_limit_load(loads, rise_transition, fall_transition, limit), loads.back());
 }
 
 std::map<std::string, std::string> interpolation_rows(const std::string& pending)

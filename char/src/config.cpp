@@ -61,6 +61,17 @@ std::vector<double> numbers(const std::string& path, const toml::table& table, c
     return values;
 }
 
+// a true or false key, or FALLBACK where the table lacks it
+bool flag(const std::string& path, const toml::table& table, const std::string& key, bool fallback)
+{
+    if (!table.contains(key))
+        return fallback;
+    const auto& node = need(path, table, key);
+    if (!node.is_boolean())
+        throw Error::at_line(path, line_of(node), key + " must be true or false");
+    return node.value<bool>().value();
+}
+
 toml::table parse(const std::string& path)
 {
     try {
@@ -193,12 +204,7 @@ Config read_config(const std::string& path)
     config.corners = read_corners(text(path, *library, "corners"));
     if (library->contains("ngspice"))
         config.ngspice = text(path, *library, "ngspice");
-    if (library->contains("verilog")) {
-        const auto& node = need(path, *library, "verilog");
-        if (!node.is_boolean())
-            throw Error::at_line(path, line_of(node), "verilog must be true or false");
-        config.verilog = node.value<bool>().value();
-    }
+    config.verilog = flag(path, *library, "verilog", false);
     for (auto [key, field] : {std::pair{"power", &config.power}, std::pair{"ground", &config.ground},
                               std::pair{"nwell_body", &config.nwell_body},
                               std::pair{"pwell_body", &config.pwell_body}})
@@ -219,14 +225,11 @@ Config read_config(const std::string& path)
     config.specify_load = static_cast<std::size_t>((*pair)[1].value<int64_t>().value());
     if (config.specify_slew >= config.slews_ns.size() || config.specify_load >= loads_per_drive.size())
         throw Error::at_line(path, line_of(point), "specify_point lies outside the tables");
-    if (tables->contains("check_interpolation")) {
-        const auto& node = need(path, *tables, "check_interpolation");
-        if (!node.is_boolean())
-            throw Error::at_line(path, line_of(node), "check_interpolation must be true or false");
-        config.check_interpolation = node.value<bool>().value();
-        if (config.check_interpolation && config.slews_ns.size() < 2)
-            throw Error::at_line(path, line_of(node), "check_interpolation needs two slews or more");
-    }
+    config.check_interpolation = flag(path, *tables, "check_interpolation", false);
+    if (config.check_interpolation && config.slews_ns.size() < 2)
+        throw Error::at_line(path, line_of(need(path, *tables, "check_interpolation")),
+                             "check_interpolation needs two slews or more");
+    config.cover_max_capacitance = flag(path, *tables, "cover_max_capacitance", false);
     if (tables->contains("index_limit")) {
         const auto& node = need(path, *tables, "index_limit");
         if (!node.is_integer() || node.value<int64_t>().value() < 2)

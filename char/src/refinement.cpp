@@ -18,6 +18,10 @@ using geom::Error;
 using Key = std::pair<double, double>;
 using Grid = std::vector<std::vector<double>>;
 
+// a covering load lies this much past the extrapolated load of the limit, so that a transition
+// that bends below its extrapolation still reaches the limit inside the index
+constexpr double cover_margin = 1.1;
+
 Key key_of(const TablePoint& point)
 {
     return {point.slew_ns, point.load_pf};
@@ -107,6 +111,51 @@ Direction refine_direction(double simulated, double slew_reading, double load_re
                                                                                      : Direction::slew;
 }
 
+double transition_limit_load(const std::vector<double>& loads, const std::vector<double>& rise_transition,
+                             const std::vector<double>& fall_transition, double limit)
+{
+    if (loads.size() < 2 || rise_transition.size() != loads.size() || fall_transition.size() != loads.size())
+        throw Error("max_capacitance needs two loads or more, with a transition at each");
+    std::vector<double> slower(loads.size());
+    for (std::size_t j = 0; j < loads.size(); ++j) {
+        if (!std::isfinite(rise_transition[j]) || !std::isfinite(fall_transition[j]))
+            throw Error("max_capacitance: a transition is not a number");
+        slower[j] = std::max(rise_transition[j], fall_transition[j]);
+    }
+    if (slower.front() >= limit)
+        throw Error("the output transition exceeds its limit at the smallest load");
+    std::size_t upper = 1;
+    while (upper + 1 < loads.size() && slower[upper] < limit)
+        ++upper;
+    const double slope = (slower[upper] - slower[upper - 1]) / (loads[upper] - loads[upper - 1]);
+    if (!(slope > 0))
+        throw Error("max_capacitance: the transition does not grow with the load");
+    return loads[upper - 1] + (limit - slower[upper - 1]) / slope;
+}
+
+double covering_load(const std::vector<std::string>& arcs, const std::vector<double>& loads,
+                     const std::vector<std::vector<double>>& rise_transition,
+                     const std::vector<std::vector<double>>& fall_transition, double limit)
+{
+    if (arcs.empty() || rise_transition.size() != arcs.size() || fall_transition.size() != arcs.size())
+        throw Error("the covering load needs the transitions of every arc");
+    std::map<std::string, double> by_output;
+    for (std::size_t arc = 0; arc < arcs.size(); ++arc) {
+        const auto arrow = arcs[arc].find("->");
+        if (arrow == std::string::npos || arrow == 0 || arrow + 2 == arcs[arc].size())
+            throw Error("the arc " + arcs[arc] + " is not named IN->OUT");
+        const std::string output = arcs[arc].substr(arrow + 2);
+        const double load = transition_limit_load(loads, rise_transition[arc], fall_transition[arc], limit);
+        if (!by_output.count(output) || load < by_output[output])
+            by_output[output] = load;
+    }
+    double cover = 0;
+    for (const auto& [output, load] : by_output)
+        if (load > loads.back())
+            cover = std::max(cover, index_value(cover_margin * load));
+    return cover > loads.back() ? cover : 0;
+}
+
 Refined refine(const Index& start, const RefineSettings& settings, const Sampler& sample)
 {
     check_index(start.slews_ns, "slew", settings.limit);
@@ -165,13 +214,11 @@ Refined refine(const Index& start, const RefineSettings& settings, const Sampler
                     wanted.push_back(centre(result.index, i, j));
         simulate(wanted);
         result.centres.clear();
-        if (!settings.check)
-            return result;
 
         // every centre against its table
         std::map<std::pair<std::size_t, std::size_t>, Failing> failing;
         std::vector<std::pair<std::size_t, std::size_t>> order;
-        for (std::size_t arc = 0; arc < settings.arcs.size(); ++arc)
+        for (std::size_t arc = 0; settings.check && arc < settings.arcs.size(); ++arc)
             for (std::size_t table = 0; table < timing_table_count; ++table) {
                 Grid grid(slews.size(), std::vector<double>(loads.size()));
                 for (std::size_t i = 0; i < slews.size(); ++i)
@@ -200,7 +247,19 @@ Refined refine(const Index& start, const RefineSettings& settings, const Sampler
                             failing[cell] = {i, j, arc, table, tolerance};
                     }
             }
-        if (failing.empty() || (slews.size() >= settings.limit && loads.size() >= settings.limit))
+        // the loads that hold max_capacitance, where the limit lies past the last
+        double cover = 0;
+        if (settings.max_transition_ns > 0 && loads.size() < settings.limit) {
+            std::vector<std::vector<double>> rises(settings.arcs.size());
+            std::vector<std::vector<double>> falls(settings.arcs.size());
+            for (std::size_t arc = 0; arc < settings.arcs.size(); ++arc)
+                for (double load : loads) {
+                    rises[arc].push_back(value({slews.front(), load}, arc, 2));
+                    falls[arc].push_back(value({slews.front(), load}, arc, 3));
+                }
+            cover = covering_load(settings.arcs, loads, rises, falls, settings.max_transition_ns);
+        }
+        if (cover == 0 && (failing.empty() || (slews.size() >= settings.limit && loads.size() >= settings.limit)))
             return result;
 
         // worst first, then by slew and load interval
@@ -240,7 +299,10 @@ Refined refine(const Index& start, const RefineSettings& settings, const Sampler
         // the worst first while there is room
         slew_splits.resize(std::min(slew_splits.size(), settings.limit - slews.size()));
         load_splits.resize(std::min(load_splits.size(), settings.limit - loads.size()));
-        if (slew_splits.empty() && load_splits.empty())
+        // the centres first
+        if (loads.size() + load_splits.size() >= settings.limit)
+            cover = 0;
+        if (slew_splits.empty() && load_splits.empty() && cover == 0)
             return result;
 
         Index next = result.index;
@@ -248,6 +310,8 @@ Refined refine(const Index& start, const RefineSettings& settings, const Sampler
             next.slews_ns.push_back(split(slews, interval, false));
         for (std::size_t interval : load_splits)
             next.loads_pf.push_back(split(loads, interval, true));
+        if (cover > 0)
+            next.loads_pf.push_back(cover);
         std::sort(next.slews_ns.begin(), next.slews_ns.end());
         std::sort(next.loads_pf.begin(), next.loads_pf.end());
         result.index = next;

@@ -176,6 +176,28 @@ TEST(Config, IndexLimitJustPastTheStartFails)
     EXPECT_NE(config_failure(three).find("an index starts past index_limit"), std::string::npos);
 }
 
+TEST(Config, CoverMaxCapacitanceIsTrueOrFalse)
+{
+    const auto folder = scratch("cover");
+    const auto path = write_config(folder, kit, "ngspice");
+    EXPECT_FALSE(read_config(path).cover_max_capacitance);
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    const auto with = [&](const std::string& line) {
+        std::string changed = text.str();
+        changed.replace(changed.find("[[cell]]"), 0, line + "\n");
+        return changed;
+    };
+    std::ofstream(path) << with("cover_max_capacitance = true");
+    EXPECT_TRUE(read_config(path).cover_max_capacitance);
+    EXPECT_NE(config_failure(with("cover_max_capacitance = \"yes\""))
+                  .find("cover_max_capacitance must be true or false"),
+              std::string::npos);
+    EXPECT_NE(config_failure(with("check_interpolation = 1")).find("check_interpolation must be true or false"),
+              std::string::npos);
+}
+
 TEST(Runs, MissingPendingListStops)
 {
     const auto folder = scratch("pending");
@@ -235,9 +257,17 @@ TEST(MaxCapacitance, SlowerEdgeInEitherOrder)
     EXPECT_DOUBLE_EQ(max_capacitance({1, 2, 3}, {0.4, 0.8, 1.2}, {0.5, 1.0, 2.0}, 1.5), 2.5);
 }
 
-TEST(MaxCapacitance, ExtrapolatesPastTheLastLoad)
+// the limit's load lies at 4 by the last two loads, past the last
+TEST(MaxCapacitance, HeldAtTheLastLoad)
 {
-    EXPECT_DOUBLE_EQ(max_capacitance({1, 2, 3}, {0.5, 1.0, 2.0}, {0.4, 0.8, 1.2}, 3.0), 4.0);
+    EXPECT_DOUBLE_EQ(transition_limit_load({1, 2, 3}, {0.5, 1.0, 2.0}, {0.4, 0.8, 1.2}, 3.0), 4.0);
+    EXPECT_DOUBLE_EQ(max_capacitance({1, 2, 3}, {0.5, 1.0, 2.0}, {0.4, 0.8, 1.2}, 3.0), 3.0);
+}
+
+TEST(MaxCapacitance, JustInsideAndJustPastTheLastLoad)
+{
+    EXPECT_DOUBLE_EQ(max_capacitance({1, 2, 3}, {0.5, 1.0, 2.0}, {0.4, 0.8, 1.2}, 1.999), 2.999);
+    EXPECT_DOUBLE_EQ(max_capacitance({1, 2, 3}, {0.5, 1.0, 2.0}, {0.4, 0.8, 1.2}, 2.001), 3.0);
 }
 
 TEST(MaxCapacitance, LimitAtTheSmallestLoad)

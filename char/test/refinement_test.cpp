@@ -243,6 +243,123 @@ TEST(Refinement, WithoutTheCheckOnlyTheGrid)
     EXPECT_EQ(refined.index.loads_pf, kit.loads_pf);
 }
 
+RefineSettings covering(double max_transition_ns, std::size_t limit = 12)
+{
+    auto result = settings(limit);
+    result.max_transition_ns = max_transition_ns;
+    return result;
+}
+
+// on a plane the transition at 0.01 ns is 0.053 + 2 load, which reaches 1.5 ns at 0.7235 pF, past
+// the kit's last load; the load a tenth past it, its column and its centres take one more round
+TEST(Refinement, CoverAddsTheLoadOfTheLimit)
+{
+    Counted simulation{[](double slew, double load) { return 0.05 + 0.3 * slew + 2.0 * load; }};
+    const auto refined = refine(kit, covering(1.5), simulation.sampler());
+    EXPECT_EQ(refined.index.slews_ns, kit.slews_ns);
+    auto loads = kit.loads_pf;
+    loads.push_back(0.79585);
+    EXPECT_EQ(refined.index.loads_pf, loads);
+    EXPECT_EQ(refined.simulated, 49u + 36u + 7u + 6u);
+    EXPECT_EQ(refined.rounds, 2u);
+    EXPECT_EQ(failing(refined), 0u);
+}
+
+// the plane's transition at the last load, 0.5630592 pF, is 1.1791184 ns
+TEST(Refinement, CoverJustInsideAndJustPastTheLastLoad)
+{
+    const Surface plane = [](double slew, double load) { return 0.05 + 0.3 * slew + 2.0 * load; };
+    Counted inside{plane};
+    EXPECT_EQ(refine(kit, covering(1.179), inside.sampler()).index.loads_pf, kit.loads_pf);
+    Counted past{plane};
+    const auto refined = refine(kit, covering(1.1792), past.sampler());
+    ASSERT_EQ(refined.index.loads_pf.size(), 8u);
+    EXPECT_DOUBLE_EQ(refined.index.loads_pf.back(), 0.61941);
+}
+
+// a transition that saturates: an extrapolation from the last two loads falls short of the load of
+// the limit, 0.9 pF, so the loads grow over rounds until the last one holds it
+TEST(Refinement, CoverOfASaturatingTransitionTakesRounds)
+{
+    Counted simulation{[](double, double load) { return 1.6 * load / (load + 0.3); }};
+    const auto refined = refine(kit, covering(1.2), simulation.sampler());
+    const auto& loads = refined.index.loads_pf;
+    EXPECT_TRUE(holds(loads, kit.loads_pf));
+    EXPECT_LE(loads.size(), 12u);
+    EXPECT_GE(1.6 * loads.back() / (loads.back() + 0.3), 1.2);
+    EXPECT_GT(loads.back(), 0.9);
+    EXPECT_LT(loads[loads.size() - 2], 0.9);
+    EXPECT_EQ(failing(refined), 0u);
+}
+
+// with no room the loads stay, and max_capacitance is held at the last
+TEST(Refinement, CoverWithoutRoomHoldsMaxCapacitanceAtTheLastLoad)
+{
+    Counted simulation{[](double slew, double load) { return 0.05 + 0.3 * slew + 2.0 * load; }};
+    const auto refined = refine(kit, covering(1.5, 7), simulation.sampler());
+    EXPECT_EQ(refined.index.loads_pf, kit.loads_pf);
+    std::vector<double> transitions;
+    for (double load : kit.loads_pf)
+        transitions.push_back(0.053 + 2.0 * load);
+    EXPECT_DOUBLE_EQ(transition_limit_load(kit.loads_pf, transitions, transitions, 1.5), 0.7235);
+    EXPECT_DOUBLE_EQ(max_capacitance(kit.loads_pf, transitions, transitions, 1.5), 0.5630592);
+}
+
+TEST(Refinement, CoverWithoutTheCheck)
+{
+    Counted simulation{[](double slew, double load) { return 0.05 + 0.3 * slew + 2.0 * load; }};
+    auto plain = covering(1.5);
+    plain.check = false;
+    const auto refined = refine(kit, plain, simulation.sampler());
+    EXPECT_EQ(refined.simulated, 49u + 7u);
+    EXPECT_TRUE(refined.centres.empty());
+    EXPECT_EQ(refined.index.loads_pf.back(), 0.79585);
+}
+
+// loads 1 and 2 pF and a limit of 1.5 ns: a steep transition reaches it at 3 pF and a gentle one at 5 pF,
+// each taken a tenth past
+const std::vector<double> two_loads{1, 2};
+const std::vector<double> steep{0.5, 1.0};
+const std::vector<double> gentle{0.5, 0.75};
+
+TEST(CoveringLoad, TheGreatestOverOutputsInEitherOrder)
+{
+    EXPECT_DOUBLE_EQ(covering_load({"A->Y", "A->Z"}, two_loads, {steep, gentle}, {steep, gentle}, 1.5), 5.5);
+    EXPECT_DOUBLE_EQ(covering_load({"A->Z", "A->Y"}, two_loads, {gentle, steep}, {gentle, steep}, 1.5), 5.5);
+}
+
+TEST(CoveringLoad, TheLeastOverTheArcsOfOneOutputInEitherOrder)
+{
+    EXPECT_DOUBLE_EQ(covering_load({"A->Y", "B->Y"}, two_loads, {steep, gentle}, {steep, gentle}, 1.5), 3.3);
+    EXPECT_DOUBLE_EQ(covering_load({"A->Y", "B->Y"}, two_loads, {gentle, steep}, {gentle, steep}, 1.5), 3.3);
+}
+
+// the slower edge, rise or fall: a slope of 0.7 from 1.2 ns at 2 pF
+TEST(CoveringLoad, TheSlowerEdgeInEitherOrder)
+{
+    const std::vector<double> rise{0.5, 1.0};
+    const std::vector<double> fall{0.5, 1.2};
+    EXPECT_DOUBLE_EQ(covering_load({"A->Y"}, two_loads, {rise}, {fall}, 1.5), index_value(1.1 * (2 + 0.3 / 0.7)));
+    EXPECT_DOUBLE_EQ(covering_load({"A->Y"}, two_loads, {fall}, {rise}, 1.5), index_value(1.1 * (2 + 0.3 / 0.7)));
+}
+
+TEST(CoveringLoad, NoneWhereTheLimitLiesInside)
+{
+    EXPECT_EQ(covering_load({"A->Y"}, two_loads, {steep}, {steep}, 0.9), 0.0);
+    EXPECT_EQ(covering_load({"A->Y"}, two_loads, {steep}, {steep}, 1.0), 0.0);
+}
+
+TEST(CoveringLoad, GarbledArcsFail)
+{
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    EXPECT_THROW(covering_load({"AY"}, two_loads, {steep}, {steep}, 1.5), Error);
+    EXPECT_THROW(covering_load({"A->"}, two_loads, {steep}, {steep}, 1.5), Error);
+    EXPECT_THROW(covering_load({"A->Y", "A->Z"}, two_loads, {steep}, {steep}, 1.5), Error);
+    EXPECT_THROW(covering_load({}, two_loads, {}, {}, 1.5), Error);
+    EXPECT_THROW(covering_load({"A->Y"}, two_loads, {{0.5, nan}}, {steep}, 1.5), Error);
+    EXPECT_THROW(covering_load({"A->Y"}, two_loads, {{1.6, 2.0}}, {steep}, 1.5), Error);
+}
+
 TEST(Refinement, GarbledSimulationFails)
 {
     const Sampler short_list = [](const std::vector<TablePoint>& points) {

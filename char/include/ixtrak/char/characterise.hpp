@@ -74,7 +74,7 @@ std::pair<double, double> measure_charge(const Trace& trace, const std::string& 
                                          double vdd);
 
 // the load at which the slower output transition at the fastest input slew reaches the limit,
-// interpolated between table loads or extrapolated from the last two
+// interpolated between table loads, and the last load where the limit lies past it
 double max_capacitance(const std::vector<double>& loads, const std::vector<double>& rise_transition,
                        const std::vector<double>& fall_transition, double limit);
 

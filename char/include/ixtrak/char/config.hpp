@@ -69,6 +69,7 @@ struct Config {
     std::size_t specify_slew = 0;
     std::size_t specify_load = 0;
     bool check_interpolation = false;
+    bool cover_max_capacitance = false;  // loads are added past the start until the index holds max_capacitance
     std::size_t index_limit = 12;  // slews or loads of a refined index at most
     std::string pending;           // the list whose interpolation:CELL rows may hold a cell's misses
     bool verilog = false;
