@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, T8 from sizing buf_4 and clkbuf_8, T9 and T10 from drawing and characterising inv_32, and X2 to X5 from the fifth round (the index of the tables, decap_8 and the characterisation budget). X1 of that round concerns the hvt twins of the next release and enters here with them.
+Before any design work, reviewers who had no part in the plan worked concrete cases through it. Each finding below gives the failing case, its severity, the fix that the plan or the design now carries, and the test or run that covers it. Where the part is not built yet, the last column names the part of the plan that will cover it, and the part stands on signoff/pending. Findings R1 to R10 come from the first review of the plan, S1 and S3 from a second reading of the plan and the specification, P1 to P5 from the review of characterisation and of the proof block, W1 to W4 from a review of the stages of more than two fingers, V1 to V5 from the fourth round (shared source columns, widened buses, nine slews and datasheets), T1 from the first sign-off run of the cells, T2 to T4 from building the geometry core's rule set and Magic writer, T5 from sizing clkbuf_16, T6 and T7 from drawing inv_8, inv_16 and clkinv_8 and widening the buses, T8 from sizing buf_4 and clkbuf_8, T9 and T10 from drawing and characterising inv_32, T11 from a re-simulation at max_capacitance, and X2 to X5 from the fifth round (the index of the tables, decap_8 and the characterisation budget). X1 of that round concerns the hvt twins of the next release and enters here with them.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,11 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The characteriser took the area of every cell of the library table as its width times one row, so the first Liberty files with inv_32 gave it 23.976 um2 instead of 47.952.
      - The area is the width times the rows that the cell spans, which the generator gives with the drawing.
      - char test Config.TableCellsTakeTheAreaOfEveryRow, which reads the library table and requires 47.952 um2 for inv_32 and 23.976 for inv_16.
+   * - T11
+     - high
+     - clkinv_8's tables at tt ended at 1.126 pF under a max_capacitance of 1.783 pF, where a timer's extrapolated delay erred 7.7 %.
+     - Each index takes a load past max_capacitance.
+     - spec rows CELL_max_load, char tests CoveringLoad.*
    * - X2
      - high
      - inv_4 with hvt pull-ups (the project's extraction with the pfets renamed) on 9 slews by 9 loads fails three table centres at tt, up to -9.1 % (-3.76 ps) at 1.244 ns and 10.8 fF, so a characteriser that stops on a failing centre would stop on the next release's twins, and CI would fail on every landing. 10 slews by 9 loads and 9 by 12 still fail, and 10 by 12 passes all 99 centres.

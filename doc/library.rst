@@ -59,7 +59,7 @@ The last two rows are from the ``make test`` run of the change that widened the 
 
 The plan gave the output nfet as the kit's 6.72 or more, which is what the kit's weaker hvt pull-ups need. With pfet_01v8 pull-ups 6.72 gives 15.6 % at the typical corner, so the nfet is narrower than the kit's.
 
-The nfet of clkinv_8 balances its output edges into its largest table load (8 times 141 fF, 1.126 pF) from a 0.1 ns input ramp. ``sh benches/sizing.sh clkinv_8 tt`` (and ``ss``) sweeps it on the schematic from 3.30 to 7.20 in steps of 0.03, which keep each of the six fingers on the grid, with the pfet at 12.0. Some rows of the two sweeps of the change that added clkinv_8 follow.
+The nfet of clkinv_8 balances its output edges into the last load of its starting index (8 times 141 fF, 1.126 pF) from a 0.1 ns input ramp. ``sh benches/sizing.sh clkinv_8 tt`` (and ``ss``) sweeps it on the schematic from 3.30 to 7.20 in steps of 0.03, which keep each of the six fingers on the grid, with the pfet at 12.0. Some rows of the two sweeps of the change that added clkinv_8 follow.
 
 ==========  ===================  ===================
 nfet        tt rise, fall ps     ss rise, fall ps
@@ -318,7 +318,7 @@ slew thresholds    20 and 80 %, slew_derate_from_library 1
 input waveform     a straight ramp from rail to rail, whose 20 to 80 % time is the index value
 input slews        0.01, 0.0231, 0.0531, 0.122, 0.282, 0.4286, 0.651, 0.988 and 1.5 ns to start
 loads              0.125, 0.403, 1.30, 4.19, 13.5, 43.6 and 141 fF times the drive to start
-index              per cell and corner, the starting points and the middles that the centre check adds, at most 12 of each
+index              per cell and corner, the starting points, the middles that the centre check adds and a load past max_capacitance, at most 12 of each
 units              1 ns, 1 pF, 1 V, 1 mA, energy in pJ, leakage in nW
 =================  ===================================================================================================
 
@@ -331,7 +331,7 @@ The figures are defined as follows.
 * fall_power is the same while the output falls, with no load term, so rise_power plus fall_power is the energy of one output cycle beyond the load's C V\ :sup:`2`, which Liberty readers add as switching power.
 * Leakage is the power drawn from VPWR and VPB at rest in each input state, and cell_leakage_power is the mean over the states. A supply current below ngspice's current tolerance (abstol, 1 pA) is not resolved, so its leakage is written as 0 (char tests Leakage.*). tie_1 and decap_8 draw no static current in the kit's models, and their figures before this rule were noise of either sign, -3.1e-8 nW and -8.1e-6 nW at tt.
 * The rise and fall capacitance of an input is the charge that its source delivers over a ramp of 1.5 ns (20 to 80 %) in each direction divided by the supply, with the smallest table load on the output, and capacitance is their mean.
-* max_capacitance is the load at which the slower output transition at the fastest input slew reaches default_max_transition (1.5 ns), interpolated between table loads or extrapolated from the last two.
+* max_capacitance is the load at which the slower output transition at the fastest input slew reaches default_max_transition (1.5 ns), interpolated between table loads. Where that load lies past the last load of the index, the refinement (section Table centres) adds a load a tenth past its extrapolation from the last two loads and checks again, so that the tables hold every load up to max_capacitance and a timer never extrapolates them in load within the allowed range. An index with no room left holds max_capacitance at its last load. The index reaches max_capacitance, rather than max_capacitance being held at the last load of the starting index, because holding it would cut the load that a driver may take, clkinv_8's at tt from 1.78 to 1.13 pF.
 
 Each Verilog model carries a specify block with cell_rise and cell_fall of the typical corner's tables at an input slew of 0.122 ns and a load of 4.19 fF times the drive (16.8 fF on inv_4). ``signoff run`` re-simulates the delays, slews, capacitances, leakage and the sum of the two energies. Two figures that it does not re-simulate are compared with hand calculations in char's tests. inv_4's max_capacitance at the typical corner is 0.607 pF against 0.594 pF worked from the pull-up's current (MaxCapacitance.Inv4AgainstTheHandFigure), and at its largest load neither rise_power nor fall_power holds the load's 1.82 pJ (Energy.Inv4LoadEnergyOnTheRisingEdge).
 
@@ -412,30 +412,32 @@ A static timer reads a delay between table points by bilinear interpolation, so 
 
 The characteriser therefore checks every table at the centre of each of its cells, the middle of the slew interval and the geometric middle of the load interval, where bilinear interpolation errs most. For every arc of the library's cells at each corner it simulates the table points and the centres in one ngspice process, and compares each delay and transition at a centre with the bilinear interpolation of its table. Where other inputs can sensitise an arc, the slowest state is taken, as in the tables. A centre fails when it misses by more than 5 % and by more than 2 ps, the Liberty tolerance of the specification.
 
-Where a centre fails, the cell's index grows. The characteriser simulates the middles of the failing cell's four edges and reads the centre in one direction only: in slew between the simulations on the cell's two slews at the centre load, and in load between those on its two loads at the centre slew. It adds the middle of the slew interval or of the load interval, whichever of the two readings errs more from the simulated centre (slew on a tie), simulates the new row or column and the centres beside it, and checks again. Failing cells are taken worst first, and the additions of one round go in together. The starting nine slews and seven loads stay in every index, so that the datasheets and the comparison with the kit read the same points of every cell. An index holds at most 12 slews and 12 loads (index_limit in char/ixtrak_15t.toml), and an added value is kept to seven significant digits, as the Liberty file prints it. Each cell thus has its own index at each corner, written as its own lu_table_template and power_lut_template (delay_CELL and energy_CELL). A point is simulated once however many rounds need it, and the rounds of a cell depend on its own figures alone, so two runs give equal bytes whatever the number of jobs.
+Where a centre fails, the cell's index grows. The characteriser simulates the middles of the failing cell's four edges and reads the centre in one direction only: in slew between the simulations on the cell's two slews at the centre load, and in load between those on its two loads at the centre slew. It adds the middle of the slew interval or of the load interval, whichever of the two readings errs more from the simulated centre (slew on a tie), simulates the new row or column and the centres beside it, and checks again. Failing cells are taken worst first, and the additions of one round go in together. Where the load at which the slower transition at the fastest slew reaches 1.5 ns, extrapolated from the last two loads, lies past the last load, a round with room left also adds a load a tenth past it (for an output with several arcs the least of their loads counts, and of several outputs the greatest), and its column and the centres beside it are simulated and checked like any other. The centres' additions take the room first. The starting nine slews and seven loads stay in every index, so that the datasheets and the comparison with the kit read the same points of every cell. An index holds at most 12 slews and 12 loads (index_limit in char/ixtrak_15t.toml), and an added value is kept to seven significant digits, as the Liberty file prints it. Each cell thus has its own index at each corner, written as its own lu_table_template and power_lut_template (delay_CELL and energy_CELL). A point is simulated once however many rounds need it, and the rounds of a cell depend on its own figures alone, so two runs give equal bytes whatever the number of jobs.
 
-A centre that still fails when its direction is full stops the characteriser with the cell, arc, table, corner and point, and no Liberty file is written, unless signoff/pending has a row interpolation:CELL whose reason names the point as the report does (for example ``0.8194 ns and 0.09727 pF``). Then the Liberty file is written and the report marks the point as listed. A row that names no failing centre of a characterised cell also stops it, so that a mended cell leaves the list. The kit's cells of the reference check skip the check and keep the kit's seven loads, because ``signoff`` compares their tables with the kit's own.
+A centre that still fails when its direction is full stops the characteriser with the cell, arc, table, corner and point, and no Liberty file is written, unless signoff/pending has a row interpolation:CELL whose reason names the point as the report does (for example ``0.8194 ns and 0.09727 pF``). Then the Liberty file is written and the report marks the point as listed. A row that names no failing centre of a characterised cell also stops it, so that a mended cell leaves the list. The kit's cells of the reference check skip the check and keep the kit's seven loads, because ``signoff`` compares their tables with the kit's own, so their max_capacitance is held at the last load where it lies past it (the kit's clkinv_8 at tt in the run of this change).
 
-reports/interpolation.txt gives each cell's index at each corner with the centres of its final index (over every arc) and the points simulated over every round (table points, centres, edge middles and the centres of cells that were later split), then the worst centre of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a centre past 1 fails), and any other centre that fails. It is committed and compared with each rebuild. tests/test_interpolation_report.py works inv_4's cell_fall centre at tt by hand from its four table entries, one of them on a load that the refinement added, and checks that each Liberty index is the one that the report gives. The char tests Refinement.* run the refinement on surfaces written for them: the centre of one interval by hand in both directions, the direction chosen when either error is the larger, a plane that needs nothing, curves in load or in slew alone that add only loads or only slews, a centre just inside and just past the tolerance, steps that no index straightens and that stop at 12, each point simulated once, and two runs alike. Listing.* covers a refinement that stops at 12 naming its point, a listed cell that passes at 12, a row of another point or cell and a row under which nothing fails, and PointRecords.* a log whose centre record is missing, garbled, out of order or of another point.
+reports/interpolation.txt gives each cell's index at each corner with the centres of its final index (over every arc) and the points simulated over every round (table points, centres, edge middles and the centres of cells that were later split), then the worst centre of each cell, corner and table with its share of the tolerance (the smaller of the difference over 2 ps and over 5 % of the ngspice value, so a centre past 1 fails), and any other centre that fails. It is committed and compared with each rebuild. tests/test_interpolation_report.py works inv_4's cell_fall centre at tt by hand from its four table entries, one of them on a load that the refinement added, and checks that each Liberty index is the one that the report gives and that every max_capacitance lies inside its tables. The char tests Refinement.* run the refinement on surfaces written for them: the centre of one interval by hand in both directions, the direction chosen when either error is the larger, a plane that needs nothing, curves in load or in slew alone that add only loads or only slews, a centre just inside and just past the tolerance, steps that no index straightens and that stop at 12, each point simulated once, two runs alike, and the load past max_capacitance: one a tenth past the limit of a plane, none for a limit just inside the last load and one for a limit just past it, several rounds for a transition that saturates, none without room, where max_capacitance is held at the last load, and one without the centre check. CoveringLoad.* takes the greatest load over outputs and the least over the arcs of one output, each in both orders, and the slower edge either way round, and fails on an arc not named IN->OUT or on transitions missing or not a number. Listing.* covers a refinement that stops at 12 naming its point, a listed cell that passes at 12, a row of another point or cell and a row under which nothing fails, and PointRecords.* a log whose centre record is missing, garbled, out of order or of another point.
 
 The indexes and the worst centre of each cell and corner in the ``make`` run of this change follow, with the load of the centre in fF.
 
 ==========  =============  ==========  =======  =========  ===============  =======  =======  ==========  ========  ==========  =========
 cell        corner         index       centres  simulated  table            slew ns  load fF  ngspice ps  table ps  difference  tolerance
 ==========  =============  ==========  =======  =========  ===============  =======  =======  ==========  ========  ==========  =========
-inv_4       tt_025C_1v80   9 by 11     80       225        cell_fall        0.2024   40.38    108.83      105.17    -3.36 %     0.672
-inv_8       tt_025C_1v80   9 by 11     80       223        cell_fall        0.2024   5.79     37.29       35.94     -3.62 %     0.674
-inv_16      tt_025C_1v80   9 by 11     80       223        cell_fall        0.2024   11.59    40.57       39.19     -3.40 %     0.680
-clkinv_8    tt_025C_1v80   9 by 8      56       138        cell_rise        0.8194   194.40   372.18      353.73    -4.96 %     0.991
-buf_4       tt_025C_1v80   9 by 7      48       111        cell_rise        0.2024   9.34     132.28      129.44    -2.15 %     0.430
-buf_8       tt_025C_1v80   9 by 7      48       111        cell_fall        0.2024   18.69    166.17      162.70    -2.09 %     0.418
-buf_16      tt_025C_1v80   9 by 7      48       111        fall_transition  0.2024   3.59     26.64       27.60     3.60 %      0.480
-clkbuf_8    tt_025C_1v80   9 by 7      48       111        cell_rise        0.2024   18.69    158.58      155.04    -2.23 %     0.446
-clkbuf_16   tt_025C_1v80   9 by 7      48       111        cell_rise        0.2024   37.37    182.98      179.31    -2.00 %     0.401
+inv_4       tt_025C_1v80   9 by 12     88       242        cell_fall        0.2024   40.38    108.83      105.17    -3.36 %     0.672
+inv_8       tt_025C_1v80   9 by 12     88       240        cell_fall        0.2024   5.79     37.29       35.94     -3.62 %     0.674
+inv_16      tt_025C_1v80   9 by 12     88       240        cell_fall        0.2024   11.59    40.57       39.19     -3.40 %     0.680
+inv_32      tt_025C_1v80   9 by 9      64       168        cell_fall        1.2440   2508.10  740.46      705.38    -4.74 %     0.947
+clkinv_8    tt_025C_1v80   9 by 9      64       155        cell_rise        0.8194   194.40   372.18      353.73    -4.96 %     0.991
+buf_4       tt_025C_1v80   9 by 8      56       128        cell_rise        0.2024   9.34     132.28      129.44    -2.15 %     0.430
+buf_8       tt_025C_1v80   9 by 8      56       128        cell_fall        0.2024   18.69    166.17      162.70    -2.09 %     0.418
+buf_16      tt_025C_1v80   9 by 8      56       128        fall_transition  0.2024   3.59     26.64       27.60     3.60 %      0.480
+clkbuf_8    tt_025C_1v80   9 by 8      56       128        cell_rise        0.2024   18.69    158.58      155.04    -2.23 %     0.446
+clkbuf_16   tt_025C_1v80   9 by 8      56       128        cell_rise        0.2024   37.37    182.98      179.31    -2.00 %     0.401
 inv_4       ss_100C_1v60   9 by 8      56       138        cell_fall        0.2024   30.13    128.96      122.63    -4.91 %     0.982
 inv_8       ss_100C_1v60   9 by 8      56       138        cell_fall        0.2024   60.27    131.34      125.02    -4.81 %     0.962
 inv_16      ss_100C_1v60   9 by 8      56       138        cell_fall        0.2024   120.54   135.06      128.78    -4.65 %     0.931
-clkinv_8    ss_100C_1v60   9 by 9      64       167        cell_rise        0.2024   18.69    85.88       81.90     -4.64 %     0.928
+inv_32      ss_100C_1v60   9 by 7      48       111        cell_rise        1.2440   777.59   672.67      639.86    -4.88 %     0.976
+clkinv_8    ss_100C_1v60   9 by 10     72       184        cell_rise        0.2024   18.69    85.88       81.90     -4.64 %     0.928
 buf_4       ss_100C_1v60   9 by 7      48       111        cell_rise        0.2024   9.34     179.55      176.14    -1.89 %     0.379
 buf_8       ss_100C_1v60   9 by 7      48       111        fall_transition  0.2024   5.79     30.41       31.23     2.68 %      0.408
 buf_16      ss_100C_1v60   9 by 7      48       111        fall_transition  0.2024   3.59     33.57       34.34     2.28 %      0.384
@@ -443,9 +445,9 @@ clkbuf_8    ss_100C_1v60   9 by 7      48       111        rise_transition  0.20
 clkbuf_16   ss_100C_1v60   9 by 7      48       111        rise_transition  0.2024   3.59     36.88       38.11     3.32 %      0.612
 ==========  =============  ==========  =======  =========  ===============  =======  =======  ==========  ========  ==========  =========
 
-Only the inverters' indexes grow, and only in load. At tt inv_4, inv_8 and inv_16 take four loads, the geometric middles of the four intervals above 1.30 fF times the drive, and clkinv_8 one, between 4.19 and 13.5 fF times the drive. At ss inv_4, inv_8 and inv_16 take one, between 13.5 and 43.6 fF times the drive, and clkinv_8 two, between 4.19 and 43.6 fF times the drive. No slew is added, and every buffer keeps the starting index. The library's cells took 2500 simulated points over both corners (1364 at tt and 1136 at ss), where the check at the middle load took 1278. The entries at the starting points equal those of the change before, and max_capacitance, extrapolated from the last two loads, moved by 0.003 % on inv_4 and 0.0006 % on inv_8 at tt, whose last two loads now lie closer.
+Every index grows in load only, and no slew is added. The centre check adds loads to the inverters alone. At tt inv_4, inv_8 and inv_16 take the geometric middles of the four intervals above 1.30 fF times the drive, inv_32 those of the two from 4.19 to 43.6 fF times the drive, and clkinv_8 one, between 4.19 and 13.5 fF times the drive. At ss inv_4, inv_8 and inv_16 take one, between 13.5 and 43.6 fF times the drive, and clkinv_8 two, between 4.19 and 43.6 fF times the drive. At tt every logic cell but inv_32 reaches 1.5 ns past the last load of the starting index (141 fF times the drive) and takes a load past max_capacitance, from 160 fF times the drive (inv_16, buf_16 and clkbuf_16) to 245 fF times the drive (clkinv_8), and at ss only clkinv_8 does, at 184 fF times the drive. inv_4 at tt thus holds 12 loads. The library's cells took 2949 simulated points over both corners (1685 at tt and 1264 at ss).
 
-Two runs apart from the check itself tried it. A probe of this change, a one-off program outside the repository linked to the characteriser's library so that it measures as the characteriser does, simulated 21 points per cell and corner: 20 drawn with a fixed seed (slews from 0.023 to 1.5 ns and loads from the second to the last of the starting index, evenly on a log scale) and the point of 0.896 ns and 99.5 fF times the drive over 4, which the check at the middle load had missed. Against the refined tables none of the 378 points was past both 5 % and 2 ps. The furthest was clkinv_8's cell_rise at tt at 0.896 ns and 199 fF, 4.81 % (18.8 ps) low, 0.961 of the tolerance. Against the tables of the change before, 6 of the same points were past, among them inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.32 % (16.7 ps) low, which the refined table reads 0.70 % (2.18 ps) low. The rows of that miss (interpolation:loads: for inv_4, inv_8, inv_16 and clkinv_8) have left signoff/pending. The second run characterised inv_4 with its pfets renamed to pfet_01v8_hvt in its extracted netlist, in a scratch folder (review X2). It ended without a stop, on 10 slews by 11 loads at tt and 9 by 9 at ss. Its worst centres were cell_fall at 1.244 ns and 12.5 fF at tt, -4.86 % (-2.54 ps, 0.971 of the tolerance), and cell_fall at 1.244 ns and 9.34 fF at ss, -4.87 % (-7.26 ps, 0.974).
+Two runs apart from the check itself tried it when it was added. A probe of that change, a one-off program outside the repository linked to the characteriser's library so that it measures as the characteriser does, simulated 21 points per cell and corner: 20 drawn with a fixed seed (slews from 0.023 to 1.5 ns and loads from the second to the last of the starting index, evenly on a log scale) and the point of 0.896 ns and 99.5 fF times the drive over 4, which the check at the middle load had missed. Against the refined tables none of the 378 points was past both 5 % and 2 ps. The furthest was clkinv_8's cell_rise at tt at 0.896 ns and 199 fF, 4.81 % (18.8 ps) low, 0.961 of the tolerance. Against the tables of the change before, 6 of the same points were past, among them inv_4's cell_fall at tt at 0.896 ns and 99.5 fF, 5.32 % (16.7 ps) low, which the refined table reads 0.70 % (2.18 ps) low. The rows of that miss (interpolation:loads: for inv_4, inv_8, inv_16 and clkinv_8) have left signoff/pending. The second run characterised inv_4 with its pfets renamed to pfet_01v8_hvt in its extracted netlist, in a scratch folder (review X2). It ended without a stop, on 10 slews by 11 loads at tt and 9 by 9 at ss. Its worst centres were cell_fall at 1.244 ns and 12.5 fF at tt, -4.86 % (-2.54 ps, 0.971 of the tolerance), and cell_fall at 1.244 ns and 9.34 fF at ss, -4.87 % (-7.26 ps, 0.974).
 
 The characteriser is checked against tables that nobody here wrote. signoff/hd_reference.toml (kind models) names sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16, and char/hd_reference.toml characterises their layouts, extracted by ``signoff extract`` with wiring resistance as the library's cells are, into build/reference/lib/. Nothing of them enters the library. The reference check of ``signoff`` compares their delays and slews with the kit's own Liberty, and its arcs check of kind models also compares a point between table points. The reference tables have the library's nine slews, because that check also compares a point between table points.
 
@@ -497,7 +499,9 @@ The supply nets carry the largest share, almost all of it in Magic's branches of
 Independent benches
 ~~~~~~~~~~~~~~~~~~~
 
-Each logic cell has a testbench of its own in benches/ (CELL.sp), written apart from the characteriser and sharing no code or deck with it. ``signoff run`` simulates each at both corners on the extracted netlist through a [[bench]] entry of signoff/ixtrak_15t.toml. One copy of the cell, with its output open, takes a 2 ns rail-to-rail ramp up and down on A, and the charge that the source delivers over each ramp, divided by the supply, is the rise and fall capacitance. A second copy takes a straight ramp whose 20 to 80 % time is the fourth slew of the tables (0.122 ns) and drives the fifth load (13.5 fF times the drive, so 54.1 fF on inv_4), which gives both delays (50 % to 50 %) and both transitions (20 to 80 %). The benches of clkbuf_8 and clkbuf_16 also drive 100 fF from a 0.1 ns ramp for the balance rows, and clkinv_8's drives its largest table load, 1.126 pF, from the same ramp.
+Each logic cell has a testbench of its own in benches/ (CELL.sp), written apart from the characteriser and sharing no code or deck with it. ``signoff run`` simulates each at both corners on the extracted netlist through a [[bench]] entry of signoff/ixtrak_15t.toml. One copy of the cell, with its output open, takes a 2 ns rail-to-rail ramp up and down on A, and the charge that the source delivers over each ramp, divided by the supply, is the rise and fall capacitance. A second copy takes a straight ramp whose 20 to 80 % time is the fourth slew of the tables (0.122 ns) and drives the fifth load (13.5 fF times the drive, so 54.1 fF on inv_4), which gives both delays (50 % to 50 %) and both transitions (20 to 80 %). The benches of clkbuf_8 and clkbuf_16 also drive 100 fF from a 0.1 ns ramp for the balance rows, and clkinv_8's drives the last load of its starting index, 1.126 pF, from the same ramp.
+
+A second bench of each logic cell, benches/max_load.py, runs as a command of signoff at each corner on the extracted netlist. It reads the cell's max_capacitance and the fastest and slowest slews of its tables (0.01 and 1.5 ns) from the Liberty file of the corner, writes a deck with one copy of the cell for each slew, max_capacitance on its output and the same straight ramps, runs ngspice, and compares both delays and both transitions with the tables as a timer reads them: bilinear inside the index and, past either end, along the line through its two outermost points.
 
 The post script benches/liberty_difference.py reads the bench's log and the Liberty file of the corner, checks that the file's thresholds are those the bench measures at, takes the table entry at the bench's slew and load (which must be a point of the index), and prints each difference. The spec rows follow.
 
@@ -513,6 +517,9 @@ clkbuf_8_balance, clkbuf_16_balance     rise and fall transitions into 100 fF di
                                         10 % of the shorter
 clkinv_8_balance                        rise and fall transitions into 1.126 pF differ by at most
                                         10 % of the shorter
+CELL_max_load                           at max_capacitance and at 0.01 and 1.5 ns, the least of
+                                        the eight margins, the larger of 5 % and 2 ps of the table
+                                        as a timer reads it less the difference, is at least 0
 ======================================  ==========================================================
 
 The largest differences in the ``signoff run`` of the change that wrote the model files and set the time steps by tolerance follow. Every row passes at both corners. The balance rows gave 6.78 % at tt and 3.26 % at ss for clkbuf_16, 7.03 % and 7.12 % for clkbuf_8, and 9.35 % and 8.60 % for clkinv_8. With the steps of the change before, the delays and transitions of the tables lay up to 0.67 % (buf_4's fall_transition at tt) from the benches, and the least margin was 3.41 ps.
@@ -531,7 +538,24 @@ clkbuf_8    -0.036 % (tt, fall)  -0.08 % (tt, rise_transition)        6.80 ps
 clkbuf_16   -0.048 % (ss, fall)  -0.10 % (ss, rise_transition)        7.20 ps
 ==========  ===================  ===================================  ==================
 
-Tests run each deck on a stand-in cell (a capacitor on A and an output of known edges, with unequal rise and fall in both orders) and the post script on hand-made logs, among them a missing, a garbled and an off-grid figure, each of which must fail.
+The rows CELL_max_load in the ``signoff run`` of this change follow, with the figure furthest from its table as a share of the ngspice value (positive where the table reads more) and the least margin, which is that of the shortest figure, a delay at 0.01 ns, in every row.
+
+==========  ===============  ====================================  =======  ===============  ====================================  =======
+cell        tt max_cap fF    tt furthest figure                    margin   ss max_cap fF    ss furthest figure                    margin
+==========  ===============  ====================================  =======  ===============  ====================================  =======
+inv_4       607              +0.27 % (fall_transition, 1.5 ns)     26.4 ps  493              -1.53 % (cell_fall, 1.5 ns)           30.9 ps
+inv_8       1205             +0.19 % (fall_transition, 1.5 ns)     27.3 ps  980              -1.51 % (cell_fall, 1.5 ns)           31.7 ps
+inv_16      2331             +0.14 % (fall_transition, 1.5 ns)     27.6 ps  1907             -1.69 % (cell_fall, 1.5 ns)           32.0 ps
+inv_32      4293             -0.67 % (cell_fall, 1.5 ns)           27.6 ps  3569             -2.12 % (cell_fall, 1.5 ns)           31.6 ps
+clkinv_8    1783             +0.54 % (fall_transition, 1.5 ns)     49.3 ps  1339             +0.30 % (fall_transition, 1.5 ns)     46.4 ps
+buf_4       606              +0.09 % (rise_transition, 1.5 ns)     32.4 ps  492              +0.30 % (fall_transition, 1.5 ns)     39.1 ps
+buf_8       1210             +0.05 % (rise_transition, 1.5 ns)     31.8 ps  982              +0.20 % (fall_transition, 1.5 ns)     37.5 ps
+buf_16      2339             +0.03 % (rise_transition, 0.01 ns)    33.8 ps  1910             +0.27 % (fall_transition, 1.5 ns)     40.0 ps
+clkbuf_8    1206             +0.08 % (rise_transition, 0.01 ns)    53.1 ps  927              +0.14 % (fall_transition, 1.5 ns)     52.8 ps
+clkbuf_16   2339             +0.07 % (rise_transition, 1.5 ns)     53.8 ps  1761             +0.19 % (rise_transition, 1.5 ns)     53.0 ps
+==========  ===============  ====================================  =======  ===============  ====================================  =======
+
+Tests run each deck on a stand-in cell (a capacitor on A and an output of known edges, with unequal rise and fall in both orders) and the post script on hand-made logs, among them a missing, a garbled and an off-grid figure, each of which must fail. tests/test_max_load.py runs max_load's deck in ngspice on a stand-in inverter of two ideal switches, each through a resistor, whose edges on 0.09 pF are worked by hand (50 % after ln 2 RC, 20 to 80 % in ln 4 RC) with the pull-up twice the pull-down and the other way round. It also reads a made Liberty file past its last load by hand, requires OpenSTA's reading of that file (report_dcalc) inside the index and past both ends of it to equal the bench's, takes the least margin in any order, passes figures just inside 5 % and fails those just past it, and fails on a missing or garbled Liberty, netlist, variable or ngspice log.
 
 Proof block
 -----------

@@ -35,7 +35,7 @@ On a fresh machine, from the repository root:
 
 `make` installs the Debian packages below that are missing (with apt-get when run as root, otherwise it stops and prints the one command to run), builds the C++ tools, writes every cell's views into build/, extracts the cells with `signoff extract`, runs the decap bench, characterises them at both corners into build/lib/ and build/verilog/, builds and routes the proof block, and writes the comparison with the kit and the datasheets. `make test` installs the Python packages into a virtual environment under build/, runs the unit tests (ctest and pytest), then `signoff run signoff/ixtrak_15t.toml` and `signoff run signoff/hd_reference.toml`, and prints signoff/pending, the list of every figure, cell, view and fault that is not met or not built yet, each with its reason.
 
-The characteriser writes a model file per corner with only the kit's devices that the netlists use (build/char/models/), runs as many ngspice processes at once as there are cores (JOBS=N sets another number), also simulates each arc at the centre of every cell of its tables, adds the middle of a slew or load interval wherever a centre interpolates past the Liberty tolerance (5 % and 2 ps), up to 12 slews and 12 loads, stops if a centre still misses then and signoff/pending does not list it as interpolation:CELL, and writes each cell's index and the worst centre per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. For the proof block (`make block`), block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. `make kit-comparison` writes build/doc/kit_comparison.rst and `make datasheets` build/doc/datasheets/. The unit tests include the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings they print, and Magic's reading of every .mag.
+The characteriser writes a model file per corner with only the kit's devices that the netlists use (build/char/models/), runs as many ngspice processes at once as there are cores (JOBS=N sets another number), also simulates each arc at the centre of every cell of its tables, adds the middle of a slew or load interval wherever a centre interpolates past the Liberty tolerance (5 % and 2 ps), adds a load a tenth past max_capacitance wherever the slower transition at the fastest slew would reach 1.5 ns only past the last load, so that every allowed load lies inside the tables, up to 12 slews and 12 loads, stops if a centre still misses then and signoff/pending does not list it as interpolation:CELL, and writes each cell's index and the worst centre per cell, corner and table into build/reports/interpolation.txt. It also characterises the kit's sky130_fd_sc_hd__inv_4, inv_8, inv_16, clkinv_8, buf_4, buf_8, buf_16, clkbuf_8 and clkbuf_16 into build/reference/lib/, which only the reference check reads. For the proof block (`make block`), block/tree128/generate.py writes a clock tree and a data tree of every logic cell fanning out to 128 leaves, OpenROAD-flow-scripts places and routes it on the library's own platform (platform/ixtrak_15t/) under build/block/, and scripts/pin_access.py counts the router's access points on every pin into reports/pin_access.txt, beside the same count for a tree of the kit's cells (reports/pin_access_hd.txt). doc/library.rst, section Proof block, gives the flow and its figures. `make kit-comparison` writes build/doc/kit_comparison.rst and `make datasheets` build/doc/datasheets/. The unit tests include the comparison of the kit's layers and rules with Lecture 03: Layout, whose findings they print, and Magic's reading of every .mag.
 
 The step times of .ci/run on a clean clone of cf7ba39 (the change that adds inv_32, before its last edits of tests and documents) with an empty HOME, on 2 cores (`taskset -c 0,1`), follow. The characterisation simulates 3913 points: 2779 table points, centres and edge middles of the library's ten logic cells over both corners, and 1134 table points of the nine reference cells. inv_32 adds 279 points, and its extracted netlist has 32 transistors. The change before, which added decap_8, took 307 s for the characterisation and 1414 s in all in its own clean-clone run. Times of different runs on this machine compare only loosely.
 
@@ -53,7 +53,7 @@ The step times of .ci/run on a clean clone of cf7ba39 (the change that adds inv_
 | make test (unit tests, both `signoff run`, faults included) | 843 |
 | total | 1788 |
 
-benches/ holds the ngspice testbenches. decap_8's bench (benches/decap_8.sp) measures the capacitance between VPWR and VGND at 10 MHz and 1 GHz and the current drawn from VPWR on the extracted cell, and the kit's decap_8 goes through the same lines (benches/decap_8_kit.sp). `make` runs both through `signoff sim` at both corners with scripts/decap_bench.py and writes build/reports/decap_bench.txt (committed as reports/decap_bench.txt), which the datasheet and the kit comparison read. Each logic cell has one (benches/CELL.sp), written apart from the characteriser, which `signoff run` simulates on the extracted cell at both corners. It measures the input capacitance, both delays and transitions at one table point and, for clkbuf_8, clkbuf_16 and clkinv_8, the balance of the output edges (into 100 fF, 100 fF and 1.126 pF), and benches/liberty_difference.py prints each figure's difference from the Liberty table for the spec rows of signoff/ixtrak_15t.toml. `sh benches/sizing.sh clkbuf_16 tt` (or `ss`) repeats the schematic sweep of benches/clkbuf_16_sizing.sp that chose clkbuf_16's nfet widths in about 30 s, `sh benches/sizing.sh clkinv_8 tt` the one for clkinv_8 in about 40 s, and `sh benches/sizing.sh clkbuf_8 tt` the one for clkbuf_8 in about 25 s.
+benches/ holds the ngspice testbenches. decap_8's bench (benches/decap_8.sp) measures the capacitance between VPWR and VGND at 10 MHz and 1 GHz and the current drawn from VPWR on the extracted cell, and the kit's decap_8 goes through the same lines (benches/decap_8_kit.sp). `make` runs both through `signoff sim` at both corners with scripts/decap_bench.py and writes build/reports/decap_bench.txt (committed as reports/decap_bench.txt), which the datasheet and the kit comparison read. Each logic cell has one (benches/CELL.sp), written apart from the characteriser, which `signoff run` simulates on the extracted cell at both corners. It measures the input capacitance, both delays and transitions at one table point and, for clkbuf_8, clkbuf_16 and clkinv_8, the balance of the output edges (into 100 fF, 100 fF and 1.126 pF), and benches/liberty_difference.py prints each figure's difference from the Liberty table for the spec rows of signoff/ixtrak_15t.toml. benches/max_load.py, also run by `signoff run` for each logic cell at both corners, simulates both delays and transitions at the cell's max_capacitance at the fastest and the slowest slew and compares them with the tables as a timer reads them. `sh benches/sizing.sh clkbuf_16 tt` (or `ss`) repeats the schematic sweep of benches/clkbuf_16_sizing.sp that chose clkbuf_16's nfet widths in about 30 s, `sh benches/sizing.sh clkinv_8 tt` the one for clkinv_8 in about 40 s, and `sh benches/sizing.sh clkbuf_8 tt` the one for clkbuf_8 in about 25 s.
 
 doc/datasheets/ holds a one-page datasheet of each cell (CELL.rst, with the picture of its layout in CELL.svg). char/datasheet.py writes the pages from the Liberty files, the LEF, the schematic, the block's pin-access report and, for decap_8, the decap bench's report, and the generator draws the pictures with the colours and stipples of the kit's KLayout layer properties. Both are committed and compared with each rebuild.
 
