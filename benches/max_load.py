@@ -69,8 +69,8 @@ def deck(cell, ports, input_pin, output_pin, reading, header, netlist):
     half = slowest / 0.6 + HALF_TRANSITIONS * reading["max_transition_ns"]
     lines = [f"{cell} at max_capacitance, the fastest and the slowest slew of its tables",
              f".include {header}", f".include {netlist}", "vpwr vpwr 0 {vdd}"]
-    rising_output = "fall" if reading["inverting"] else "rise"
-    falling_output = "rise" if reading["inverting"] else "fall"
+    # the output's edge after the input's rise, then after its fall
+    after_rise, after_fall = ("fall", "rise") if reading["inverting"] else ("rise", "fall")
     for end, slew in reading["slews_ns"].items():
         ramp = slew / 0.6
         nodes = {port: SUPPLIES.get(port) for port in ports}
@@ -82,11 +82,10 @@ def deck(cell, ports, input_pin, output_pin, reading, header, netlist):
             f"{fall_at:.9g}n {{vdd}} {fall_at + ramp:.9g}n 0)",
             f"x{end} {' '.join(nodes[port] for port in ports)} {cell}",
             f"c_{end} y_{end} 0 {reading['load_pf']:.9g}p",
-            # input rise, then input fall
-            f".meas tran cell_{rising_output}_{end} trig v(a_{end}) val={{vdd/2}} rise=1 "
-            f"targ v(y_{end}) val={{vdd/2}} {rising_output}=1",
-            f".meas tran cell_{falling_output}_{end} trig v(a_{end}) val={{vdd/2}} fall=1 "
-            f"targ v(y_{end}) val={{vdd/2}} {falling_output}=1",
+            f".meas tran cell_{after_rise}_{end} trig v(a_{end}) val={{vdd/2}} rise=1 "
+            f"targ v(y_{end}) val={{vdd/2}} {after_rise}=1",
+            f".meas tran cell_{after_fall}_{end} trig v(a_{end}) val={{vdd/2}} fall=1 "
+            f"targ v(y_{end}) val={{vdd/2}} {after_fall}=1",
             f".meas tran rise_transition_{end} trig v(y_{end}) val={{0.2*vdd}} rise=1 "
             f"targ v(y_{end}) val={{0.8*vdd}} rise=1",
             f".meas tran fall_transition_{end} trig v(y_{end}) val={{0.8*vdd}} fall=1 "

@@ -54,6 +54,15 @@ BY_HAND_PS = {"cell_rise_fastest": 20 + 2 * 40, "cell_fall_fastest": 10 + 2 * 40
               "rise_transition_fastest": 30 + 2 * 100, "fall_transition_fastest": 20 + 2 * 80,
               "cell_rise_slowest": 40 + 2 * 60, "cell_fall_slowest": 30 + 2 * 60,
               "rise_transition_slowest": 40 + 2 * 100, "fall_transition_slowest": 30 + 2 * 80}
+
+
+def simulated(**changes):
+    """The figures of BY_HAND_PS as ngspice would print them, with CHANGES; None drops one."""
+    figures = {f"{name}_ps": value for name, value in BY_HAND_PS.items()}
+    figures.update(changes)
+    return {name: value for name, value in figures.items() if value is not None}
+
+
 NETLIST = ".subckt small_inv A VGND VNB VPB VPWR Y\nX0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n"
 
 
@@ -70,8 +79,7 @@ def test_each_table_read_at_max_capacitance_by_hand():
     assert found["load_pf"] == 0.09
     assert found["slews_ns"] == {"fastest": 0.1, "slowest": 0.3}
     assert found["inverting"]
-    simulated = {f"{name}_ps": value for name, value in BY_HAND_PS.items()}
-    result = max_load.margins(simulated, found)
+    result = max_load.margins(simulated(), found)
     for name, value in BY_HAND_PS.items():
         assert result[f"{name}_table_ps"] == pytest.approx(value)
         assert result[f"{name}_margin_ps"] == pytest.approx(max(2, 0.05 * value))
@@ -113,9 +121,7 @@ def test_the_timer_reading_is_openstas(tmp_path, slew, load):
 @pytest.mark.parametrize("bench, passes", [(100 * 1.049, True), (100 * 1.051, False), (100 * 0.951, True),
                                            (100 * 0.949, False)])
 def test_a_figure_just_inside_and_just_past_five_percent(bench, passes):
-    simulated = {f"{name}_ps": value for name, value in BY_HAND_PS.items()}
-    simulated["cell_rise_fastest_ps"] = bench
-    result = max_load.margins(simulated, reading())
+    result = max_load.margins(simulated(cell_rise_fastest_ps=bench), reading())
     assert (result["margin_ps"] >= 0) == passes
     assert result["margin_ps"] == result["cell_rise_fastest_margin_ps"]
 
@@ -195,9 +201,7 @@ def run(tmp_path, monkeypatch, capsys, log_lines, status=0):
 
 
 def measured(**changes):
-    figures = {f"{name}_ps": value for name, value in BY_HAND_PS.items()}
-    figures.update(changes)
-    return [f"{name:<20}=  {value}" for name, value in figures.items() if value is not None]
+    return [f"{name:<20}=  {value}" for name, value in simulated(**changes).items()]
 
 
 def test_a_run_prints_every_margin_and_the_least(tmp_path, monkeypatch, capsys):

@@ -154,18 +154,21 @@ TEST(Config, GarbledTablesFail)
 }
 
 // two slews and two loads: a limit of 2 holds them, 1 does not
-TEST(Config, IndexLimitJustPastTheStartFails)
+// the text of write_config's library with LINE added to [tables]
+std::string config_with(const std::string& line)
 {
-    const auto folder = scratch("index_limit");
-    std::ifstream file(write_config(folder, kit, "ngspice"));
+    std::ifstream file(write_config(scratch("config_with_" + std::to_string(::getpid())), kit, "ngspice"));
     std::stringstream text;
     text << file.rdbuf();
-    EXPECT_EQ(config_failure(text.str()), "");
-    const auto with = [&](const std::string& line) {
-        std::string changed = text.str();
-        changed.replace(changed.find("[[cell]]"), 0, line + "\n");
-        return changed;
-    };
+    std::string changed = text.str();
+    changed.replace(changed.find("[[cell]]"), 0, line.empty() ? "" : line + "\n");
+    return changed;
+}
+
+TEST(Config, IndexLimitJustPastTheStartFails)
+{
+    const auto with = config_with;
+    EXPECT_EQ(config_failure(with("")), "");
     EXPECT_EQ(config_failure(with("index_limit = 2")), "");
     EXPECT_NE(config_failure(with("index_limit = 1")).find("index_limit must be a whole number of 2 or more"),
               std::string::npos);
@@ -178,19 +181,12 @@ TEST(Config, IndexLimitJustPastTheStartFails)
 
 TEST(Config, CoverMaxCapacitanceIsTrueOrFalse)
 {
-    const auto folder = scratch("cover");
-    const auto path = write_config(folder, kit, "ngspice");
-    EXPECT_FALSE(read_config(path).cover_max_capacitance);
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    const auto with = [&](const std::string& line) {
-        std::string changed = text.str();
-        changed.replace(changed.find("[[cell]]"), 0, line + "\n");
-        return changed;
-    };
+    const auto with = config_with;
+    const auto path = scratch("cover") / "char.toml";
+    std::ofstream(path) << with("");
+    EXPECT_FALSE(read_config(path.string()).cover_max_capacitance);
     std::ofstream(path) << with("cover_max_capacitance = true");
-    EXPECT_TRUE(read_config(path).cover_max_capacitance);
+    EXPECT_TRUE(read_config(path.string()).cover_max_capacitance);
     EXPECT_NE(config_failure(with("cover_max_capacitance = \"yes\""))
                   .find("cover_max_capacitance must be true or false"),
               std::string::npos);
