@@ -322,6 +322,8 @@ index              per cell and corner, the starting points, the middles that th
 units              1 ns, 1 pF, 1 V, 1 mA, energy in pJ, leakage in nW
 =================  ===================================================================================================
 
+Each Liberty file holds at its own corner only. At 1.6 V the cells are slower at 25 C and at -40 C than at 100 C (temperature inversion), so ss_100C_1v60 does not bound the delay of the slow process below 100 C, and the library has no Liberty file for those temperatures.
+
 The loads are the kit inv_4's over its drive, so inv_4 has the kit's loads and the larger cells scale with theirs. One ngspice process (``-b``, one thread) runs each arc of a cell at one corner. It loads the models once and sweeps a list of points in a control loop, altering the load and the input pulse: the table points and the centres of the table's cells, and in later rounds the points that the refinement of the index asks for (section Table centres), each round in a process and folder of its own. At each point the input rises, the output settles, and the input falls. Each half lasts the ramp plus 1 ns plus 25 time constants of a 10 kohm pull-up over the drive, and the output must have settled within 1 % of its rail a hundredth of the settling time before its end. A second process per cell and corner finds the leakage in every input state and the charge of each input. Up to JOBS processes (default ``nproc``) run at once, each in its own folder under build/char/, the costliest first (devices of the netlist times points). The characteriser reads the waveforms that ngspice writes and measures them itself. A missing point, a garbled number, an ngspice error or an output that has not settled stops it with the cell, arc and corner named, and no Liberty file is written. ``make characterise`` runs again only when a source of the netlists or of the characteriser has changed.
 
 The figures are defined as follows.

@@ -2,7 +2,7 @@
 
 Ixtrak is a standard-cell library for high drive on the SkyWater SKY130 process (sky130A, 1.8 V devices). Its rows are 15 met1 tracks tall (5.55 um on a 0.48 um site named ixtrak_15t), twice the height of the kit's sky130_fd_sc_hd rows. A strong driver therefore needs fewer, wider fingers, its internal wiring fits on li1, and met1 over a cell carries only the two rails. The strongest inverter spans two rows on a second site (ixtrak_15t_double, 0.48 by 11.1 um). Every signal pin is a set of li1 rectangles centred on crossings of the vertical and horizontal routing tracks, so the router reaches it from more than one met1 track.
 
-Each cell starts as a CDL schematic in cells/cdl/, written directly and never derived from the layout. The cell generator (cellgen/) reads the schematic and the library table (cells/ixtrak_15t.toml), folds the transistors on the template and writes GDS, a Magic layout (.mag) and LEF. It draws through the project's own C++17 geometry core (geom/). The core holds rectangles and Manhattan polygons on the kit's named layers with Boolean operations from Boost.Polygon, draws every transistor with one folded MOSFET primitive, reads its layer map from the kit's KLayout layer properties and every design rule by name from the kit's Magic technology file and KLayout DRC decks, and writes its own GDSII stream with fixed timestamps, so two builds give equal bytes. The characteriser (char/, also C++17) runs ngspice on the netlists that `signoff extract` writes, with wiring resistance, and writes one Liberty file per corner (tt_025C_1v80 and ss_100C_1v60) and a Verilog model of each cell whose specify block takes its delays from the typical corner. The LEF, Liberty and Verilog views in lef/, lib/ and verilog/, the reports in reports/ and the datasheets in doc/datasheets/ are generated files, committed and compared with each rebuild.
+Each cell starts as a CDL schematic in cells/cdl/, written directly and never derived from the layout. The cell generator (cellgen/) reads the schematic and the library table (cells/ixtrak_15t.toml), folds the transistors on the template and writes GDS, a Magic layout (.mag) and LEF. It draws through the project's own C++17 geometry core (geom/). The core holds rectangles and Manhattan polygons on the kit's named layers with Boolean operations from Boost.Polygon, draws every transistor with one folded MOSFET primitive, reads its layer map from the kit's KLayout layer properties and every design rule by name from the kit's Magic technology file and KLayout DRC decks, and writes its own GDSII stream with fixed timestamps, so two builds give equal bytes. The characteriser (char/, also C++17) runs ngspice on the netlists that `signoff extract` writes, with wiring resistance, and writes one Liberty file per corner (tt_025C_1v80 and ss_100C_1v60; each holds at its own corner only, as doc/library.rst, section Characterisation, says) and a Verilog model of each cell whose specify block takes its delays from the typical corner. The LEF, Liberty and Verilog views in lef/, lib/ and verilog/, the reports in reports/ and the datasheets in doc/datasheets/ are generated files, committed and compared with each rebuild.
 
 | cell | function | size (um) | area (um2) |
 |---|---|---|---|
