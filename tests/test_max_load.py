@@ -256,7 +256,7 @@ def test_the_deck_on_a_stand_in_gives_the_edges_by_hand(tmp_path, up, down):
     log = tmp_path / "max_load.log"
     with open(log, "w") as out:
         assert subprocess.run(["ngspice", "-b", "max_load.sp"], cwd=tmp_path, stdout=out,
-                                       stderr=subprocess.STDOUT).returncode == 0
+                              stderr=subprocess.STDOUT).returncode == 0
     figures = max_load.simulated_figures(log)
     load = 0.09e-12
     for end in max_load.ENDS:

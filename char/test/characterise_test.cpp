@@ -153,7 +153,6 @@ TEST(Config, GarbledTablesFail)
     EXPECT_NE(config_failure("[library\n").find("char.toml:1"), std::string::npos);
 }
 
-// two slews and two loads: a limit of 2 holds them, 1 does not
 // the text of write_config's library with LINE added to [tables]
 std::string config_with(const std::string& line)
 {
@@ -165,32 +164,31 @@ std::string config_with(const std::string& line)
     return changed;
 }
 
+// two slews and two loads: a limit of 2 holds them, 1 does not
 TEST(Config, IndexLimitJustPastTheStartFails)
 {
-    const auto with = config_with;
-    EXPECT_EQ(config_failure(with("")), "");
-    EXPECT_EQ(config_failure(with("index_limit = 2")), "");
-    EXPECT_NE(config_failure(with("index_limit = 1")).find("index_limit must be a whole number of 2 or more"),
+    EXPECT_EQ(config_failure(config_with("")), "");
+    EXPECT_EQ(config_failure(config_with("index_limit = 2")), "");
+    EXPECT_NE(config_failure(config_with("index_limit = 1")).find("index_limit must be a whole number of 2 or more"),
               std::string::npos);
-    EXPECT_NE(config_failure(with("index_limit = \"twelve\"")).find("index_limit must be a whole number"),
+    EXPECT_NE(config_failure(config_with("index_limit = \"twelve\"")).find("index_limit must be a whole number"),
               std::string::npos);
-    std::string three = with("index_limit = 2");
+    std::string three = config_with("index_limit = 2");
     three.replace(three.find("[0.01, 0.1]"), 11, "[0.01, 0.1, 1.0]");
     EXPECT_NE(config_failure(three).find("an index starts past index_limit"), std::string::npos);
 }
 
 TEST(Config, CoverMaxCapacitanceIsTrueOrFalse)
 {
-    const auto with = config_with;
     const auto path = scratch("cover") / "char.toml";
-    std::ofstream(path) << with("");
+    std::ofstream(path) << config_with("");
     EXPECT_FALSE(read_config(path.string()).cover_max_capacitance);
-    std::ofstream(path) << with("cover_max_capacitance = true");
+    std::ofstream(path) << config_with("cover_max_capacitance = true");
     EXPECT_TRUE(read_config(path.string()).cover_max_capacitance);
-    EXPECT_NE(config_failure(with("cover_max_capacitance = \"yes\""))
+    EXPECT_NE(config_failure(config_with("cover_max_capacitance = \"yes\""))
                   .find("cover_max_capacitance must be true or false"),
               std::string::npos);
-    EXPECT_NE(config_failure(with("check_interpolation = 1")).find("check_interpolation must be true or false"),
+    EXPECT_NE(config_failure(config_with("check_interpolation = 1")).find("check_interpolation must be true or false"),
               std::string::npos);
 }
 
